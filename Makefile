@@ -5,12 +5,13 @@ BUILD := build
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 CELL_NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
+IC_FILES := $(BUILD)/ic/array_core.nodeset $(BUILD)/ic/core_checkerboard.ic $(BUILD)/ic/core_checkerboard.nodeset
 
 .PHONY: all netlists test clean
 
 all: netlists
 
-netlists: $(CELL_NETLISTS)
+netlists: $(CELL_NETLISTS) spice/array.sp spice/array_core.sp $(IC_FILES)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 $(BUILD)/xschem/%.spice: xschem/%.sch
@@ -21,3 +22,23 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 
 clean:
 	rm -rf $(BUILD)
+
+# generated array netlists, committed beside their generator
+spice/array.sp: scripts/array.tcl
+	tclsh $< netlist > $@
+
+spice/array_core.sp: scripts/array.tcl
+	tclsh $< core > $@
+
+# cell states for data-holding benches
+$(BUILD)/ic/array_core.nodeset: scripts/array.tcl
+	@mkdir -p $(dir $@)
+	tclsh $< nodeset xarray_core.xarray checkerboard vref > $@
+
+$(BUILD)/ic/core_checkerboard.ic: scripts/array.tcl
+	@mkdir -p $(dir $@)
+	tclsh $< ic xcore.xarray_core.xarray checkerboard vdd > $@
+
+$(BUILD)/ic/core_checkerboard.nodeset: scripts/array.tcl
+	@mkdir -p $(dir $@)
+	tclsh $< nodeset xcore.xarray_core.xarray checkerboard vdd > $@
