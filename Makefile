@@ -5,13 +5,14 @@ BUILD := build
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 CELL_NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
+STIMULUS := $(BUILD)/stim/read_write.inc $(BUILD)/stim/read_write_all.inc
 IC_FILES := $(BUILD)/ic/array_core.nodeset $(BUILD)/ic/core_checkerboard.ic $(BUILD)/ic/core_checkerboard.nodeset
 
 .PHONY: all netlists test clean
 
 all: netlists
 
-netlists: $(CELL_NETLISTS) spice/array.sp spice/array_core.sp $(IC_FILES)
+netlists: $(CELL_NETLISTS) spice/array.sp spice/array_core.sp $(IC_FILES) $(STIMULUS)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 $(BUILD)/xschem/%.spice: xschem/%.sch
@@ -42,3 +43,9 @@ $(BUILD)/ic/core_checkerboard.ic: scripts/array.tcl
 $(BUILD)/ic/core_checkerboard.nodeset: scripts/array.tcl
 	@mkdir -p $(dir $@)
 	tclsh $< nodeset xcore.xarray_core.xarray checkerboard vdd > $@
+
+# bench stimulus and expected reads
+
+$(BUILD)/stim/%.inc: scripts/stimulus.tcl
+	@mkdir -p $(dir $@)
+	tclsh $< $* $(BUILD)/stim/$*

@@ -1,0 +1,61 @@
+Vanrow read and write of words 0, 1, 14 and 15, checkerboard and inverse
+.include ../spice/vanrow_core.sp
+.include ../build/controller/controller.spice
+.include drivers.sp
+.include ../build/stim/read_write.inc
+.include ../build/ic/core_checkerboard.ic
+
+* supplies: core, regulator, controller and bench drivers apart
+vdd vdd 0 {vdd}
+vddr vddr 0 {vdd}
+vddc vddc 0 {vdd}
+vddio vddio 0 {vdd}
+vref_source vref_source 0 {vref}
+rref vref_source vref 10k
+iref vddio iref 100n
+rref_shunt vddio iref 100meg
+
+xdrivers src_clk src_rst_n src_en src_we src_sleep src_a0 src_a1 src_a2 src_a3
++ src_din0 src_din1 src_din2 src_din3 src_din4 src_din5 src_din6 src_din7 src_din8 src_din9 src_din10 src_din11 src_din12 src_din13 src_din14 src_din15
++ clk rst_n en we sleep a0 a1 a2 a3
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ vddio 0 drivers
+
+xctrl clk rst_n en we sleep rden wren ret ready vddc 0 controller
+
+xcore clk a0 a1 a2 a3
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ vref iref rden wren ret vdd vddr 0 vanrow_core
+
+xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vddio 0 dout_loads
+
+.control
+set wr_singlescale
+set wr_vecnames
+save clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd#branch vddr#branch vddc#branch
++ xcore.rwl15 xcore.wwl0 xcore.sae xcore.pre_n xcore.latch_n xcore.wden xcore.replica xcore.xcolumns.xsense0.so
+tran 20p 205n
+let supply_power = v(vdd)*(-i(vdd)) + v(vddr)*(-i(vddr)) + v(vddc)*(-i(vddc))
+wrdata read_write.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) supply_power
+
+* read of word 15 in the first pass, bit 0 discharges its bitline
+meas tran t_clk_rwl_ns trig v(clk) val=0.5*v(vdd) rise=1 td=104.5n targ v(xcore.rwl15) val=0.5*v(vdd) rise=1 td=104.5n
+meas tran t_rwl_trip_ns trig v(xcore.rwl15) val=0.5*v(vdd) rise=1 td=104.5n targ v(xcore.xcolumns.xsense0.so) val=0.5*v(vdd) rise=1 td=104.5n
+meas tran t_trip_dout_ns trig v(xcore.xcolumns.xsense0.so) val=0.5*v(vdd) rise=1 td=104.5n targ v(dout0) val=0.5*v(vdd) rise=1 td=104.5n
+meas tran t_sae_fall td=109n find when v(xcore.sae)=0.5*v(vdd) fall=1
+meas tran t_rwl_fall td=109n find when v(xcore.rwl15)=0.5*v(vdd) fall=1
+meas tran t_pre_on td=109n find when v(xcore.pre_n)=0.5*v(vdd) fall=1
+let sep_sae_rwl_ns = (t_rwl_fall - t_sae_fall)*1e9
+let sep_rwl_precharge_ns = (t_pre_on - t_rwl_fall)*1e9
+* write of word 0 in the second pass, DIN changes 1 ns after the edge
+meas tran t_wwl_fall td=119n find when v(xcore.wwl0)=0.5*v(vdd) fall=1
+meas tran t_wden_fall td=119n find when v(xcore.wden)=0.5*v(vdd) fall=1
+meas tran t_latch_open td=119n find when v(xcore.latch_n)=0.5*v(vdd) fall=1
+let sep_wwl_wden_ns = (t_wden_fall - t_wwl_fall)*1e9
+let sep_wwl_latch_ns = (t_latch_open - t_wwl_fall)*1e9
+let t_clk_rwl_ns = t_clk_rwl_ns*1e9
+let t_rwl_trip_ns = t_rwl_trip_ns*1e9
+let t_trip_dout_ns = t_trip_dout_ns*1e9
+print t_clk_rwl_ns t_rwl_trip_ns t_trip_dout_ns sep_sae_rwl_ns sep_rwl_precharge_ns sep_wwl_wden_ns sep_wwl_latch_ns
+.endc
