@@ -5,7 +5,20 @@ V {}
 S {}
 E {}
 T {storage latch} -420 -420 0 0 0.3 0.3 {}
-T {long pull-ups keep the access device the stronger side in a write} -420 -390 0 0 0.2 0.2 {}
+T {MPL 0.42/0.5: minimum width and a long channel keep the pull-up weaker than the write access device;
+at L = 0.15 the write margin at ss_cold falls by about 75 mV} -420 -380 0 0 0.15 0.15 {}
+T {MPR 0.42/0.5: as MPL, for a write of QB} -60 -250 0 0 0.15 0.15 {}
+T {MNL 0.52/0.15: a little above minimum width for lower VT mismatch;
+every 0.1 um more costs about 12 mV of write margin} -420 -100 0 0 0.15 0.15 {}
+T {MNR 0.52/0.15: as MNL} -60 -100 0 0 0.15 0.15 {}
+T {write access} -420 -55 0 0 0.3 0.3 {}
+T {MAL 0.42/0.15: minimum size is strong enough against the long pull-up;
+more width only adds write bitline load and leakage} -420 50 0 0 0.15 0.15 {}
+T {MAR 0.42/0.15: as MAL} -60 50 0 0 0.15 0.15 {}
+T {read stack, Q = 1 discharges RBL} 160 80 0 0 0.3 0.3 {}
+T {MRA 0.84/0.15: about 85 uA at ss_cold for the read budget;
+the storage node drives only the gate of MRD} 160 200 0 0 0.15 0.15 {}
+T {MRD 0.84/0.15: as MRA} 160 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -300 0 0 {name=MPL W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -22,7 +35,6 @@ C {devices/lab_pin.sym} -80 -270 0 1 {name=l5 lab=QB}
 C {devices/lab_pin.sym} -120 -300 0 0 {name=l6 lab=Q}
 C {devices/lab_pin.sym} -80 -330 0 1 {name=l7 lab=VDDA}
 C {devices/lab_pin.sym} -80 -300 0 1 {name=l8 lab=VDDA}
-T {pull-downs: beta ratio for hold margin at 0.93 V} -420 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -150 0 0 {name=MNL W=0.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -39,7 +51,6 @@ C {devices/lab_pin.sym} -80 -180 0 1 {name=l13 lab=QB}
 C {devices/lab_pin.sym} -120 -150 0 0 {name=l14 lab=Q}
 C {devices/lab_pin.sym} -80 -120 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} -80 -150 0 1 {name=l16 lab=VSS}
-T {write access, differential} -420 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=MAL W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -56,8 +67,6 @@ C {devices/lab_pin.sym} -80 -30 0 1 {name=l21 lab=WBLB}
 C {devices/lab_pin.sym} -120 0 0 0 {name=l22 lab=WWL}
 C {devices/lab_pin.sym} -80 30 0 1 {name=l23 lab=QB}
 C {devices/lab_pin.sym} -80 0 0 1 {name=l24 lab=VSS}
-T {read stack: Q high discharges RBL} -420 80 0 0 0.2 0.2 {}
-T {0.84 um sets the read current, the storage node sees only a gate} -420 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 150 0 0 {name=MRA W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
