@@ -14,6 +14,7 @@ rforce_qb force xcell.qb 1e12
 save v(xcell.q) v(xcell.qb)
 set wr_singlescale
 set wr_vecnames
+* sweep 50 mV past both rails so that both stable points lie inside the curves
 let top = supply + 0.05
 
 dc vforce -0.05 $&top 2m
@@ -21,6 +22,7 @@ let q = v(xcell.q)
 let qb = v(xcell.qb)
 wrdata vtc_q.dat q qb
 
+* swap the forcing branch on the same instance, which keeps its mismatch sample
 alter rforce_q 1e12
 alter rforce_qb 1
 dc vforce -0.05 $&top 2m
