@@ -3,12 +3,15 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
 
+KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CONTROLLER := $(BUILD)/controller
+
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 CELL_NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists test clean
+.PHONY: all netlists controller controller-test controller-gatesim controller-flow test clean
 
-all: netlists
+all: netlists controller
 
 netlists: $(CELL_NETLISTS)
 
@@ -18,6 +21,30 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(dir $@)) -N $(notdir $@) $< > $@.log 2>&1
 	@test -s $@ && grep -q '^\.subckt $*' $@ || { cat $@.log; rm -f $@; exit 1; }
+
+controller: $(CONTROLLER)/controller.v $(CONTROLLER)/controller.spice
+
+# abc hangs under a long TMPDIR or without a terminal
+$(CONTROLLER)/controller.v: rtl/controller.sv scripts/controller_synth.tcl
+	@mkdir -p $(dir $@)
+	TMPDIR=/tmp yosys -q -c scripts/controller_synth.tcl -l $(CONTROLLER)/synth.log > /dev/null
+
+$(CONTROLLER)/controller.spice: $(CONTROLLER)/controller.v scripts/controller_spice.tcl
+	tclsh scripts/controller_spice.tcl $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
+	  $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $@
+
+controller-test: rtl/controller.sv tb/controller_tb.sv
+	@mkdir -p $(CONTROLLER)
+	iverilog -g2012 -o $(CONTROLLER)/rtl.vvp $^
+	vvp -n $(CONTROLLER)/rtl.vvp
+
+controller-gatesim: $(CONTROLLER)/controller.v tb/controller_tb.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(CONTROLLER)/gates.vvp \
+	  $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v $^
+	vvp -n $(CONTROLLER)/gates.vvp
+
+controller-flow: $(CONTROLLER)/controller.v
+	tclsh scripts/controller_flow.tcl
 
 clean:
 	rm -rf $(BUILD)
