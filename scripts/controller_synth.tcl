@@ -18,6 +18,14 @@ dfflibmap -liberty $liberty {*}$avoid
 abc -liberty $liberty {*}$avoid
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
+
+# the outputs fan out across the core, so their latches and flops get the strongest size
+set drivers {o:RDEN o:WREN %u o:RET %u o:READY %u %ci1 c:* %i}
+foreach base {dlrtn dfrtp dfstp} {
+    chtype -set sky130_fd_sc_hd__${base}_4 {*}$drivers t:sky130_fd_sc_hd__${base}_1 %i
+}
+select -assert-count 4 {*}$drivers t:sky130_fd_sc_hd__*_4 %i
+
 check -assert
 tee -o [file rootname $output].stat stat -liberty $liberty
 
