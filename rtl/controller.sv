@@ -33,7 +33,9 @@ module controller (
     end
 
     // enable latches, open while CLK is low
-    assign accept = EN & READY & !RET;
+    // READY is never high while RET is, so READY alone blocks both; RET is
+    // left out of the latch input to keep one gate before the latch
+    assign accept = EN & READY;
 
     always_latch begin
         if (!RST_N) begin
