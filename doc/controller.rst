@@ -36,12 +36,14 @@ Cycle behaviour
 ---------------
 
 RDEN and WREN come from two enable latches (sky130_fd_sc_hd__dlrtn) that are
-transparent while CLK is low and hold while CLK is high. Each latch has a
-single gate level in front of it, so the outputs carry no clock gate, flip-flop
-or logic after the latch. The latch inputs are
+transparent while CLK is low and hold while CLK is high. No clock gate,
+flip-flop or logic follows the latches. The latch inputs are
 
-* RDEN = EN and not WE and READY and not RET,
-* WREN = EN and WE and READY and not RET.
+* RDEN = EN and not WE and READY,
+* WREN = EN and WE and READY.
+
+RET is not needed in these terms, because READY is never high while RET is
+high, so both enables are low whenever READY is low or RET is high.
 
 An access is accepted at a rising edge when EN is set up before that edge and
 READY was high in the cycle before it. The enable is then held for the whole
@@ -49,7 +51,7 @@ high phase and drops after CLK falls, when the latch reopens. EN and WE can
 change freely while CLK is high.
 
 Note that RDEN and WREN follow EN and WE while CLK is low, and change 0.3 to
-0.4 ns after CLK falls at typical (1.6 ns at the slow corner). The core must
+0.4 ns after CLK falls at typical (1.0 to 1.6 ns at the slow corner). The core must
 therefore qualify them with its local clock, and the local clock must fall
 before the enables move.
 
@@ -96,7 +98,7 @@ The synthesis script (``scripts/controller_synth.tcl``) maps the RTL with the
 typical library and keeps the stock flow's excluded cells (lpflow and probe
 cells) out. The two enable latches and the RET and READY flip-flops are then
 replaced by their strongest size (``_4``), because they drive the core's row
-drivers and the regulator. The netlist contains 18 cells.
+drivers and the regulator. The netlist contains 20 cells.
 
 =========================  ======  ====================================
 Cell                       Count   Use
@@ -105,7 +107,7 @@ sky130_fd_sc_hd__dlrtn_4   2       RDEN and WREN latches
 sky130_fd_sc_hd__dfrtp_4   1       RET
 sky130_fd_sc_hd__dfstp_4   1       READY (set by reset)
 sky130_fd_sc_hd__dfrtp_1   3       sampled SLEEP, two-bit wake count
-gates                      11      latch inputs and next-state logic
+gates                      13      latch inputs and next-state logic
 =========================  ======  ====================================
 
 ``scripts/controller_spice.tcl`` writes the SPICE netlist. It takes each
@@ -143,14 +145,53 @@ Figure (ns)                            tt       ss, 1.35 V,  ff, 1.95 V,
 =====================================  =======  ===========  ===========
 CLK fall to RDEN rise, 50%             0.42     1.62         0.31
 CLK fall to RDEN fall, 50%             0.28     1.00         0.21
-EN to RDEN rise at 50%, CLK low        0.52     2.08         0.38
-EN to RDEN rise at 90%, CLK low        0.65     2.54         0.50
-EN set-up for capture, last fail       0.28     1.14         0.18
-EN set-up for capture, first pass      0.38     1.34         0.28
-CLK rise to RET rise, 50%              0.37     1.33         0.28
-CLK rise to READY fall, 50%            0.34     1.27         0.24
+EN to RDEN rise at 50%, CLK low        0.48     1.84         0.36
+EN to RDEN rise at 90%, CLK low        0.61     2.30         0.47
+EN set-up for capture, last fail       0.17     0.83         0.17
+EN set-up for capture, first pass      0.27     0.93         0.27
+CLK rise to RET rise, 50%              0.37     1.31         0.27
+CLK rise to READY fall, 50%            0.34     1.28         0.24
 =====================================  =======  ===========  ===========
 
 The set-up that the core needs is the EN to RDEN delay at 90%, because RDEN
-must be settled before CLK rises. At the slow corner that is 2.5 ns, inside
+must be settled before CLK rises. At the slow corner that is 2.3 ns, inside
 the 3.5 ns set-up budget for EN and WE.
+
+Layout flow
+-----------
+
+``make controller-flow`` places and routes the synthesised netlist with the
+stock OpenROAD flow for sky130hd (``flow/config.mk``) and prints the worst
+setup slack, the worst hold slack and the violation count from the flow's own
+reports. The flow times the slow library (ss, 1.35 V, -40 C) and the fast one
+(ff, 1.95 V, -40 C) in one session. The constraints (``flow/constraint.sdc``)
+are a 100 MHz clock, 5% early and late derates on cells and nets, inputs that
+settle 4 ns before the rising edge and hold for 1.5 ns after it, and outputs
+that must be settled by the next rising edge into 50 fF. No port buffers are
+added, as in the macro.
+
+The input set-up in the constraints is 0.5 ns longer than the 3.5 ns budget
+for EN and WE. In the slow library the enable latch alone takes 2.6 ns from D
+to Q into 50 fF, while the transistor netlist at the same corner takes 2.3 ns
+from EN to RDEN at 90%.
+
+=====================================  ========
+Result                                 Value
+=====================================  ========
+worst setup slack, both corners        0.000 ns
+worst hold slack, both corners         0.123 ns
+routing, antenna and electrical        0
+violations
+cells after the flow (no fill, taps)   25
+run time, two cores                    1.2 min
+=====================================  ========
+
+The worst setup slack is zero by construction. It is found on the enable
+latches' inputs, where the timer borrows exactly the time that the data needs.
+The real margin of the enable path appears at the outputs, where a separate
+timing run on the routed database with its parasitics gives 0.49 ns at RDEN
+and 0.63 ns at WREN at the slow corner.
+
+The flow adds a clock tree (three clkbuf_2 and one clkbuf_1) and one hold
+buffer on RST_N. These cells are not in the SPICE netlist, which is made from
+the synthesised netlist.

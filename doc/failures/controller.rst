@@ -29,6 +29,20 @@ access had been captured, so the core would have seen a late or weak enable.
 The four output cells are now replaced by their size-4 versions after mapping,
 which brings EN to RDEN at 90% to 2.5 ns and the rise time to 0.8 ns.
 
+Negative setup slack in the first flow run
+------------------------------------------
+
+The first run of the stock flow ended with -2.37 ns of setup slack at the slow
+corner, from EN through the enable latch to WREN. The constraints held inputs
+for only 0.5 ns after the rising edge, less than the 0.86 ns clock tree
+latency at the slow corner, so hold repair put 1 to 3 ns delay cells on the
+inputs. The flow also added port buffers, and the latch input took two gate
+levels. Inputs are now held for 1.5 ns, no port buffers are added, and RET is
+left out of the latch inputs, which READY already covers. With these changes
+the slack was -0.01 ns against a 3.5 ns input set-up, because the latch alone
+takes 2.6 ns from D to Q into 50 fF in the slow library. The constraints now
+ask for a 4 ns set-up.
+
 Reset not seen at time zero in the RTL bench
 --------------------------------------------
 
