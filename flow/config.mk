@@ -9,7 +9,6 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/controller.sv
 export SYNTH_NETLIST_FILES = $(PROJECT_ROOT)/build/controller/controller.v
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
-export CONTROLLER_SDC = $(PROJECT_ROOT)/flow/constraint.sdc
 
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v35.lib
