@@ -8,12 +8,14 @@ CONTROLLER := $(BUILD)/controller
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 CELL_NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
-STIMULUS := $(BUILD)/stim/read_write.inc $(BUILD)/stim/read_write_all.inc
-IC_FILES := $(BUILD)/ic/array_core.nodeset $(BUILD)/ic/core_checkerboard.ic $(BUILD)/ic/core_checkerboard.nodeset
+STIMULUS := $(BUILD)/stim/read_write.inc $(BUILD)/stim/read_write_all.inc $(BUILD)/stim/sleep_entry.inc
+IC_FILES := $(BUILD)/ic/array_core.nodeset $(BUILD)/ic/core_checkerboard.ic $(BUILD)/ic/core_checkerboard.nodeset $(BUILD)/ic/array_core_leak.ic
 
-.PHONY: all netlists controller controller-test controller-gatesim controller-flow test clean
+.PHONY: all build netlists controller controller-test controller-gatesim controller-flow read-tt test clean
 
-all: netlists controller
+all: build read-tt
+
+build: netlists controller
 
 netlists: $(CELL_NETLISTS) spice/array.sp spice/array_core.sp $(IC_FILES) $(STIMULUS)
 
@@ -48,6 +50,17 @@ controller-gatesim: $(CONTROLLER)/controller.v tb/controller_tb.sv
 controller-flow: $(CONTROLLER)/controller.v
 	tclsh scripts/controller_flow.tcl
 
+# the read bench at typical, the first figures of a fresh build
+read-tt: build
+	signoff sim signoff/vanrow.toml read_write --corner tt
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: build
+	tclsh tests/run.tcl
+	$(MAKE) controller-test controller-gatesim
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
 clean:
 	rm -rf $(BUILD)
 
@@ -76,3 +89,7 @@ $(BUILD)/ic/core_checkerboard.nodeset: scripts/array.tcl
 $(BUILD)/stim/%.inc: scripts/stimulus.tcl
 	@mkdir -p $(dir $@)
 	tclsh $< $* $(BUILD)/stim/$*
+
+$(BUILD)/ic/array_core_leak.ic: scripts/array.tcl
+	@mkdir -p $(dir $@)
+	tclsh $< ic xarray_core.xarray leak vdd > $@

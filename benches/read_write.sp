@@ -33,29 +33,30 @@ xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
 .control
 set wr_singlescale
 set wr_vecnames
-save clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd#branch vddr#branch vddc#branch
+save vdd vddr vddc clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd#branch vddr#branch vddc#branch
 + xcore.rwl15 xcore.wwl0 xcore.sae xcore.pre_n xcore.latch_n xcore.wden xcore.replica xcore.xcolumns.xsense0.so
-tran 20p 205n
+tran 0.1n 205n
+let half = v(vdd)[0]/2
 let supply_power = v(vdd)*(-i(vdd)) + v(vddr)*(-i(vddr)) + v(vddc)*(-i(vddc))
 wrdata read_write.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) supply_power
 
 * read of word 15 in the first pass, bit 0 discharges its bitline
-meas tran t_clk_rwl_ns trig v(clk) val=0.5*v(vdd) rise=1 td=104.5n targ v(xcore.rwl15) val=0.5*v(vdd) rise=1 td=104.5n
-meas tran t_rwl_trip_ns trig v(xcore.rwl15) val=0.5*v(vdd) rise=1 td=104.5n targ v(xcore.xcolumns.xsense0.so) val=0.5*v(vdd) rise=1 td=104.5n
-meas tran t_trip_dout_ns trig v(xcore.xcolumns.xsense0.so) val=0.5*v(vdd) rise=1 td=104.5n targ v(dout0) val=0.5*v(vdd) rise=1 td=104.5n
-meas tran t_sae_fall td=109n find when v(xcore.sae)=0.5*v(vdd) fall=1
-meas tran t_rwl_fall td=109n find when v(xcore.rwl15)=0.5*v(vdd) fall=1
-meas tran t_pre_on td=109n find when v(xcore.pre_n)=0.5*v(vdd) fall=1
+meas tran t_clk_rwl trig v(clk) val=$&half rise=1 td=104.5n targ v(xcore.rwl15) val=$&half rise=1 td=104.5n
+meas tran t_rwl_trip trig v(xcore.rwl15) val=$&half rise=1 td=104.5n targ v(xcore.xcolumns.xsense0.so) val=$&half rise=1 td=104.5n
+meas tran t_trip_dout trig v(xcore.xcolumns.xsense0.so) val=$&half rise=1 td=104.5n targ v(dout0) val=$&half rise=1 td=104.5n
+meas tran t_sae_fall when v(xcore.sae)=$&half fall=1 td=109n
+meas tran t_rwl_fall when v(xcore.rwl15)=$&half fall=1 td=109n
+meas tran t_pre_on when v(xcore.pre_n)=$&half fall=1 td=109n
 let sep_sae_rwl_ns = (t_rwl_fall - t_sae_fall)*1e9
 let sep_rwl_precharge_ns = (t_pre_on - t_rwl_fall)*1e9
 * write of word 0 in the second pass, DIN changes 1 ns after the edge
-meas tran t_wwl_fall td=119n find when v(xcore.wwl0)=0.5*v(vdd) fall=1
-meas tran t_wden_fall td=119n find when v(xcore.wden)=0.5*v(vdd) fall=1
-meas tran t_latch_open td=119n find when v(xcore.latch_n)=0.5*v(vdd) fall=1
+meas tran t_wwl_fall when v(xcore.wwl0)=$&half fall=1 td=119n
+meas tran t_wden_fall when v(xcore.wden)=$&half fall=1 td=119n
+meas tran t_latch_open when v(xcore.latch_n)=$&half fall=1 td=119n
 let sep_wwl_wden_ns = (t_wden_fall - t_wwl_fall)*1e9
 let sep_wwl_latch_ns = (t_latch_open - t_wwl_fall)*1e9
-let t_clk_rwl_ns = t_clk_rwl_ns*1e9
-let t_rwl_trip_ns = t_rwl_trip_ns*1e9
-let t_trip_dout_ns = t_trip_dout_ns*1e9
+let t_clk_rwl_ns = t_clk_rwl*1e9
+let t_rwl_trip_ns = t_rwl_trip*1e9
+let t_trip_dout_ns = t_trip_dout*1e9
 print t_clk_rwl_ns t_rwl_trip_ns t_trip_dout_ns sep_sae_rwl_ns sep_rwl_precharge_ns sep_wwl_wden_ns sep_wwl_latch_ns
 .endc

@@ -19,6 +19,11 @@ proc unique_word {word} {
 proc sequence {name} {
     set cycles {{reset} {reset} {idle}}
     switch -- $name {
+        sleep_entry {
+            # a write presented at the edge after SLEEP is sampled must be ignored
+            lappend cycles {write 3 0x1234} {idle} {sleep} {sleep_write 3 0xedcb} {sleep}
+            return $cycles
+        }
         read_write { set words {0 1 14 15} }
         read_write_all {
             set words {}
@@ -83,11 +88,15 @@ for {set k 0} {$k < $count} {incr k} {
     set level(src_rst_n) [expr {$op ne "reset"}]
     set level(src_en) [expr {$op in {read write}}]
     set level(src_we) [expr {$op eq "write"}]
-    set level(src_sleep) 0
-    if {$op in {read write}} {
+    set level(src_sleep) [string match sleep* $op]
+    if {$op eq "sleep_write"} {
+        set level(src_en) 1
+        set level(src_we) 1
+    }
+    if {$op in {read write sleep_write}} {
         for {set bit 0} {$bit < 4} {incr bit} { set level(src_a$bit) [expr {($word >> $bit) & 1}] }
     }
-    if {$op eq "write"} {
+    if {$op in {write sleep_write}} {
         for {set bit 0} {$bit < 16} {incr bit} { set level(src_din$bit) [expr {($data >> $bit) & 1}] }
     }
     foreach signal $signals {

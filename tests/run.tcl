@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# runs every tests/test_*.tcl; each calls check and expect_failure
+# runs every tests/test_*.tcl, which call check, run_tool, figures and near
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root

@@ -332,7 +332,7 @@ C {devices/lab_pin.sym} 1180 1800 0 0 {name=l158 lab=PREB}
 C {devices/lab_pin.sym} 1220 1830 0 1 {name=l159 lab=VSS}
 C {devices/lab_pin.sym} 1220 1800 0 1 {name=l160 lab=VSS}
 T {sense enable, falls with CLKL} -60 1920 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MPS1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MPS1 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -340,7 +340,8 @@ C {devices/lab_pin.sym} 20 1970 0 1 {name=l161 lab=VDD}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l162 lab=CLKL}
 C {devices/lab_pin.sym} 20 2030 0 1 {name=l163 lab=SAEB}
 C {devices/lab_pin.sym} 20 2000 0 1 {name=l164 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2000 0 0 {name=MPS2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {SAE must fall ahead of the word lines} 60 2010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2000 0 0 {name=MPS2 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -373,7 +374,7 @@ C {devices/lab_pin.sym} -20 2200 0 0 {name=l178 lab=SAEB}
 C {devices/lab_pin.sym} 20 2230 0 1 {name=l179 lab=SAE}
 C {devices/lab_pin.sym} 20 2200 0 1 {name=l180 lab=VDD}
 T {16 sense latches} 60 2210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=MNSD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=MNSD W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -1,0 +1,69 @@
+Vanrow sleep entry with the clock stopped low
+.include ../spice/vanrow_core.sp
+.include ../build/controller/controller.spice
+.include drivers.sp
+.include ../build/stim/sleep_entry.inc
+.include ../build/ic/core_checkerboard.ic
+
+* supplies: core, regulator, controller and bench drivers apart
+vdd vdd 0 {vdd}
+vddr vddr 0 {vdd}
+vddc vddc 0 {vdd}
+vddio vddio 0 {vdd}
+vref_source vref_source 0 {vref}
+rref vref_source vref 10k
+iref vddio iref 100n
+rref_shunt vddio iref 100meg
+
+xdrivers src_clk src_rst_n src_en src_we src_sleep src_a0 src_a1 src_a2 src_a3
++ src_din0 src_din1 src_din2 src_din3 src_din4 src_din5 src_din6 src_din7 src_din8 src_din9 src_din10 src_din11 src_din12 src_din13 src_din14 src_din15
++ clk rst_n en we sleep a0 a1 a2 a3
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ vddio 0 drivers
+
+xctrl clk rst_n en we sleep rden wren ret ready vddc 0 controller
+
+xcore clk a0 a1 a2 a3
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ vref iref rden wren ret vdd vddr 0 vanrow_core
+
+* retention load on the array supply
+iload xcore.vdda 0 {iload}
+
+xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vddio 0 dout_loads
+
+.control
+save vdd vddr vddc xcore.vdda xcore.pre_n xcore.rwl3 xcore.wwl3 vddr#branch vdd#branch
++ xcore.xarray_core.xarray.xr3c0.q xcore.xarray_core.xarray.xr3c1.q xcore.xarray_core.xarray.xr3c2.q xcore.xarray_core.xarray.xr3c3.q xcore.xarray_core.xarray.xr3c4.q xcore.xarray_core.xarray.xr3c5.q xcore.xarray_core.xarray.xr3c6.q xcore.xarray_core.xarray.xr3c7.q xcore.xarray_core.xarray.xr3c8.q xcore.xarray_core.xarray.xr3c9.q xcore.xarray_core.xarray.xr3c10.q xcore.xarray_core.xarray.xr3c11.q xcore.xarray_core.xarray.xr3c12.q xcore.xarray_core.xarray.xr3c13.q xcore.xarray_core.xarray.xr3c14.q xcore.xarray_core.xarray.xr3c15.q
+tran 50n 50u
+let sleep_start = 80n
+
+* array supply: settled and lowest after RET rises
+meas tran vdda_v avg v(xcore.vdda) from=49u to=50u
+meas tran vdda_min_v min v(xcore.vdda) from=sleep_start to=50u
+meas tran vdda_max_v max v(xcore.vdda) from=40u to=50u
+
+* sleep state: precharge off, word lines low
+meas tran pre_n_min_v min v(xcore.pre_n) from=sleep_start to=50u
+meas tran rwl_max_v max v(xcore.rwl3) from=sleep_start to=50u
+meas tran wwl_max_v max v(xcore.wwl3) from=sleep_start to=50u
+meas tran i_vdd_ua avg i(vdd) from=45u to=50u
+let i_vdd_ua = -i_vdd_ua*1e6
+let pre_n_share = pre_n_min_v/v(vdd)[0]
+
+* word 3 keeps 0x1234, the write presented after SLEEP was sampled is ignored
+let expected = 0*vector(16)
+let expected[2] = 1
+let expected[4] = 1
+let expected[5] = 1
+let expected[9] = 1
+let expected[12] = 1
+let held_errors = 0
+foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran bit_end find v(xcore.xarray_core.xarray.xr3c$column.q) at=49.9u
+  let stored = bit_end gt (vdda_v/2)
+  let held_errors = held_errors + (stored ne expected[$column])
+end
+print vdda_v vdda_min_v vdda_max_v pre_n_min_v pre_n_share rwl_max_v wwl_max_v i_vdd_ua held_errors
+.endc
