@@ -7,6 +7,11 @@ proc fail {message} {
     exit 1
 }
 
+# string is double also takes NaN, Inf, hex and exponents past the double range
+proc finite {value} {
+    expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] && abs($value) < 1e300}
+}
+
 proc load_expect {path} {
     if {![file readable $path]} { fail "no expected reads in $path" }
     set reads {}
@@ -19,7 +24,7 @@ proc load_expect {path} {
             stop {}
             read {
                 lassign $line - time word data
-                if {![string is double -strict $time] || ![string is integer -strict $word] || ![regexp {^[0-9a-fA-F]{4}$} $data]} {
+                if {![finite $time] || ![string is integer -strict $word] || ![regexp {^[0-9a-fA-F]{4}$} $data]} {
                     fail "bad read line in $path: $line"
                 }
                 lappend reads [list $time $word [expr {"0x$data"}]]
@@ -28,7 +33,7 @@ proc load_expect {path} {
         }
     }
     close $channel
-    if {![string is double -strict $period] || $period <= 0} { fail "no period in $path" }
+    if {![finite $period] || $period <= 0} { fail "no period in $path" }
     if {[llength $reads] == 0} { fail "no reads in $path" }
     return [list $period $reads]
 }
@@ -49,7 +54,7 @@ proc load_data {path} {
         if {[llength $values] == 0} continue
         if {[llength $values] != 19} { fail "short row in $path: $line" }
         foreach value $values {
-            if {![string is double -strict $value]} { fail "not a number in $path: $line" }
+            if {![finite $value]} { fail "not a finite number in $path: $line" }
         }
         lappend rows $values
     }
