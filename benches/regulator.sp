@@ -1,0 +1,76 @@
+regulator stability and output in sleep, Tian double injection at the pass-device gate
+
+.include ../spice/regulator.sp
+.include ../spice/array_core.sp
+.include ../build/ic/array_core.nodeset
+
+.param iload=1u
+
+* supplies and references
+vvdd vdd 0 {vdd}
+vvddr vddr 0 {vdd}
+vref vref_source 0 {vref}
+rref vref_source vref 10k
+vret ret_source 0 {vdd}
+rret ret_source ret 1k
+
+* bias current: 100 nA with 1 Gohm of output resistance
+iref vdd iref 100n
+riref vdd iref 1g
+
+* regulator, broken at the gate for the probe
+xreg vref iref ret vdda vddr 0 out gate regulator_open
+vprobe gate out dc 0 ac 0
+iprobe 0 out dc 0 ac 0
+
+iload vdda 0 {iload}
+
+* array in sleep: word lines low, precharge off, bitlines left floating
+xarray_core 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wbl0 wbl1 wbl2 wbl3 
++ wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblb0 wblb1 wblb2 wblb3 wblb4 
++ wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15 rbl0 rbl1 rbl2 rbl3 rbl4 
++ rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 vdd vdda vdd 0 array_core
+
+.control
+save v(vdda) v(gate) v(out) i(vprobe) @m.xreg.xpass.xmp.msky130_fd_pr__pfet_01v8[id]
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    save v(xarray_core.xarray.xr{$row}c{$column}.q) v(xarray_core.xarray.xr{$row}c{$column}.qb)
+  end
+end
+
+op
+let vout_v = v(vdda)
+let i_pass_ua = abs(@m.xreg.xpass.xmp.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let cell_split_min_v = 10
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let split = abs(v(xarray_core.xarray.xr{$row}c{$column}.q) - v(xarray_core.xarray.xr{$row}c{$column}.qb))
+    if split < cell_split_min_v
+      let cell_split_min_v = split
+    end
+  end
+end
+print vout_v i_pass_ua cell_split_min_v
+
+* voltage injection, then current injection
+alter @vprobe[acmag] = 1
+ac dec 20 10 1g
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 20 10 1g
+
+* Middlebrook's double-injection result, exact with Tian's two runs
+let tv = -ac1.v(out) / ac1.v(gate)
+let ip = -ac2.i(vprobe)
+let ti = (1 - ip) / ip
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let loop_mag = mag(loop)
+let loop_phase = 180 / pi * cph(loop)
+meas ac ugf_hz when loop_mag=1 fall=1
+meas ac phase_at_ugf find loop_phase at=ugf_hz
+let pm_deg = 180 + phase_at_ugf
+let dc_gain_db = db(loop_mag[0])
+print pm_deg dc_gain_db
+.endc
+.end
