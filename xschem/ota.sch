@@ -5,8 +5,9 @@ V {}
 S {}
 E {}
 T {mirror load} -420 -420 0 0 0.3 0.3 {}
-T {short and wide, so the diode drop leaves the pair saturated at 1.35 V (about 0.8 V at sf_cold)} -420 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=M3 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {L = 0.18 um: the diode drop (0.88 V at sf_cold) leaves the pair saturated at 1.35 V, and drain-induced
+barrier lowering at ff_hot stays near 1.4x over 0.8 V of Vsd, against 3.3x at 0.15 um} -420 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=M3 W=4 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -14,7 +15,7 @@ C {devices/lab_pin.sym} -180 -330 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -220 -300 0 0 {name=l2 lab=N1}
 C {devices/lab_pin.sym} -180 -270 0 1 {name=l3 lab=N1}
 C {devices/lab_pin.sym} -180 -300 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=M4 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=M4 W=4 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -23,7 +24,7 @@ C {devices/lab_pin.sym} 80 -300 0 0 {name=l6 lab=N1}
 C {devices/lab_pin.sym} 120 -270 0 1 {name=l7 lab=OUT}
 C {devices/lab_pin.sym} 120 -300 0 1 {name=l8 lab=VDD}
 T {input pair, weak inversion at 0.2 uA a side} -420 -220 0 0 0.3 0.3 {}
-T {W/L = 1 keeps Vgs near 0.65 V at ss_cold, so the tail and the lowest output sit low} -420 -190 0 0 0.2 0.2 {}
+T {W/L = 1 keeps Vgs near 0.73 V at ss_cold, so the tail and the lowest output sit low} -420 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=M1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -49,8 +50,8 @@ C {devices/lab_pin.sym} -30 20 0 1 {name=l17 lab=TAIL}
 C {devices/lab_pin.sym} -70 50 0 0 {name=l18 lab=EN}
 C {devices/lab_pin.sym} -30 80 0 1 {name=l19 lab=SW}
 C {devices/lab_pin.sym} -30 50 0 1 {name=l20 lab=VSS}
-T {tail source: four times the IREF diode (W=1 L=4), 0.4 uA} -420 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -50 200 0 0 {name=M6 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {tail source: four 1 um fingers, each the size of the IREF diode, 0.4 uA} -420 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -50 200 0 0 {name=M6 W=4 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

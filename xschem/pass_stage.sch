@@ -57,8 +57,8 @@ C {devices/lab_pin.sym} 120 70 0 1 {name=l22 lab=VDDA}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l23 lab=RET}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l24 lab=BS}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l25 lab=VSS}
-T {ten times the diode, 1 uA} 0 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 250 0 0 {name=MB W=10 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {ten 1 um fingers, each the size of the diode, 1 uA} 0 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 250 0 0 {name=MB W=10 L=4 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
