@@ -42,6 +42,7 @@ C {devices/lab_pin.sym} 80 -100 0 0 {name=l14 lab=INN}
 C {devices/lab_pin.sym} 120 -70 0 1 {name=l15 lab=TAIL}
 C {devices/lab_pin.sym} 120 -100 0 1 {name=l16 lab=VSS}
 T {tail switch} -420 10 0 0 0.3 0.3 {}
+T {minimum size, it passes only 0.4 uA} -420 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -50 50 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

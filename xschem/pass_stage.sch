@@ -40,6 +40,7 @@ C {devices/lab_pin.sym} 500 -130 0 1 {name=l15 lab=MZ}
 C {devices/lab_pin.sym} 500 -70 0 1 {name=l16 lab=GATE}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l17 lab=VSS}
 T {IREF diode, 100 nA} -420 20 0 0 0.3 0.3 {}
+T {L = 4 um for matching, the unit finger of the tail and bleeder mirrors} -420 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=MD W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -49,6 +50,7 @@ C {devices/lab_pin.sym} -220 100 0 0 {name=l19 lab=IREF}
 C {devices/lab_pin.sym} -180 130 0 1 {name=l20 lab=VSS}
 C {devices/lab_pin.sym} -180 100 0 1 {name=l21 lab=VSS}
 T {bleeder, enabled by RET} 0 20 0 0 0.3 0.3 {}
+T {switch at minimum size, 1 uA drops a few mV} 0 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MBE W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -67,6 +69,7 @@ C {devices/lab_pin.sym} 80 250 0 0 {name=l27 lab=IREF}
 C {devices/lab_pin.sym} 120 280 0 1 {name=l28 lab=VSS}
 C {devices/lab_pin.sym} 120 250 0 1 {name=l29 lab=VSS}
 T {RET inverter} -420 320 0 0 0.3 0.3 {}
+T {minimum size, it drives one gate} -420 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 400 0 0 {name=MIP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -84,6 +87,7 @@ C {devices/lab_pin.sym} -220 520 0 0 {name=l35 lab=RET}
 C {devices/lab_pin.sym} -180 550 0 1 {name=l36 lab=VSS}
 C {devices/lab_pin.sym} -180 520 0 1 {name=l37 lab=VSS}
 T {gate pull-down: pass device fully on while RET is low} 0 340 0 0 0.3 0.3 {}
+T {minimum size, the OTA is off and nothing fights it} 0 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 450 0 0 {name=MPD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

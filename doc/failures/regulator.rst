@@ -1,0 +1,29 @@
+Regulator design failures
+=========================
+
+Pass device leakage at ff_hot
+-----------------------------
+
+The first pass device was 100 um wide at 0.15 um. In a first run of the regulator with a plain current load in place of the array, VDDA rose to 1.23 V at ff_hot and 10 nA with the gate at VDDR, and the phase-margin measure found no unity crossing.
+
+Cause: pfet_01v8 has a steep threshold roll-off near minimum length. At 0.15 um and ff_hot the device leaked more with zero gate drive than the 1 uA bleeder could sink.
+
+Fix: the pass device was made 160 um wide at 0.18 um. Its off current at ff_hot is then tens of nA, and it still carries more than twice 20 uA plus the bleeder at ss_cold and sf_cold with the gate at the OTA's lowest output.
+
+Mirror load at minimum length
+-----------------------------
+
+With the mirror load at 0.15 um, the loop gain at ff_hot was 39 dB and VDDA fell to 0.976 V at 20 uA. With VDDA held at 0.93 V the OTA output could not fall below 1.2 V at ff_hot.
+
+Cause: drain-induced barrier lowering. At ff_hot a 0.15 um PMOS carries about 3.3 times the current at 0.8 V of drain voltage that it carries as a diode, so the mirror output fights the input pair and the gain collapses.
+
+Fix: the mirror devices were lengthened to 0.18 um, where the ratio is about 1.4 and the diode drop still leaves the pair saturated at sf_cold. VDDA at ff_hot and 20 uA became 0.997 V and the loop gain 47.6 dB.
+
+Bias mirror ratios
+------------------
+
+With a single 4 um tail device and a single 10 um bleeder device against the 1 um IREF diode, the tail carried 0.48 uA and the bleeder 1.29 uA at ff_hot (1.50 uA at tt). The regulator's own current at ff_hot was 1.87 uA, above its 1.6 uA budget.
+
+Cause: the narrow-width threshold shift of the 1 um diode, which weak inversion turns into a large current ratio error.
+
+Fix: the tail and bleeder devices were split into fingers of the diode's own 1 um width. The tail now carries 0.385 uA and the bleeder 0.99 uA at ff_hot, 1.47 uA with IREF.
