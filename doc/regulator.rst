@@ -27,7 +27,7 @@ In ``regulator`` the OTA's EN is RET, its IBN is the IREF net (diode-connected i
 Design
 ------
 
-The load spans 10 nA to 20 uA, so the output pole moves over three decades. The loop is Miller compensated with 3 pF from VDDA to the gate through a nulling resistor. The dominant pole is at the gate and the unity-gain frequency is about gm(OTA)/Cc, near 200 kHz. A 1 uA bleeder on VDDA keeps the pass device's transconductance, and so the output pole, well above that frequency at the lightest load. The nulling resistor is larger than 1/gm of the pass device at 1 uA, which keeps the compensation zero in the left half plane at every load.
+The load spans 10 nA to 20 uA, so the output pole moves over three decades. The loop is Miller compensated with 3 pF from VDDA to the gate through a nulling resistor. The dominant pole is at the gate and the unity-gain frequency is about gm(OTA)/Cc, near 200 kHz. A 1 uA bleeder on VDDA keeps the pass device's transconductance, and so the output pole, well above that frequency at the lightest load. The nulling resistor is about 1/gm of the pass device at the bleeder current. The compensation zero is therefore in the left half plane at every load except the lightest at the hot corners, where it is in the right half plane but above 5 MHz, far beyond the unity-gain frequency.
 
 The OTA works in weak inversion on a 0.4 uA tail. The mirror load uses 0.18 um PMOS devices because the long-channel PMOS threshold of pfet_01v8 leaves too little headroom for the input pair at 1.35 V and -40 C. At 0.18 um the diode drop is about 0.88 V at sf_cold, and the mirror error from drain-induced barrier lowering at ff_hot stays near 1.4 over 0.8 V of drain voltage.
 

@@ -33,8 +33,8 @@ C {devices/lab_pin.sym} 300 -70 0 1 {name=l12 lab=VDDA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -100 0 0 {name=CC2 model=cap_mim_m3_1 W=27.5 L=27.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -130 0 1 {name=l13 lab=MZ}
 C {devices/lab_pin.sym} 400 -70 0 1 {name=l14 lab=VDDA}
-T {nulling resistor, about 39 kohm: above 1/gm of the pass device at the lightest load,} 280 0 0 0 0.2 0.2 {}
-T {so the zero stays in the left half plane from 10 nA to 20 uA} 280 20 0 0 0.2 0.2 {}
+T {nulling resistor, about 39 kohm: near 1/gm of the pass device at the bleeder current,} 280 0 0 0 0.2 0.2 {}
+T {so the zero is in the left half plane or above 5 MHz from 10 nA to 20 uA} 280 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 -100 0 0 {name=RZ L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 -130 0 1 {name=l15 lab=MZ}
 C {devices/lab_pin.sym} 500 -70 0 1 {name=l16 lab=GATE}
