@@ -14,7 +14,7 @@ vref_source vref_source 0 {vref}
 rref vref_source vref 10k
 iref vddio iref_source 100n
 rref_shunt vddio iref_source 100meg
-iref_meter iref_source iref 0
+viref_meter iref_source iref 0
 
 xdrivers src_clk src_rst_n src_en src_we src_sleep src_a0 src_a1 src_a2 src_a3
 + src_din0 src_din1 src_din2 src_din3 src_din4 src_din5 src_din6 src_din7 src_din8 src_din9 src_din10 src_din11 src_din12 src_din13 src_din14 src_din15
@@ -32,13 +32,13 @@ xcore clk a0 a1 a2 a3
 xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vddio 0 dout_loads
 
 .control
-save vdd vddr vddc xcore.vdda vddr#branch vdd#branch iref_meter#branch
+save vdd vddr vddc xcore.vdda vddr#branch vdd#branch viref_meter#branch
 tran 50n 20u
 meas tran vdda_v avg v(xcore.vdda) from=19u to=20u
-meas tran i_vddr_ua avg i(vddr) from=19u to=20u
-meas tran i_iref_ua avg i(iref_meter) from=19u to=20u
-meas tran i_vdd_ua avg i(vdd) from=19u to=20u
-let i_ret_ua = (-i_vddr_ua + i_iref_ua)*1e6
-let i_vdd_ua = -i_vdd_ua*1e6
+meas tran i_vddr avg i(vddr) from=19u to=20u
+meas tran i_iref avg i(viref_meter) from=19u to=20u
+meas tran i_vdd avg i(vdd) from=19u to=20u
+let i_ret_ua = (-i_vddr + i_iref)*1e6
+let i_vdd_ua = -i_vdd*1e6
 print vdda_v i_ret_ua i_vdd_ua
 .endc

@@ -48,8 +48,8 @@ meas tran vdda_max_v max v(xcore.vdda) from=40u to=50u
 meas tran pre_n_min_v min v(xcore.pre_n) from=sleep_start to=50u
 meas tran rwl_max_v max v(xcore.rwl3) from=sleep_start to=50u
 meas tran wwl_max_v max v(xcore.wwl3) from=sleep_start to=50u
-meas tran i_vdd_ua avg i(vdd) from=45u to=50u
-let i_vdd_ua = -i_vdd_ua*1e6
+meas tran i_vdd avg i(vdd) from=45u to=50u
+let i_vdd_ua = -i_vdd*1e6
 let pre_n_share = pre_n_min_v/v(vdd)[0]
 
 * word 3 keeps 0x1234, the write presented after SLEEP was sampled is ignored
@@ -60,10 +60,37 @@ let expected[5] = 1
 let expected[9] = 1
 let expected[12] = 1
 let held_errors = 0
-foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran bit_end find v(xcore.xarray_core.xarray.xr3c$column.q) at=49.9u
-  let stored = bit_end gt (vdda_v/2)
-  let held_errors = held_errors + (stored ne expected[$column])
-end
+meas tran bit0 find v(xcore.xarray_core.xarray.xr3c0.q) at=49.9u
+meas tran bit1 find v(xcore.xarray_core.xarray.xr3c1.q) at=49.9u
+meas tran bit2 find v(xcore.xarray_core.xarray.xr3c2.q) at=49.9u
+meas tran bit3 find v(xcore.xarray_core.xarray.xr3c3.q) at=49.9u
+meas tran bit4 find v(xcore.xarray_core.xarray.xr3c4.q) at=49.9u
+meas tran bit5 find v(xcore.xarray_core.xarray.xr3c5.q) at=49.9u
+meas tran bit6 find v(xcore.xarray_core.xarray.xr3c6.q) at=49.9u
+meas tran bit7 find v(xcore.xarray_core.xarray.xr3c7.q) at=49.9u
+meas tran bit8 find v(xcore.xarray_core.xarray.xr3c8.q) at=49.9u
+meas tran bit9 find v(xcore.xarray_core.xarray.xr3c9.q) at=49.9u
+meas tran bit10 find v(xcore.xarray_core.xarray.xr3c10.q) at=49.9u
+meas tran bit11 find v(xcore.xarray_core.xarray.xr3c11.q) at=49.9u
+meas tran bit12 find v(xcore.xarray_core.xarray.xr3c12.q) at=49.9u
+meas tran bit13 find v(xcore.xarray_core.xarray.xr3c13.q) at=49.9u
+meas tran bit14 find v(xcore.xarray_core.xarray.xr3c14.q) at=49.9u
+meas tran bit15 find v(xcore.xarray_core.xarray.xr3c15.q) at=49.9u
+let held_errors = held_errors + ((bit0 gt vdda_v/2) ne expected[0])
+let held_errors = held_errors + ((bit1 gt vdda_v/2) ne expected[1])
+let held_errors = held_errors + ((bit2 gt vdda_v/2) ne expected[2])
+let held_errors = held_errors + ((bit3 gt vdda_v/2) ne expected[3])
+let held_errors = held_errors + ((bit4 gt vdda_v/2) ne expected[4])
+let held_errors = held_errors + ((bit5 gt vdda_v/2) ne expected[5])
+let held_errors = held_errors + ((bit6 gt vdda_v/2) ne expected[6])
+let held_errors = held_errors + ((bit7 gt vdda_v/2) ne expected[7])
+let held_errors = held_errors + ((bit8 gt vdda_v/2) ne expected[8])
+let held_errors = held_errors + ((bit9 gt vdda_v/2) ne expected[9])
+let held_errors = held_errors + ((bit10 gt vdda_v/2) ne expected[10])
+let held_errors = held_errors + ((bit11 gt vdda_v/2) ne expected[11])
+let held_errors = held_errors + ((bit12 gt vdda_v/2) ne expected[12])
+let held_errors = held_errors + ((bit13 gt vdda_v/2) ne expected[13])
+let held_errors = held_errors + ((bit14 gt vdda_v/2) ne expected[14])
+let held_errors = held_errors + ((bit15 gt vdda_v/2) ne expected[15])
 print vdda_v vdda_min_v vdda_max_v pre_n_min_v pre_n_share rwl_max_v wwl_max_v i_vdd_ua held_errors
 .endc

@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the
+specification and the plan, and who worked concrete cases through it by hand.
+A second review of the plan and the specification followed, also without
+simulation. Each case that held for the plan is listed below with its fix and
+the bench and figure that now cover it. Values are from the schematic, in the
+runs named in the last column (``signoff sim signoff/vanrow.toml BENCH
+--corner CORNER``).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - Case
+     - Failing case in the plan
+     - Severity
+     - Fix
+     - Covered by, and today's value
+   * - R1
+     - A read at ss_cold through a synthesized controller and kit clock
+       gates took 3.2 ns from CLK to RWL and 5.15 ns in all, over the 5 ns
+       row.
+     - high
+     - The word-line edge is made in the core from the CLK pin: a local
+       clock buffer and the row driver's NAND3 of row select, the enable
+       level and CLKL.
+     - read_write at ss_cold: t_access_ns 2.30 ns, with CLK to RWL
+       1.09 ns, RWL to trip 0.57 ns and trip to DOUT 0.63 ns
+   * - R2
+     - The address through kit latches and port buffers settled 2.3 ns
+       after CLK rose, so the old row's RWL stayed on and discharged its
+       bitlines.
+     - high
+     - Address and data latches are custom cells, transparent while CLKL
+       and LATCH_N are low.
+     - read_write at ss_cold and ff_hot with ADDR and DIN changed 1 ns after
+       the edge: errors 0 of 128 at both corners
+   * - R3
+     - The DIN latch reopened while WDEN and WWL were still high, and at
+       ss_cold PRE_N fell ahead of the read word line.
+     - high
+     - A replica row times the falling edge: SAE falls with CLKL, then the
+       word lines, then REPLICA reopens the latches, drops WDEN and turns
+       the precharge on. The timing block holds the enables in its own
+       latches until then.
+     - read_write at every corner, project rows on the separations: SAE to
+       RWL 0.040 ns, RWL to precharge 0.259 ns, WWL to WDEN 0.306 ns,
+       WWL to latch 0.184 ns (smallest over the five corners, all at ff_hot)
+   * - R4
+     - At sleep entry with 10 nA of load, VDDA fell through the bleeder
+       with the pass device cut off and undershot to 0.75 to 0.88 V.
+     - high
+     - Miller capacitor of 3.07 pF, above the 2 pF that keeps the gate
+       following VDDA down.
+     - sleep_entry with iload = 10n: vdda_min_v 0.979 V (tt), 0.977 V (ss_cold), 0.979 V
+       (sf_cold)
+   * - R5
+     - From a DC operating point the 256 symmetric cells converged to
+       Q = QB, drew crowbar current and falsified the light-load points.
+     - high
+     - Every bench that holds data starts the array from .ic or .nodeset
+       lines written by the array generator.
+     - regulator, project row regulator_cells_split: smallest
+       abs(V(Q) - V(QB)) 0.992 V (equal to VDDA in every run), pass-device current at 10 nA
+       0.88 to 1.15 uA over the corners
+   * - R6
+     - The sleep bench as planned would have run 20,000 clock cycles, about
+       48 hours a run.
+     - medium
+     - The clock stops low two cycles after SLEEP is sampled, sleep runs
+       last 50 us and retention runs 20 us.
+     - a sleep_entry run takes about 3 minutes of CPU; the CPU table is in the
+       bench notes
+   * - R7
+     - Retention measured on the macro pin mixed the controller and every
+       periphery device into the array and regulator current.
+     - medium
+     - Benches instantiate vanrow_core and the controller side by side with
+       separate VDD, VDDR and controller supplies.
+     - retention at ff_hot: i_ret_ua 1.87 uA, with I(VDD) 37.9 uA printed apart
+   * - R8
+     - A kit clock gate held the precharge on in sleep with the clock
+       stopped low.
+     - medium
+     - RET forces PRE_N high in the timing block.
+     - sleep_entry, project row sleep_precharge_off: lowest PRE_N over VDD
+       1.00 at tt, ss_cold, sf_cold (10 nA) and ff_hot (20 uA)
+   * - R9
+     - An access sampled with SLEEP and a clock stopped high left a word
+       line high in sleep, and a reset with CLK high left kit clock gates
+       unknown.
+     - medium
+     - RET holds CLKL low, so every word line stays low. The clock may stop
+       only low. Reset clears the enable latches whatever CLK does.
+     - sleep_entry, project rows on the highest RWL and WWL in sleep
+       (below 1 uV in the same runs); the controller's RTL testbench resets with CLK high and low
+       and fails on any unknown output
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - Case
+     - Failing case in the plan
+     - Severity
+     - Fix
+     - Covered by, and today's value
+   * - 1
+     - At a low clock rate the read bitline floats for a whole high phase
+       (15 us at 32 kHz), and leakage of the 15 unselected cells could pull
+       it down and flip DOUT.
+     - medium
+     - A weak PMOS keeper in each sense column, driven by the skewed
+       inverter. Note that without the keeper the precharge device's own
+       off current held RBL up in these runs, so the case did not fail on
+       this design, and the keeper holds it by design rather than by a
+       balance of leakage.
+     - read_hold at ff_hot and fs_hot, 15 us high phase, project row
+       read_hold_errors: errors 0, lowest RBL 1.924 V at ff_hot (VDD 1.95 V) and 1.332 V at fs_hot
+       (VDD 1.35 V)
+   * - 2
+     - A decoder that ignored A[3:1] passed both checkerboard rows, because
+       a checkerboard repeats every two words.
+     - high
+     - read_write_all also writes a distinct value to each of the 16 words
+       and reads them all after the last write; the errors count in
+       rw_all_words_errors.
+     - read_write_all at tt: errors 0 of 768 bits
+   * - 3
+     - An access presented at the edge where RET rises could be accepted and
+       then cut off, with READY still high.
+     - medium
+     - READY falls at the edge that samples SLEEP high, and the enable
+       latches are blocked from then on.
+     - the controller's RTL testbench (a write at the next edge is ignored);
+       sleep_entry, project row sleep_write_ignored: bits changed 0 at the four runs above

@@ -35,7 +35,32 @@ not for read stability. The macro reads in 5 ns at the slow corner, 1.35 V and
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistors with junction areas and
+estimated wire loads, no layout yet), from `signoff sim signoff/vanrow.toml
+BENCH --corner CORNER` on the bench named. The macro benches simulate the core
+and the controller's gate netlist at transistor level, side by side, with
+inputs through kit buffers and each DOUT loaded by a kit buffer input and 20 fF.
+
+| Row | Limit | Figure | Worst corner | Bench |
+|---|---|---|---|---|
+| Read access, clock to data | at most 5 ns (stretch 3.5 ns) | 2.30 ns | ss_cold | read_write |
+| Read energy per access | at most 8 pJ | 3.76 pJ | tt | read_write |
+| Words 0, 1, 14, 15, checkerboard and inverse | 0 errors in 128 bits | 0 errors at every corner | all five | read_write |
+| All 16 words, checkerboard, inverse and a distinct value each | 0 errors in 512 bits | 0 errors in 768 bits | tt | read_write_all |
+| Hold noise margin at 0.93 V, mean - 3 sigma of 50 | at least 100 mV | 194 mV | sf_cold | hold_snm |
+| Hold noise margin at 0.85 V (stretch) | above 0 mV | 163 mV | sf_cold | hold_snm |
+| Write margin, mean - 3 sigma of 50 | at least 150 mV | 271 mV | ss_cold | write_margin |
+| Retention current, array and regulator | at most 20 uA | 1.87 uA | ff_hot | retention |
+| Regulator output, 10 nA to 20 uA | 0.93 to 1.07 V | 0.9915 to 1.0105 V | sf_cold, ff_hot | regulator |
+| Regulator phase margin, Tian injection | at least 45 deg | 61.7 deg | sf_cold, 10 nA | regulator |
+| Lowest array supply after sleep entry | at least 0.93 V | 0.977 V | ss_cold, 10 nA | sleep_entry |
+| Controller setup and hold slack, 100 MHz, 5% derate | at least 0 ns | 0.000 and 0.123 ns | slow and fast libraries | ctrl_flow |
+
+The model's agreement with the transistors and the controller's bench around
+the model are not built yet, and stand in `signoff/pending` with the drawn
+array and the remaining planted faults. The bit cell, the core, the regulator
+and the controller each have a reference section under `doc/`, beside the
+design review and the notes on design failures.
 
 ## Building and testing
 
