@@ -164,7 +164,7 @@ Layout flow
 stock OpenROAD flow for sky130hd (``flow/config.mk``) and prints the worst
 setup slack, the worst hold slack and the violation count from the flow's own
 reports. The flow times the slow library (ss, 1.35 V, -40 C) and the fast one
-(ff, 1.95 V, -40 C) in one session. The constraints (``flow/constraint.sdc``)
+(ff, 1.95 V, -40 C) in one run. The constraints (``flow/constraint.sdc``)
 are a 100 MHz clock, 5% early and late derates on cells and nets, inputs that
 settle 4 ns before the rising edge and hold for 1.5 ns after it, and outputs
 that must be settled by the next rising edge into 50 fF. No port buffers are

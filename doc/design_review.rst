@@ -57,8 +57,7 @@ First review
      - high
      - Miller capacitor of 3.07 pF, above the 2 pF that keeps the gate
        following VDDA down.
-     - sleep_entry with iload = 10n: vdda_min_v 0.979 V (tt), 0.977 V (ss_cold), 0.979 V
-       (sf_cold)
+     - sleep_entry with iload = 10n: vdda_min_v 0.977 V (ss_cold) and 0.980 V (sf_cold)
    * - R5
      - From a DC operating point the 256 symmetric cells converged to
        Q = QB, drew crowbar current and falsified the light-load points.
@@ -82,14 +81,14 @@ First review
      - medium
      - Benches instantiate vanrow_core and the controller side by side with
        separate VDD, VDDR and controller supplies.
-     - retention at ff_hot: i_ret_ua 1.87 uA, with I(VDD) 37.9 uA printed apart
+     - retention at ff_hot: i_ret_ua 1.88 uA, with I(VDD) 34.9 uA printed apart
    * - R8
      - A kit clock gate held the precharge on in sleep with the clock
        stopped low.
      - medium
      - RET forces PRE_N high in the timing block.
      - sleep_entry, project row sleep_precharge_off: lowest PRE_N over VDD
-       1.00 at tt, ss_cold, sf_cold (10 nA) and ff_hot (20 uA)
+       1.00 at every corner and load
    * - R9
      - An access sampled with SLEEP and a clock stopped high left a word
        line high in sleep, and a reset with CLK high left kit clock gates
@@ -98,7 +97,7 @@ First review
      - RET holds CLKL low, so every word line stays low. The clock may stop
        only low. Reset clears the enable latches whatever CLK does.
      - sleep_entry, project rows on the highest RWL and WWL in sleep
-       (below 1 uV in the same runs); the controller's RTL testbench resets with CLK high and low
+       (at most 0.34 mV, ff_hot); the controller's RTL testbench resets with CLK high and low
        and fails on any unknown output
 
 Second review
@@ -141,4 +140,4 @@ Second review
      - READY falls at the edge that samples SLEEP high, and the enable
        latches are blocked from then on.
      - the controller's RTL testbench (a write at the next edge is ignored);
-       sleep_entry, project row sleep_write_ignored: bits changed 0 at the four runs above
+       sleep_entry, project row sleep_write_ignored: bits changed 0 at every corner and load

@@ -48,6 +48,12 @@ The pass device is sized at ss_cold, where the OTA output reaches its lowest lev
    * - M5
      - W 1 um, L 0.15 um
      - tail switch, gate EN
+   * - MH
+     - W 2 um, L 0.15 um
+     - supply header of the mirror, off while EN is low
+   * - MEP, MEN
+     - W 0.42 um, L 0.15 um
+     - inverter for the header
    * - M6
      - W 4 um (four fingers), L 4 um
      - tail source, 0.4 uA from IBN
@@ -105,7 +111,7 @@ cell_split_min_v must stay above 0.8 V. A smaller value means that the operating
 Results
 -------
 
-The table is from the schematic, made by ``signoff sim signoff/vanrow.toml regulator --corner CORNER -j 2 --out build/signoff-regulator`` for each of the five corners. The specification's limits are 0.93 V to 1.07 V and 45 degrees.
+The table is from the schematic, made by ``signoff sim signoff/vanrow.toml regulator --corner CORNER`` for each of the five corners, after the supply header was added to the OTA. The specification's limits are 0.93 V to 1.07 V and 45 degrees.
 
 .. list-table:: Regulator results, schematic
    :header-rows: 1
@@ -193,7 +199,7 @@ The table is from the schematic, made by ``signoff sim signoff/vanrow.toml regul
    * - sf_cold
      - 10n
      - 1.004
-     - 61.7
+     - 61.8
      - 0.88
      - 1.004
      - 190
@@ -239,7 +245,7 @@ The table is from the schematic, made by ``signoff sim signoff/vanrow.toml regul
      - 189
      - 50.6
 
-The lowest phase margin is 61.7 degrees (sf_cold, 10 nA), above the 55 degree design target. The largest VDDA error is 10.5 mV (ff_hot, 10 nA). At 10 nA the pass-device current is the bleeder plus the array's leakage, which is small at every corner. The error figures contain no random offset, because this testbench runs without mismatch.
+The lowest phase margin is 61.8 degrees (sf_cold, 10 nA), above the 55 degree design target. The largest VDDA error is 10.5 mV (ff_hot, 10 nA). At 10 nA the pass-device current is the bleeder plus the array's leakage, which is small at every corner. The error figures contain no random offset, because this testbench runs without mismatch.
 
 One run (one corner and one load) takes about 28 s of CPU time on one ngspice thread, most of it in the operating point of the 256 cells. The row's 15 runs take about 7 CPU-minutes.
 

@@ -35,7 +35,7 @@ proc number {found key path} {
     return $value
 }
 
-# the flow loads both corners in one session, so its worst slack covers both
+# the flow loads both corners at once, so its worst slack covers both
 proc report {work} {
     set logs $work/logs/sky130hd/controller/base
     set final [metrics $logs/6_report.json]

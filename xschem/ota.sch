@@ -11,7 +11,7 @@ C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=M3 W=4 L=0.18 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -180 -330 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} -180 -330 0 1 {name=l1 lab=VH}
 C {devices/lab_pin.sym} -220 -300 0 0 {name=l2 lab=N1}
 C {devices/lab_pin.sym} -180 -270 0 1 {name=l3 lab=N1}
 C {devices/lab_pin.sym} -180 -300 0 1 {name=l4 lab=VDD}
@@ -19,7 +19,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=M4 W=4 L=0.18 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 -330 0 1 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} 120 -330 0 1 {name=l5 lab=VH}
 C {devices/lab_pin.sym} 80 -300 0 0 {name=l6 lab=N1}
 C {devices/lab_pin.sym} 120 -270 0 1 {name=l7 lab=OUT}
 C {devices/lab_pin.sym} 120 -300 0 1 {name=l8 lab=VDD}
@@ -60,6 +60,34 @@ C {devices/lab_pin.sym} -30 170 0 1 {name=l21 lab=SW}
 C {devices/lab_pin.sym} -70 200 0 0 {name=l22 lab=IBN}
 C {devices/lab_pin.sym} -30 230 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} -30 200 0 1 {name=l24 lab=VSS}
+T {supply switch} 300 -420 0 0 0.3 0.3 {}
+T {with EN low the pair and mirror still conduct from VDD into the held-down output, so the mirror is fed through a header} 300 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MH W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 -330 0 1 {name=l101 lab=VDD}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l102 lab=ENB}
+C {devices/lab_pin.sym} 420 -270 0 1 {name=l103 lab=VH}
+C {devices/lab_pin.sym} 420 -300 0 1 {name=l104 lab=VDD}
+T {wide, drops under 10 mV at 0.4 uA} 460 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MEP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 -130 0 1 {name=l105 lab=VDD}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l106 lab=EN}
+C {devices/lab_pin.sym} 420 -70 0 1 {name=l107 lab=ENB}
+C {devices/lab_pin.sym} 420 -100 0 1 {name=l108 lab=VDD}
+T {minimum inverter} 460 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=MEN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 20 0 1 {name=l109 lab=ENB}
+C {devices/lab_pin.sym} 380 50 0 0 {name=l110 lab=EN}
+C {devices/lab_pin.sym} 420 80 0 1 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 420 50 0 1 {name=l112 lab=VSS}
 C {devices/ipin.sym} -600 -300 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -600 -270 0 0 {name=p2 lab=INN}
 C {devices/opin.sym} -600 -240 0 0 {name=p3 lab=OUT}

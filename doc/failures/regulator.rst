@@ -27,3 +27,12 @@ With a single 4 um tail device and a single 10 um bleeder device against the 1 u
 Cause: the narrow-width threshold shift of the 1 um diode, which weak inversion turns into a large current ratio error.
 
 Fix: the tail and bleeder devices were split into fingers of the diode's own 1 um width. The tail now carries 0.385 uA and the bleeder 0.99 uA at ff_hot, 1.47 uA with IREF.
+
+Active-mode current through the disabled OTA
+--------------------------------------------
+
+The first macro run with the regulator in place drew 75 uW more at typical than the same run with a plain pass device, before the first clock edge and in idle cycles alike, and the read energy at tt rose from 3.76 to 4.51 pJ. An operating point of the regulator alone with RET low gave 43.6 uA from VDDR at tt.
+
+Cause: with RET low the tail switch is off, but the pull-down holds the OTA output at VSS while VDDA (1.8 V) and VREF (1.0 V) keep both input devices on. Current flowed from VDD through the diode M3, the input device M1, the tail node and M2 into the held-down output, and through M4 as well.
+
+Fix: the mirror is fed through a PMOS header (MH) that a small inverter turns off while EN is low. The regulator alone now draws about 0.1 uA with RET low.

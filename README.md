@@ -50,9 +50,9 @@ inputs through kit buffers and each DOUT loaded by a kit buffer input and 20 fF.
 | Hold noise margin at 0.93 V, mean - 3 sigma of 50 | at least 100 mV | 194 mV | sf_cold | hold_snm |
 | Hold noise margin at 0.85 V (stretch) | above 0 mV | 163 mV | sf_cold | hold_snm |
 | Write margin, mean - 3 sigma of 50 | at least 150 mV | 271 mV | ss_cold | write_margin |
-| Retention current, array and regulator | at most 20 uA | 1.87 uA | ff_hot | retention |
-| Regulator output, 10 nA to 20 uA | 0.93 to 1.07 V | 0.9915 to 1.0105 V | sf_cold, ff_hot | regulator |
-| Regulator phase margin, Tian injection | at least 45 deg | 61.7 deg | sf_cold, 10 nA | regulator |
+| Retention current, array and regulator | at most 20 uA | 1.88 uA | ff_hot | retention |
+| Regulator output, 10 nA to 20 uA | 0.93 to 1.07 V | 0.9916 to 1.0106 V | sf_cold, ff_hot | regulator |
+| Regulator phase margin, Tian injection | at least 45 deg | 61.8 deg | sf_cold, 10 nA | regulator |
 | Lowest array supply after sleep entry | at least 0.93 V | 0.977 V | ss_cold, 10 nA | sleep_entry |
 | Controller setup and hold slack, 100 MHz, 5% derate | at least 0 ns | 0.000 and 0.123 ns | slow and fast libraries | ctrl_flow |
 
