@@ -22,6 +22,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=G1}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=LATCH_N}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 lab=G}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD}
+T {second of the series pair} 460 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MNG1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -39,6 +40,7 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=G}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=LATCH_N}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
+T {minimum} 1260 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPGB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -47,6 +49,7 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=G}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=GB}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l20 lab=VDD}
+T {twice the pull-down, equal edges} 60 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MNGB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -55,6 +58,7 @@ C {devices/lab_pin.sym} 420 170 0 1 {name=l21 lab=GB}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l22 lab=G}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l24 lab=VSS}
+T {minimum} 460 210 0 0 0.2 0.2 {}
 T {input transmission gate} 740 120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MNI W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -73,6 +77,7 @@ C {devices/lab_pin.sym} 1220 170 0 1 {name=l29 lab=D}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l30 lab=GB}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l31 lab=X}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l32 lab=VDD}
+T {minimum, passes the high level} 1260 210 0 0 0.2 0.2 {}
 T {storage and outputs} -60 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPX W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -82,6 +87,7 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l34 lab=X}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l35 lab=QB}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l36 lab=VDD}
+T {twice the pull-down, equal edges} 60 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MNX W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -90,6 +96,7 @@ C {devices/lab_pin.sym} 420 370 0 1 {name=l37 lab=QB}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l38 lab=X}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l40 lab=VSS}
+T {minimum} 460 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MPQ W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -107,6 +114,7 @@ C {devices/lab_pin.sym} 1220 370 0 1 {name=l45 lab=Q}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l46 lab=QB}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l48 lab=VSS}
+T {half the pull-up} 1260 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNF W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -124,6 +132,7 @@ C {devices/lab_pin.sym} 420 570 0 1 {name=l53 lab=Q}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l54 lab=G}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l55 lab=X}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l56 lab=VDD}
+T {minimum} 460 610 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=D}
 C {devices/ipin.sym} -400 30 0 0 {name=p2 lab=LATCH_N}
 C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=CLKL}

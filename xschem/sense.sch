@@ -41,6 +41,7 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=SAE}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=SAEB}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=VDD}
+T {minimum, drives two gates} 1260 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNE W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -49,6 +50,7 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=SAEB}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=SAE}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l20 lab=VSS}
+T {minimum} 60 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MNI W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -57,6 +59,7 @@ C {devices/lab_pin.sym} 420 170 0 1 {name=l21 lab=X}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l22 lab=SAE}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l23 lab=SO}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l24 lab=VSS}
+T {minimum, the latch node is small} 460 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MPI W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -65,6 +68,7 @@ C {devices/lab_pin.sym} 820 170 0 1 {name=l25 lab=SO}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l26 lab=SAEB}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l27 lab=X}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l28 lab=VDD}
+T {as MNI} 860 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MPX W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -73,6 +77,7 @@ C {devices/lab_pin.sym} 1220 170 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l30 lab=X}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l31 lab=XB}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l32 lab=VDD}
+T {twice the pull-down, equal edges} 1260 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MNX W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -81,6 +86,7 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l33 lab=XB}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l34 lab=X}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l36 lab=VSS}
+T {minimum} 60 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MPO W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -98,6 +104,7 @@ C {devices/lab_pin.sym} 820 370 0 1 {name=l41 lab=DOUT}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l42 lab=XB}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l44 lab=VSS}
+T {half the pull-up} 860 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MNF W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -106,6 +113,7 @@ C {devices/lab_pin.sym} 1220 370 0 1 {name=l45 lab=X}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l46 lab=SAEB}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l47 lab=DOUT}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l48 lab=VSS}
+T {minimum feedback} 1260 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPF W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -114,6 +122,7 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=DOUT}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=SAE}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=X}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=VDD}
+T {as MNF} 60 610 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=RBL}
 C {devices/ipin.sym} -400 30 0 0 {name=p2 lab=SAE}
 C {devices/opin.sym} -400 60 0 0 {name=p3 lab=DOUT}

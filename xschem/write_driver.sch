@@ -13,6 +13,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=CLKL}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=G1}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
+T {series pair, twice the nmos width} 60 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPG2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -21,6 +22,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=G1}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=LATCH_N}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 lab=G}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD}
+T {as MPG1} 460 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MNG1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -29,6 +31,7 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=G}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=CLKL}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
+T {minimum} 860 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNG2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -37,6 +40,7 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=G}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=LATCH_N}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
+T {minimum} 1260 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPGB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -45,6 +49,7 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=G}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=GB}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l20 lab=VDD}
+T {twice the pull-down} 60 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MNGB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -53,6 +58,7 @@ C {devices/lab_pin.sym} 420 170 0 1 {name=l21 lab=GB}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l22 lab=G}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l24 lab=VSS}
+T {minimum} 460 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MNI W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -61,6 +67,7 @@ C {devices/lab_pin.sym} 820 170 0 1 {name=l25 lab=X}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l26 lab=G}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l27 lab=DIN}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l28 lab=VSS}
+T {minimum, the input buffer drives X} 860 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MPI W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -69,6 +76,7 @@ C {devices/lab_pin.sym} 1220 170 0 1 {name=l29 lab=DIN}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l30 lab=GB}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l31 lab=X}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l32 lab=VDD}
+T {as MNI} 1260 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPX W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -77,6 +85,7 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l34 lab=X}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l35 lab=DB}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l36 lab=VDD}
+T {twice the pull-down} 60 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MNX W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -85,6 +94,7 @@ C {devices/lab_pin.sym} 420 370 0 1 {name=l37 lab=DB}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l38 lab=X}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l40 lab=VSS}
+T {minimum} 460 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MPQ W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -93,6 +103,7 @@ C {devices/lab_pin.sym} 820 370 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l42 lab=DB}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l43 lab=DL}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l44 lab=VDD}
+T {drives a pull-down gate} 860 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MNQ W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -101,6 +112,7 @@ C {devices/lab_pin.sym} 1220 370 0 1 {name=l45 lab=DL}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l46 lab=DB}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l48 lab=VSS}
+T {minimum} 1260 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNF W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -109,6 +121,7 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=X}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=GB}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=DL}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=VSS}
+T {minimum feedback} 60 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MPF W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -117,6 +130,7 @@ C {devices/lab_pin.sym} 420 570 0 1 {name=l53 lab=DL}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l54 lab=G}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l55 lab=X}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l56 lab=VDD}
+T {as MNF} 460 610 0 0 0.2 0.2 {}
 T {pull-downs, each a stack of two} 740 520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MNB1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -135,6 +149,7 @@ C {devices/lab_pin.sym} 1220 570 0 1 {name=l61 lab=B1}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 lab=DB}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l64 lab=VSS}
+T {as MNB1} 1260 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNC1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -143,6 +158,7 @@ C {devices/lab_pin.sym} 20 770 0 1 {name=l65 lab=WBLB}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l66 lab=WDEN}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l67 lab=C1}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l68 lab=VSS}
+T {as MNB1} 60 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MNC2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -151,6 +167,7 @@ C {devices/lab_pin.sym} 420 770 0 1 {name=l69 lab=C1}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l70 lab=DL}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l72 lab=VSS}
+T {as MNB1} 460 810 0 0 0.2 0.2 {}
 T {cross-coupled pull-ups under a header that RET releases} 740 720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MPH W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -169,6 +186,7 @@ C {devices/lab_pin.sym} 1220 770 0 1 {name=l77 lab=HDR}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l78 lab=WBLB}
 C {devices/lab_pin.sym} 1220 830 0 1 {name=l79 lab=WBL}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l80 lab=VDD}
+T {restores the high bitline, weaker than the pull-downs} 1260 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MPX2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -177,6 +195,7 @@ C {devices/lab_pin.sym} 20 970 0 1 {name=l81 lab=HDR}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l82 lab=WBL}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l83 lab=WBLB}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l84 lab=VDD}
+T {as MPX1} 60 1010 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=DIN}
 C {devices/ipin.sym} -400 30 0 0 {name=p2 lab=CLKL}
 C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=LATCH_N}
