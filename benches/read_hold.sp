@@ -7,6 +7,7 @@ vdd vdd 0 {vdd}
 vddio vddio 0 {vdd}
 
 * row 0 read for 15 us, as at a 32 kHz clock; the other rows hold ones
+* row 0 holds zeros, but a one in column 15 that must reach DOUT15
 vsrc_rwl src_rwl 0 pwl(0 0 99.95n 0 100.05n {vdd} 15.09995u {vdd} 15.10005u 0)
 vsrc_pre_n src_pre_n 0 pwl(0 0 94.95n 0 95.05n {vdd} 15.14995u {vdd} 15.15005u 0)
 vsrc_sae src_sae 0 pwl(0 0 99.95n 0 100.05n {vdd} 15.09995u {vdd} 15.10005u 0)
@@ -49,7 +50,7 @@ tran 50n 15.2u
 let half = v(vdd)[0]/2
 let errors = 0
 let rbl_min_v = v(vdd)[0]
-foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   meas tran dout_end find v(dout$column) at=15.05u
   meas tran rbl_low min v(rbl$column) from=100n to=15.05u
   let errors = errors + (dout_end gt half)
@@ -57,5 +58,7 @@ foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let rbl_min_v = rbl_low
   end
 end
+meas tran dout_one find v(dout15) at=15.05u
+let errors = errors + (dout_one lt half)
 print errors rbl_min_v
 .endc

@@ -55,6 +55,13 @@ meas tran t_wden_fall when v(xcore.wden)=$&half fall=1 td=119n
 meas tran t_latch_open when v(xcore.latch_n)=$&half fall=1 td=119n
 let sep_wwl_wden_ns = (t_wden_fall - t_wwl_fall)*1e9
 let sep_wwl_latch_ns = (t_latch_open - t_wwl_fall)*1e9
+* an edge found in a later cycle would give a plausible but false figure, so void the run
+let late = (t_clk_rwl gt 4e-9) + (t_rwl_trip gt 4e-9) + (t_trip_dout gt 4e-9)
+let late = late + (t_sae_fall gt 114e-9) + (t_rwl_fall gt 114e-9) + (t_pre_on gt 114e-9)
+let late = late + (t_wwl_fall gt 124e-9) + (t_wden_fall gt 124e-9) + (t_latch_open gt 124e-9)
+if late gt 0
+  echo Error: an edge of the measured read or write fell outside its cycle
+end
 let t_clk_rwl_ns = t_clk_rwl*1e9
 let t_rwl_trip_ns = t_rwl_trip*1e9
 let t_trip_dout_ns = t_trip_dout*1e9

@@ -34,7 +34,9 @@ iload xcore.vdda 0 {iload}
 xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vddio 0 dout_loads
 
 .control
-save vdd vddr vddc xcore.vdda xcore.pre_n xcore.rwl3 xcore.wwl3 vddr#branch vdd#branch
+save vdd vddr vddc xcore.vdda xcore.pre_n vddr#branch vdd#branch
++ xcore.rwl0 xcore.rwl1 xcore.rwl2 xcore.rwl3 xcore.rwl4 xcore.rwl5 xcore.rwl6 xcore.rwl7 xcore.rwl8 xcore.rwl9 xcore.rwl10 xcore.rwl11 xcore.rwl12 xcore.rwl13 xcore.rwl14 xcore.rwl15
++ xcore.wwl0 xcore.wwl1 xcore.wwl2 xcore.wwl3 xcore.wwl4 xcore.wwl5 xcore.wwl6 xcore.wwl7 xcore.wwl8 xcore.wwl9 xcore.wwl10 xcore.wwl11 xcore.wwl12 xcore.wwl13 xcore.wwl14 xcore.wwl15
 + xcore.xarray_core.xarray.xr3c0.q xcore.xarray_core.xarray.xr3c1.q xcore.xarray_core.xarray.xr3c2.q xcore.xarray_core.xarray.xr3c3.q xcore.xarray_core.xarray.xr3c4.q xcore.xarray_core.xarray.xr3c5.q xcore.xarray_core.xarray.xr3c6.q xcore.xarray_core.xarray.xr3c7.q xcore.xarray_core.xarray.xr3c8.q xcore.xarray_core.xarray.xr3c9.q xcore.xarray_core.xarray.xr3c10.q xcore.xarray_core.xarray.xr3c11.q xcore.xarray_core.xarray.xr3c12.q xcore.xarray_core.xarray.xr3c13.q xcore.xarray_core.xarray.xr3c14.q xcore.xarray_core.xarray.xr3c15.q
 tran 50n 50u
 let sleep_start = 80n
@@ -46,8 +48,74 @@ meas tran vdda_max_v max v(xcore.vdda) from=40u to=50u
 
 * sleep state: precharge off, word lines low
 meas tran pre_n_min_v min v(xcore.pre_n) from=sleep_start to=50u
-meas tran rwl_max_v max v(xcore.rwl3) from=sleep_start to=50u
-meas tran wwl_max_v max v(xcore.wwl3) from=sleep_start to=50u
+meas tran rwl0_max max v(xcore.rwl0) from=sleep_start to=50u
+meas tran wwl0_max max v(xcore.wwl0) from=sleep_start to=50u
+meas tran rwl1_max max v(xcore.rwl1) from=sleep_start to=50u
+meas tran wwl1_max max v(xcore.wwl1) from=sleep_start to=50u
+meas tran rwl2_max max v(xcore.rwl2) from=sleep_start to=50u
+meas tran wwl2_max max v(xcore.wwl2) from=sleep_start to=50u
+meas tran rwl3_max max v(xcore.rwl3) from=sleep_start to=50u
+meas tran wwl3_max max v(xcore.wwl3) from=sleep_start to=50u
+meas tran rwl4_max max v(xcore.rwl4) from=sleep_start to=50u
+meas tran wwl4_max max v(xcore.wwl4) from=sleep_start to=50u
+meas tran rwl5_max max v(xcore.rwl5) from=sleep_start to=50u
+meas tran wwl5_max max v(xcore.wwl5) from=sleep_start to=50u
+meas tran rwl6_max max v(xcore.rwl6) from=sleep_start to=50u
+meas tran wwl6_max max v(xcore.wwl6) from=sleep_start to=50u
+meas tran rwl7_max max v(xcore.rwl7) from=sleep_start to=50u
+meas tran wwl7_max max v(xcore.wwl7) from=sleep_start to=50u
+meas tran rwl8_max max v(xcore.rwl8) from=sleep_start to=50u
+meas tran wwl8_max max v(xcore.wwl8) from=sleep_start to=50u
+meas tran rwl9_max max v(xcore.rwl9) from=sleep_start to=50u
+meas tran wwl9_max max v(xcore.wwl9) from=sleep_start to=50u
+meas tran rwl10_max max v(xcore.rwl10) from=sleep_start to=50u
+meas tran wwl10_max max v(xcore.wwl10) from=sleep_start to=50u
+meas tran rwl11_max max v(xcore.rwl11) from=sleep_start to=50u
+meas tran wwl11_max max v(xcore.wwl11) from=sleep_start to=50u
+meas tran rwl12_max max v(xcore.rwl12) from=sleep_start to=50u
+meas tran wwl12_max max v(xcore.wwl12) from=sleep_start to=50u
+meas tran rwl13_max max v(xcore.rwl13) from=sleep_start to=50u
+meas tran wwl13_max max v(xcore.wwl13) from=sleep_start to=50u
+meas tran rwl14_max max v(xcore.rwl14) from=sleep_start to=50u
+meas tran wwl14_max max v(xcore.wwl14) from=sleep_start to=50u
+meas tran rwl15_max max v(xcore.rwl15) from=sleep_start to=50u
+meas tran wwl15_max max v(xcore.wwl15) from=sleep_start to=50u
+let rwl_all = 0*vector(16)
+let wwl_all = 0*vector(16)
+let rwl_all[0] = rwl0_max
+let wwl_all[0] = wwl0_max
+let rwl_all[1] = rwl1_max
+let wwl_all[1] = wwl1_max
+let rwl_all[2] = rwl2_max
+let wwl_all[2] = wwl2_max
+let rwl_all[3] = rwl3_max
+let wwl_all[3] = wwl3_max
+let rwl_all[4] = rwl4_max
+let wwl_all[4] = wwl4_max
+let rwl_all[5] = rwl5_max
+let wwl_all[5] = wwl5_max
+let rwl_all[6] = rwl6_max
+let wwl_all[6] = wwl6_max
+let rwl_all[7] = rwl7_max
+let wwl_all[7] = wwl7_max
+let rwl_all[8] = rwl8_max
+let wwl_all[8] = wwl8_max
+let rwl_all[9] = rwl9_max
+let wwl_all[9] = wwl9_max
+let rwl_all[10] = rwl10_max
+let wwl_all[10] = wwl10_max
+let rwl_all[11] = rwl11_max
+let wwl_all[11] = wwl11_max
+let rwl_all[12] = rwl12_max
+let wwl_all[12] = wwl12_max
+let rwl_all[13] = rwl13_max
+let wwl_all[13] = wwl13_max
+let rwl_all[14] = rwl14_max
+let wwl_all[14] = wwl14_max
+let rwl_all[15] = rwl15_max
+let wwl_all[15] = wwl15_max
+let rwl_max_v = vecmax(rwl_all)
+let wwl_max_v = vecmax(wwl_all)
 meas tran i_vdd avg i(vdd) from=45u to=50u
 let i_vdd_ua = -i_vdd*1e6
 let pre_n_share = pre_n_min_v/v(vdd)[0]

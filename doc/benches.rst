@@ -23,7 +23,8 @@ read_write      core and controller, words 0, 1, 14, 15,          5 corners     
 read_write_all  core and controller, all 16 words: checkerboard,  tt                     16 min
                 inverse, then a distinct value in each, 1 us
 read_hold       array core and 16 sense columns, row 0 read for   ff_hot, fs_hot         0.5 to 1 min
-                15 us over 15 rows of ones
+                15 us over 15 rows of ones (a one in column 15
+                shows that the read path is live)
 hold_snm        bit cell, DC butterfly                            5 corners x 2 supplies  seconds
                                                                   x 50 samples
 write_margin    bit cell, DC bitline sweep                        ss_cold x 50 samples   seconds
@@ -56,5 +57,8 @@ supplies over each read cycle. The bench drivers and the DOUT loads are on a
 supply of their own, which is not counted.
 
 The read benches also print the stages of one read (CLK to RWL, RWL to the
-sense trip, trip to DOUT) and the falling-edge separations, and the sleep
-benches print the lowest PRE_N, the highest word lines and I(VDD) in sleep.
+sense trip, trip to DOUT) and the falling-edge separations. Each of these
+edges must fall within its own cycle, and the deck voids the run with an
+error where one does not, because an edge found in a later cycle would give a
+plausible but false figure. The sleep benches print the lowest PRE_N, the
+highest of all 32 word lines and I(VDD) in sleep.

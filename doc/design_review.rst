@@ -122,8 +122,9 @@ Second review
        off current held RBL up in these runs, so the case did not fail on
        this design, and the keeper holds it by design rather than by a
        balance of leakage.
-     - read_hold at ff_hot and fs_hot, 15 us high phase, project row
-       read_hold_errors: errors 0, lowest RBL 1.924 V at ff_hot (VDD 1.95 V) and 1.332 V at fs_hot
+     - read_hold at ff_hot and fs_hot, 15 us high phase, with a one in
+       column 15 that must reach DOUT, project row read_hold_errors: errors
+       0, lowest RBL 1.924 V at ff_hot (VDD 1.95 V) and 1.332 V at fs_hot
        (VDD 1.35 V)
    * - 2
      - A decoder that ignored A[3:1] passed both checkerboard rows, because

@@ -53,7 +53,8 @@ proc core {} {
 }
 
 # checkerboard: bit column of word row holds (row + column) mod 2
-# leak: row 0 holds zeros under 15 rows of ones, the worst case for a held read bitline
+# leak: row 0 holds zeros under 15 rows of ones, the worst case for a held read bitline,
+# except column 15, whose one shows that the read path is live
 proc state {kind prefix pattern level} {
     global rows columns
     switch -- $pattern {
@@ -67,7 +68,7 @@ proc state {kind prefix pattern level} {
             switch -- $pattern {
                 checkerboard { set bit [expr {($row + $column) % 2}] }
                 inverse { set bit [expr {($row + $column + 1) % 2}] }
-                leak { set bit [expr {$row != 0}] }
+                leak { set bit [expr {$row != 0 || $column == 15}] }
             }
             set high "{$level}"
             set q [expr {$bit ? $high : 0}]
