@@ -59,6 +59,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: build
 	tclsh tests/run.tcl
 	$(MAKE) controller-test controller-gatesim
+	@echo "open items (signoff/pending), run and printed but not met or not built yet:"; sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:

@@ -72,7 +72,7 @@ sky130A kit under `$PDK_ROOT`. Tcl 8.6 with tcllib runs the scripts.
 | Command | What it does |
 |---|---|
 | `make` | builds every netlist and runs the read bench at typical, printing its figures |
-| `make test` | builds everything from source, runs the script tests and the controller benches, then `signoff run` on every configuration in `signoff/` |
+| `make test` | builds everything from source, runs the script tests and the controller benches, prints `signoff/pending`, then runs `signoff run` on every configuration in `signoff/` |
 | `make controller-flow` | the stock OpenROAD flow on the controller |
 
 `make test` is the test command, and CI (`.ci/run`) calls it. Only a last line
