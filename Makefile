@@ -9,9 +9,9 @@ CONTROLLER := $(BUILD)/controller
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 CELL_NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 STIMULUS := $(BUILD)/stim/read_write.inc $(BUILD)/stim/read_write_all.inc $(BUILD)/stim/sleep_entry.inc
-IC_FILES := $(BUILD)/ic/array_core.nodeset $(BUILD)/ic/core_checkerboard.ic $(BUILD)/ic/core_checkerboard.nodeset $(BUILD)/ic/array_core_leak.ic
+IC_FILES := $(BUILD)/ic/array_core.nodeset $(BUILD)/ic/core_checkerboard.ic $(BUILD)/ic/macro_checkerboard.ic $(BUILD)/ic/macro_leak.ic
 
-.PHONY: all build netlists controller controller-test controller-gatesim controller-flow read-tt test clean
+.PHONY: all build netlists controller controller-test controller-gatesim controller-flow read-tt sweep-all-words test clean
 
 all: build read-tt
 
@@ -54,6 +54,10 @@ controller-flow: $(CONTROLLER)/controller.v
 read-tt: build
 	signoff sim signoff/vanrow.toml read_write --corner tt
 
+# all 16 words at the four other corners, too long for CI
+sweep-all-words: build
+	signoff sim signoff/vanrow.toml read_write_all --corner ss_cold,ff_hot,sf_cold,fs_hot -j 4 --out $(BUILD)/sweep/read_write_all
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: build
@@ -81,16 +85,12 @@ $(BUILD)/ic/core_checkerboard.ic: scripts/array.tcl
 	@mkdir -p $(dir $@)
 	tclsh $< ic xcore.xarray_core.xarray checkerboard vdd > $@
 
-$(BUILD)/ic/core_checkerboard.nodeset: scripts/array.tcl
+$(BUILD)/ic/macro_%.ic: scripts/array.tcl
 	@mkdir -p $(dir $@)
-	tclsh $< nodeset xcore.xarray_core.xarray checkerboard vdd > $@
+	tclsh $< ic xmacro.xcore.xarray_core.xarray $* vdd > $@
 
 # bench stimulus and expected reads
 
 $(BUILD)/stim/%.inc: scripts/stimulus.tcl
 	@mkdir -p $(dir $@)
 	tclsh $< $* $(BUILD)/stim/$*
-
-$(BUILD)/ic/array_core_leak.ic: scripts/array.tcl
-	@mkdir -p $(dir $@)
-	tclsh $< ic xarray_core.xarray leak vdd > $@

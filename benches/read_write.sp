@@ -1,14 +1,11 @@
 Vanrow read and write of words 0, 1, 14 and 15, checkerboard and inverse
-.include ../spice/vanrow_core.sp
-.include ../build/controller/controller.spice
+.include ../spice/vanrow.sp
 .include drivers.sp
 .include ../build/stim/read_write.inc
-.include ../build/ic/core_checkerboard.ic
+.include ../build/ic/macro_checkerboard.ic
 
-* supplies: core, regulator, controller and bench drivers apart
+* macro and bench drivers on supplies of their own
 vdd vdd 0 {vdd}
-vddr vddr 0 {vdd}
-vddc vddc 0 {vdd}
 vddio vddio 0 {vdd}
 vref_source vref_source 0 {vref}
 rref vref_source vref 10k
@@ -21,38 +18,36 @@ xdrivers src_clk src_rst_n src_en src_we src_sleep src_a0 src_a1 src_a2 src_a3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + vddio 0 drivers
 
-xctrl clk rst_n en we sleep rden wren ret ready vddc 0 controller
-
-xcore clk a0 a1 a2 a3
+xmacro clk rst_n en we sleep ready a0 a1 a2 a3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ vref iref rden wren ret vdd vddr 0 vanrow_core
++ vref iref vdd 0 vanrow
 
 xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vddio 0 dout_loads
 
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd vddr vddc clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd#branch vddr#branch vddc#branch
-+ xcore.rwl15 xcore.wwl0 xcore.sae xcore.pre_n xcore.latch_n xcore.wden xcore.replica xcore.xcolumns.xsense0.so
+save vdd clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd#branch
++ xmacro.xcore.rwl15 xmacro.xcore.wwl0 xmacro.xcore.sae xmacro.xcore.pre_n xmacro.xcore.latch_n xmacro.xcore.wden xmacro.xcore.replica xmacro.xcore.xcolumns.xsense0.so
 tran 0.1n 205n
 let half = v(vdd)[0]/2
-let supply_power = v(vdd)*(-i(vdd)) + v(vddr)*(-i(vddr)) + v(vddc)*(-i(vddc))
+let supply_power = v(vdd)*(-i(vdd))
 wrdata read_write.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) supply_power
 
 * read of word 15 in the first pass, bit 0 discharges its bitline
-meas tran t_clk_rwl trig v(clk) val=$&half rise=1 td=104.5n targ v(xcore.rwl15) val=$&half rise=1 td=104.5n
-meas tran t_rwl_trip trig v(xcore.rwl15) val=$&half rise=1 td=104.5n targ v(xcore.xcolumns.xsense0.so) val=$&half rise=1 td=104.5n
-meas tran t_trip_dout trig v(xcore.xcolumns.xsense0.so) val=$&half rise=1 td=104.5n targ v(dout0) val=$&half rise=1 td=104.5n
-meas tran t_sae_fall when v(xcore.sae)=$&half fall=1 td=109n
-meas tran t_rwl_fall when v(xcore.rwl15)=$&half fall=1 td=109n
-meas tran t_pre_on when v(xcore.pre_n)=$&half fall=1 td=109n
+meas tran t_clk_rwl trig v(clk) val=$&half rise=1 td=104.5n targ v(xmacro.xcore.rwl15) val=$&half rise=1 td=104.5n
+meas tran t_rwl_trip trig v(xmacro.xcore.rwl15) val=$&half rise=1 td=104.5n targ v(xmacro.xcore.xcolumns.xsense0.so) val=$&half rise=1 td=104.5n
+meas tran t_trip_dout trig v(xmacro.xcore.xcolumns.xsense0.so) val=$&half rise=1 td=104.5n targ v(dout0) val=$&half rise=1 td=104.5n
+meas tran t_sae_fall when v(xmacro.xcore.sae)=$&half fall=1 td=109n
+meas tran t_rwl_fall when v(xmacro.xcore.rwl15)=$&half fall=1 td=109n
+meas tran t_pre_on when v(xmacro.xcore.pre_n)=$&half fall=1 td=109n
 let sep_sae_rwl_ns = (t_rwl_fall - t_sae_fall)*1e9
 let sep_rwl_precharge_ns = (t_pre_on - t_rwl_fall)*1e9
 * write of word 0 in the second pass, DIN changes 1 ns after the edge
-meas tran t_wwl_fall when v(xcore.wwl0)=$&half fall=1 td=119n
-meas tran t_wden_fall when v(xcore.wden)=$&half fall=1 td=119n
-meas tran t_latch_open when v(xcore.latch_n)=$&half fall=1 td=119n
+meas tran t_wwl_fall when v(xmacro.xcore.wwl0)=$&half fall=1 td=119n
+meas tran t_wden_fall when v(xmacro.xcore.wden)=$&half fall=1 td=119n
+meas tran t_latch_open when v(xmacro.xcore.latch_n)=$&half fall=1 td=119n
 let sep_wwl_wden_ns = (t_wden_fall - t_wwl_fall)*1e9
 let sep_wwl_latch_ns = (t_latch_open - t_wwl_fall)*1e9
 * an edge found in a later cycle would give a plausible but false figure, so void the run

@@ -122,10 +122,12 @@ Second review
        off current held RBL up in these runs, so the case did not fail on
        this design, and the keeper holds it by design rather than by a
        balance of leakage.
-     - read_hold at ff_hot and fs_hot, 15 us high phase, with a one in
-       column 15 that must reach DOUT, project row read_hold_errors: errors
-       0, lowest RBL 1.924 V at ff_hot (VDD 1.95 V) and 1.332 V at fs_hot
-       (VDD 1.35 V)
+     - read_hold at ff_hot and fs_hot, on the macro netlist: word 1 (ones)
+       read at 100 MHz, then word 0 (zeros, a one in bit 15) read through
+       one 32 kHz cycle, with DOUT checked at the end of the high and of the
+       low phase, project row read_hold_errors: errors 0, lowest RBL
+       1.9495 V at ff_hot (VDD 1.95 V) in
+       ``signoff sim signoff/vanrow.toml read_hold --corner ff_hot``
    * - 2
      - A decoder that ignored A[3:1] passed both checkerboard rows, because
        a checkerboard repeats every two words.

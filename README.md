@@ -38,8 +38,9 @@ not for read stability. The macro reads in 5 ns at the slow corner, 1.35 V and
 Every figure below is from the schematic (transistors with junction areas and
 estimated wire loads, no layout yet), from `signoff sim signoff/vanrow.toml
 BENCH --corner CORNER` on the bench named. The macro benches simulate the core
-and the controller's gate netlist at transistor level, side by side, with
-inputs through kit buffers and each DOUT loaded by a kit buffer input and 20 fF.
+and the controller's gate netlist at transistor level (the read benches through
+the macro netlist itself), with inputs through kit buffers and each DOUT loaded
+by a kit buffer input and 20 fF.
 
 | Row | Limit | Figure | Worst corner | Bench |
 |---|---|---|---|---|
