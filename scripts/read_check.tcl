@@ -167,10 +167,14 @@ foreach read $reads {
         }
         if {$before != $wanted} {
             set at [crossing $rows $column $half [expr {$wanted ? 1 : -1}] $clock $sample]
-            if {$at ne ""} {
-                set delay [expr {$at - $clock}]
-                if {$worst eq "" || $delay > $worst} { set worst $delay }
+
+            # a bit that changed ahead of its clock crossing was not held, and has no access time
+            if {$at eq ""} {
+                incr errors
+                continue
             }
+            set delay [expr {$at - $clock}]
+            if {$worst eq "" || $delay > $worst} { set worst $delay }
         }
     }
     set spent [energy $rows $edge [expr {$edge + $period}]]

@@ -212,6 +212,13 @@ check read_check_swapped_edge_stays_wrong {
     expr {[dict get $found errors] == 1 && [near [dict get $found t_access_ns] 1.0 0.003]}
 }
 
+# bit 0 reaches its new value 0.2 ns ahead of the clock crossing, an error with no access time;
+# bit 1 at 1.0 ns sets the access
+check read_check_changed_ahead_of_clock {
+    set found [read_figures ahead_of_clock {{15 0003}} -events {0 {14.8 1} 1 {16.0 1}}]
+    expr {[dict get $found errors] == 1 && [near [dict get $found t_access_ns] 1.0 0.003]}
+}
+
 # energy over each read cycle, mean over the reads
 check read_check_energy_constant {
     set found [read_figures energy_constant {{15 ffff} {25 0000}} -power {0 1e-3}]
