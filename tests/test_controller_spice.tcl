@@ -2,15 +2,43 @@ set cases tests/cases/controller_spice
 set scratch build/tests/controller_spice
 file mkdir $scratch
 
-proc translate {name} {
+proc translate {source name} {
     global cases scratch
     file delete $scratch/$name.spice
-    run_tool scripts/controller_spice.tcl $cases/$name.v $cases/cells.spice $cases/cells.lib $scratch/$name.spice
+    run_tool scripts/controller_spice.tcl $source $cases/cells.spice $cases/cells.lib $scratch/$name.spice
+}
+
+# each slip is written from good.v, and a line that it names must be there exactly once
+proc variant {name} {
+    global cases scratch
+    set channel [open $cases/good.v]
+    set lines [split [read $channel] \n]
+    close $channel
+    set channel [open $cases/variants.txt]
+    set table [read $channel]
+    close $channel
+    foreach entry [split $table \n] {
+        if {[string match #* $entry] || [lindex $entry 0] ne $name} continue
+        switch -- [lindex $entry 1] {
+            replace {
+                set index [lsearch -all -exact $lines [lindex $entry 2]]
+                if {[llength $index] != 1} { error "$name: the line to replace is in good.v [llength $index] times" }
+                set lines [lreplace $lines $index $index [lindex $entry 3]]
+            }
+            keep { set lines [lrange $lines 0 [expr {[lindex $entry 2] - 1}]] }
+            default { error "$name: unknown edit [lindex $entry 1]" }
+        }
+        set channel [open $scratch/$name.v w]
+        puts -nonewline $channel [join $lines \n]
+        close $channel
+        return $scratch/$name.v
+    }
+    error "no variant $name"
 }
 
 # pins in kit order, supplies, aliases, bus bits, escaped names, open outputs
 check controller_spice_known_netlist {
-    lassign [translate good] code output
+    lassign [translate $cases/good.v good] code output
     set channel [open $scratch/good.spice]
     set lines [split [string trim [read $channel]] \n]
     close $channel
@@ -28,7 +56,7 @@ check controller_spice_known_netlist {
 # every refusal leaves no netlist behind
 foreach name {unknown_cell generic_cell constant_pin constant_assign open_input joined_ports truncated} {
     check controller_spice_refuses_$name {
-        lassign [translate $name] code output
+        lassign [translate [variant $name] $name] code output
         expr {$code != 0 && ![file exists $scratch/$name.spice]}
     }
 }
