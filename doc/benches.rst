@@ -45,6 +45,23 @@ run took 13 minutes at tt. The transient step had been given as 20 ps, which
 ngspice also takes as the largest step, and the default sparse solver was in
 use. A 0.1 ns step and KLU brought it to under 4 minutes.
 
+Longer runs
+-----------
+
+The specification runs all 16 words at typical only, and the four-word bench
+at every corner. ``make sweep-all-words`` runs read_write_all at the four other
+corners, which takes 20 to 27 minutes a corner and is too long for CI. The
+figures below are from the schematic, from that target on this build.
+
+==========  ======  =========  ==============  ===============
+Corner      Errors  Bits read  Access (ns)     Read energy (pJ)
+==========  ======  =========  ==============  ===============
+ss_cold     0       768        2.306           1.94
+ff_hot      0       768        0.683           5.51
+sf_cold     0       768        2.016           1.88
+fs_hot      0       768        1.460           2.24
+==========  ======  =========  ==============  ===============
+
 Measurements
 ------------
 
