@@ -83,7 +83,7 @@ if abs(phase_dc_deg) gt 30
   echo Error: the loop phase at 10 Hz is not near 0 degrees
 end
 if crossings ne 1
-  echo Error: the loop gain crosses unity more than once
+  echo Error: the loop gain does not cross unity exactly once
 end
 if (pm_deg lt -180) or (pm_deg gt 180)
   echo Error: the phase margin lies outside one turn
