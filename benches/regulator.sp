@@ -71,7 +71,8 @@ meas ac ugf_hz when loop_mag=1 fall=1
 meas ac phase_at_ugf find loop_phase at=ugf_hz
 let pm_deg = 180 + phase_at_ugf
 
-* the margin stands only for a loop that starts in phase and crosses unity once
+* the margin stands only for a loop that starts in phase and crosses unity once;
+* with no crossing the measure above already finds nothing
 let phase_dc_deg = loop_phase[0]
 let crossings = 0
 let k = 1
@@ -79,14 +80,16 @@ while k < length(loop_mag)
   let crossings = crossings + ((loop_mag[k] gt 1) ne (loop_mag[k - 1] gt 1))
   let k = k + 1
 end
-if abs(phase_dc_deg) gt 30
-  echo Error: the loop phase at 10 Hz is not near 0 degrees
+if crossings gt 1
+  echo Error: the loop gain crosses unity more than once
 end
-if crossings ne 1
-  echo Error: the loop gain does not cross unity exactly once
-end
-if (pm_deg lt -180) or (pm_deg gt 180)
-  echo Error: the phase margin lies outside one turn
+if crossings eq 1
+  if abs(phase_dc_deg) gt 30
+    echo Error: the loop phase at 10 Hz is not near 0 degrees
+  end
+  if (pm_deg lt -180) or (pm_deg gt 180)
+    echo Error: the phase margin lies outside one turn
+  end
 end
 let dc_gain_db = db(loop_mag[0])
 print pm_deg dc_gain_db phase_dc_deg crossings

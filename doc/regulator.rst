@@ -88,7 +88,7 @@ Stability testbench
 
 Stability is measured with Tian's double injection at the pass-device gate. A zero-volt source lies between the OTA output and the gate, and a current source injects into the OTA output. Two AC runs are made, one with the voltage injection and one with the current injection. From them the testbench forms the voltage and current return ratios Tv and Ti and combines them as T = (Tv Ti - 1)/(Tv + Ti + 2), following Middlebrook's double-injection result (Shanin, "Feedback as Superposition", chapter 4 and appendix A). The break at the OTA output keeps the gate's loading in place, as "Simulating the Loop Transfer Function of Feedback Systems: Breaking the Loop" (Sahu, Milner and Rincón-Mora) requires. The phase margin is 180 degrees plus the phase of T where its magnitude first falls through 1.
 
-Where the loop gain has no unity crossing, the measure finds nothing and the run is void, so no phase margin is reported. The run is also voided where the phase of T at 10 Hz is more than 30 degrees from zero, where the magnitude of T does not cross 1 exactly once, or where the margin falls outside -180 to 180 degrees, because a phase wrapped by a turn or a second crossing would give a plausible but false margin.
+Where the loop gain has no unity crossing, the measure finds nothing and the run is void, so no phase margin is reported. The run is also voided where the magnitude of T crosses 1 more than once, and, with a single crossing, where the phase of T at 10 Hz is more than 30 degrees from zero or the margin falls outside -180 to 180 degrees, because a phase wrapped by a turn or a second crossing would give a plausible but false margin.
 
 .. list-table:: Figures
    :header-rows: 1
