@@ -1,5 +1,7 @@
 SHELL := /bin/bash
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it names the folder that holds the sky130A kit)
+endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
 
@@ -60,11 +62,17 @@ sweep-all-words: build
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# largest peak resident memory of one simulation, in MB, from the bench notes
+RUN_PEAK_MB := 3000
+
 test: build
 	tclsh tests/run.tcl
 	$(MAKE) controller-test controller-gatesim
 	@echo "open items (signoff/pending), run and printed but not met or not built yet:"; sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do \
+	  jobs=$$(tclsh scripts/jobs.tcl $(RUN_PEAK_MB)) || exit 1; \
+	  echo "signoff run $$config -j $$jobs"; signoff run $$config -j $$jobs || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)
