@@ -13,7 +13,7 @@ CELL_NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 STIMULUS := $(BUILD)/stim/read_write.inc $(BUILD)/stim/read_write_all.inc $(BUILD)/stim/sleep_entry.inc
 IC_FILES := $(BUILD)/ic/array_core.nodeset $(BUILD)/ic/core_checkerboard.ic $(BUILD)/ic/macro_checkerboard.ic $(BUILD)/ic/macro_leak.ic
 
-.PHONY: all build netlists controller controller-test controller-gatesim controller-flow read-tt sweep-all-words test clean
+.PHONY: all build netlists controller controller-test controller-gatesim controller-flow read-tt sweep-all-words crossings test clean
 
 all: build read-tt
 
@@ -60,10 +60,18 @@ read-tt: build
 sweep-all-words: build
 	signoff sim signoff/vanrow.toml read_write_all --corner ss_cold,ff_hot,sf_cold,fs_hot -j 4 --out $(BUILD)/sweep/read_write_all
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-
 # largest peak resident memory of one simulation, in MB, from the bench notes
 RUN_PEAK_MB := 3000
+
+# each block's shortest bench at the crossings of the ranges, once, outside CI
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_lv,sf_hot_lv,ff_rc_high,ss_rc_low
+
+crossings: build
+	jobs=$$(tclsh scripts/jobs.tcl $(RUN_PEAK_MB)) || exit 1; \
+	signoff sim benches/crossings.toml hold_snm write_margin regulator read_write sleep_entry \
+	  --corner $(CROSSINGS) -j $$jobs --out $(BUILD)/crossings
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: build
 	tclsh tests/run.tcl
