@@ -11,11 +11,11 @@ CELL_NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 STIMULUS := $(BUILD)/stim/read_write.inc $(BUILD)/stim/read_write_all.inc $(BUILD)/stim/sleep_entry.inc
 IC_FILES := $(BUILD)/ic/array_core.nodeset $(BUILD)/ic/core_checkerboard.ic $(BUILD)/ic/macro_checkerboard.ic $(BUILD)/ic/macro_leak.ic
 
-.PHONY: all build netlists controller controller-test controller-gatesim controller-flow read-tt sweep-all-words test clean
+.PHONY: all build netlists layout controller controller-test controller-gatesim controller-flow read-tt sweep-all-words test clean
 
 all: build read-tt
 
-build: netlists controller
+build: netlists layout controller
 
 netlists: $(CELL_NETLISTS) spice/array.sp spice/array_core.sp $(IC_FILES) $(STIMULUS)
 
@@ -88,6 +88,16 @@ $(BUILD)/ic/core_checkerboard.ic: scripts/array.tcl
 $(BUILD)/ic/macro_%.ic: scripts/array.tcl
 	@mkdir -p $(dir $@)
 	tclsh $< ic xmacro.xcore.xarray_core.xarray $* vdd > $@
+
+# drawn array, bit cell and precharge cell
+LAYOUT := $(addprefix $(BUILD)/layout/,bitcell.gds precharge.gds array_core.gds)
+
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/array_core.tcl
+	@mkdir -p $(BUILD)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > $(BUILD)/layout.log 2>&1
+	@for file in $(LAYOUT); do test -s $$file || { cat $(BUILD)/layout.log; exit 1; }; done
 
 # bench stimulus and expected reads
 
