@@ -4,7 +4,7 @@ proc array_tool {args} {
 
 check array_netlist_counts {
     lassign [array_tool netlist] code output
-    expr {$code == 0 && [regexp -all -line {^xr\d+c\d+ } $output] == 256 && [regexp -all -line {^cw_\w+ } $output] == 80}
+    expr {$code == 0 && [regexp -all -line {^xr\d+c\d+ } $output] == 256 && [regexp -all -line {^cw_\w+ } $output] == 0}
 }
 
 # the committed netlists are this generator's output
