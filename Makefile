@@ -79,15 +79,15 @@ spice/array_core.sp: scripts/array.tcl
 # cell states for data-holding benches
 $(BUILD)/ic/array_core.nodeset: scripts/array.tcl
 	@mkdir -p $(dir $@)
-	tclsh $< nodeset xarray_core.xarray checkerboard vref > $@
+	tclsh $< nodeset xarray_core checkerboard vref > $@
 
 $(BUILD)/ic/core_checkerboard.ic: scripts/array.tcl
 	@mkdir -p $(dir $@)
-	tclsh $< ic xcore.xarray_core.xarray checkerboard vdd > $@
+	tclsh $< ic xcore.xarray_core checkerboard vdd > $@
 
 $(BUILD)/ic/macro_%.ic: scripts/array.tcl
 	@mkdir -p $(dir $@)
-	tclsh $< ic xmacro.xcore.xarray_core.xarray $* vdd > $@
+	tclsh $< ic xmacro.xcore.xarray_core $* vdd > $@
 
 # drawn array, bit cell and precharge cell
 LAYOUT := $(addprefix $(BUILD)/layout/,bitcell.gds precharge.gds array_core.gds)

@@ -35,7 +35,7 @@ xarray_core 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wbl0
 save v(vdda) v(gate) v(out) i(vprobe) @m.xreg.xpass.xmp.msky130_fd_pr__pfet_01v8[id]
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save v(xarray_core.xarray.xr{$row}c{$column}.q) v(xarray_core.xarray.xr{$row}c{$column}.qb)
+    save v(xarray_core.xarray_xr{$row}c{$column}_q) v(xarray_core.xarray_xr{$row}c{$column}_qb)
   end
 end
 
@@ -45,7 +45,7 @@ let i_pass_ua = abs(@m.xreg.xpass.xmp.msky130_fd_pr__pfet_01v8[id]) * 1e6
 let cell_split_min_v = 10
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let split = abs(v(xarray_core.xarray.xr{$row}c{$column}.q) - v(xarray_core.xarray.xr{$row}c{$column}.qb))
+    let split = abs(v(xarray_core.xarray_xr{$row}c{$column}_q) - v(xarray_core.xarray_xr{$row}c{$column}_qb))
     if split < cell_split_min_v
       let cell_split_min_v = split
     end

@@ -37,7 +37,7 @@ xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
 save vdd vddr vddc xcore.vdda xcore.pre_n vddr#branch vdd#branch
 + xcore.rwl0 xcore.rwl1 xcore.rwl2 xcore.rwl3 xcore.rwl4 xcore.rwl5 xcore.rwl6 xcore.rwl7 xcore.rwl8 xcore.rwl9 xcore.rwl10 xcore.rwl11 xcore.rwl12 xcore.rwl13 xcore.rwl14 xcore.rwl15
 + xcore.wwl0 xcore.wwl1 xcore.wwl2 xcore.wwl3 xcore.wwl4 xcore.wwl5 xcore.wwl6 xcore.wwl7 xcore.wwl8 xcore.wwl9 xcore.wwl10 xcore.wwl11 xcore.wwl12 xcore.wwl13 xcore.wwl14 xcore.wwl15
-+ xcore.xarray_core.xarray.xr3c0.q xcore.xarray_core.xarray.xr3c1.q xcore.xarray_core.xarray.xr3c2.q xcore.xarray_core.xarray.xr3c3.q xcore.xarray_core.xarray.xr3c4.q xcore.xarray_core.xarray.xr3c5.q xcore.xarray_core.xarray.xr3c6.q xcore.xarray_core.xarray.xr3c7.q xcore.xarray_core.xarray.xr3c8.q xcore.xarray_core.xarray.xr3c9.q xcore.xarray_core.xarray.xr3c10.q xcore.xarray_core.xarray.xr3c11.q xcore.xarray_core.xarray.xr3c12.q xcore.xarray_core.xarray.xr3c13.q xcore.xarray_core.xarray.xr3c14.q xcore.xarray_core.xarray.xr3c15.q
++ xcore.xarray_core.xarray_xr3c0_q xcore.xarray_core.xarray_xr3c1_q xcore.xarray_core.xarray_xr3c2_q xcore.xarray_core.xarray_xr3c3_q xcore.xarray_core.xarray_xr3c4_q xcore.xarray_core.xarray_xr3c5_q xcore.xarray_core.xarray_xr3c6_q xcore.xarray_core.xarray_xr3c7_q xcore.xarray_core.xarray_xr3c8_q xcore.xarray_core.xarray_xr3c9_q xcore.xarray_core.xarray_xr3c10_q xcore.xarray_core.xarray_xr3c11_q xcore.xarray_core.xarray_xr3c12_q xcore.xarray_core.xarray_xr3c13_q xcore.xarray_core.xarray_xr3c14_q xcore.xarray_core.xarray_xr3c15_q
 tran 50n 50u
 let sleep_start = 80n
 
@@ -128,22 +128,22 @@ let expected[5] = 1
 let expected[9] = 1
 let expected[12] = 1
 let held_errors = 0
-meas tran bit0 find v(xcore.xarray_core.xarray.xr3c0.q) at=49.9u
-meas tran bit1 find v(xcore.xarray_core.xarray.xr3c1.q) at=49.9u
-meas tran bit2 find v(xcore.xarray_core.xarray.xr3c2.q) at=49.9u
-meas tran bit3 find v(xcore.xarray_core.xarray.xr3c3.q) at=49.9u
-meas tran bit4 find v(xcore.xarray_core.xarray.xr3c4.q) at=49.9u
-meas tran bit5 find v(xcore.xarray_core.xarray.xr3c5.q) at=49.9u
-meas tran bit6 find v(xcore.xarray_core.xarray.xr3c6.q) at=49.9u
-meas tran bit7 find v(xcore.xarray_core.xarray.xr3c7.q) at=49.9u
-meas tran bit8 find v(xcore.xarray_core.xarray.xr3c8.q) at=49.9u
-meas tran bit9 find v(xcore.xarray_core.xarray.xr3c9.q) at=49.9u
-meas tran bit10 find v(xcore.xarray_core.xarray.xr3c10.q) at=49.9u
-meas tran bit11 find v(xcore.xarray_core.xarray.xr3c11.q) at=49.9u
-meas tran bit12 find v(xcore.xarray_core.xarray.xr3c12.q) at=49.9u
-meas tran bit13 find v(xcore.xarray_core.xarray.xr3c13.q) at=49.9u
-meas tran bit14 find v(xcore.xarray_core.xarray.xr3c14.q) at=49.9u
-meas tran bit15 find v(xcore.xarray_core.xarray.xr3c15.q) at=49.9u
+meas tran bit0 find v(xcore.xarray_core.xarray_xr3c0_q) at=49.9u
+meas tran bit1 find v(xcore.xarray_core.xarray_xr3c1_q) at=49.9u
+meas tran bit2 find v(xcore.xarray_core.xarray_xr3c2_q) at=49.9u
+meas tran bit3 find v(xcore.xarray_core.xarray_xr3c3_q) at=49.9u
+meas tran bit4 find v(xcore.xarray_core.xarray_xr3c4_q) at=49.9u
+meas tran bit5 find v(xcore.xarray_core.xarray_xr3c5_q) at=49.9u
+meas tran bit6 find v(xcore.xarray_core.xarray_xr3c6_q) at=49.9u
+meas tran bit7 find v(xcore.xarray_core.xarray_xr3c7_q) at=49.9u
+meas tran bit8 find v(xcore.xarray_core.xarray_xr3c8_q) at=49.9u
+meas tran bit9 find v(xcore.xarray_core.xarray_xr3c9_q) at=49.9u
+meas tran bit10 find v(xcore.xarray_core.xarray_xr3c10_q) at=49.9u
+meas tran bit11 find v(xcore.xarray_core.xarray_xr3c11_q) at=49.9u
+meas tran bit12 find v(xcore.xarray_core.xarray_xr3c12_q) at=49.9u
+meas tran bit13 find v(xcore.xarray_core.xarray_xr3c13_q) at=49.9u
+meas tran bit14 find v(xcore.xarray_core.xarray_xr3c14_q) at=49.9u
+meas tran bit15 find v(xcore.xarray_core.xarray_xr3c15_q) at=49.9u
 let held_errors = held_errors + ((bit0 gt vdda_v/2) ne expected[0])
 let held_errors = held_errors + ((bit1 gt vdda_v/2) ne expected[1])
 let held_errors = held_errors + ((bit2 gt vdda_v/2) ne expected[2])

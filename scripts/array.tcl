@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # usage: array.tcl netlist|core
-#        array.tcl ic|nodeset PREFIX checkerboard|inverse LEVEL
+#        array.tcl ic|nodeset PREFIX checkerboard|inverse|leak LEVEL
+# PREFIX is the path of the array_core instance, such as xmacro.xcore.xarray_core
 
 set rows 16
 set columns 16
@@ -61,7 +62,9 @@ proc state {kind prefix pattern level} {
             set high "{$level}"
             set q [expr {$bit ? $high : 0}]
             set qb [expr {$bit ? 0 : $high}]
-            append line " v($prefix.xr${row}c${column}.q)=$q v($prefix.xr${row}c${column}.qb)=$qb"
+            # the extracted array_core is flat, so xarray.xr3c0.q is the net xarray_xr3c0_q
+            set cell $prefix.xarray_xr${row}c${column}
+            append line " v(${cell}_q)=$q v(${cell}_qb)=$qb"
         }
         puts $line
     }

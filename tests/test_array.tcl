@@ -20,10 +20,10 @@ check array_netlists_current {
 }
 
 check array_checkerboard_states {
-    lassign [array_tool ic xcore.xarray checkerboard vdd] code output
-    expr {$code == 0 && [string match "* v(xcore.xarray.xr0c0.q)=0 v(xcore.xarray.xr0c0.qb)={vdd} *" $output]
-          && [string match "* v(xcore.xarray.xr0c1.q)={vdd} v(xcore.xarray.xr0c1.qb)=0 *" $output]
-          && [string match "* v(xcore.xarray.xr1c0.q)={vdd} *" $output]}
+    lassign [array_tool ic xcore.xarray_core checkerboard vdd] code output
+    expr {$code == 0 && [string match "* v(xcore.xarray_core.xarray_xr0c0_q)=0 v(xcore.xarray_core.xarray_xr0c0_qb)={vdd} *" $output]
+          && [string match "* v(xcore.xarray_core.xarray_xr0c1_q)={vdd} v(xcore.xarray_core.xarray_xr0c1_qb)=0 *" $output]
+          && [string match "* v(xcore.xarray_core.xarray_xr1c0_q)={vdd} *" $output]}
 }
 
 check array_refuses_unknown_pattern {
