@@ -9,7 +9,7 @@ CONTROLLER := $(BUILD)/controller
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 CELL_NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 STIMULUS := $(BUILD)/stim/read_write.inc $(BUILD)/stim/read_write_all.inc $(BUILD)/stim/sleep_entry.inc
-IC_FILES := $(BUILD)/ic/array_core.nodeset $(BUILD)/ic/core_checkerboard.ic $(BUILD)/ic/macro_checkerboard.ic $(BUILD)/ic/macro_leak.ic
+IC_FILES := $(BUILD)/ic/array_core.nodeset $(BUILD)/ic/array_lone.ic $(BUILD)/ic/core_checkerboard.ic $(BUILD)/ic/macro_checkerboard.ic $(BUILD)/ic/macro_leak.ic
 
 .PHONY: all build netlists layout controller controller-test controller-gatesim controller-flow read-tt sweep-all-words test clean
 
@@ -80,6 +80,10 @@ spice/array_core.sp: scripts/array.tcl
 $(BUILD)/ic/array_core.nodeset: scripts/array.tcl
 	@mkdir -p $(dir $@)
 	tclsh $< nodeset xarray_core checkerboard vref > $@
+
+$(BUILD)/ic/array_lone.ic: scripts/array.tcl
+	@mkdir -p $(dir $@)
+	tclsh $< ic xarray_core lone vdd > $@
 
 $(BUILD)/ic/core_checkerboard.ic: scripts/array.tcl
 	@mkdir -p $(dir $@)

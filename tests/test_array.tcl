@@ -26,6 +26,14 @@ check array_checkerboard_states {
           && [string match "* v(xcore.xarray_core.xarray_xr1c0_q)={vdd} *" $output]}
 }
 
+check array_lone_states {
+    lassign [array_tool ic xarray_core lone vdd] code output
+    expr {$code == 0 && [string match "* v(xarray_core.xarray_xr0c0_q)={vdd} v(xarray_core.xarray_xr0c0_qb)=0 *" $output]
+          && [string match "* v(xarray_core.xarray_xr1c0_q)=0 v(xarray_core.xarray_xr1c0_qb)={vdd} *" $output]
+          && [string match "* v(xarray_core.xarray_xr15c15_q)=0 *" $output]
+          && [regexp -all {_q\)=\{vdd\}} $output] == 16}
+}
+
 check array_refuses_unknown_pattern {
     expr {[lindex [array_tool ic xcore.xarray diagonal vdd] 0] != 0}
 }
