@@ -36,7 +36,23 @@ proc mirror {x} {
     return [expr {2 * $center - $x}]
 }
 
-proc bitcell {} {
+# RBL up to its met3 line
+proc read_bitline {} {
+    global height center
+    set c $center
+    rect li [expr {$c + 0.99}] 1.175 [expr {$c + 1.16}] 1.505
+    cut mcon [expr {$c + 1.075}] 1.34
+    rect m1 [expr {$c - 0.15}] 1.18 [expr {$c + 1.22}] 1.50
+    rect via1 [expr {$c - 0.13}] 1.21 [expr {$c + 0.13}] 1.47
+    rect m2 [expr {$c - 0.15}] 1.13 [expr {$c + 0.15}] 1.55
+    rect via2 [expr {$c - 0.14}] 1.20 [expr {$c + 0.14}] 1.48
+    rect m3 [expr {$c - 0.17}] 0 [expr {$c + 0.17}] $height
+}
+
+# A dummy keeps the cell's diffusion and poly and ties every gate, source and drain to VSS, so
+# LVS drops its devices as shorted. Its read stack gets one long gate because the node between
+# MRD and MRA has no room for a contact.
+proc bitcell {{dummy 0}} {
     global width height center
     set c $center
 
@@ -57,15 +73,15 @@ proc bitcell {} {
     rect poly [expr {$c + 0.785}] 0.48 [expr {$c + 1.055}] 0.81
     cut pc [expr {$c + 0.92}] 0.645
     rect li [expr {$c + 0.835}] 0.48 [expr {$c + 1.005}] 0.81
-    cut mcon [expr {$c + 0.92}] 0.645
-    rect m1 0 0.53 $width 0.76
-
-    # RBL up to its met2 line
-    rect li [expr {$c + 0.99}] 1.175 [expr {$c + 1.16}] 1.505
-    cut mcon [expr {$c + 1.075}] 1.34
-    rect m1 [expr {$c + 0.55}] 1.18 [expr {$c + 1.22}] 1.50
-    rect via1 [expr {$c + 0.57}] 1.21 [expr {$c + 0.83}] 1.47
-    rect m2 [expr {$c + 0.55}] 0 [expr {$c + 0.85}] $height
+    if {$dummy} {
+        rect poly [expr {$c + 0.575}] 0.79 [expr {$c + 0.785}] 1.89
+        rect li $c 0.48 [expr {$c + 1.005}] 0.81
+        rect li $c 1.175 [expr {$c + 1.16}] 1.505
+    } else {
+        cut mcon [expr {$c + 0.92}] 0.645
+        rect m1 0 0.53 $width 0.76
+        read_bitline
+    }
 
     # latch NMOS row: WBL, MAL, Q, MNL, VSS, MNR, QB, MAR, WBLB
     rect ndiff [expr {$c - 1.465}] 2.64 [expr {$c + 1.465}] 3.06
@@ -79,18 +95,23 @@ proc bitcell {} {
         rect poly [expr {$x - 0.135}] 2.10 [expr {$x + 0.135}] 2.43
         cut pc $x 2.265
         rect li [expr {$x - 0.165}] 2.18 [expr {$x + 0.165}] 2.35
-        cut mcon $x 2.265
+        if {!$dummy} { cut mcon $x 2.265 }
     }
-    rect m1 0 2.15 $width 2.38
 
     # write bitlines on met2
-    foreach side {-1 1} {
-        set x [expr {$c + $side * 1.32}]
-        rect li [expr {$x - 0.085}] 2.685 [expr {$x + 0.085}] 3.015
-        cut mcon $x 2.85
-        rect m1 [expr {$x - 0.16}] 2.69 [expr {$x + 0.16}] 3.01
-        rect via1 [expr {$x - 0.13}] 2.72 [expr {$x + 0.13}] 2.98
-        rect m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $height
+    if {$dummy} {
+        rect li [expr {$c - 1.27}] 2.18 [expr {$c + 1.27}] 2.35
+        rect li [expr {$c - 1.405}] 2.685 [expr {$c + 1.405}] 3.015
+    } else {
+        rect m1 0 2.15 $width 2.38
+        foreach side {-1 1} {
+            set x [expr {$c + $side * 1.32}]
+            rect li [expr {$x - 0.085}] 2.685 [expr {$x + 0.085}] 3.015
+            cut mcon $x 2.85
+            rect m1 [expr {$x - 0.16}] 2.69 [expr {$x + 0.16}] 3.01
+            rect via1 [expr {$x - 0.13}] 2.72 [expr {$x + 0.13}] 2.98
+            rect m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $height
+        }
     }
 
     # VSS strap from the latch down to the rail
@@ -116,7 +137,11 @@ proc bitcell {} {
     rect nwell 0 3.88 $width $height
     rect pdiff [expr {$c - 1.035}] 4.06 [expr {$c + 1.035}] 4.48
     foreach x {-0.89 0 0.89} { cut pdc [expr {$c + $x}] 4.27 }
-    rect li [expr {$c - 0.085}] 4.105 [expr {$c + 0.085}] 4.96
+    if {$dummy} {
+        rect li [expr {$c - 0.975}] 4.105 [expr {$c + 0.975}] 4.435
+    } else {
+        rect li [expr {$c - 0.085}] 4.105 [expr {$c + 0.085}] 4.96
+    }
 
     # well tap and VDDA rail along the top edge
     rect nsd 0.2 4.75 [expr {$width - 0.2}] 5.00
@@ -156,11 +181,13 @@ proc precharge {} {
     cut mcon 1.5 2.125
     rect m1 0 2.01 $width 2.24
 
-    # RBL up to the met2 line of the column
+    # RBL up to the met3 line of the column
     cut mcon 1.715 1.30
-    rect m1 1.60 1.14 2.50 1.46
-    rect via1 2.17 1.17 2.43 1.43
-    rect m2 2.15 1.14 2.45 $precharge_height
+    rect m1 1.40 1.14 1.86 1.46
+    rect via1 1.47 1.17 1.73 1.43
+    rect m2 1.45 1.10 1.75 1.50
+    rect via2 1.46 1.16 1.74 1.44
+    rect m3 1.43 1.10 1.77 $precharge_height
 
     # VSS, joined by the first row of bit cells
     rect m1 0 [expr {$precharge_height - 0.2}] $width $precharge_height
@@ -173,7 +200,7 @@ bitcell
 set c $center
 pin WBL m2 [expr {$c - 1.47}] 4.5 [expr {$c - 1.17}] 4.8
 pin WBLB m2 [expr {$c + 1.17}] 4.5 [expr {$c + 1.47}] 4.8
-pin RBL m2 [expr {$c + 0.55}] 4.5 [expr {$c + 0.85}] 4.8
+pin RBL m3 [expr {$c - 0.17}] 4.5 [expr {$c + 0.17}] 4.8
 pin WWL m1 0 2.15 0.3 2.38
 pin RWL m1 0 0.53 0.3 0.76
 pin VDDA m1 0 4.76 0.3 $height
@@ -183,74 +210,85 @@ save bitcell.mag
 load precharge -silent
 precharge
 pin PRE_N m1 0 2.01 0.3 2.24
-pin RBL m2 2.15 2.2 2.45 $precharge_height
+pin RBL m3 1.43 2.2 1.77 $precharge_height
 pin VDD m1 0 0.18 0.3 0.51
 pin VSS m1 0 [expr {$precharge_height - 0.2}] 0.3 $precharge_height
 save precharge.mag
 
-# array: columns mirrored in x, rows in y, precharge row below row 0
+load bitcell_dummy -silent
+bitcell 1
+save bitcell_dummy.mag
+
+# array: columns mirrored in x, rows in y, a ring of dummies, the precharge row at the bottom.
+# Row -1 is the lower dummy row, so row 0 is mirrored and shares its VDDA rail.
 load array_core -silent
-for {set column 0} {$column < $columns} {incr column} {
+for {set column -1} {$column <= $columns} {incr column} {
     set x [expr {$column * $width}]
     set flip [expr {$column % 2 ? "h" : "0"}]
-    box values ${x}um 0um ${x}um 0um
-    getcell precharge $flip
-    identify xpre$column
-    for {set row 0} {$row < $rows} {incr row} {
-        set y [expr {$precharge_height + $row * $height}]
-        set orientation [expr {$row % 2 ? ($column % 2 ? "180" : "v") : $flip}]
+    if {$column >= 0 && $column < $columns} {
+        box values ${x}um 0um ${x}um 0um
+        getcell precharge $flip
+        identify xpre$column
+    }
+    for {set row -1} {$row <= $rows} {incr row} {
+        set y [expr {$precharge_height + ($row + 1) * $height}]
+        set orientation [expr {$row % 2 ? $flip : ($column % 2 ? "180" : "v")}]
+        set dummy [expr {$row < 0 || $row == $rows || $column < 0 || $column == $columns}]
         box values ${x}um ${y}um ${x}um ${y}um
-        getcell bitcell $orientation
-        identify xr${row}c${column}
+        getcell [expr {$dummy ? "bitcell_dummy" : "bitcell"}] $orientation
+        identify [expr {$dummy ? "xdummy" : "x"}]r[expr {$row + 1}]c[expr {$column + 1}]
     }
 }
 select clear
 
-set top [expr {$precharge_height + $rows * $height}]
-set right [expr {$columns * $width}]
+set bottom [expr {$precharge_height + $height}]
+set top [expr {$precharge_height + ($rows + 1) * $height}]
+set edge_top [expr {$top + $height}]
+set west [expr {-$width}]
+set east [expr {($columns + 1) * $width}]
 
 # VDDA and VSS rails joined by met2 straps on the right
-set vdda_strap [expr {$right + 0.5}]
-set vss_strap [expr {$right + 1.3}]
-for {set edge 0} {$edge <= $rows} {incr edge} {
+set vdda_strap [expr {$east + 0.5}]
+set vss_strap [expr {$east + 1.3}]
+for {set edge 0} {$edge <= $rows + 2} {incr edge} {
     set y [expr {$precharge_height + $edge * $height}]
     if {$edge % 2} {
-        rect m1 $right [expr {$y - 0.42}] [expr {$vdda_strap + 0.5}] [expr {$y + 0.42}]
+        rect m1 $east [expr {$y - 0.42}] [expr {$vdda_strap + 0.5}] [expr {$y + 0.42}]
         rect via1 [expr {$vdda_strap + 0.07}] [expr {$y - 0.13}] [expr {$vdda_strap + 0.33}] [expr {$y + 0.13}]
         continue
     }
     set low [expr {$edge == 0 ? $y - 0.2 : $y - 0.33}]
-    set high [expr {$edge == $rows ? $y : $y + 0.33}]
+    set high [expr {$edge == $rows + 2 ? $y : $y + 0.33}]
     set middle [expr {($low + $high) / 2}]
-    rect m1 $right $low [expr {$vss_strap + 0.5}] $high
+    rect m1 $east $low [expr {$vss_strap + 0.5}] $high
     rect via1 [expr {$vss_strap + 0.07}] [expr {$middle - 0.13}] [expr {$vss_strap + 0.33}] [expr {$middle + 0.13}]
 }
-set bottom [expr {$precharge_height - 0.2}]
-pin VDDA m2 $vdda_strap $bottom [expr {$vdda_strap + 0.4}] $top
-pin VSS m2 $vss_strap $bottom [expr {$vss_strap + 0.4}] $top
+pin VDDA m2 $vdda_strap [expr {$precharge_height - 0.2}] [expr {$vdda_strap + 0.4}] $edge_top
+pin VSS m2 $vss_strap [expr {$precharge_height - 0.2}] [expr {$vss_strap + 0.4}] $edge_top
 
-# word lines, labelled at the decoder side
+# word lines across the left dummies, labelled at the decoder side
 for {set row 0} {$row < $rows} {incr row} {
-    set y [expr {$precharge_height + $row * $height}]
+    set y [expr {$bottom + $row * $height}]
     foreach {name low high} {WWL 2.15 2.38 RWL 0.53 0.76} {
-        if {$row % 2} { lassign [list [expr {$height - $high}] [expr {$height - $low}]] low high }
-        pin $name$row m1 -0.3 [expr {$y + $low}] 0.3 [expr {$y + $high}]
+        if {$row % 2 == 0} { lassign [list [expr {$height - $high}] [expr {$height - $low}]] low high }
+        pin $name$row m1 [expr {$west - 0.3}] [expr {$y + $low}] 0.3 [expr {$y + $high}]
     }
 }
 pin PRE_N m1 -0.3 2.01 0.3 2.24
 pin VDD m1 -0.3 0.18 0.3 0.51
 
-# bit lines, labelled at the top
+# bit lines across the upper dummies, labelled at the top; RBL also across the lower ones
 for {set column 0} {$column < $columns} {incr column} {
     set x [expr {$column * $width}]
-    foreach {name left} {WBL 0.13 WBLB 2.77 RBL 2.15} {
-        if {$column % 2} { set left [expr {$width - $left - 0.3}] }
-        pin $name$column m2 [expr {$x + $left}] [expr {$top - 0.5}] [expr {$x + $left + 0.3}] $top
+    foreach {name layer left right} {WBL m2 0.13 0.43 WBLB m2 2.77 3.07 RBL m3 1.43 1.77} {
+        if {$column % 2} { lassign [list [expr {$width - $right}] [expr {$width - $left}]] left right }
+        pin $name$column $layer [expr {$x + $left}] [expr {$top - 0.5}] [expr {$x + $right}] $edge_top
+        if {$name eq "RBL"} { rect m3 [expr {$x + $left}] $precharge_height [expr {$x + $right}] $bottom }
     }
 }
 
 save array_core.mag
-foreach cell {bitcell precharge array_core} {
+foreach cell {bitcell bitcell_dummy precharge array_core} {
     load $cell
     gds write $cell.gds
 }
