@@ -11,7 +11,7 @@ CELL_NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 STIMULUS := $(BUILD)/stim/read_write.inc $(BUILD)/stim/read_write_all.inc $(BUILD)/stim/sleep_entry.inc
 IC_FILES := $(BUILD)/ic/array_core.nodeset $(BUILD)/ic/array_lone.ic $(BUILD)/ic/core_checkerboard.ic $(BUILD)/ic/macro_checkerboard.ic $(BUILD)/ic/macro_leak.ic
 
-.PHONY: all build netlists layout controller controller-test controller-gatesim controller-flow read-tt sweep-all-words test clean
+.PHONY: all build netlists layout layout-drc layout-lvs layout-picture controller controller-test controller-gatesim controller-flow read-tt sweep-all-words test clean
 
 all: build read-tt
 
@@ -102,6 +102,18 @@ $(LAYOUT) &: layout/array_core.tcl
 	@mkdir -p $(BUILD)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > $(BUILD)/layout.log 2>&1
 	@for file in $(LAYOUT); do test -s $$file || { cat $(BUILD)/layout.log; exit 1; }; done
+
+# Magic's full rules and the kit's KLayout deck, then Netgen against the schematics
+layout-drc: layout
+	signoff run signoff/array_core.toml --only drc
+
+layout-lvs: layout netlists
+	signoff run signoff/array_core.toml --only lvs
+
+# the lower left corner of the array, committed as doc/array_core.png
+layout-picture: $(BUILD)/layout/array_core.gds scripts/layout_png.py
+	klayout -b -r scripts/layout_png.py -rd gds=$< -rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+	  -rd png=doc/array_core.png -rd width=760 -rd window="-4 0 16 18.5"
 
 # bench stimulus and expected reads
 
