@@ -1,0 +1,157 @@
+Array layout
+============
+
+The 16 by 16 array of 8T cells and its precharge row are drawn in Magic by the Tcl script ``layout/array_core.tcl``. ``make layout`` runs it in batch under the kit's Magic setup and writes ``bitcell.gds``, ``bitcell_dummy.gds``, ``precharge.gds`` and ``array_core.gds`` to ``build/layout/``. Every shape is drawn under the kit's ordinary logic rules. No SRAM area marker is drawn, so none of the kit's SRAM rule exemptions apply.
+
+The schematics that the layout is compared with are the xschem cells ``bitcell`` and ``precharge`` and ``spice/array_core.sp``.
+
+Bit cell
+--------
+
+The cell is 3.2 um wide and 5.18 um tall (16.58 um²). Its devices and sizes are those of the schematic (see the Bit cell chapter). From the bottom edge up it holds the substrate tap under the VSS rail, the read stack (MRD then MRA, one diffusion), the write word line, the latch NMOS row (WBL, MAL, Q, MNL, VSS, MNR, QB, MAR, WBLB in one diffusion), the cross-coupling in local interconnect, the PMOS row (MPL and MPR in one diffusion with a shared VDDA contact) and the n-well tap under the VDDA rail.
+
+The latch is drawn about the vertical centre line of the cell. MNL and MNR, MPL and MPR, and MAL and MAR lie at equal distances either side of the shared VSS and VDDA contacts, with the same gate widths, contact positions and diffusion shapes. The two gate contacts of the cross-coupling are offset by 0.34 um in height so that the two local interconnect straps can pass each other. The read stack hangs on Q alone, as in every 8T cell.
+
+=======  ======  =================  ==================================================
+Line     Layer   Direction          Place
+=======  ======  =================  ==================================================
+VSS      met1    horizontal         bottom edge, shared with the row below
+RWL      met1    horizontal         0.53 to 0.76 um
+WWL      met1    horizontal         2.15 to 2.38 um
+VDDA     met1    horizontal         top edge, shared with the row above
+WBL      met2    vertical           0.13 to 0.43 um
+WBLB     met2    vertical           2.77 to 3.07 um
+RBL      met3    vertical           centre, 1.43 to 1.77 um
+Q, QB    li1     local              cross-coupling inside the cell
+=======  ======  =================  ==================================================
+
+RBL is on met3 so that it keeps away from the write bitlines on met2. A via stack (licon, mcon, via1, via2) joins it to the drain of MRA.
+
+Precharge cell
+--------------
+
+The precharge cell is 3.2 um wide and 2.6 um tall. It holds MPRE (pfet_01v8, 1/0.15) from VDD to RBL with its gate on PRE_N. VDD runs on met1 along the bottom edge over the n-well tap, PRE_N on met1 across the cell, and VSS on met1 along the top edge, where it joins the VSS rail of the bit cell row above. RBL leaves the drain on met3 at the same place as in the bit cell.
+
+Dummy cell
+----------
+
+The dummy cell has the diffusion, poly, contacts and rails of the bit cell, so that the outer cells of the array see the same shapes around them as the inner ones. Its local interconnect ties every gate, source and drain to VSS, the PMOS ones included, and it has no word line, bitline or via. The node between MRD and MRA has no contact, so the two gates of the read stack are joined into one poly shape. LVS drops every dummy device as a shorted one. In simulation they only add junction and gate capacitance to VSS.
+
+Array
+-----
+
+The array is a ring of dummies around the 16 by 16 cells, with the precharge row under the 16 columns. Odd columns are mirrored left to right and even rows up and down, so every pair of neighbours shares its rails and its bitline edge, and every cell sees a mirrored cell on each side. The dummy row under row 0 keeps the precharge devices away from the lowest real row, and the dummy row over row 15, the dummy column left of column 0 and the one right of column 15 close the ring.
+
+The word lines run on met1 through the left dummy column to their labels at the left edge, where the row drivers will sit. WBL, WBLB and RBL run through the upper dummy row to their labels at the top edge. RBL also crosses the lower dummy row to reach its precharge cell. The VDDA and VSS rails of every row edge end in two vertical met2 straps on the right, which carry the VDDA and VSS labels.
+
+===========  ======  =========================================================
+Port         Layer   Label
+===========  ======  =========================================================
+WWL0-WWL15   met1    left edge, one per row
+RWL0-RWL15   met1    left edge, one per row
+WBL0-WBL15   met2    top edge, one per column
+WBLB0-15     met2    top edge, one per column
+RBL0-RBL15   met3    top edge, one per column
+PRE_N        met1    left end of the precharge row
+VDD          met1    left end of the precharge row
+VDDA         met2    strap on the right edge
+VSS          met2    strap on the right edge
+===========  ======  =========================================================
+
+===============================  ====================  ============
+Part                             Size (um)             Area (um²)
+===============================  ====================  ============
+bit cell, pitch                  3.2 x 5.18            16.58
+precharge cell                   3.2 x 2.6             8.32
+16 by 16 cells                   51.2 x 82.88          4,243
+array_core, drawn outline        59.7 x 95.84          5,722
+===============================  ====================  ============
+
+The outline takes in the dummy ring, the precharge row, the straps and the word line labels. signoff reports the areas from the GDS bounding box, implants included: 18.30 um² for the bit cell and 5,729 um² for array_core.
+
+.. image:: array_core.png
+   :width: 100%
+
+The picture shows the lower left corner of ``array_core``: the precharge row, the lower dummy row, the left dummy column and rows 0 to 2 of columns 0 to 3. Wells and implants are hidden. ``make layout-picture`` draws it from the GDS with KLayout and the kit's layer colours.
+
+Verification
+------------
+
+DRC and LVS are run by signoff on ``signoff/array_core.toml``, which lists bitcell, precharge and array_core. ``make layout-drc`` and ``make layout-lvs`` run them and fail when signoff does.
+
+======================================  ==========================================  ==========
+Check                                   Command                                     Result
+======================================  ==========================================  ==========
+Magic DRC, drc(full) style              ``make layout-drc``                         0 errors
+KLayout DRC, sky130A_mr.drc, FEOL,      ``make layout-drc``                         0 errors
+BEOL and off-grid
+Netgen LVS, kit setup                   ``make layout-lvs``                         match
+======================================  ==========================================  ==========
+
+The counts hold for each of bitcell, precharge and array_core. LVS matches 8 devices and 7 ports in the bit cell, 1 device and 4 ports in the precharge cell, and 2064 devices and 84 ports in array_core, where the 476 dummy devices are dropped. Antenna and density rules are not run.
+
+Extracted read
+--------------
+
+The row rbl_discharge of ``signoff/array_core.toml`` holds the extracted array alone to its read. The bench ``benches/array_read.sp`` releases the precharge through a kit buffer, raises RWL0 through another, and reads a cell that holds 1 in row 0 over the 15 cells below it that hold 0. Every RBL is loaded by a sense column from its schematic. The figure is the time from RWL0 at half supply to the output of the sense inverter at half supply, with a bound of 0.8 ns.
+
+The figures below are from ``signoff run signoff/array_core.toml -j 2`` on the extracted array (capacitance only), with its runs in ``build/signoff/array_core/``.
+
+=========  ===============  ======  =====  ==================
+Corner     Process, supply  Temp    Bound  RWL0 to sense trip
+=========  ===============  ======  =====  ==================
+tt         tt, 1.8 V        27 C    0.8    0.252 ns
+ss_cold    ss, 1.35 V       -40 C   0.8    0.772 ns
+ff_hot     ff, 1.95 V       125 C   0.8    0.191 ns
+=========  ===============  ======  =====  ==================
+
+The slow corner holds with 28 ps to spare. Before the dummy ring was added the same corner gave 0.753 ns, and the ring costs the extra length of RBL across the lower dummy row and of RWL0 across the left dummy column.
+
+The extracted wire capacitance of RBL0 is 17.8 fF, of which 6.1 fF is to VSS, 2.6 fF to RBL1 and 2.4 fF to the write bitlines of its own column.
+
+Macro with the extracted array
+------------------------------
+
+``signoff/vanrow.toml`` gives array_core and the bit cell their layout keys, with capacitance-only extraction. Every macro bench therefore simulates the extracted array, and write_margin and hold_snm the extracted bit cell. The extraction adds no resistance, so the DC butterfly of hold_snm sees the devices of the schematic unchanged.
+
+``signoff sim signoff/vanrow.toml read_write --corner tt -j 2`` simulated the macro with the extracted array_core (2,540 devices with the dummies, 8,911 wiring capacitors) in place of the schematic, with its runs in ``build/rw_extracted_tt/``. The other blocks are still schematics.
+
+==========================  =========  ==========
+Figure (read_write, tt)     Bound      Extracted
+==========================  =========  ==========
+bit errors                  0          0
+bits read                   at least   128
+                            128
+clock-to-data read access   5 ns       0.866 ns
+read energy                 8 pJ       4.07 pJ
+==========================  =========  ==========
+
+The run took 5 minutes on one core. Its largest process peaked at 3,219,500 kB (3,144 MiB) by ``/usr/bin/time -v``, against about 2.8 GB for the macro with the schematic array, so a whole macro run now needs about 3.2 GB.
+
+``signoff sim signoff/vanrow.toml write_margin --corner ss_cold -j 1`` on the extracted bit cell gave a write margin of 292 mV as mean minus three sigma over 50 samples, against a bound of 150 mV.
+
+Macro area
+----------
+
+The periphery is not drawn yet. Its area is estimated from its device count at 3 um² a device, against 2.1 um² a device in the drawn bit cell, plus the regulator's MIM capacitors and the controller's standard cells at 70% utilisation.
+
+========================================  ============  ==============
+Part                                      Devices       Area (um²)
+========================================  ============  ==============
+array_core, drawn                         2,064         5,729
+row drivers, predecoders, address         452           1,360
+latches, replica row
+timing block                              60            180
+read sense and write drivers              544           1,630
+regulator: OTA and pass stage             16            50
+regulator: five MIM capacitors                          4,040
+controller, 239 um² of cells                            340
+total                                                   13,330
+========================================  ============  ==============
+
+The estimate leaves out the wiring between blocks and the supply ring, which can add 20 to 30%, so the macro is expected to take about 17,000 um², for example 120 by 140 um.
+
+Planted fault
+-------------
+
+``tests/faults/array_rbl_met2_strap.patch`` draws the met2 landing pad of the read bitline the full height of the bit cell, so every RBL also runs on met2 between the write bitlines. LVS still matches, because the nets are the same. The fault is the entry array_rbl_met2_strap of ``signoff/array_core.toml``, which rebuilds the layout with ``make layout`` and expects rbl_discharge to fail. In the run above, the faulted read took 0.304 ns at tt, 0.910 ns at ss_cold and 0.231 ns at ff_hot, so the row failed at ss_cold and the fault was caught.
