@@ -35,7 +35,7 @@ The precharge cell is 3.2 um wide and 2.6 um tall. It holds MPRE (pfet_01v8, 1/0
 Dummy cell
 ----------
 
-The dummy cell has the diffusion, poly, contacts and rails of the bit cell, so that the outer cells of the array see the same shapes around them as the inner ones. Its local interconnect ties every gate, source and drain to VSS, the PMOS ones included, and it has no word line, bitline or via. The node between MRD and MRA has no contact, so the two gates of the read stack are joined into one poly shape. LVS drops every dummy device as a shorted one. In simulation they only add junction and gate capacitance to VSS.
+The dummy cell has the diffusion, poly, contacts and rails of the bit cell, so that the outer cells of the array see the same shapes around them as the inner ones. Its local interconnect ties every gate, source and drain to VSS, the PMOS ones included, and it has no word line, bitline or via. The node between MRD and MRA has no contact, so the two gates of the read stack are joined into one poly shape. LVS drops every dummy device as a shorted one. In simulation they only add gate and junction capacitance to VSS, and the junction capacitance of the PMOS to VDDA.
 
 Array
 -----
@@ -44,19 +44,19 @@ The array is a ring of dummies around the 16 by 16 cells, with the precharge row
 
 The word lines run on met1 through the left dummy column to their labels at the left edge, where the row drivers will sit. WBL, WBLB and RBL run through the upper dummy row to their labels at the top edge. RBL also crosses the lower dummy row to reach its precharge cell. The VDDA and VSS rails of every row edge end in two vertical met2 straps on the right, which carry the VDDA and VSS labels.
 
-===========  ======  =========================================================
-Port         Layer   Label
-===========  ======  =========================================================
-WWL0-WWL15   met1    left edge, one per row
-RWL0-RWL15   met1    left edge, one per row
-WBL0-WBL15   met2    top edge, one per column
-WBLB0-15     met2    top edge, one per column
-RBL0-RBL15   met3    top edge, one per column
-PRE_N        met1    left end of the precharge row
-VDD          met1    left end of the precharge row
-VDDA         met2    strap on the right edge
-VSS          met2    strap on the right edge
-===========  ======  =========================================================
+=============  ======  ===================================
+Port           Layer   Label
+=============  ======  ===================================
+WWL0-WWL15     met1    left edge, one per row
+RWL0-RWL15     met1    left edge, one per row
+WBL0-WBL15     met2    top edge, one per column
+WBLB0-WBLB15   met2    top edge, one per column
+RBL0-RBL15     met3    top edge, one per column
+PRE_N          met1    left end of the precharge row
+VDD            met1    left end of the precharge row
+VDDA           met2    strap on the right edge
+VSS            met2    strap on the right edge
+=============  ======  ===================================
 
 ===============================  ====================  ============
 Part                             Size (um)             Area (um²)
@@ -79,14 +79,13 @@ Verification
 
 DRC and LVS are run by signoff on ``signoff/array_core.toml``, which lists bitcell, precharge and array_core. ``make layout-drc`` and ``make layout-lvs`` run them and fail when signoff does.
 
-======================================  ==========================================  ==========
-Check                                   Command                                     Result
-======================================  ==========================================  ==========
-Magic DRC, drc(full) style              ``make layout-drc``                         0 errors
-KLayout DRC, sky130A_mr.drc, FEOL,      ``make layout-drc``                         0 errors
-BEOL and off-grid
-Netgen LVS, kit setup                   ``make layout-lvs``                         match
-======================================  ==========================================  ==========
+===============================================  ======================  ==========
+Check                                            Command                 Result
+===============================================  ======================  ==========
+Magic DRC, drc(full) style                       ``make layout-drc``     0 errors
+KLayout DRC, sky130A_mr.drc, FEOL, BEOL, grid    ``make layout-drc``     0 errors
+Netgen LVS, kit setup                            ``make layout-lvs``     match
+===============================================  ======================  ==========
 
 The counts hold for each of bitcell, precharge and array_core. LVS matches 8 devices and 7 ports in the bit cell, 1 device and 4 ports in the precharge cell, and 2064 devices and 84 ports in array_core, where the 476 dummy devices are dropped. Antenna and density rules are not run.
 
@@ -116,38 +115,45 @@ Macro with the extracted array
 
 ``signoff sim signoff/vanrow.toml read_write --corner tt -j 2`` simulated the macro with the extracted array_core (2,540 devices with the dummies, 8,911 wiring capacitors) in place of the schematic, with its runs in ``build/rw_extracted_tt/``. The other blocks are still schematics.
 
-==========================  =========  ==========
-Figure (read_write, tt)     Bound      Extracted
-==========================  =========  ==========
-bit errors                  0          0
-bits read                   at least   128
-                            128
-clock-to-data read access   5 ns       0.866 ns
-read energy                 8 pJ       4.07 pJ
-==========================  =========  ==========
+==========================  ==============  ==========
+Figure (read_write, tt)     Bound           Extracted
+==========================  ==============  ==========
+bit errors                  at most 0       0
+bits read                   at least 128    128
+clock-to-data read access   at most 5 ns    0.866 ns
+read energy                 at most 8 pJ    4.07 pJ
+==========================  ==============  ==========
 
 The run took 5 minutes on one core. Its largest process peaked at 3,219,500 kB (3,144 MiB) by ``/usr/bin/time -v``, against about 2.8 GB for the macro with the schematic array, so a whole macro run now needs about 3.2 GB.
 
-``signoff sim signoff/vanrow.toml write_margin --corner ss_cold -j 1`` on the extracted bit cell gave a write margin of 292 mV as mean minus three sigma over 50 samples, against a bound of 150 mV.
+The bit-cell benches were run on the extracted cell as well, each with 50 fixed-seed mismatch samples and figures as mean minus three sigma.
+
+==================  =========  ========  ==========  =========  ================================
+Row                 Corner     Bound     Extracted   Schematic  Runs
+==================  =========  ========  ==========  =========  ================================
+write_margin        ss_cold    150 mV    292 mV                 ``build/wm_extracted/``
+hold_snm, 0.93 V    tt         100 mV    282 mV      285 mV     ``build/snm_extracted/``, ``build/snm_schematic/``
+==================  =========  ========  ==========  =========  ================================
+
+The schematic figure of hold_snm is from the same bench with ``--schematic``. The two differ by 3 mV because the extracted devices are numbered differently and so draw other mismatch samples.
 
 Macro area
 ----------
 
 The periphery is not drawn yet. Its area is estimated from its device count at 3 um² a device, against 2.1 um² a device in the drawn bit cell, plus the regulator's MIM capacitors and the controller's standard cells at 70% utilisation.
 
-========================================  ============  ==============
-Part                                      Devices       Area (um²)
-========================================  ============  ==============
-array_core, drawn                         2,064         5,729
-row drivers, predecoders, address         452           1,360
-latches, replica row
-timing block                              60            180
-read sense and write drivers              544           1,630
-regulator: OTA and pass stage             16            50
-regulator: five MIM capacitors                          4,040
-controller, 239 um² of cells                            340
-total                                                   13,330
-========================================  ============  ==============
+==================================================  ========  ==========
+Part                                                Devices   Area (um²)
+==================================================  ========  ==========
+array_core, drawn                                   2,064     5,729
+row drivers, predecoders, latches, replica row      452       1,360
+timing block                                        60        180
+read sense and write drivers                        544       1,630
+regulator: OTA and pass stage                       16        50
+regulator: five MIM capacitors                                4,040
+controller, 239 um² of cells                                  340
+total                                                         13,330
+==================================================  ========  ==========
 
 The estimate leaves out the wiring between blocks and the supply ring, which can add 20 to 30%, so the macro is expected to take about 17,000 um², for example 120 by 140 um.
 
