@@ -4,7 +4,7 @@ proc array_tool {args} {
 
 check array_netlist_counts {
     lassign [array_tool netlist] code output
-    expr {$code == 0 && [regexp -all -line {^xr\d+c\d+ } $output] == 256 && [regexp -all -line {^cw_\w+ } $output] == 80}
+    expr {$code == 0 && [regexp -all -line {^xr\d+c\d+ } $output] == 256 && [regexp -all -line {^cw_\w+ } $output] == 0}
 }
 
 # the committed netlists are this generator's output
@@ -20,10 +20,18 @@ check array_netlists_current {
 }
 
 check array_checkerboard_states {
-    lassign [array_tool ic xcore.xarray checkerboard vdd] code output
-    expr {$code == 0 && [string match "* v(xcore.xarray.xr0c0.q)=0 v(xcore.xarray.xr0c0.qb)={vdd} *" $output]
-          && [string match "* v(xcore.xarray.xr0c1.q)={vdd} v(xcore.xarray.xr0c1.qb)=0 *" $output]
-          && [string match "* v(xcore.xarray.xr1c0.q)={vdd} *" $output]}
+    lassign [array_tool ic xcore.xarray_core checkerboard vdd] code output
+    expr {$code == 0 && [string match "* v(xcore.xarray_core.xarray_xr0c0_q)=0 v(xcore.xarray_core.xarray_xr0c0_qb)={vdd} *" $output]
+          && [string match "* v(xcore.xarray_core.xarray_xr0c1_q)={vdd} v(xcore.xarray_core.xarray_xr0c1_qb)=0 *" $output]
+          && [string match "* v(xcore.xarray_core.xarray_xr1c0_q)={vdd} *" $output]}
+}
+
+check array_lone_states {
+    lassign [array_tool ic xarray_core lone vdd] code output
+    expr {$code == 0 && [string match "* v(xarray_core.xarray_xr0c0_q)={vdd} v(xarray_core.xarray_xr0c0_qb)=0 *" $output]
+          && [string match "* v(xarray_core.xarray_xr1c0_q)=0 v(xarray_core.xarray_xr1c0_qb)={vdd} *" $output]
+          && [string match "* v(xarray_core.xarray_xr15c15_q)=0 *" $output]
+          && [regexp -all {_q\)=\{vdd\}} $output] == 16}
 }
 
 check array_refuses_unknown_pattern {
