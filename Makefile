@@ -9,9 +9,11 @@ CONTROLLER := $(BUILD)/controller
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 CELL_NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 STIMULUS := $(BUILD)/stim/read_write.inc $(BUILD)/stim/read_write_all.inc $(BUILD)/stim/sleep_entry.inc
+STIMULUS += $(BUILD)/stim/setup.inc $(BUILD)/stim/hold.inc
 IC_FILES := $(BUILD)/ic/array_core.nodeset $(BUILD)/ic/core_checkerboard.ic $(BUILD)/ic/macro_checkerboard.ic $(BUILD)/ic/macro_leak.ic
+IC_FILES += $(BUILD)/ic/macro_inverse.ic
 
-.PHONY: all build netlists controller controller-test controller-gatesim controller-flow read-tt sweep-all-words test clean
+.PHONY: all build netlists controller controller-test controller-gatesim controller-flow read-tt sweep-all-words sweep-setup-hold test clean
 
 all: build read-tt
 
@@ -58,6 +60,30 @@ read-tt: build
 sweep-all-words: build
 	signoff sim signoff/vanrow.toml read_write_all --corner ss_cold,ff_hot,sf_cold,fs_hot -j 4 --out $(BUILD)/sweep/read_write_all
 
+# set-up at ss_cold and hold at ff_hot, one input group at a time, too long for CI; each point is
+# name:bench:ADDR and DIN change:EN and WE change, in ns after the rising edge of a 10 ns cycle
+TIMING_SWEEP := $(BUILD)/sweep/setup_hold
+SWEEP_CORES ?= 2
+SETUP_POINTS := setup_data_1p5:setup:8.5:1.0 setup_data_1p0:setup:9.0:1.0 setup_data_0p5:setup:9.5:1.0 setup_data_0p0:setup:9.9:1.0
+SETUP_POINTS += setup_control_4p0:setup:1.0:6.0 setup_control_3p0:setup:1.0:7.0 setup_control_2p0:setup:1.0:8.0 setup_control_1p0:setup:1.0:9.0
+HOLD_POINTS := hold_0p5:hold:0.5:0.5 hold_0p2:hold:0.2:0.2 hold_0p0:hold:0.0:0.0 hold_minus_0p3:hold:-0.3:-0.3
+
+sweep-setup-hold: build
+	@rm -rf $(TIMING_SWEEP); mkdir -p $(TIMING_SWEEP)
+	@echo 'include = "signoff/vanrow.toml"' > $(TIMING_SWEEP)/sweep.toml
+	@for point in $(SETUP_POINTS) $(HOLD_POINTS); do \
+	  IFS=: read name bench data control <<< "$$point"; \
+	  tclsh scripts/stimulus.tcl setup_hold $(TIMING_SWEEP)/$$name -data $$data -control $$control || exit 1; \
+	  sed -e "s|^\.include \.\./build/stim/$$bench\.inc|.include $$name.inc|" -e 's|^\.include \.\./|.include ../../../|' \
+	    -e 's|^\.include drivers\.sp|.include ../../../benches/drivers.sp|' benches/$$bench.sp > $(TIMING_SWEEP)/$$name.sp; \
+	  printf '\n[[bench]]\nname = "%s"\ndeck = "%s"\npost = "tclsh scripts/read_check.tcl %s"\nminutes = 20\n' \
+	    $$name $(TIMING_SWEEP)/$$name.sp $$bench >> $(TIMING_SWEEP)/sweep.toml; \
+	done
+	signoff sim $(TIMING_SWEEP)/sweep.toml $(foreach point,$(SETUP_POINTS),$(firstword $(subst :, ,$(point)))) \
+	  --corner ss_cold -j $(SWEEP_CORES) --out $(TIMING_SWEEP)/ss_cold
+	signoff sim $(TIMING_SWEEP)/sweep.toml $(foreach point,$(HOLD_POINTS),$(firstword $(subst :, ,$(point)))) \
+	  --corner ff_hot -j $(SWEEP_CORES) --out $(TIMING_SWEEP)/ff_hot
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: build
@@ -90,6 +116,15 @@ $(BUILD)/ic/macro_%.ic: scripts/array.tcl
 	tclsh $< ic xmacro.xcore.xarray_core.xarray $* vdd > $@
 
 # bench stimulus and expected reads
+
+# the datasheet's set-up at ss_cold (ADDR and DIN 1.5 ns, EN and WE 4.5 ns) and hold at ff_hot (0.5 ns), as change times
+$(BUILD)/stim/setup.inc: scripts/stimulus.tcl
+	@mkdir -p $(dir $@)
+	tclsh $< setup_hold $(BUILD)/stim/setup -data 8.5 -control 5.5
+
+$(BUILD)/stim/hold.inc: scripts/stimulus.tcl
+	@mkdir -p $(dir $@)
+	tclsh $< setup_hold $(BUILD)/stim/hold -data 0.5 -control 0.5
 
 $(BUILD)/stim/%.inc: scripts/stimulus.tcl
 	@mkdir -p $(dir $@)

@@ -1,8 +1,8 @@
-Vanrow read and write of words 0, 1, 14 and 15, checkerboard and inverse
+Vanrow read and write of words 0, 1, 14 and 15: checkerboard, inverse and a distinct value in each word
 .include ../spice/vanrow.sp
 .include drivers.sp
 .include ../build/stim/read_write.inc
-.include ../build/ic/macro_checkerboard.ic
+.include ../build/ic/macro_inverse.ic
 
 * macro and bench drivers on supplies of their own
 vdd vdd 0 {vdd}
@@ -30,7 +30,7 @@ set wr_singlescale
 set wr_vecnames
 save vdd clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd#branch
 + xmacro.xcore.rwl15 xmacro.xcore.wwl0 xmacro.xcore.sae xmacro.xcore.pre_n xmacro.xcore.latch_n xmacro.xcore.wden xmacro.xcore.replica xmacro.xcore.xcolumns.xsense0.so
-tran 0.1n 205n
+tran 0.1n 285n
 let half = v(vdd)[0]/2
 let supply_power = v(vdd)*(-i(vdd))
 wrdata read_write.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) supply_power

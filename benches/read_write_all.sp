@@ -2,7 +2,7 @@ Vanrow read and write of all 16 words: checkerboard, inverse and a distinct valu
 .include ../spice/vanrow.sp
 .include drivers.sp
 .include ../build/stim/read_write_all.inc
-.include ../build/ic/macro_checkerboard.ic
+.include ../build/ic/macro_inverse.ic
 
 * macro and bench drivers on supplies of their own
 vdd vdd 0 {vdd}

@@ -2,9 +2,9 @@ set stimulus build/tests/stimulus
 file delete -force $stimulus
 file mkdir $stimulus
 
-proc stimulus {sequence} {
+proc stimulus {sequence args} {
     global stimulus
-    run_tool scripts/stimulus.tcl $sequence $stimulus/$sequence
+    run_tool scripts/stimulus.tcl $sequence $stimulus/$sequence {*}$args
 }
 
 # read lines as {time word data}
@@ -40,14 +40,14 @@ proc transitions {sequence source} {
 check stimulus_read_write_reads {
     lassign [stimulus read_write] code output
     set reads [expected_reads read_write]
-    expr {$code == 0 && [lmap read $reads {lindex $read 1}] eq {0 1 14 15 0 1 14 15}
-          && [lmap read $reads {lindex $read 2}] eq {aaaa 5555 aaaa 5555 5555 aaaa 5555 aaaa}}
+    expr {$code == 0 && [lmap read $reads {lindex $read 1}] eq {0 1 14 15 0 1 14 15 0 1 14 15}
+          && [lmap read $reads {lindex $read 2}] eq {aaaa 5555 aaaa 5555 5555 aaaa 5555 aaaa 0f0f 1e1e e1e1 f0f0}}
 }
 
 # rising at 5 ns + k x 10 ns, falling half a period later, and every read on a rising edge
 check stimulus_clock_edges {
     set edges [transitions read_write src_clk]
-    set good [expr {[llength $edges] == 40}]
+    set good [expr {[llength $edges] == 56}]
     set k 0
     foreach {rise fall} $edges {
         set good [expr {$good && [near [lindex $rise 0] [expr {5 + 10 * $k}] 1e-6] && [lindex $rise 1] == 1
@@ -86,4 +86,51 @@ check stimulus_refuses_unknown_sequence {
 
 check stimulus_refuses_missing_prefix {
     expr {[lindex [run_tool scripts/stimulus.tcl read_write] 0] != 0}
+}
+
+check stimulus_setup_hold_reads {
+    lassign [stimulus setup_hold] code output
+    set reads [expected_reads setup_hold]
+    expr {$code == 0 && $reads eq {{55.000 5 5555} {65.000 10 aaaa} {85.000 5 5555} {105.000 10 5555}}}
+}
+
+# 1.5 ns of set-up on ADDR and DIN, 4.5 ns on EN and WE; RST_N keeps its 1 ns after the edge
+check stimulus_change_times {
+    lassign [stimulus setup_hold -data 8.5 -control 5.5] code output
+    set a0 [transitions setup_hold src_a0]
+    set en [transitions setup_hold src_en]
+    set good [expr {$code == 0 && [llength $a0] == 6 && [llength $en] == 4
+                    && [near [lindex $a0 0 0] 33.5 1e-6] && [lindex $a0 0 1] == 1
+                    && [near [lindex $en 0 0] 30.5 1e-6] && [lindex $en 0 1] == 1
+                    && [near [lindex $en 1 0] 70.5 1e-6] && [lindex $en 1 1] == -1
+                    && [near [lindex [transitions setup_hold src_rst_n] 0 0] 16 1e-6]}]
+    foreach source {src_a0 src_a1 src_a2 src_a3 src_din0 src_din15} {
+        foreach transition [transitions setup_hold $source] {
+            set good [expr {$good && [near [expr {fmod([lindex $transition 0] - 5, 10)}] 8.5 1e-6]}]
+        }
+    }
+    foreach source {src_en src_we} {
+        foreach transition [transitions setup_hold $source] {
+            set good [expr {$good && [near [expr {fmod([lindex $transition 0] - 5, 10)}] 5.5 1e-6]}]
+        }
+    }
+    set good
+}
+
+# a change ahead of the edge is a negative hold
+check stimulus_negative_change_time {
+    lassign [stimulus setup_hold -data -0.25 -control 0.25] code output
+    expr {$code == 0 && [near [lindex [transitions setup_hold src_a0] 0 0] 24.75 1e-6]
+          && [near [lindex [transitions setup_hold src_we] 0 0] 25.25 1e-6]}
+}
+
+check stimulus_refuses_garbled_change_time {
+    set refused 1
+    foreach arguments {{-data 1.5ns} {-data abc} {-data nan} {-control 1e300} {-data 10} {-control -5} {-data} {-clock 1.0} {-data 1.0 -control}} {
+        file delete -force $stimulus/setup_hold.inc $stimulus/setup_hold.expect
+        lassign [stimulus setup_hold {*}$arguments] code output
+        set refused [expr {$refused && $code != 0
+                           && ![file exists $stimulus/setup_hold.inc] && ![file exists $stimulus/setup_hold.expect]}]
+    }
+    set refused
 }
