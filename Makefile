@@ -64,8 +64,10 @@ sweep-all-words: build
 # name:bench:ADDR and DIN change:EN and WE change, in ns after the rising edge of a 10 ns cycle
 TIMING_SWEEP := $(BUILD)/sweep/setup_hold
 SWEEP_CORES ?= 2
-SETUP_POINTS := setup_data_1p5:setup:8.5:1.0 setup_data_1p0:setup:9.0:1.0 setup_data_0p5:setup:9.5:1.0 setup_data_0p0:setup:9.9:1.0
-SETUP_POINTS += setup_control_4p0:setup:1.0:6.0 setup_control_3p0:setup:1.0:7.0 setup_control_2p0:setup:1.0:8.0 setup_control_1p0:setup:1.0:9.0
+SETUP_POINTS := setup_data_1p5:setup:8.5:1.0 setup_data_0p5:setup:9.5:1.0 setup_data_0p1:setup:9.9:1.0
+SETUP_POINTS += setup_data_minus_0p3:setup:10.3:1.0 setup_data_minus_0p6:setup:10.6:1.0
+SETUP_POINTS += setup_control_4p0:setup:1.0:6.0 setup_control_2p0:setup:1.0:8.0 setup_control_1p0:setup:1.0:9.0
+SETUP_POINTS += setup_control_0p5:setup:1.0:9.5 setup_control_0p0:setup:1.0:10.0
 HOLD_POINTS := hold_0p5:hold:0.5:0.5 hold_0p2:hold:0.2:0.2 hold_0p0:hold:0.0:0.0 hold_minus_0p3:hold:-0.3:-0.3
 
 sweep-setup-hold: build

@@ -24,6 +24,7 @@ vprobe gate out dc 0 ac 0
 iprobe 0 out dc 0 ac 0
 
 iload vdda 0 {iload}
+.nodeset v(vdda)={vref}
 
 * array in sleep: word lines low, precharge off, bitlines left floating
 xarray_core 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wbl0 wbl1 wbl2 wbl3 
@@ -39,6 +40,9 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
+* newton from the stored cell states alone, for this and both ac runs; gmin and
+* source stepping restart every node from zero and let a cell settle at Q = QB
+optran 1 0 0 0 1u 0
 op
 let vout_v = v(vdda)
 let i_pass_ua = abs(@m.xreg.xpass.xmp.msky130_fd_pr__pfet_01v8[id]) * 1e6

@@ -80,9 +80,10 @@ lassign $argv name prefix
 foreach {option value} [lrange $argv 2 end] {
     if {$option ni {-data -control}} usage
 
-    # the edge of a change must lie between the previous cycle's change and the next rising edge
+    # a change later than one period after the edge is a negative set-up, and must
+    # still come before the next cycle's change and within the high phase
     if {![regexp {^-?([0-9]+\.?[0-9]*|\.[0-9]+)$} $value]
-        || $value - $edge / 2 <= -$period / 2 || $value + $edge / 2 >= $period} {
+        || $value - $edge / 2 <= -$period / 2 || $value + $edge / 2 >= 1.5 * $period} {
         puts stderr "stimulus.tcl: $option $value is not a time in ns within the cycle"
         exit 1
     }

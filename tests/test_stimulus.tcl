@@ -117,16 +117,18 @@ check stimulus_change_times {
     set good
 }
 
-# a change ahead of the edge is a negative hold
+# a change ahead of the edge is a negative hold, one after the next edge a negative set-up
 check stimulus_negative_change_time {
     lassign [stimulus setup_hold -data -0.25 -control 0.25] code output
-    expr {$code == 0 && [near [lindex [transitions setup_hold src_a0] 0 0] 24.75 1e-6]
-          && [near [lindex [transitions setup_hold src_we] 0 0] 25.25 1e-6]}
+    set good [expr {$code == 0 && [near [lindex [transitions setup_hold src_a0] 0 0] 24.75 1e-6]
+                    && [near [lindex [transitions setup_hold src_we] 0 0] 25.25 1e-6]}]
+    lassign [stimulus setup_hold -data 10.3 -control 1.0] code output
+    expr {$good && $code == 0 && [near [lindex [transitions setup_hold src_a0] 0 0] 35.3 1e-6]}
 }
 
 check stimulus_refuses_garbled_change_time {
     set refused 1
-    foreach arguments {{-data 1.5ns} {-data abc} {-data nan} {-control 1e300} {-data 10} {-control -5} {-data} {-clock 1.0} {-data 1.0 -control}} {
+    foreach arguments {{-data 1.5ns} {-data abc} {-data nan} {-control 1e300} {-data 15} {-control -5} {-data} {-clock 1.0} {-data 1.0 -control}} {
         file delete -force $stimulus/setup_hold.inc $stimulus/setup_hold.expect
         lassign [stimulus setup_hold {*}$arguments] code output
         set refused [expr {$refused && $code != 0
