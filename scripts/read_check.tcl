@@ -23,11 +23,12 @@ proc load_expect {path} {
             period { set period [lindex $line 1] }
             stop {}
             read {
-                lassign $line - time word data
-                if {![finite $time] || ![string is integer -strict $word] || ![regexp {^[0-9a-fA-F]{4}$} $data]} {
+                lassign $line - time word data group
+                if {![finite $time] || ![string is integer -strict $word] || ![regexp {^[0-9a-fA-F]{4}$} $data]
+                    || [llength $line] > 5 || ($group ne "" && ![regexp {^[a-z]+$} $group])} {
                     fail "bad read line in $path: $line"
                 }
-                lappend reads [list $time $word [expr {"0x$data"}]]
+                lappend reads [list $time $word [expr {"0x$data"}] $group]
             }
             default { fail "unknown line in $path: $line" }
         }
@@ -142,17 +143,21 @@ foreach row $rows { set supply [expr {max($supply, [lindex $row 1])}] }
 if {$supply <= 0.5} { fail "the clock never rises" }
 set half [expr {$supply / 2}]
 
+# a read may belong to a group, whose errors are also counted apart
 set errors 0
 set bits_read 0
 set worst ""
 set energies {}
+set group_errors {}
 foreach read $reads {
-    lassign $read time word data
+    lassign $read time word data group
+    if {$group ne ""} { dict incr group_errors $group 0 }
     set edge [expr {$time * 1e-9}]
     set clock [crossing $rows 1 $half 1 [expr {$edge - $period / 4}] [expr {$edge + $period / 4}]]
     set sample [expr {$edge + 0.9 * $period}]
     if {$clock eq "" || [value_at $rows 1 $sample] eq ""} {
         incr errors 16
+        if {$group ne ""} { dict incr group_errors $group 16 }
         continue
     }
     for {set bit 0} {$bit < 16} {incr bit} {
@@ -163,6 +168,7 @@ foreach read $reads {
         incr bits_read
         if {$after != $wanted} {
             incr errors
+            if {$group ne ""} { dict incr group_errors $group }
             continue
         }
         if {$before != $wanted} {
@@ -171,6 +177,7 @@ foreach read $reads {
             # a bit that changed ahead of its clock crossing was not held, and has no access time
             if {$at eq ""} {
                 incr errors
+                if {$group ne ""} { dict incr group_errors $group }
                 continue
             }
             set delay [expr {$at - $clock}]
@@ -183,6 +190,7 @@ foreach read $reads {
 
 puts "errors = $errors"
 puts "bits_read = $bits_read"
+foreach group [lsort [dict keys $group_errors]] { puts "${group}_errors = [dict get $group_errors $group]" }
 if {$worst ne ""} { puts [format "t_access_ns = %.4f" [expr {$worst * 1e9}]] }
 if {[llength $energies]} {
     puts [format "e_read_pj = %.4f" [expr {[tcl::mathop::+ {*}$energies] / [llength $energies] * 1e12}]]

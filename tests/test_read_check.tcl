@@ -69,12 +69,13 @@ proc dout_events {reads delays} {
     return $events
 }
 
+# a read may carry a third element, its group
 proc expect_lines {reads} {
     set lines [list "# synthetic reads" "period 10" "stop [expr {[lindex $reads end 0] + 10}]"]
     set index 0
     foreach read $reads {
-        lassign $read edge data
-        lappend lines [format "read %.3f %d %s" $edge [expr {$index % 16}] $data]
+        lassign $read edge data group
+        lappend lines [string trimright [format "read %.3f %d %s %s" $edge [expr {$index % 16}] $data $group]]
         incr index
     }
     return $lines
@@ -247,6 +248,30 @@ check read_check_data_ends_after_sample {
           && [near [dict get $found e_read_pj] 10 0.01]}
 }
 
+# errors of a group count in the total as well: bit 8 falls back before the grouped read's sample,
+# bit 0 rises again in the last read
+check read_check_group_counted_apart {
+    set found [read_figures group_apart {{15 00ff} {25 ff00 held} {35 ff00}} -events {8 {26.2 1 30 0 36.2 1} 0 {16.2 1 26.2 0 36.2 1}}]
+    expr {[dict get $found errors] == 2 && [dict get $found held_errors] == 1 && [dict get $found bits_read] == 48}
+}
+
+check read_check_group_without_errors {
+    set found [read_figures group_clean {{15 00ff} {25 ff00 held}} -delays {1,8 2.5}]
+    expr {[dict get $found errors] == 0 && [dict get $found held_errors] == 0
+          && [near [dict get $found t_access_ns] 2.5 0.003]}
+}
+
+# a grouped read whose sample lies past the end of the data counts all 16 bits in its group
+check read_check_group_read_missing {
+    set found [read_figures group_missing {{15 00ff} {25 ff00} {35 f0f0 held}} -end 42]
+    expr {[dict get $found errors] == 16 && [dict get $found held_errors] == 16 && [dict get $found bits_read] == 32}
+}
+
+check read_check_no_group_no_figure {
+    set found [read_figures no_group {{15 00ff} {25 ff00}}]
+    expr {![dict exists $found held_errors]}
+}
+
 # garbled or missing input
 set plain {{15 00ff} {25 ff00}}
 
@@ -333,7 +358,8 @@ check read_check_refuses_header_only {
 
 # line 3 of the expected reads is the first read
 foreach {name line} {bad_hex {read 15.000 0 00fg} short_hex {read 15.000 0 0ff}
-                     long_hex {read 15.000 0 000ff} bad_time {read inf 0 00ff}} {
+                     long_hex {read 15.000 0 000ff} bad_time {read inf 0 00ff}
+                     bad_group {read 15.000 0 00ff Held!} extra_field {read 15.000 0 00ff held more}} {
     check read_check_refuses_$name {
         write_case $name $plain
         garble $name expect 3 $line

@@ -87,3 +87,45 @@ check stimulus_refuses_unknown_sequence {
 check stimulus_refuses_missing_prefix {
     expr {[lindex [run_tool scripts/stimulus.tcl read_write] 0] != 0}
 }
+
+# all 16 words read after the wake, word 6 in its own group
+check stimulus_sleep_entry_reads {
+    lassign [stimulus sleep_entry] code output
+    set reads [expected_reads sleep_entry]
+    set words {}
+    set data {}
+    foreach read $reads {
+        lappend words [lindex $read 1]
+        lappend data [lindex $read 2]
+    }
+    set channel [open $stimulus/sleep_entry.expect]
+    set held [regexp -all -line {^read \S+ 6 aaaa held$} [read $channel]]
+    close $channel
+    expr {$code == 0 && $words eq {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+          && $data eq {0f0f 5555 aaaa 5555 aaaa 5a5a aaaa 5555 aaaa 5555 a5a5 5555 aaaa 5555 aaaa f0f0}
+          && $held == 1 && [near [lindex $reads 0 0] 50185 1e-6]}
+}
+
+# the clock runs to 130 ns, stays low through the 50 us pause, and restarts at 50.135 us
+check stimulus_sleep_entry_pause {
+    set edges [transitions sleep_entry src_clk]
+    set rises [lmap edge $edges {expr {[lindex $edge 1] == 1 ? [lindex $edge 0] : [continue]}}]
+    set falls [lmap edge $edges {expr {[lindex $edge 1] == -1 ? [lindex $edge 0] : [continue]}}]
+    set before [lmap time $rises {expr {$time < 50000 ? $time : [continue]}}]
+    set after [lmap time $rises {expr {$time > 50000 ? $time : [continue]}}]
+    expr {[llength $before] == 13 && [near [lindex $before end] 125 1e-6] && [llength $after] == 21
+          && [near [lindex $after 0] 50135 1e-6] && [near [lindex $after end] 50335 1e-6]
+          && [llength $falls] == 34 && [near [lindex $falls 12] 130 1e-6] && [near [lindex $falls 13] 50140 1e-6]}
+}
+
+# SLEEP high from the edge at 75 ns through the pause, low again ahead of the wake edge;
+# EN high at the writes and reads presented under RET, WE at the writes alone
+check stimulus_sleep_entry_controls {
+    set sleep [transitions sleep_entry src_sleep]
+    set we [transitions sleep_entry src_we]
+    set en [transitions sleep_entry src_en]
+    expr {[llength $sleep] == 2 && [near [lindex $sleep 0 0] 66 1e-6] && [lindex $sleep 0 1] == 1
+          && [near [lindex $sleep 1 0] 50126 1e-6] && [lindex $sleep 1 1] == -1
+          && [lrange $we 2 end] eq {{76.0 1} {86.0 -1} {96.0 1} {106.0 -1}}
+          && [lrange $en 2 end] eq {{76.0 1} {116.0 -1} {50176.0 1}}}
+}
