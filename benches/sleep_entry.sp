@@ -1,4 +1,4 @@
-Vanrow sleep entry with the clock stopped low
+Vanrow sleep entry with the clock running under RET, a 50 us sleep and a read of all 16 words after wake
 .include ../spice/vanrow_core.sp
 .include ../build/controller/controller.spice
 .include drivers.sp
@@ -34,131 +34,83 @@ iload xcore.vdda 0 {iload}
 xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vddio 0 dout_loads
 
 .control
-save vdd vddr vddc xcore.vdda xcore.pre_n vddr#branch vdd#branch
+set wr_singlescale
+set wr_vecnames
+save vdd vddr vddc clk ret ready xcore.vdda xcore.pre_n xcore.clkl xcore.replica vddr#branch vdd#branch
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + xcore.rwl0 xcore.rwl1 xcore.rwl2 xcore.rwl3 xcore.rwl4 xcore.rwl5 xcore.rwl6 xcore.rwl7 xcore.rwl8 xcore.rwl9 xcore.rwl10 xcore.rwl11 xcore.rwl12 xcore.rwl13 xcore.rwl14 xcore.rwl15
 + xcore.wwl0 xcore.wwl1 xcore.wwl2 xcore.wwl3 xcore.wwl4 xcore.wwl5 xcore.wwl6 xcore.wwl7 xcore.wwl8 xcore.wwl9 xcore.wwl10 xcore.wwl11 xcore.wwl12 xcore.wwl13 xcore.wwl14 xcore.wwl15
-+ xcore.xarray_core.xarray.xr3c0.q xcore.xarray_core.xarray.xr3c1.q xcore.xarray_core.xarray.xr3c2.q xcore.xarray_core.xarray.xr3c3.q xcore.xarray_core.xarray.xr3c4.q xcore.xarray_core.xarray.xr3c5.q xcore.xarray_core.xarray.xr3c6.q xcore.xarray_core.xarray.xr3c7.q xcore.xarray_core.xarray.xr3c8.q xcore.xarray_core.xarray.xr3c9.q xcore.xarray_core.xarray.xr3c10.q xcore.xarray_core.xarray.xr3c11.q xcore.xarray_core.xarray.xr3c12.q xcore.xarray_core.xarray.xr3c13.q xcore.xarray_core.xarray.xr3c14.q xcore.xarray_core.xarray.xr3c15.q
-tran 50n 50u
-let sleep_start = 80n
++ xcore.rbl0 xcore.rbl1 xcore.rbl2 xcore.rbl3 xcore.rbl4 xcore.rbl5 xcore.rbl6 xcore.rbl7 xcore.rbl8 xcore.rbl9 xcore.rbl10 xcore.rbl11 xcore.rbl12 xcore.rbl13 xcore.rbl14 xcore.rbl15
+tran 50n 50.345u
+let half = v(vdd)[0]/2
+let supply_power = v(vdd)*(-i(vdd))
+wrdata sleep_entry.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) supply_power
 
-* array supply: settled and lowest after RET rises
+* SLEEP is sampled at 75 ns and RET rises after the edge at 85 ns; the clock
+* runs to 130 ns, stops low, and restarts at 50.135 us with SLEEP low
+let sleep_start = 90n
+let wake = 50.135u
+meas tran t_ret_rise when v(ret)=$&half rise=1
+meas tran t_ret_fall when v(ret)=$&half fall=1 td=$&sleep_start
+meas tran ret_min_v min v(ret) from=$&sleep_start to=$&wake
+let misplaced = (t_ret_rise lt 85n) + (t_ret_rise gt sleep_start) + (ret_min_v lt half) + (t_ret_fall gt wake + 5n)
+if misplaced gt 0
+  echo Error: RET did not rise at 85 ns or fall at the wake edge
+end
+
+* array supply over the sleep, before the wake
 meas tran vdda_v avg v(xcore.vdda) from=49u to=50u
-meas tran vdda_min_v min v(xcore.vdda) from=sleep_start to=50u
+meas tran vdda_min_v min v(xcore.vdda) from=$&sleep_start to=$&wake
 meas tran vdda_max_v max v(xcore.vdda) from=40u to=50u
+meas tran vdda_wake_max_v max v(xcore.vdda) from=$&wake to=50.345u
 
-* sleep state: precharge off, word lines low
-meas tran pre_n_min_v min v(xcore.pre_n) from=sleep_start to=50u
-meas tran rwl0_max max v(xcore.rwl0) from=sleep_start to=50u
-meas tran wwl0_max max v(xcore.wwl0) from=sleep_start to=50u
-meas tran rwl1_max max v(xcore.rwl1) from=sleep_start to=50u
-meas tran wwl1_max max v(xcore.wwl1) from=sleep_start to=50u
-meas tran rwl2_max max v(xcore.rwl2) from=sleep_start to=50u
-meas tran wwl2_max max v(xcore.wwl2) from=sleep_start to=50u
-meas tran rwl3_max max v(xcore.rwl3) from=sleep_start to=50u
-meas tran wwl3_max max v(xcore.wwl3) from=sleep_start to=50u
-meas tran rwl4_max max v(xcore.rwl4) from=sleep_start to=50u
-meas tran wwl4_max max v(xcore.wwl4) from=sleep_start to=50u
-meas tran rwl5_max max v(xcore.rwl5) from=sleep_start to=50u
-meas tran wwl5_max max v(xcore.wwl5) from=sleep_start to=50u
-meas tran rwl6_max max v(xcore.rwl6) from=sleep_start to=50u
-meas tran wwl6_max max v(xcore.wwl6) from=sleep_start to=50u
-meas tran rwl7_max max v(xcore.rwl7) from=sleep_start to=50u
-meas tran wwl7_max max v(xcore.wwl7) from=sleep_start to=50u
-meas tran rwl8_max max v(xcore.rwl8) from=sleep_start to=50u
-meas tran wwl8_max max v(xcore.wwl8) from=sleep_start to=50u
-meas tran rwl9_max max v(xcore.rwl9) from=sleep_start to=50u
-meas tran wwl9_max max v(xcore.wwl9) from=sleep_start to=50u
-meas tran rwl10_max max v(xcore.rwl10) from=sleep_start to=50u
-meas tran wwl10_max max v(xcore.wwl10) from=sleep_start to=50u
-meas tran rwl11_max max v(xcore.rwl11) from=sleep_start to=50u
-meas tran wwl11_max max v(xcore.wwl11) from=sleep_start to=50u
-meas tran rwl12_max max v(xcore.rwl12) from=sleep_start to=50u
-meas tran wwl12_max max v(xcore.wwl12) from=sleep_start to=50u
-meas tran rwl13_max max v(xcore.rwl13) from=sleep_start to=50u
-meas tran wwl13_max max v(xcore.wwl13) from=sleep_start to=50u
-meas tran rwl14_max max v(xcore.rwl14) from=sleep_start to=50u
-meas tran wwl14_max max v(xcore.wwl14) from=sleep_start to=50u
-meas tran rwl15_max max v(xcore.rwl15) from=sleep_start to=50u
-meas tran wwl15_max max v(xcore.wwl15) from=sleep_start to=50u
-let rwl_all = 0*vector(16)
-let wwl_all = 0*vector(16)
-let rwl_all[0] = rwl0_max
-let wwl_all[0] = wwl0_max
-let rwl_all[1] = rwl1_max
-let wwl_all[1] = wwl1_max
-let rwl_all[2] = rwl2_max
-let wwl_all[2] = wwl2_max
-let rwl_all[3] = rwl3_max
-let wwl_all[3] = wwl3_max
-let rwl_all[4] = rwl4_max
-let wwl_all[4] = wwl4_max
-let rwl_all[5] = rwl5_max
-let wwl_all[5] = wwl5_max
-let rwl_all[6] = rwl6_max
-let wwl_all[6] = wwl6_max
-let rwl_all[7] = rwl7_max
-let wwl_all[7] = wwl7_max
-let rwl_all[8] = rwl8_max
-let wwl_all[8] = wwl8_max
-let rwl_all[9] = rwl9_max
-let wwl_all[9] = wwl9_max
-let rwl_all[10] = rwl10_max
-let wwl_all[10] = wwl10_max
-let rwl_all[11] = rwl11_max
-let wwl_all[11] = wwl11_max
-let rwl_all[12] = rwl12_max
-let wwl_all[12] = wwl12_max
-let rwl_all[13] = rwl13_max
-let wwl_all[13] = wwl13_max
-let rwl_all[14] = rwl14_max
-let wwl_all[14] = wwl14_max
-let rwl_all[15] = rwl15_max
-let wwl_all[15] = wwl15_max
-let rwl_max_v = vecmax(rwl_all)
-let wwl_max_v = vecmax(wwl_all)
-meas tran i_vdd avg i(vdd) from=45u to=50u
-let i_vdd_ua = -i_vdd*1e6
+* sleep state over the running clock and the pause: precharge off, every word line low
+meas tran pre_n_min_v min v(xcore.pre_n) from=$&sleep_start to=$&wake
+meas tran clkl_max_v max v(xcore.clkl) from=$&sleep_start to=$&wake
+meas tran replica_max_v max v(xcore.replica) from=$&sleep_start to=$&wake
+let rwl_max_v = replica_max_v
+let wwl_max_v = 0
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let line_max = -1
+  meas tran line_max max v(xcore.rwl$row) from=$&sleep_start to=$&wake
+  if line_max lt 0
+    echo Error: no read word line level for row $row
+  end
+  if line_max gt rwl_max_v
+    let rwl_max_v = line_max
+  end
+  let line_max = -1
+  meas tran line_max max v(xcore.wwl$row) from=$&sleep_start to=$&wake
+  if line_max lt 0
+    echo Error: no write word line level for row $row
+  end
+  if line_max gt wwl_max_v
+    let wwl_max_v = line_max
+  end
+end
 let pre_n_share = pre_n_min_v/v(vdd)[0]
 
-* word 3 keeps 0x1234, the write presented after SLEEP was sampled is ignored
-let expected = 0*vector(16)
-let expected[2] = 1
-let expected[4] = 1
-let expected[5] = 1
-let expected[9] = 1
-let expected[12] = 1
-let held_errors = 0
-meas tran bit0 find v(xcore.xarray_core.xarray.xr3c0.q) at=49.9u
-meas tran bit1 find v(xcore.xarray_core.xarray.xr3c1.q) at=49.9u
-meas tran bit2 find v(xcore.xarray_core.xarray.xr3c2.q) at=49.9u
-meas tran bit3 find v(xcore.xarray_core.xarray.xr3c3.q) at=49.9u
-meas tran bit4 find v(xcore.xarray_core.xarray.xr3c4.q) at=49.9u
-meas tran bit5 find v(xcore.xarray_core.xarray.xr3c5.q) at=49.9u
-meas tran bit6 find v(xcore.xarray_core.xarray.xr3c6.q) at=49.9u
-meas tran bit7 find v(xcore.xarray_core.xarray.xr3c7.q) at=49.9u
-meas tran bit8 find v(xcore.xarray_core.xarray.xr3c8.q) at=49.9u
-meas tran bit9 find v(xcore.xarray_core.xarray.xr3c9.q) at=49.9u
-meas tran bit10 find v(xcore.xarray_core.xarray.xr3c10.q) at=49.9u
-meas tran bit11 find v(xcore.xarray_core.xarray.xr3c11.q) at=49.9u
-meas tran bit12 find v(xcore.xarray_core.xarray.xr3c12.q) at=49.9u
-meas tran bit13 find v(xcore.xarray_core.xarray.xr3c13.q) at=49.9u
-meas tran bit14 find v(xcore.xarray_core.xarray.xr3c14.q) at=49.9u
-meas tran bit15 find v(xcore.xarray_core.xarray.xr3c15.q) at=49.9u
-let held_errors = held_errors + ((bit0 gt vdda_v/2) ne expected[0])
-let held_errors = held_errors + ((bit1 gt vdda_v/2) ne expected[1])
-let held_errors = held_errors + ((bit2 gt vdda_v/2) ne expected[2])
-let held_errors = held_errors + ((bit3 gt vdda_v/2) ne expected[3])
-let held_errors = held_errors + ((bit4 gt vdda_v/2) ne expected[4])
-let held_errors = held_errors + ((bit5 gt vdda_v/2) ne expected[5])
-let held_errors = held_errors + ((bit6 gt vdda_v/2) ne expected[6])
-let held_errors = held_errors + ((bit7 gt vdda_v/2) ne expected[7])
-let held_errors = held_errors + ((bit8 gt vdda_v/2) ne expected[8])
-let held_errors = held_errors + ((bit9 gt vdda_v/2) ne expected[9])
-let held_errors = held_errors + ((bit10 gt vdda_v/2) ne expected[10])
-let held_errors = held_errors + ((bit11 gt vdda_v/2) ne expected[11])
-let held_errors = held_errors + ((bit12 gt vdda_v/2) ne expected[12])
-let held_errors = held_errors + ((bit13 gt vdda_v/2) ne expected[13])
-let held_errors = held_errors + ((bit14 gt vdda_v/2) ne expected[14])
-let held_errors = held_errors + ((bit15 gt vdda_v/2) ne expected[15])
-print vdda_v vdda_min_v vdda_max_v pre_n_min_v pre_n_share rwl_max_v wwl_max_v i_vdd_ua held_errors
+* floating read bitlines at the end of the sleep, and the periphery current
+let rbl_min_v = v(vdd)[0]
+foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bitline = -1
+  meas tran bitline find v(xcore.rbl$column) at=50.1u
+  if bitline lt 0
+    echo Error: no read bitline level for column $column
+  end
+  if bitline lt rbl_min_v
+    let rbl_min_v = bitline
+  end
+end
+meas tran i_vdd avg i(vdd) from=45u to=50u
+let i_vdd_ua = -i_vdd*1e6
+
+* READY after the wake edge, ahead of the first read at 50.185 us
+meas tran t_ready when v(ready)=$&half rise=1 td=$&wake
+let ready_ns = (t_ready - wake)*1e9
+let late = (t_ready lt wake) + (ready_ns gt 50)
+if late gt 0
+  echo Error: READY did not rise within five cycles of the wake edge
+end
+print vdda_v vdda_min_v vdda_max_v vdda_wake_max_v pre_n_min_v pre_n_share clkl_max_v rwl_max_v wwl_max_v rbl_min_v i_vdd_ua ready_ns
 .endc
