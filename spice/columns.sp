@@ -6,22 +6,22 @@
 + SAE CLKL LATCH_N WDEN RET VDD VSS
 
 * read sense
-xsense0 RBL0 SAE DOUT0 VDD VSS sense
-xsense1 RBL1 SAE DOUT1 VDD VSS sense
-xsense2 RBL2 SAE DOUT2 VDD VSS sense
-xsense3 RBL3 SAE DOUT3 VDD VSS sense
-xsense4 RBL4 SAE DOUT4 VDD VSS sense
-xsense5 RBL5 SAE DOUT5 VDD VSS sense
-xsense6 RBL6 SAE DOUT6 VDD VSS sense
-xsense7 RBL7 SAE DOUT7 VDD VSS sense
-xsense8 RBL8 SAE DOUT8 VDD VSS sense
-xsense9 RBL9 SAE DOUT9 VDD VSS sense
-xsense10 RBL10 SAE DOUT10 VDD VSS sense
-xsense11 RBL11 SAE DOUT11 VDD VSS sense
-xsense12 RBL12 SAE DOUT12 VDD VSS sense
-xsense13 RBL13 SAE DOUT13 VDD VSS sense
-xsense14 RBL14 SAE DOUT14 VDD VSS sense
-xsense15 RBL15 SAE DOUT15 VDD VSS sense
+xsense0 RBL0 SAE RET DOUT0 VDD VSS sense
+xsense1 RBL1 SAE RET DOUT1 VDD VSS sense
+xsense2 RBL2 SAE RET DOUT2 VDD VSS sense
+xsense3 RBL3 SAE RET DOUT3 VDD VSS sense
+xsense4 RBL4 SAE RET DOUT4 VDD VSS sense
+xsense5 RBL5 SAE RET DOUT5 VDD VSS sense
+xsense6 RBL6 SAE RET DOUT6 VDD VSS sense
+xsense7 RBL7 SAE RET DOUT7 VDD VSS sense
+xsense8 RBL8 SAE RET DOUT8 VDD VSS sense
+xsense9 RBL9 SAE RET DOUT9 VDD VSS sense
+xsense10 RBL10 SAE RET DOUT10 VDD VSS sense
+xsense11 RBL11 SAE RET DOUT11 VDD VSS sense
+xsense12 RBL12 SAE RET DOUT12 VDD VSS sense
+xsense13 RBL13 SAE RET DOUT13 VDD VSS sense
+xsense14 RBL14 SAE RET DOUT14 VDD VSS sense
+xsense15 RBL15 SAE RET DOUT15 VDD VSS sense
 
 * write drivers
 xwrite0 DIN0 CLKL LATCH_N WDEN RET WBL0 WBLB0 VDD VSS write_driver

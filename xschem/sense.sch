@@ -20,9 +20,9 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=SO}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=RBL}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l7 lab=SN}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-T {weak pull-down} 460 10 0 0 0.2 0.2 {}
+T {weak pull-down, through the footer MNG} 460 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPK W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=SO}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l11 lab=RBL}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
-T {keeper: holds RBL against leakage, far weaker than a read} 860 10 0 0 0.2 0.2 {}
+T {keeper: holds RBL against leakage, far weaker than a read; off in sleep, with SO held high} 860 10 0 0 0.2 0.2 {}
 T {output latch, transparent while SAE is high} 1140 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPE W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -123,8 +123,46 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=SAE}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=X}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=VDD}
 T {as MNF} 60 610 0 0 0.2 0.2 {}
+T {sleep: input stage cut off and SO held high, so a floating RBL draws no current} 340 520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MNG W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l53 lab=SN}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l54 lab=RETB}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l55 lab=VSS}
+C {devices/lab_pin.sym} 420 600 0 1 {name=l56 lab=VSS}
+T {footer, off in sleep; twice the width of MNS at half its length, so the trip point moves little} 460 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l57 lab=VDD}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l58 lab=RETB}
+C {devices/lab_pin.sym} 820 630 0 1 {name=l59 lab=SO}
+C {devices/lab_pin.sym} 820 600 0 1 {name=l60 lab=VDD}
+T {minimum, only holds SO at VDD in sleep} 860 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MPR W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l61 lab=VDD}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 lab=RET}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l63 lab=RETB}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l64 lab=VDD}
+T {RETB for this column; long, as it switches once a sleep and its leakage counts in sleep} 1260 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNR W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l65 lab=RETB}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l66 lab=RET}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l68 lab=VSS}
+T {as MPR} 60 810 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=RBL}
 C {devices/ipin.sym} -400 30 0 0 {name=p2 lab=SAE}
-C {devices/opin.sym} -400 60 0 0 {name=p3 lab=DOUT}
-C {devices/iopin.sym} -400 90 0 0 {name=p4 lab=VDD}
-C {devices/iopin.sym} -400 120 0 0 {name=p5 lab=VSS}
+C {devices/ipin.sym} -400 60 0 0 {name=p6 lab=RET}
+C {devices/opin.sym} -400 90 0 0 {name=p3 lab=DOUT}
+C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=VDD}
+C {devices/iopin.sym} -400 150 0 0 {name=p5 lab=VSS}
