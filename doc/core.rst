@@ -60,8 +60,34 @@ Sleep
 -----
 
 RET forces CLKL, SAE and WDEN low and PRE_N high whatever CLK does. The word
-lines stay low, the read bitlines float and the write-driver header releases
-both write bitlines. The regulator then holds the array supply VDDA at VREF.
+lines stay low and the write-driver header releases both write bitlines. The
+regulator then holds the array supply VDDA at VREF.
+
+Each sense column makes its own RETB from RET. In sleep the footer (MNG)
+under the skewed inverter's pull-down turns off, and a small PMOS (MPC)
+holds SO at VDD, which also turns the keeper off. The read bitlines then
+float, and whatever level they drift to, no path from VDD to VSS through the
+skewed inverter is left. The footer is twice the width of the pull-down at
+half its length, so it moves the trip point little.
+
+A keeper released without the gating would leave the skewed inverter to
+draw crowbar current from a bitline that floats near its trip point. The
+figures below compare the column with and without its RET input. They come
+from a slow sweep of RBL on one sense column at ff_hot with SAE low, on the
+schematic, run as a scratch deck outside the benches.
+
+=============================================  ======================
+Sense column at ff_hot, RBL from 0 V to VDD    Value
+=============================================  ======================
+VSS current without RET input, peak            42.9 uA at RBL = 1.17 V
+VSS current in sleep                           0.375 to 0.376 uA
+Trip point without RET input                   1.122 V
+Trip point with the footer, RET low            1.148 V
+SO in sleep, lowest                            1.950 V
+=============================================  ======================
+
+The 0.38 uA left in sleep does not change with RBL. The column without the
+RET input draws the same at RBL = 0 V, where its skewed inverter is off.
 
 Sizes
 -----

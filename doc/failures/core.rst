@@ -36,3 +36,30 @@ Fix
    None needed for function. The keeper stays, because a balance of leakage
    is not a design margin, and read_hold keeps the case as a row at ff_hot and
    fs_hot.
+
+Word lines in sleep blind to a running local clock
+--------------------------------------------------
+
+What failed
+   The sleep bench read the word lines only after the clock had stopped low,
+   when CLKL is low whatever RET does. The bench now keeps the clock running
+   for four cycles under RET. To check that it sees a local clock that RET
+   no longer gates, a scratch copy of the project had both RETB inputs of the
+   local clock gate (MPC2 and MNC2 in the timing block) tied to VDD, and
+   sleep_entry was run on it at tt, on the schematic. CLKL reached 1.81 V in
+   sleep, but the 16 read and 16 write word lines stayed below 1 mV, so a
+   bench that read only those lines would still pass.
+
+Cause
+   The controller drops READY at the edge that samples SLEEP, and READY
+   blocks its enable latches, so RDEN and WREN are low for as long as RET is
+   high. Every array row driver needs one of them. Only the replica row,
+   whose read enable is tied high, follows CLKL.
+
+Fix
+   The replica word line is counted with the read word lines in
+   sleep_read_wordline_low, and CLKL in sleep is printed beside it. In the
+   same scratch copy the replica word line reached 1.816 V at both loads and
+   sleep_read_wordline_low failed (limit 0.1 V). PRE_N stayed at 0.9999 VDD,
+   because RET also holds it high directly. The change to the timing block
+   was never committed.
