@@ -82,7 +82,7 @@ SETUP_POINTS := setup_data_1p5:setup:8.5:1.0 setup_data_0p5:setup:9.5:1.0 setup_
 SETUP_POINTS += setup_data_minus_0p3:setup:10.3:1.0 setup_data_minus_0p6:setup:10.6:1.0
 SETUP_POINTS += setup_control_4p0:setup:1.0:6.0 setup_control_2p0:setup:1.0:8.0 setup_control_1p0:setup:1.0:9.0
 SETUP_POINTS += setup_control_0p5:setup:1.0:9.5 setup_control_0p0:setup:1.0:10.0
-HOLD_POINTS := hold_0p5:hold:0.5:0.5 hold_0p2:hold:0.2:0.2 hold_0p0:hold:0.0:0.0 hold_minus_0p3:hold:-0.3:-0.3
+HOLD_POINTS := hold_1p0:hold:1.0:1.0 hold_0p5:hold:0.5:0.5 hold_0p2:hold:0.2:0.2 hold_0p0:hold:0.0:0.0 hold_minus_0p3:hold:-0.3:-0.3
 
 sweep-setup-hold: build
 	@rm -rf $(TIMING_SWEEP); mkdir -p $(TIMING_SWEEP)
@@ -164,14 +164,15 @@ layout-picture: $(BUILD)/layout/array_core.gds scripts/layout_png.py
 
 # bench stimulus and expected reads
 
-# the datasheet's set-up at ss_cold (ADDR and DIN 1.5 ns, EN and WE 4.5 ns) and hold at ff_hot (0.5 ns), as change times
+# the datasheet's set-up at ss_cold (ADDR and DIN 1.5 ns, EN and WE 4.5 ns) and hold at ff_hot (1.0 ns), as change
+# times; the sweep passed at 0.5 ns of data set-up and 2.0 ns of control set-up, and at 0.5 ns of hold
 $(BUILD)/stim/setup.inc: scripts/stimulus.tcl
 	@mkdir -p $(dir $@)
 	tclsh $< setup_hold $(BUILD)/stim/setup -data 8.5 -control 5.5
 
 $(BUILD)/stim/hold.inc: scripts/stimulus.tcl
 	@mkdir -p $(dir $@)
-	tclsh $< setup_hold $(BUILD)/stim/hold -data 0.5 -control 0.5
+	tclsh $< setup_hold $(BUILD)/stim/hold -data 1.0 -control 1.0
 
 $(BUILD)/stim/%.inc: scripts/stimulus.tcl
 	@mkdir -p $(dir $@)
