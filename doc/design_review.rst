@@ -144,3 +144,131 @@ Second review
        latches are blocked from then on.
      - the controller's RTL testbench (a write at the next edge is ignored);
        sleep_entry, project row sleep_write_ignored: bits changed 0 at every corner and load
+
+Review of the first landing
+---------------------------
+
+The landed macro was reviewed as netlists and decks, and run. The cases
+below are about what the benches could show and what CI could survive. The
+values are from the runs named in the last column, with the array_core
+extracted from its layout (capacitance only) and the periphery on the
+schematic, unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - Case
+     - Failing case in the landed macro
+     - Severity
+     - Fix
+     - Covered by, and today's value
+   * - R10
+     - sleep_entry read the word lines only after the clock had stopped
+       low. CLKL is low whenever CLK is, so with RET's gating of the local
+       clock taken out, the word-line rows would still have passed.
+     - high
+     - The clock runs four cycles with RET high, with a write of inverted
+       data to word 6 and reads of word 9 presented. The word-line and
+       PRE_N rows measure from the falling edge after RET rises to the wake
+       edge, the replica word line counts with the read word lines, and
+       word 6 is read back after the wake as its own group. In a scratch
+       copy with both RETB inputs of the local clock gate tied to VDD, the
+       replica word line reached 1.816 V and sleep_read_wordline_low failed
+       (sleep_entry at tt, schematic; see the core failure notes).
+     - sleep_entry at every corner and load: highest read or replica word
+       line 1.54 mV, highest write word line 1.55 mV, lowest PRE_N 0.99999
+       of VDD (all at ff_hot), word 6 unchanged (held_errors 0)
+       everywhere, in ``signoff sim signoff/vanrow.toml sleep_entry
+       --corner tt,ss_cold,ff_hot,sf_cold,fs_hot``
+   * - R11
+     - No bench read the array after a sleep.
+     - high
+     - sleep_entry writes distinct values to words 0, 5, 10 and 15,
+       sleeps 50 us at the regulated supply, wakes, waits for READY and
+       reads all 16 words against the full list (the other words from the
+       .ic checkerboard). Project rows sleep_wake_errors and
+       sleep_wake_bits.
+     - sleep_entry, same run: 0 errors in 256 bits at each of the five
+       corners and both loads. READY 40.4 to 42.1 ns after the wake edge.
+       VDDA's highest value after the wake is VDD itself (1.3495 to
+       1.9517 V), because the array supply returns to VDD in active mode.
+   * - R12
+     - The checkerboard repeats every two words, so a slip on A1 to A3 that
+       merged words 0 and 14, or 1 and 15, passed read_write.
+     - medium
+     - read_write adds a distinct value in each of its four words, written
+       and read after the two checkerboard passes.
+     - read_write at every corner: @R12@
+   * - R13
+     - The read benches started from the pattern that their first pass
+       writes, so the first writes flipped no cell.
+     - medium
+     - read_write and read_write_all start from the inverse of the first
+       pass (macro_inverse.ic), so every write flips every cell it writes.
+     - the same read_write runs; read_write_all at tt: @R13@
+   * - R14
+     - Every bench changed its inputs 1 ns after the edge: 9 ns of set-up
+       and 1 ns of hold, and neither was stated.
+     - medium
+     - The change times of ADDR and DIN and of EN and WE are parameters of
+       the stimulus. ``make sweep-setup-hold`` ran set-up points at ss_cold
+       and hold points at ff_hot (table in the bench notes). ADDR and DIN
+       read without error down to 0.3 ns after the edge and failed at
+       0.6 ns after it, with the access growing from a set-up of 0.1 ns
+       down; EN and WE passed at 2.0 ns of set-up and failed at 1.0 ns.
+       The hold passed at 0.5 ns and failed at 0.2 ns. The stated values
+       are 1.5 ns (ADDR, DIN) and 4.5 ns (EN, WE) of set-up and 1.0 ns of
+       hold.
+     - project rows setup_errors at ss_cold and hold_errors at ff_hot:
+       @R14@
+   * - R15
+     - The keeper held each read bitline at VDD through sleep, where the
+       specification has it float, and a plain release would let a
+       floating bitline near the trip point draw crowbar current.
+     - medium
+     - RET turns the keeper off through SO and cuts the skewed inverter's
+       pull-down with a footer, so a floating RBL draws no current (sense
+       column sweep in the core notes).
+     - sleep_entry, same run: lowest RBL at the end of sleep 1.3412 V
+       (sf_cold, 20 uA), I(VDD) in sleep 31.9 uA at ff_hot (project row
+       sleep_vdd_current, at most 34.9 uA); read_hold at ff_hot and
+       fs_hot: @R15@
+   * - R16
+     - Eight macro runs at once filled 22.6 of 23.4 GB, and one more process
+       beside CI let the kernel kill runs.
+     - high
+     - ``make test`` takes signoff's cores from the available memory less a
+       fifth of the total, over the largest run's peak (3,300 MB with the
+       extracted array), and never more than the cores. The bench notes
+       give each bench's peak memory.
+     - @R16@
+   * - R17
+     - The regulator had no mismatch run.
+     - medium
+     - The regulator bench solves its operating point by Newton from the
+       stored cell states alone, which cannot move a cell to Q = QB. Project
+       rows on VDDA and the cells' split at ff_hot and sf_cold, 10 nA and
+       20 uA, and on the phase margin at sf_cold, 10 nA, each with 20
+       fixed-seed samples. Open: in 14 of the 80 runs Newton finds no
+       operating point, and the rows stand in the pending list (regulator
+       failure notes, three attempts recorded).
+     - ``signoff sim signoff/vanrow.toml regulator --corner ff_hot,sf_cold
+       --samples 20 --at iload=10n,20u``, in the 66 runs that converged:
+       VDDA 0.9866 to 1.0297 V, lowest phase margin 56.9 deg (sf_cold,
+       10 nA), no cell lost its state (smallest split equal to VDDA within
+       0.03 mV)
+   * - R18
+     - The controller's set-up slack is the latch's borrowed time, and the
+       benches simulate the synthesis netlist without the flow's clock
+       tree.
+     - medium
+     - Not done here: it belongs to the logic work that follows. It stands
+       in the pending list as controller_final_netlist.
+     - none yet
+   * - R19
+     - In sleep the periphery draws tens of uA from VDD at ff_hot, and no
+       row counted it.
+     - low
+     - The retention run prints it (i_vdd_ua); it gates nothing.
+     - retention at ff_hot: @R19@

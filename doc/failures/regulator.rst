@@ -36,3 +36,43 @@ The first macro run with the regulator in place drew 75 uW more at typical than 
 Cause: with RET low the tail switch is off, but the pull-down holds the OTA output at VSS while VDDA (1.8 V) and VREF (1.0 V) keep both input devices on. Current flowed from VDD through the diode M3, the input device M1, the tail node and M2 into the held-down output, and through M4 as well.
 
 Fix: the mirror is fed through a PMOS header (MH) that a small inverter turns off while EN is low. The regulator alone now draws about 0.1 uA with RET low.
+
+Operating point under mismatch
+------------------------------
+
+The regulator's mismatch rows (regulator_vout_mismatch,
+regulator_phase_margin_mismatch and regulator_cells_split_mismatch) ran 20
+fixed-seed samples at ff_hot and sf_cold, 10 nA and 20 uA, on the schematic
+regulator and the extracted array (``signoff sim signoff/vanrow.toml
+regulator --corner ff_hot,sf_cold --samples 20 --at iload=10n,20u``). In 14 of
+the 80 runs ngspice found no operating point, so those rows have no value
+there: 2 at ff_hot and 20 uA, 3 at sf_cold and 10 nA, 9 at sf_cold and 20 uA.
+The 66 runs that converged gave VDDA from 0.9866 to 1.0297 V and a phase
+margin of at least 56.9 deg, and no cell had lost its state.
+
+Cause: the bench solves the operating point by Newton iteration alone,
+started from the stored cell states (.nodeset), because gmin and source
+stepping pull both storage nodes of a cell towards the same voltage and can
+settle on the metastable point Q = QB. From the stored states, Newton diverged
+in those 14 runs: storage nodes and the floating write bitlines went to tens
+of volts.
+
+Attempts, each on the failing runs' own decks with the same seeds:
+
+1. Newton, then gmin stepping (no source stepping): every run converged, but
+   a cell settled at Q = QB in ff_hot 20 uA sample 2 (0.46 mV apart) and in
+   sf_cold 20 uA sample 1 (22.6 mV apart).
+2. Operating point by a transient from the stored states (.nodeset or .ic,
+   5 us): the .ic lines do not hold in this transient, and VDDA had not
+   settled (1.78 V and 1.27 V) where the load is 10 nA.
+3. Starting guesses and limits: 1000 Newton iterations in place of 100
+   (one more run converged, with a cell at Q = QB), a 1 Tohm shunt on every
+   node, the write bitlines set to 0 V, the pass device's gate set to VDD, and
+   a first operating point at 10 nA before the one at 20 uA. None of the
+   failing runs converged with its cells in their stored states.
+
+Open: the three rows stand in the pending list with these figures. A bench
+that reaches the operating point from a transient with the cells held, or an
+operating point that ngspice can be told to hold node by node, would close
+them. The rows on VDDA and the phase margin without mismatch are met at
+every corner.
