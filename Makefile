@@ -67,13 +67,17 @@ sweep-all-words: build
 # (a macro run with the extracted array peaks at 3.2 GB)
 RUN_PEAK_MB := 3300
 
-# each block's shortest bench at the crossings of the ranges, once, outside CI
+# each block's shortest bench at the crossings of the ranges, once, outside CI; the bit-cell
+# rows keep their mismatch samples, which their figures need, and the others run without
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_lv,sf_hot_lv,ff_rc_high,ss_rc_low
 
 crossings: build
 	jobs=$$(tclsh scripts/jobs.tcl $(RUN_PEAK_MB)) || exit 1; \
-	signoff sim benches/crossings.toml hold_snm write_margin regulator read_write sleep_entry \
-	  --corner $(CROSSINGS) -j $$jobs --out $(BUILD)/crossings
+	signoff sim benches/crossings.toml hold_snm write_margin \
+	  --corner $(CROSSINGS) -j $$jobs --out $(BUILD)/crossings/cells
+	jobs=$$(tclsh scripts/jobs.tcl $(RUN_PEAK_MB)) || exit 1; \
+	signoff sim benches/crossings.toml regulator read_write sleep_entry \
+	  --corner $(CROSSINGS) --samples 0 -j $$jobs --out $(BUILD)/crossings/blocks
 
 # set-up at ss_cold and hold at ff_hot, one input group at a time, too long for CI; each point is
 # name:bench:ADDR and DIN change:EN and WE change, in ns after the rising edge of a 10 ns cycle
