@@ -63,9 +63,9 @@ sweep-all-words: build
 	jobs=$$(tclsh scripts/jobs.tcl $(RUN_PEAK_MB)) || exit 1; \
 	signoff sim signoff/vanrow.toml read_write_all --corner ss_cold,ff_hot,sf_cold,fs_hot -j $$jobs --out $(BUILD)/sweep/read_write_all
 
-# largest peak resident memory of one simulation, in MB, from the bench notes
-# (a macro run with the extracted array peaks at 3.2 GB)
-RUN_PEAK_MB := 3300
+# largest peak resident memory of one simulation, in MiB, from the bench notes
+# (a macro run with the extracted array peaks at 3,198 MiB), with a little margin
+RUN_PEAK_MB := 3400
 
 # each block's shortest bench at the crossings of the ranges, once, outside CI; the bit-cell
 # rows keep their mismatch samples, which their figures need, and the others run without

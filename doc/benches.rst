@@ -11,9 +11,16 @@ that the regulator's supply can be metered apart. In both, the
 inputs are driven through kit buffers (sky130_fd_sc_hd__buf_2) from PWL sources
 with 100 ps edges and every DOUT loaded by a kit buffer input and 20 fF. The
 stimulus and the list of expected reads are written by ``scripts/stimulus.tcl``
-at build time. ADDR, DIN, EN and WE change 1 ns after each rising edge, in the
-high phase, at a 100 MHz clock. The array starts from the .ic lines of the
-array generator.
+at build time, at a 100 MHz clock. The time at which ADDR and DIN change, and
+the time at which EN and WE change, are parameters of the stimulus
+(``-data`` and ``-control``, in ns after the rising edge before the cycle
+that uses them); every bench but setup and hold keeps 1 ns for both, in the
+high phase. The array starts from the .ic lines of the array generator: the
+read benches from the inverse of their first pass, so that every write flips
+every cell it writes, and the sleep benches from the checkerboard. The macro
+benches simulate the array_core extracted from its layout (capacitance only)
+and the rest of the macro from its schematics; a run's ``cells.spice`` holds
+the extracted subcircuit, with nets such as ``xarray_xr3c0_q``.
 
 Benches
 -------
@@ -64,6 +71,51 @@ sf_cold     0       768        2.016           1.88
 fs_hot      0       768        1.460           2.24
 ==========  ======  =========  ==============  ===============
 
+Set-up and hold
+---------------
+
+The setup and hold benches write words 5 and 10 and read them back, from the
+inverse pattern, so that every address, data and enable bit moves between
+neighbouring accesses (64 bits read). setup changes ADDR and DIN 1.5 ns and
+EN and WE 4.5 ns before the rising edge, and runs at ss_cold; hold changes
+all four 1.0 ns after the edge, and runs at ff_hot. These are the values that
+the datasheet states.
+
+They were chosen from ``make sweep-setup-hold``, which runs the same
+sequence with one input group moved at a time. The figures below are from
+its points as they stood then (the 1.0 ns hold point was added afterwards),
+run on the extracted array with 2 runs at a time. A negative set-up is a
+change after the edge.
+
+========================  =========  ======  =========  ===========
+Point                     Corner     Errors  Bits read  Access (ns)
+========================  =========  ======  =========  ===========
+ADDR, DIN set-up 1.5 ns   ss_cold    0       64         2.436
+ADDR, DIN set-up 0.5 ns   ss_cold    0       64         2.429
+ADDR, DIN set-up 0.1 ns   ss_cold    0       64         2.754
+ADDR, DIN set-up -0.3 ns  ss_cold    0       64         3.172
+ADDR, DIN set-up -0.6 ns  ss_cold    24      64         2.088
+EN, WE set-up 4.0 ns      ss_cold    0       64         2.439
+EN, WE set-up 2.0 ns      ss_cold    0       64         2.435
+EN, WE set-up 1.0 ns      ss_cold    32      64         2.430
+EN, WE set-up 0.5 ns      ss_cold    32      64         2.433
+EN, WE set-up 0.0 ns      ss_cold    32      64         2.433
+hold 0.5 ns               ff_hot     0       64         0.705
+hold 0.2 ns               ff_hot     32      64         0.695
+hold 0.0 ns               ff_hot     32      64         0.701
+hold -0.3 ns              ff_hot     16      64         (none)
+========================  =========  ======  =========  ===========
+
+The address and data latches close after the edge,
+so they read without error even when they change 0.3 ns after it, but the
+access grows once they change less than 0.5 ns ahead. The stated 1.5 ns
+keeps 1 ns over the last point at which the access is unchanged. EN and WE
+pass at 2.0 ns and fail at 1.0 ns; the stated 4.5 ns keeps 2.5 ns over the
+last passing point and covers the 4 ns that the controller's constraints assume. The hold
+passes at 0.5 ns and fails at 0.2 ns at ff_hot; the stated 1.0 ns keeps 0.5 ns
+over the last passing point, and it is the change time of every other macro
+bench at every corner.
+
 Sleep and wake
 --------------
 
@@ -95,11 +147,42 @@ shorter sleep would save little. The time goes into the 34 clock cycles,
 which the four writes, the four cycles under RET, the wait for READY and the
 16 reads need.
 
-The figures below are from the schematic, one ``signoff sim`` run of
-sleep_entry a corner, each at both loads. The word-line, PRE_N and RBL
-figures and I(VDD) do not depend on the load and are given once.
+The figures below are from ``signoff sim signoff/vanrow.toml sleep_entry
+--corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 3``, with the extracted array_core
+(capacitance only) and the periphery on the schematic. Every run read all 16
+words after the wake without error (256 bits), and word 6 kept its data
+through the writes presented under RET. VDDA after the wake is VDD itself,
+since the array supply returns to VDD in active mode.
 
-SLEEP_TABLE
+==========  =====  ======  =======  ============  ============  ============  ============
+Corner      Load   Errors  Word 6   VDDA at end   VDDA lowest   VDDA after    I(VDD) in
+                                    of sleep (V)  in sleep (V)  wake (V)      sleep (uA)
+==========  =====  ======  =======  ============  ============  ============  ============
+tt          10n    0       0        1.0058        0.9684        1.8012        0.0424
+tt          20u    0       0        0.9973        0.9973        1.8007        0.0424
+ss_cold     10n    0       0        1.0032        0.9707        1.3505        0.000796
+ss_cold     20u    0       0        0.9964        0.9964        1.3495        0.000597
+ff_hot      10n    0       0        1.0106        0.9930        1.9517        30.1
+ff_hot      20u    0       0        0.9978        0.9978        1.9512        31.9
+sf_cold     10n    0       0        1.0040        0.9714        1.3506        0.000802
+sf_cold     20u    0       0        0.9920        0.9919        1.3495        0.000802
+fs_hot      10n    0       0        1.0065        0.9852        1.3509        6.6
+fs_hot      20u    0       0        0.9955        0.9955        1.3502        6.6
+==========  =====  ======  =======  ============  ============  ============  ============
+
+The sleep-state figures below are the worse of the two loads.
+
+==========  =============  =============  ===========  ===========  ==========
+Corner      Highest RWL    Highest WWL    Lowest       Lowest RBL   READY after
+            or replica     (mV)           PRE_N / VDD  at 50.1 us   wake (ns)
+            (mV)                                       (V)
+==========  =============  =============  ===========  ===========  ==========
+tt          0.578          0.580          1.00000      1.7511       40.53
+ss_cold     0.264          0.264          1.00000      1.3438       42.06
+ff_hot      1.536          1.546          0.99999      1.9362       40.39
+sf_cold     0.288          0.289          1.00000      1.3412       41.88
+fs_hot      0.504          0.507          0.99999      1.3485       40.88
+==========  =============  =============  ===========  ===========  ==========
 
 Each run of a macro bench peaks at 2.9 GB resident (``/usr/bin/time -v``,
 Maximum resident set size). The CPU times are the user time of the

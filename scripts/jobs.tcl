@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # usage: jobs.tcl PEAK_MB [MEMINFO] [CORES]
 # prints how many simulations may run at once: a fifth of the memory stays free
-# and each run may hold PEAK_MB, with never more runs than cores
+# and each run may hold PEAK_MB (in MiB: /proc/meminfo's kB over 1024), with never more runs than cores
 
 proc fail {message} {
     puts stderr "jobs.tcl: $message"

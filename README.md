@@ -35,12 +35,14 @@ not for read stability. The macro reads in 5 ns at the slow corner, 1.35 V and
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and
-estimated wire loads, no layout yet), from `signoff sim signoff/vanrow.toml
-BENCH --corner CORNER` on the bench named. The macro benches simulate the core
-and the controller's gate netlist at transistor level (the read benches through
-the macro netlist itself), with inputs through kit buffers and each DOUT loaded
-by a kit buffer input and 20 fF.
+The figures below come from `signoff run signoff/vanrow.toml -j 4`
+(RUN_NAME), unless the row names another run. The macro benches simulate
+the array_core extracted from its layout (capacitance only) and the rest of
+the macro from its schematics: the periphery, the regulator and the
+controller's gate netlist at transistor level, with inputs through kit
+buffers and each DOUT loaded by a kit buffer input and 20 fF. The bit-cell
+rows use the extracted bit cell. The read benches start from the inverse of
+the pattern that they write first.
 
 | Row | Limit | Figure | Worst corner | Bench |
 |---|---|---|---|---|
@@ -67,14 +69,20 @@ design review and the notes on design failures.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command,
 which the project does not contain and never changes), ngspice, xschem, Yosys,
-Icarus Verilog and OpenROAD with its flow scripts (`$FLOW_HOME`), and the
-sky130A kit under `$PDK_ROOT`. Tcl 8.6 with tcllib runs the scripts.
+Icarus Verilog, Magic, Netgen, KLayout and OpenROAD with its flow scripts
+(`$FLOW_HOME`), and the sky130A kit under `$PDK_ROOT`. Tcl 8.6 with tcllib
+runs the scripts.
 
 | Command | What it does |
 |---|---|
 | `make` | builds every netlist and runs the read bench at typical, printing its figures |
 | `make test` | builds everything from source, runs the script tests and the controller benches, prints `signoff/pending`, then runs `signoff run` on every configuration in `signoff/` |
 | `make controller-flow` | the stock OpenROAD flow on the controller |
+| `make layout` | draws the bit cell, the precharge cell and array_core with Magic from `layout/array_core.tcl`, into `build/layout/` |
+| `make layout-drc`, `make layout-lvs` | Magic and KLayout DRC and Netgen LVS of the drawn cells, through `signoff run signoff/array_core.toml` |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst) |
+| `make sweep-setup-hold` | the set-up and hold sweep from which the stated values were chosen, outside CI |
+| `make sweep-all-words` | read_write_all at the four corners other than tt, outside CI |
 
 `make test` is the test command, and CI (`.ci/run`) calls it. Only a last line
 of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
@@ -87,6 +95,7 @@ not built yet, which the run prints.
 |---|---|
 | `xschem/` | leaf cells (xschem schematics) |
 | `spice/` | blocks above the leaf cells |
+| `layout/` | the Magic Tcl script that draws the array with its precharge row |
 | `rtl/`, `tb/` | controller and its testbench |
 | `benches/` | ngspice decks, one for each bench of the configuration |
 | `scripts/` | Tcl generators and measurements |
