@@ -125,4 +125,27 @@ sleep_entry: four words written, four clock cycles under RET, the clock
 stopped low for 50 us, wake and all 16 words read. The errors count all 256
 bits against the full list.
 
-SLEEP_CROSSINGS
+==============  =====  ======  ======  ============  ============  ===========  ===========  ==========
+Corner          Load   Errors  Word 6  VDDA at end   VDDA lowest   Highest RWL  Lowest RBL   I(VDD) in
+                                       of sleep (V)  in sleep (V)  or WWL (mV)  (V)          sleep (uA)
+==============  =====  ======  ======  ============  ============  ===========  ===========  ==========
+ss_cold_hv      10n    0       0       1.0039        0.9673        0.583        1.9406       0.00168
+ss_cold_hv      20u    0       0       0.9979        0.9979        0.583        1.9405       0.00173
+ff_hot_lv       10n    0       0       1.0078        0.9858        0.819        1.3408       11.3
+ff_hot_lv       20u    0       0       0.9950        0.9950        0.819        1.3408       11.3
+ss_hot_lv       10n    0       0       1.0054        0.9814        0.329        1.3281       0.473
+ss_hot_lv       20u    0       0       0.9960        0.9960        0.329        1.3281       0.487
+sf_hot_lv       10n    0       0       1.0063        0.9823        0.543        0.8593       0.673
+sf_hot_lv       20u    0       0       0.9952        0.9952        0.543        0.8594       0.66
+ff_rc_high      10n    0       0       1.0106        0.9978        1.546        1.9362       31.9
+ff_rc_high      20u    0       0       0.9978        0.9978        1.546        1.9362       31.9
+ss_rc_low       10n    0       0       1.0032        0.9630        0.264        1.3442       0.000796
+ss_rc_low       20u    0       0       0.9964        0.9964        0.264        1.3438       0.000796
+==============  =====  ======  ======  ============  ============  ===========  ===========  ==========
+
+Every run read all 256 bits without error after the wake, and READY rose
+40.4 to 42.1 ns after the wake edge. The lowest VDDA in sleep, 0.9630 V at
+ss_rc_low and 10 nA, is the dip after sleep entry, above the 0.93 V row. The
+highest I(VDD) in sleep is at ff_rc_high, the fast devices at 1.95 V and
+125 C, as at ff_hot; at 1.35 V and 125 C (ff_hot_lv) the periphery draws
+11.3 uA.
