@@ -25,34 +25,54 @@ the extracted subcircuit, with nets such as ``xarray_xr3c0_q``.
 Benches
 -------
 
-==============  ================================================  ======================  ==================
-Bench           Circuit and stimulus                              Runs                    CPU time a run
-==============  ================================================  ======================  ==================
-read_write      macro, words 0, 1, 14, 15, checkerboard and       5 corners               3 to 8 min
-                inverse, 205 ns
-read_write_all  macro, all 16 words: checkerboard, inverse,       tt                      16 min
-                then a distinct value in each, 1 us
-read_hold       macro, word 1 (ones) read at 100 MHz, then        ff_hot, fs_hot          2 min
-                word 0 (zeros over 15 rows of ones, a one in
-                bit 15) read through one 32 kHz cycle, 31.3 us
-hold_snm        bit cell, DC butterfly                            5 corners x 2 supplies  seconds
-                                                                  x 50 samples
-write_margin    bit cell, DC bitline sweep                        ss_cold x 50 samples    seconds
-regulator       regulator and array core in sleep, Tian           5 corners x 3 loads     16 to 28 s
-                injection at the pass-device gate
-sleep_entry     core and controller: four words written, sleep    5 corners x 2 loads     SLEEP_TIME
-                with four clock cycles under RET, then the clock
-                stopped low, wake and all 16 words read, 50.3 us
-retention       core and controller, the first 20 us of the       ff_hot                  RETENTION_TIME
-                sleep_entry stimulus
-ctrl_flow       stock OpenROAD flow on the controller             once                    1.2 min on 2 cores
-==============  ================================================  ======================  ==================
+===============  ==============================================  =====================  ===============  ============
+Bench            Circuit and stimulus                            Runs                   CPU time a run   Peak memory
+                                                                                                         a run (MiB)
+===============  ==============================================  =====================  ===============  ============
+read_write       macro, words 0, 1, 14, 15: checkerboard,        5 corners              5.3 to 7.9 min   3,195
+                 inverse and a distinct value, 205 ns
+read_write_all   macro, all 16 words: checkerboard, inverse,     tt                     19.9 min         3,196
+                 then a distinct value in each, 1 us
+read_hold        macro, word 1 (ones) read at 100 MHz, then      ff_hot, fs_hot         1.7 to 2.0 min   3,194
+                 word 0 (zeros over 15 rows of ones, a one in
+                 bit 15) read through one 32 kHz cycle, 31.3 us
+setup            macro, words 5 and 10 written and read, inputs  ss_cold                2.5 min          3,194
+                 at the stated set-up
+hold             as setup, inputs at the stated hold             ff_hot                 4.2 min          3,195
+hold_snm         bit cell, DC butterfly                          5 corners x 2          under 1 s        28
+                                                                 supplies x 50 samples
+write_margin     bit cell, DC bitline sweep                      ss_cold x 50 samples   under 1 s        28
+regulator        regulator and array core in sleep, Tian         5 corners x 3 loads,   16 to 32 s       2,024
+                 injection at the pass-device gate               and 20 samples at 2
+                                                                 corners x 2 loads
+sleep_entry      core and controller: four words written, sleep  5 corners x 2 loads    4.1 to 7.0 min   3,199
+                 with four clock cycles under RET, then the
+                 clock stopped low, wake and all 16 words read,
+                 50.3 us
+retention        core and controller, the first 20 us of the     ff_hot                 2.7 min          3,196
+                 sleep_entry stimulus
+array_read       array_core alone with 16 sense columns: one     3 corners (array_core  1.2 min          2,215
+                 cell holding 1 read over fifteen holding 0      configuration)
+ctrl_flow        stock OpenROAD flow on the controller           once                   1.2 min on 2     not sampled
+                                                                                        cores
+===============  ==============================================  =====================  ===============  ============
 
-The times are single-thread ngspice runs on this project's build machine with
-the KLU solver, from the runs quoted in the design review. The first read_write
-run took 13 minutes at tt. The transient step had been given as 20 ps, which
-ngspice also takes as the largest step, and the default sparse solver was in
-use. A 0.1 ns step and KLU brought it to under 4 minutes.
+The CPU times and peaks are those of each ngspice process (one thread each),
+sampled every 2 s from /proc (utime and stime, and VmHWM, the peak resident
+set) while ``signoff run signoff/vanrow.toml -j 4`` ran on this project's
+build machine, with the extracted array_core in the macro benches, except
+array_read's, which are the user time and the largest resident set of
+``/usr/bin/time -v signoff sim signoff/array_core.toml array_read --corner tt
+-j 1``, the layout extraction included. A macro run peaks at 3,199 MiB,
+against about 2.8 GB with the schematic array, and ``make test`` takes signoff's cores from the available memory less a fifth
+of the total, over 3,400 MiB, and never more than the cores
+(``scripts/jobs.tcl``). On this machine, with 23.5 GiB and nearly all of it available, that is 5
+runs at once.
+
+The first read_write run took 13 minutes at tt. The transient step had been
+given as 20 ps, which ngspice also takes as the largest step, and the default
+sparse solver was in use. A 0.1 ns step and KLU brought it to under 4
+minutes on the schematic array.
 
 Longer runs
 -----------
@@ -183,12 +203,6 @@ ff_hot      1.536          1.546          0.99999      1.9362       40.39
 sf_cold     0.288          0.289          1.00000      1.3412       41.88
 fs_hot      0.504          0.507          0.99999      1.3485       40.88
 ==========  =============  =============  ===========  ===========  ==========
-
-Each run of a macro bench peaks at 2.9 GB resident (``/usr/bin/time -v``,
-Maximum resident set size). The CPU times are the user time of the
-``signoff sim`` command over its number of runs, one ngspice thread each.
-
-RUN_TABLE
 
 Measurements
 ------------

@@ -94,17 +94,17 @@ Extracted read
 
 The row rbl_discharge of ``signoff/array_core.toml`` holds the extracted array alone to its read. The bench ``benches/array_read.sp`` releases the precharge through a kit buffer, raises RWL0 through another, and reads a cell that holds 1 in row 0 over the 15 cells below it that hold 0. Every RBL is loaded by a sense column from its schematic. The figure is the time from RWL0 at half supply to the output of the sense inverter at half supply, with a bound of 0.8 ns.
 
-The figures below are from ``signoff run signoff/array_core.toml -j 2`` on the extracted array (capacitance only), with its runs in ``build/signoff/array_core/``.
+The figures below are from ``signoff run signoff/array_core.toml -j 1`` on the extracted array (capacitance only), with its runs in ``build/signoff/array_core/``, after the sense column gained its sleep footer (MNG, in series with the skewed inverter's pull-down).
 
 =========  ===============  ======  =====  ==================
 Corner     Process, supply  Temp    Bound  RWL0 to sense trip
 =========  ===============  ======  =====  ==================
-tt         tt, 1.8 V        27 C    0.8    0.252 ns
-ss_cold    ss, 1.35 V       -40 C   0.8    0.772 ns
-ff_hot     ff, 1.95 V       125 C   0.8    0.191 ns
+tt         tt, 1.8 V        27 C    0.8    0.254 ns
+ss_cold    ss, 1.35 V       -40 C   0.8    0.777 ns
+ff_hot     ff, 1.95 V       125 C   0.8    0.192 ns
 =========  ===============  ======  =====  ==================
 
-The slow corner holds with 28 ps to spare. Before the dummy ring was added the same corner gave 0.753 ns, and the ring costs the extra length of RBL across the lower dummy row and of RWL0 across the left dummy column.
+The slow corner holds with 23 ps to spare (28 ps before the sleep footer). The planted fault, RBL strapped on met2, gave 0.916 ns at ss_cold in the same run, and the row caught it. Before the dummy ring was added the same corner gave 0.753 ns, and the ring costs the extra length of RBL across the lower dummy row and of RWL0 across the left dummy column.
 
 The extracted wire capacitance of RBL0 is 17.8 fF, of which 6.1 fF is to VSS, 2.6 fF to RBL1 and 2.4 fF to the write bitlines of its own column.
 

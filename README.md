@@ -36,7 +36,7 @@ not for read stability. The macro reads in 5 ns at the slow corner, 1.35 V and
 ## Results
 
 The figures below come from `signoff run signoff/vanrow.toml -j 4`
-(RUN_NAME), unless the row names another run. The macro benches simulate
+run on the build machine, logs in `build/signoff/vanrow/`, unless the row names another run. The macro benches simulate
 the array_core extracted from its layout (capacitance only) and the rest of
 the macro from its schematics: the periphery, the regulator and the
 controller's gate netlist at transistor level, with inputs through kit
@@ -46,24 +46,53 @@ the pattern that they write first.
 
 | Row | Limit | Figure | Worst corner | Bench |
 |---|---|---|---|---|
-| Read access, clock to data | at most 5 ns (stretch 3.5 ns) | 2.30 ns | ss_cold | read_write |
-| Read energy per access | at most 8 pJ | 3.76 pJ | tt | read_write |
-| Words 0, 1, 14, 15, checkerboard and inverse | 0 errors in 128 bits | 0 errors at every corner | all five | read_write |
-| All 16 words, checkerboard, inverse and a distinct value each | 0 errors in 512 bits | 0 errors in 768 bits | tt | read_write_all |
-| Hold noise margin at 0.93 V, mean - 3 sigma of 50 | at least 100 mV | 194 mV | sf_cold | hold_snm |
-| Hold noise margin at 0.85 V (stretch) | above 0 mV | 163 mV | sf_cold | hold_snm |
-| Write margin, mean - 3 sigma of 50 | at least 150 mV | 271 mV | ss_cold | write_margin |
-| Retention current, array and regulator | at most 20 uA | 1.88 uA | ff_hot | retention |
-| Regulator output, 10 nA to 20 uA | 0.93 to 1.07 V | 0.9916 to 1.0106 V | sf_cold, ff_hot | regulator |
-| Regulator phase margin, Tian injection | at least 45 deg | 61.8 deg | sf_cold, 10 nA | regulator |
-| Lowest array supply after sleep entry | at least 0.93 V | 0.977 V | ss_cold, 10 nA | sleep_entry |
+| Read access, clock to data | at most 5 ns (stretch 3.5 ns) | 2.44 ns | ss_cold | read_write |
+| Read energy per access | at most 8 pJ | 4.04 pJ | tt | read_write |
+| Words 0, 1, 14, 15: checkerboard, inverse and a distinct value | 0 errors in at least 128 bits | 0 errors in 192 bits | all five | read_write |
+| All 16 words: checkerboard, inverse and a distinct value | 0 errors in at least 512 bits | 0 errors in 768 bits | tt | read_write_all |
+| Hold noise margin at 0.93 V, mean - 3 sigma of 50 (extracted cell) | at least 100 mV | 192 mV | sf_cold | hold_snm |
+| Hold noise margin at 0.85 V (stretch, extracted cell) | above 0 mV | 162 mV | sf_cold | hold_snm |
+| Write margin, mean - 3 sigma of 50 (extracted cell) | at least 150 mV | 292 mV | ss_cold | write_margin |
+| Retention current, array and regulator | at most 20 uA | 1.89 uA | ff_hot | retention |
+| Regulator output, 10 nA to 20 uA | 0.93 to 1.07 V | 0.9916 to 1.0105 V | sf_cold, ff_hot | regulator |
+| Regulator phase margin, Tian injection | at least 45 deg | 59.5 deg | sf_cold, 10 nA | regulator |
+| Lowest array supply after sleep entry | at least 0.93 V | 0.968 V | tt, 10 nA | sleep_entry |
+| All 16 words read after a 50 us sleep (project row) | 0 errors in 256 bits | 0 errors | all five, both loads | sleep_entry |
+| Core VDD current in sleep (project row; the datasheet's periphery figure) | at most 34.9 uA | 31.9 uA | ff_hot, 20 uA | sleep_entry, retention |
+| Reads at the stated set-up: ADDR, DIN 1.5 ns, EN, WE 4.5 ns (project row) | 0 errors in 64 bits | 0 errors | ss_cold | setup |
+| Reads at the stated hold of 1.0 ns (project row) | 0 errors in 64 bits | 0 errors | ff_hot | hold |
 | Controller setup and hold slack, 100 MHz, 5% derate | at least 0 ns | 0.000 and 0.123 ns | slow and fast libraries | ctrl_flow |
+| Read word line to sense trip, one cell holding 1 over fifteen holding 0 (array_core, project row) | at most 0.8 ns | 0.777 ns | ss_cold | array_read |
 
-The model's agreement with the transistors and the controller's bench around
-the model are not built yet, and stand in `signoff/pending` with the drawn
-array and the remaining planted faults. The bit cell, the core, the regulator
-and the controller each have a reference section under `doc/`, beside the
-design review and the notes on design failures.
+The array_core row comes from `signoff run signoff/array_core.toml`, which
+also runs Magic's full DRC rules and the kit's KLayout deck (no errors in the
+bit cell, the precharge cell or array_core) and Netgen LVS against the
+schematics (array_core: 2,064 devices and 84 ports match). The set-up and
+hold values were chosen from a sweep with margin (doc/benches.rst). The
+crossings of the ranges are in doc/crossings.rst: no row was missed there.
+
+The regulator's three mismatch rows do not yet have a value in every
+sample: in 14 of 80 runs ngspice finds no operating point from the stored
+cell states (doc/failures/regulator.rst). In the 66 runs that converged,
+VDDA stays within 0.9866 to 1.0297 V and the phase margin above 56.9 deg.
+The planted fault on the bit cell's pull-ups is no longer caught now that
+write_margin runs on the drawn cell (doc/failures/bitcell.rst). Both stand
+in `signoff/pending`, with the model, the controller's bench around it, the
+datasheet and the remaining planted faults.
+
+### Area
+
+| Part | Area (um²) | Source |
+|---|---|---|
+| Bit cell | 18.30 | drawn (layout/array_core.tcl) |
+| Precharge cell | 8.32 | drawn |
+| array_core: 16 x 16 cells, precharge row and a ring of dummy cells | 5,729 | drawn |
+| Periphery, regulator and controller | 7,600 | estimated from device counts, the regulator's MIM capacitors and the controller's cells (doc/layout.rst) |
+| Macro | about 13,300, or about 17,000 with wiring and the supply ring | estimate |
+
+The bit cell, the core, the regulator, the controller and the layout each
+have a reference section under `doc/`, beside the design review and the
+notes on design failures.
 
 ## Building and testing
 
