@@ -199,14 +199,14 @@ schematic, unless the entry says otherwise.
      - medium
      - read_write adds a distinct value in each of its four words, written
        and read after the two checkerboard passes.
-     - read_write at every corner: @R12@
+     - read_write at every corner: 0 errors in 192 bits at each of the five corners (project rows rw_four_words_errors and bits), in ``signoff run signoff/vanrow.toml -j 4``
    * - R13
      - The read benches started from the pattern that their first pass
        writes, so the first writes flipped no cell.
      - medium
      - read_write and read_write_all start from the inverse of the first
        pass (macro_inverse.ic), so every write flips every cell it writes.
-     - the same read_write runs; read_write_all at tt: @R13@
+     - the same read_write runs; read_write_all at tt: 0 errors in 768 bits, same run
    * - R14
      - Every bench changed its inputs 1 ns after the edge: 9 ns of set-up
        and 1 ns of hold, and neither was stated.
@@ -221,7 +221,7 @@ schematic, unless the entry says otherwise.
        are 1.5 ns (ADDR, DIN) and 4.5 ns (EN, WE) of set-up and 1.0 ns of
        hold.
      - project rows setup_errors at ss_cold and hold_errors at ff_hot:
-       @R14@
+       0 errors in 64 bits at each, same run
    * - R15
      - The keeper held each read bitline at VDD through sleep, where the
        specification has it float, and a plain release would let a
@@ -233,7 +233,7 @@ schematic, unless the entry says otherwise.
      - sleep_entry, same run: lowest RBL at the end of sleep 1.3412 V
        (sf_cold, 20 uA), I(VDD) in sleep 31.9 uA at ff_hot (project row
        sleep_vdd_current, at most 34.9 uA); read_hold at ff_hot and
-       fs_hot: @R15@
+       fs_hot: 0 errors, lowest RBL through the 15 us high phase 1.948 V at ff_hot and 1.335 V at fs_hot, in ``signoff run signoff/vanrow.toml -j 4``
    * - R16
      - Eight macro runs at once filled 22.6 of 23.4 GB, and one more process
        beside CI let the kernel kill runs.
@@ -242,7 +242,10 @@ schematic, unless the entry says otherwise.
        fifth of the total, over the largest run's peak (3,300 MB with the
        extracted array), and never more than the cores. The bench notes
        give each bench's peak memory.
-     - @R16@
+     - a macro run with the extracted array peaks at 3,199 MiB (bench
+       notes). While ``signoff run signoff/vanrow.toml -j 4`` ran beside one more
+       macro run, the available memory never fell below 7.26 of 23.54 GiB
+       (31%), sampled every 2 s
    * - R17
      - The regulator had no mismatch run.
      - medium
@@ -271,4 +274,4 @@ schematic, unless the entry says otherwise.
        row counted it.
      - low
      - The retention run prints it (i_vdd_ua); it gates nothing.
-     - retention at ff_hot: @R19@
+     - retention at ff_hot: I(VDD) 31.9 uA beside 1.89 uA for the array and the regulator, in ``signoff run signoff/vanrow.toml -j 4``
