@@ -62,16 +62,16 @@ SLEEP is sampled at every rising edge. The sequence below counts edges from
 the one that first samples SLEEP high (edge 0) and from the one that first
 samples it low again (edge W).
 
-=======  ==============================  =====  =====
-Edge     Event                           RET    READY
-=======  ==============================  =====  =====
-0        access presented here completes  0      0
-1        access presented here ignored    1      0
-W        SLEEP sampled low                0      0
-W+1..3   wake count, EN ignored           0      0
-W+4      wake count ends                  0      1
-W+5      first accepted access            0      1
-=======  ==============================  =====  =====
+=======  ================================  =====  =====
+Edge     Event                             RET    READY
+=======  ================================  =====  =====
+0        access presented here completes   0      0
+1        access presented here ignored     1      0
+W        SLEEP sampled low                 0      0
+W+1..3   wake count, EN ignored            0      0
+W+4      wake count ends                   0      1
+W+5      first accepted access             0      1
+=======  ================================  =====  =====
 
 READY falls at the edge that samples SLEEP, so no access can be accepted in
 the cycle before RET rises, and an access that was accepted always finishes in
