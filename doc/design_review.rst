@@ -5,9 +5,10 @@ The plan was reviewed before design work by readers who had only the
 specification and the plan, and who worked concrete cases through it by hand.
 A second review of the plan and the specification followed, also without
 simulation. Each case that held for the plan is listed below with its fix and
-the bench and figure that now cover it. Values are from the schematic, in the
-runs named in the last column (``signoff sim signoff/vanrow.toml BENCH
---corner CORNER``).
+the bench and figure that now cover it. Values are from the runs named in
+the last column (``signoff sim signoff/vanrow.toml BENCH --corner CORNER``,
+or the sign-off run where named), on the schematic until the array was drawn
+and with the extracted array_core since.
 
 First review
 ------------
@@ -29,8 +30,9 @@ First review
      - The word-line edge is made in the core from the CLK pin: a local
        clock buffer and the row driver's NAND3 of row select, the enable
        level and CLKL.
-     - read_write at ss_cold: t_access_ns 2.30 ns, with CLK to RWL
-       1.09 ns, RWL to trip 0.57 ns and trip to DOUT 0.63 ns
+     - read_write at ss_cold: t_access_ns 2.44 ns, with CLK to RWL
+       1.11 ns, RWL to trip 0.70 ns and trip to DOUT 0.62 ns, with the
+       extracted array in ``signoff run signoff/vanrow.toml -j 4``
    * - R2
      - The address through kit latches and port buffers settled 2.3 ns
        after CLK rose, so the old row's RWL stayed on and discharged its
@@ -49,15 +51,17 @@ First review
        the precharge on. The timing block holds the enables in its own
        latches until then.
      - read_write at every corner, project rows on the separations: SAE to
-       RWL 0.040 ns, RWL to precharge 0.259 ns, WWL to WDEN 0.306 ns,
-       WWL to latch 0.184 ns (smallest over the five corners, all at ff_hot)
+       RWL 0.045 ns, RWL to precharge 0.277 ns, WWL to WDEN 0.301 ns,
+       WWL to latch 0.182 ns (smallest over the five corners, all at ff_hot,
+       with the extracted array in ``signoff run signoff/vanrow.toml -j 4``)
    * - R4
      - At sleep entry with 10 nA of load, VDDA fell through the bleeder
        with the pass device cut off and undershot to 0.75 to 0.88 V.
      - high
      - Miller capacitor of 3.07 pF, above the 2 pF that keeps the gate
        following VDDA down.
-     - sleep_entry with iload = 10n: vdda_min_v 0.977 V (ss_cold) and 0.980 V (sf_cold)
+     - sleep_entry with iload = 10n: vdda_min_v 0.971 V (ss_cold and
+       sf_cold) and 0.968 V (tt), the lowest, with the extracted array
    * - R5
      - From a DC operating point the 256 symmetric cells converged to
        Q = QB, drew crowbar current and falsified the light-load points.
@@ -71,7 +75,7 @@ First review
      - The sleep bench as planned would have run 20,000 clock cycles, about
        48 hours a run.
      - medium
-     - The clock stops low two cycles after SLEEP is sampled, sleep runs
+     - The clock runs four cycles under RET and then stops low, sleep runs
        last 50 us and retention runs 20 us.
      - a sleep_entry run takes about 3 minutes of CPU; the CPU table is in the
        bench notes
@@ -81,7 +85,8 @@ First review
      - medium
      - Benches instantiate vanrow_core and the controller side by side with
        separate VDD, VDDR and controller supplies.
-     - retention at ff_hot: i_ret_ua 1.88 uA, with I(VDD) 34.9 uA printed apart
+     - retention at ff_hot: i_ret_ua 1.89 uA, with I(VDD) 31.9 uA printed
+       apart (34.9 uA before the sense columns were gated in sleep)
    * - R8
      - A kit clock gate held the precharge on in sleep with the clock
        stopped low.
@@ -97,7 +102,7 @@ First review
      - RET holds CLKL low, so every word line stays low. The clock may stop
        only low. Reset clears the enable latches whatever CLK does.
      - sleep_entry, project rows on the highest RWL and WWL in sleep
-       (at most 0.34 mV, ff_hot); the controller's RTL testbench resets with CLK high and low
+       (at most 1.55 mV, ff_hot, with the clock running under RET); the controller's RTL testbench resets with CLK high and low
        and fails on any unknown output
 
 Second review
@@ -126,7 +131,9 @@ Second review
        read at 100 MHz, then word 0 (zeros, a one in bit 15) read through
        one 32 kHz cycle, with DOUT checked at the end of the high and of the
        low phase, project row read_hold_errors: errors 0, lowest RBL
-       1.9495 V at ff_hot (VDD 1.95 V) in
+       1.948 V at ff_hot (VDD 1.95 V) with the extracted array and the
+       sense's sleep footer in ``signoff run signoff/vanrow.toml -j 4``; before that
+       1.9495 V in
        ``signoff sim signoff/vanrow.toml read_hold --corner ff_hot``
    * - 2
      - A decoder that ignored A[3:1] passed both checkerboard rows, because

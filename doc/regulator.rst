@@ -111,9 +111,9 @@ cell_split_min_v must stay above 0.8 V. A smaller value means that the operating
 Results
 -------
 
-The table is from the schematic, made by ``signoff sim signoff/vanrow.toml regulator --corner CORNER`` for each of the five corners, after the supply header was added to the OTA. The specification's limits are 0.93 V to 1.07 V and 45 degrees.
+The table is from ``signoff run signoff/vanrow.toml -j 4``, with the regulator on the schematic and the array_core extracted from its layout (capacitance only), after the bench began to solve its operating point by Newton from the stored cell states alone. The specification's limits are 0.93 V to 1.07 V and 45 degrees.
 
-.. list-table:: Regulator results, schematic
+.. list-table:: Regulator results, schematic regulator and extracted array
    :header-rows: 1
 
    * - Corner
@@ -126,126 +126,126 @@ The table is from the schematic, made by ``signoff sim signoff/vanrow.toml regul
      - dc_gain_db
    * - tt
      - 10n
-     - 1.006
-     - 63.5
-     - 1.06
-     - 1.006
-     - 182
+     - 1.0057
+     - 61.2
+     - 1.05
+     - 1.0057
+     - 178
      - 52.3
    * - tt
      - 1u
-     - 1.004
-     - 77.4
-     - 2.04
-     - 1.004
-     - 196
+     - 1.0038
+     - 76.0
+     - 2.06
+     - 1.0038
+     - 195
      - 52.4
    * - tt
      - 20u
-     - 0.997
-     - 96.2
+     - 0.9970
+     - 96.0
      - 21.05
-     - 0.997
+     - 0.9970
      - 220
      - 53.0
    * - ss_cold
      - 10n
-     - 1.003
-     - 65.0
-     - 1.10
-     - 1.003
-     - 206
+     - 1.0032
+     - 62.8
+     - 1.09
+     - 1.0032
+     - 201
      - 54.2
    * - ss_cold
      - 1u
-     - 1.002
-     - 80.0
+     - 1.0018
+     - 78.5
      - 2.08
-     - 1.002
-     - 222
+     - 1.0018
+     - 220
      - 54.2
    * - ss_cold
      - 20u
-     - 0.996
-     - 99.3
-     - 21.14
-     - 0.996
-     - 249
+     - 0.9963
+     - 99.1
+     - 21.21
+     - 0.9963
+     - 248
      - 52.9
    * - ff_hot
      - 10n
-     - 1.011
-     - 67.8
-     - 1.02
-     - 1.010
-     - 153
-     - 45.5
+     - 1.0105
+     - 66.2
+     - 1.04
+     - 1.0105
+     - 151
+     - 45.6
    * - ff_hot
      - 1u
-     - 1.008
-     - 79.1
+     - 1.0077
+     - 77.6
      - 2.02
-     - 1.008
-     - 164
+     - 1.0077
+     - 163
      - 46.4
    * - ff_hot
      - 20u
-     - 0.997
-     - 93.8
-     - 21.03
-     - 0.997
+     - 0.9974
+     - 93.6
+     - 21.02
+     - 0.9974
      - 184
      - 47.6
    * - sf_cold
      - 10n
-     - 1.004
-     - 61.8
+     - 1.0040
+     - 59.5
      - 0.88
-     - 1.004
-     - 190
+     - 1.0040
+     - 185
      - 50.7
    * - sf_cold
      - 1u
-     - 1.002
-     - 79.0
-     - 1.88
-     - 1.002
-     - 208
+     - 1.0020
+     - 77.3
+     - 1.87
+     - 1.0020
+     - 206
      - 50.5
    * - sf_cold
      - 20u
-     - 0.992
-     - 97.7
-     - 20.91
-     - 0.992
-     - 243
+     - 0.9916
+     - 97.5
+     - 20.88
+     - 0.9916
+     - 242
      - 37.6
    * - fs_hot
      - 10n
-     - 1.006
-     - 68.3
+     - 1.0065
+     - 66.4
      - 1.15
-     - 1.006
-     - 160
+     - 1.0065
+     - 158
      - 49.9
    * - fs_hot
      - 1u
-     - 1.004
-     - 79.2
-     - 2.13
-     - 1.004
-     - 170
+     - 1.0042
+     - 77.9
+     - 2.14
+     - 1.0042
+     - 169
      - 50.1
    * - fs_hot
      - 20u
-     - 0.995
-     - 95.4
-     - 21.13
-     - 0.995
+     - 0.9952
+     - 95.1
+     - 21.18
+     - 0.9952
      - 189
      - 50.6
 
-The lowest phase margin is 61.8 degrees (sf_cold, 10 nA), above the 55 degree design target. The largest VDDA error is 10.5 mV (ff_hot, 10 nA). At 10 nA the pass-device current is the bleeder plus the array's leakage, which is small at every corner. The error figures contain no random offset, because this testbench runs without mismatch.
+The lowest phase margin is 59.5 degrees (sf_cold, 10 nA), above the 55 degree design target. The largest VDDA error is 10.5 mV (ff_hot, 10 nA). At 10 nA the pass-device current is the bleeder plus the array's leakage, which is small at every corner. The error figures contain no random offset, because this testbench runs without mismatch.
 
 One run (one corner and one load) takes about 28 s of CPU time on one ngspice thread, most of it in the operating point of the 256 cells. The row's 15 runs take about 7 CPU-minutes.
 
