@@ -35,10 +35,10 @@ not for read stability. The macro reads in 5 ns at the slow corner, 1.35 V and
 
 ## Results
 
-The figures below come from `signoff run signoff/vanrow.toml -j 4`
-run on the build machine, logs in `build/signoff/vanrow/`, unless the row names another run. The macro benches simulate
-the array_core extracted from its layout (capacitance only) and the rest of
-the macro from its schematics: the periphery, the regulator and the
+The figures below come from one `signoff run signoff/vanrow.toml -j 4` on
+the build machine (logs in `build/signoff/vanrow/`), unless the row names
+another run. The macro benches simulate the array_core extracted from its
+layout (capacitance only) and the rest of the macro from its schematics: the periphery, the regulator and the
 controller's gate netlist at transistor level, with inputs through kit
 buffers and each DOUT loaded by a kit buffer input and 20 fF. The bit-cell
 rows use the extracted bit cell. The read benches start from the inverse of
