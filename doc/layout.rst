@@ -124,6 +124,8 @@ clock-to-data read access   at most 5 ns    0.866 ns
 read energy                 at most 8 pJ    4.07 pJ
 ==========================  ==============  ==========
 
+The sign-off run with the drawn array (``signoff run signoff/vanrow.toml -j 4``) was checked the same way: the ``cells.spice`` of its read_write run at tt (``build/signoff/vanrow/spec/read_write/tt/``) holds the extracted array_core, 2,540 devices and 8,911 wiring capacitors, with cell nets such as ``xarray_xr3c0_q``, and its log prints the operating point of ``xmacro.xcore.xarray_core.xarray_xr5c8_q``, a net that only the extracted array has.
+
 The run took 5 minutes on one core. Its largest process peaked at 3,219,500 kB (3,144 MiB) by ``/usr/bin/time -v``, against about 2.8 GB for the macro with the schematic array, so a whole macro run now needs about 3.2 GB.
 
 The bit-cell benches were run on the extracted cell as well, each with 50 fixed-seed mismatch samples and figures as mean minus three sigma.
