@@ -30,7 +30,7 @@ Bench            Circuit and stimulus                            Runs           
                                                                                                          a run (MiB)
 ===============  ==============================================  =====================  ===============  ============
 read_write       macro, words 0, 1, 14, 15: checkerboard,        5 corners              5.3 to 7.9 min   3,195
-                 inverse and a distinct value, 205 ns
+                 inverse and a distinct value, 285 ns
 read_write_all   macro, all 16 words: checkerboard, inverse,     tt                     19.9 min         3,196
                  then a distinct value in each, 1 us
 read_hold        macro, word 1 (ones) read at 100 MHz, then      ff_hot, fs_hot         1.7 to 2.0 min   3,194
