@@ -71,6 +71,10 @@ let ti = (1 - ip) / ip
 let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_mag = mag(loop)
 let loop_phase = 180 / pi * cph(loop)
+let loop_db = db(loop_mag)
+set wr_singlescale
+set wr_vecnames
+wrdata regulator_loop.dat loop_db loop_phase
 meas ac ugf_hz when loop_mag=1 fall=1
 meas ac phase_at_ugf find loop_phase at=ugf_hz
 let pm_deg = 180 + phase_at_ugf

@@ -45,6 +45,7 @@ tran 50n 50.345u 0 500n
 let half = v(vdd)[0]/2
 let supply_power = v(vdd)*(-i(vdd))
 wrdata sleep_entry.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) supply_power
+wrdata sleep_vdda.dat v(xcore.vdda) v(ret) v(ready)
 
 * SLEEP is sampled at 75 ns and RET rises after the edge at 85 ns. The clock
 * stops low at 130 ns and restarts at 50.135 us with SLEEP low.

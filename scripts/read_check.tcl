@@ -15,6 +15,7 @@ proc finite {value} {
 proc load_expect {path} {
     if {![file readable $path]} { fail "no expected reads in $path" }
     set reads {}
+    set writes {}
     set period ""
     foreach line [split [read [set channel [open $path]]] \n] {
         set line [string trim $line]
@@ -30,13 +31,21 @@ proc load_expect {path} {
                 }
                 lappend reads [list $time $word [expr {"0x$data"}] $group]
             }
+            write {
+                lassign $line - time word data
+                if {![finite $time] || ![string is integer -strict $word] || ![regexp {^[0-9a-fA-F]{4}$} $data]
+                    || [llength $line] != 4} {
+                    fail "bad write line in $path: $line"
+                }
+                lappend writes $time
+            }
             default { fail "unknown line in $path: $line" }
         }
     }
     close $channel
     if {![finite $period] || $period <= 0} { fail "no period in $path" }
     if {[llength $reads] == 0} { fail "no reads in $path" }
-    return [list $period $reads]
+    return [list $period $reads $writes]
 }
 
 # columns: time, v(clk), v(dout0) to v(dout15), supply_power
@@ -133,7 +142,7 @@ if {[llength $argv] == 1} {
     set argv [list build/stim/[lindex $argv 0].expect [file join $env(SIGNOFF_DIR) [lindex $argv 0].dat]]
 }
 if {[llength $argv] != 2} { fail "usage: read_check.tcl NAME | EXPECT DATA" }
-lassign [load_expect [lindex $argv 0]] period reads
+lassign [load_expect [lindex $argv 0]] period reads writes
 set rows [load_data [lindex $argv 1]]
 set period [expr {$period * 1e-9}]
 
@@ -188,10 +197,21 @@ foreach read $reads {
     if {$spent ne ""} { lappend energies $spent }
 }
 
+# writes are judged by the reads that follow them; only their energy is taken here
+set write_energies {}
+foreach time $writes {
+    set edge [expr {$time * 1e-9}]
+    set spent [energy $rows $edge [expr {$edge + $period}]]
+    if {$spent ne ""} { lappend write_energies $spent }
+}
+
 puts "errors = $errors"
 puts "bits_read = $bits_read"
 foreach group [lsort [dict keys $group_errors]] { puts "${group}_errors = [dict get $group_errors $group]" }
 if {$worst ne ""} { puts [format "t_access_ns = %.4f" [expr {$worst * 1e9}]] }
 if {[llength $energies]} {
     puts [format "e_read_pj = %.4f" [expr {[tcl::mathop::+ {*}$energies] / [llength $energies] * 1e12}]]
+}
+if {[llength $write_energies]} {
+    puts [format "e_write_pj = %.4f" [expr {[tcl::mathop::+ {*}$write_energies] / [llength $write_energies] * 1e12}]]
 }

@@ -137,6 +137,7 @@ foreach signal $signals {
     }
 }
 set reads {}
+set writes {}
 for {set k 0} {$k < $count} {incr k} {
     lassign [lindex $cycles $k] op word data group
     set level(src_rst_n) [expr {$op ne "reset"}]
@@ -156,6 +157,9 @@ for {set k 0} {$k < $count} {incr k} {
     if {$op eq "read"} {
         lappend reads [list [lindex $edges $k] $word $data $group]
     }
+    if {$op eq "write"} {
+        lappend writes [list [lindex $edges $k] $word $data]
+    }
 }
 
 set stop $time
@@ -173,5 +177,9 @@ puts $out "stop $stop"
 foreach read $reads {
     lassign $read time word data group
     puts $out [string trimright [format "read %.3f %d %04x %s" $time $word $data $group]]
+}
+foreach write $writes {
+    lassign $write time word data
+    puts $out [format "write %.3f %d %04x" $time $word $data]
 }
 close $out

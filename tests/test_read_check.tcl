@@ -108,7 +108,7 @@ proc data_lines {columns end} {
 # -supply in volts, -ramp of DOUT in ns (the clock ramps in 100 ps)
 proc write_case {name reads args} {
     global scratch
-    set options [dict merge {-delays {} -events {} -power {0 1e-3} -skew 0 -end {} -supply 1.8 -ramp 0.1} $args]
+    set options [dict merge {-delays {} -events {} -power {0 1e-3} -skew 0 -end {} -supply 1.8 -ramp 0.1 -writes {}} $args]
     set supply [dict get $options -supply]
     set end [dict get $options -end]
     if {$end eq ""} { set end [expr {[lindex $reads end 0] + 12}] }
@@ -117,7 +117,9 @@ proc write_case {name reads args} {
     set columns [list [wave [clock_events $end [dict get $options -skew]] $supply 0.1]]
     foreach list $events { lappend columns [wave $list $supply [dict get $options -ramp]] }
     lappend columns [dict get $options -power]
-    write_lines $scratch/$name.expect [expect_lines $reads]
+    set lines [expect_lines $reads]
+    foreach edge [dict get $options -writes] { lappend lines [format "write %.3f 3 a5a5" $edge] }
+    write_lines $scratch/$name.expect $lines
     write_lines $scratch/$name.dat [data_lines $columns $end]
 }
 
@@ -232,6 +234,28 @@ check read_check_energy_read_cycles {
                34.95 0.5e-3 35.05 1e-3 44.95 1e-3 45.05 0.5e-3}
     set found [read_figures energy_cycles {{15 ffff} {35 0000}} -power $power]
     near [dict get $found e_read_pj] 15 0.05
+}
+
+# a write at 25 ns draws 4 mW for 5 ns then 1 mW (25 pJ), the reads around it 10 pJ each
+check read_check_energy_write_cycle {
+    set power {0 1e-3 24.95 1e-3 25.05 4e-3 29.95 4e-3 30.05 1e-3}
+    set found [read_figures energy_write {{15 ffff} {35 0000}} -power $power -writes {25}]
+    expr {[near [dict get $found e_write_pj] 25 0.05] && [near [dict get $found e_read_pj] 10 0.05]}
+}
+
+# no write lines, no write energy
+check read_check_no_writes {
+    set found [read_figures no_writes {{15 ffff} {25 0000}}]
+    expr {![dict exists $found e_write_pj]}
+}
+
+check read_check_refuses_bad_write_line {
+    write_case bad_write {{15 ffff} {25 0000}}
+    global scratch
+    set channel [open $scratch/bad_write.expect a]
+    puts $channel "write 20.000 3 a5a5 extra"
+    close $channel
+    refused bad_write
 }
 
 # the last read's sample point at 44 ns lies past the end of the data
