@@ -1,0 +1,214 @@
+Macro model
+===========
+
+The macro model (``model/vanrow.sv``) is a real-number, timed SystemVerilog
+description of Vanrow for logic simulation. It is the macro's timing view, in
+place of a Liberty file. The controller is not modelled again: the model
+instantiates ``controller`` from ``rtl/controller.sv`` unchanged, so RDEN,
+WREN, RET and READY in the model are those of the RTL, and a change to the RTL
+shows in every bench that uses the model. The core, the array and the
+retention regulator are described by the equations below. The time unit is
+1 ns with a precision of 1 ps.
+
+The model runs in Icarus Verilog with ``-g2012`` and passes Verilator's lint
+with ``--timing --timescale 1ns/1ps -Wno-COMBDLY``. The warning that is
+switched off is raised by the non-blocking assignments in the controller's
+enable latches, not by the model. It was run with Icarus 13.0 and Verilator
+5.046.
+
+Pins
+----
+
+The analog and supply pins are ports of type ``real``, which Icarus accepts on
+module ports. They carry volts, except IREF, which carries amperes.
+
+==========  =========  ======================================================
+Pin         Direction  Use in the model
+==========  =========  ======================================================
+CLK         input      latches, access edges, controller clock
+RST_N       input      controller reset; cuts a word line short in the high
+                       phase
+EN, WE      input      controller inputs
+SLEEP       input      controller input
+ADDR[3:0]   input      address latch
+DIN[15:0]   input      data latch
+DOUT[15:0]  output     read data
+READY       output     the controller's READY
+VREF        real       sets the regulated array supply in sleep
+IREF        real       not used (see Array supply)
+VDD         real       array supply in active mode
+VSS         real       reference of the cell supply for retention
+==========  =========  ======================================================
+
+Access
+------
+
+The address and data latches are transparent while CLK is low and close at
+the rising edge. At each rising edge the core acts on the enables as they
+stand just before the edge, and only while RET is low, as the timing block
+does:
+
+* RDEN high: the addressed word is read and appears on DOUT after the access
+  time,
+* WREN high: DIN is written into the addressed word at the edge,
+* both low: nothing changes.
+
+The access time is the sum of the three stages of the read path,
+
+.. math::
+
+   t_{ACC} = T_{CLK\_RWL} + T_{RWL\_TRIP} + T_{TRIP\_DOUT}
+
+which is 0.700 ns with the default parameters. DOUT holds its value through
+write and idle cycles until the next read. It also holds through sleep, unless
+an access is presented there (see Unknown values).
+
+Array supply
+------------
+
+The array supply VDDA is a real variable inside the model. When RET rises at
+time :math:`t_{RET}`, VDDA settles towards the regulated level with a single
+time constant:
+
+.. math::
+
+   V_{DDA}(t) = V_{S} + (V_{0} - V_{S})\, e^{-(t - t_{RET}) / \tau_{SLEEP}},
+   \qquad V_{S} = V_{DDA\_SLEEP} + (V_{REF} - 1.0\ \mathrm{V})
+
+:math:`V_{0}` is VDDA at the moment RET rises, which is VDD after a normal
+active period. The regulator follows VREF at unity gain and its parameters
+come from runs at VREF = 1.0 V, hence the second term, which is zero at the
+nominal reference. When RET falls at :math:`t_{W}`, VDDA returns to VDD in
+the same way with TAU_WAKE:
+
+.. math::
+
+   V_{DDA}(t) = V_{DD} + (V_{DDA}(t_{W}) - V_{DD})\, e^{-(t - t_{W}) / \tau_{WAKE}}
+
+A change of VDD or VREF starts a new settling from the present value. At time
+zero VDDA starts from 0 V and rises to VDD with TAU_WAKE, so the array starts
+unknown, as it does at power-up. The equations are evaluated exactly at every
+change of RET, VDD or VREF. Between changes, VDDA is updated and compared with
+V_RETAIN every 1 ns until it is within 0.1 mV of its final value.
+
+IREF is not used. VDDA_SLEEP and TAU_SLEEP come from runs with the nominal
+100 nA, and the model does not scale them with the bias current.
+
+Unknown values
+--------------
+
+The model puts X where the macro's output or content is not defined.
+
+=====================================================  ==========================
+Condition                                              Result
+=====================================================  ==========================
+EN high at a rising edge while READY is low            DOUT is X after t_ACC;
+                                                       the array is unchanged
+read of a word that is unknown                         DOUT is X after t_ACC
+RST_N falls or RET rises while CLK is high in a write  the word written is X
+RST_N falls or RET rises while CLK is high in a read   DOUT is X at once
+RDEN or WREN unknown at a rising edge, or both high    the addressed word and
+                                                       DOUT are X
+address unknown at a write                             every word is X
+VDDA - VSS below V_RETAIN                              every word is X; a write
+                                                       in that state stores X
+=====================================================  ==========================
+
+Reset clears the controller but never the array. A read that is still in
+flight is cancelled by a later read or by a cut word line, so the last event
+decides DOUT.
+
+Parameters
+----------
+
+Every parameter can be overridden per instance, for example with
+``defparam dut.T_RWL_TRIP = 0.412;``. The names and units below are fixed,
+because benches set them by name. The defaults are figures of the typical
+corner (tt, 1.8 V, 27 C) until the block runs of ``model_match`` replace them.
+
+=============  ====  =======  ===================================================
+Name           Unit  Default  Source
+=============  ====  =======  ===================================================
+T_CLK_RWL      ns    0.329    model_match, decoder and timing blocks, CLK pin to
+                              far-end RWL; default from read_write at tt
+T_RWL_TRIP     ns    0.209    model_match, one column of the extracted array with
+                              its sense, RWL to sense trip; default from
+                              read_write at tt
+T_TRIP_DOUT    ns    0.162    model_match, the same column run, sense trip to
+                              DOUT; default from read_write at tt
+TAU_SLEEP      ns    5000     model_match, sleep-entry settling of the regulator
+                              with the array; default estimated from the design
+                              settling time of about 20 us
+TAU_WAKE       ns    20       estimate, not yet given by a block run
+VDDA_SLEEP     V     1.0      model_match, sleep-entry settling of the regulator
+                              with the array; default is VREF
+V_RETAIN       V     0.85     hold_snm at a cell supply of 0.85 V (the retention
+                              stretch row), the lowest supply at which retention
+                              is shown
+=============  ====  =======  ===================================================
+
+V_RETAIN is the lowest supply at which the hold margin has been shown to be
+positive, not a measured data-loss voltage. With the defaults VDDA never falls
+below it, so the model never loses data in sleep.
+
+Controller bench
+----------------
+
+``tb/ctrl_bench.sv`` runs the controller's RTL inside the model in Icarus at
+100 MHz. ``scripts/ctrl_bench.tcl`` compiles ``rtl/controller.sv``,
+``model/vanrow.sv`` and the bench into ``$SIGNOFF_DIR`` (or
+``build/ctrl_bench``), runs it and prints three figures. It exits non-zero when
+Icarus is missing, when compiling or simulating fails, or when a figure is
+missing, printed twice or not a count. ``ctrl_bench.tcl report LOG`` reads a
+saved log, and ``ctrl_bench.tcl run FILE...`` simulates other sources, for the
+script tests.
+
+===========  ==========================================================  =========
+Figure       Meaning                                                     Limit
+===========  ==========================================================  =========
+failures     failed checks of every kind, including expected reads that  at most 0
+             were never made
+checks       reads compared with the bench's reference array             at least 32
+reset_x      unknown or floating values on RDEN, WREN, RET and READY of  at most 0
+             the controller and READY of the model, after the first
+             reset
+===========  ==========================================================  =========
+
+Inputs change 2 ns after each rising edge. The bench keeps a reference array
+and, for every read that it presents, appends the word and its expected value
+to a list. At every rising edge at which the controller's RDEN is high, the
+next entry is taken from the list and DOUT is compared with it 4.5 ns after the
+edge. Where DOUT changes, its last change must fall at t_ACC after the edge,
+within 1 ps. A read made with no entry waiting is a failure, and every entry
+left at the end is a failure, so a read that never happened is counted.
+
+The sequence is:
+
+* a write and a read of every word with distinct data, then idle cycles with
+  EN low (WE low and high), in which DOUT and the array must hold;
+* sleep entry, with a read presented at the edge that samples SLEEP, which
+  completes, and a write at the next edge, which is dropped and leaves DOUT
+  unknown;
+* two cycles with the clock running under RET, then the clock stopped low
+  while the inputs move. VDDA is checked at one time constant after RET rises
+  and at eight, and the accesses presented in sleep must give X on DOUT;
+* wake, with an access presented at every edge of the wake count. RET and
+  READY are checked at each edge, READY must rise at the fourth edge after
+  SLEEP is sampled low and the first access is accepted at the fifth. VDDA
+  must be back at VDD ten wake time constants later;
+* a read of all 16 words after wake;
+* a reset in the high phase of a write, after which that word reads X and the
+  other fifteen read their data, then a reset with CLK low while the enable
+  latch is open, after which the presented read is made at the next edge;
+* March C- over all 16 words, with a solid and a checkerboard background.
+
+A second instance of the model, with V_RETAIN set to 1.05 V, runs on the same
+inputs. It must return the same data as the first before sleep and X for every
+word after wake, which exercises the retention rule.
+
+The bench makes 216 read checks. The planted fault
+``tests/faults/logic_wake_early.patch`` ends the controller's wake count one
+state early, so READY rises at the third edge after wake. The bench then
+reports four failures: the READY check at the third edge, and the write
+presented at the fourth edge, which is accepted and is found by two later reads
+of that word and by the second instance.

@@ -1,0 +1,191 @@
+`timescale 1ns / 1ps
+
+module vanrow #(
+    parameter real T_CLK_RWL   = 0.329,   // ns, model_match decoder and timing run (default: read_write, tt)
+    parameter real T_RWL_TRIP  = 0.209,   // ns, model_match column run, extracted array and sense (default: read_write, tt)
+    parameter real T_TRIP_DOUT = 0.162,   // ns, model_match column run, extracted array and sense (default: read_write, tt)
+    parameter real TAU_SLEEP   = 5000.0,  // ns, model_match sleep-entry settling, regulator and array (default: estimate)
+    parameter real TAU_WAKE    = 20.0,    // ns, estimate, not yet from a block run
+    parameter real VDDA_SLEEP  = 1.0,     // V, model_match sleep-entry settling, regulator and array (default: VREF)
+    parameter real V_RETAIN    = 0.85     // V, hold_snm run at 0.85 V cell supply, the lowest shown to retain
+) (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        EN,
+    input  logic        WE,
+    input  logic        SLEEP,
+    input  logic [3:0]  ADDR,
+    input  logic [15:0] DIN,
+    output logic [15:0] DOUT,
+    output logic        READY,
+    input  real         VREF,
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  real         IREF,
+    /* verilator lint_on UNUSEDSIGNAL */
+    input  real         VDD,
+    input  real         VSS
+);
+
+    localparam real T_ACCESS = T_CLK_RWL + T_RWL_TRIP + T_TRIP_DOUT;
+
+    // the block runs that give VDDA_SLEEP are made at this reference, and the
+    // regulator follows VREF at unity gain
+    localparam real VREF_RUN = 1.0;
+
+    localparam real SUPPLY_STEP = 1.0;
+    localparam real SETTLED = 1.0e-4;
+
+    logic RDEN, WREN, RET;
+
+    controller control (
+        .CLK(CLK), .RST_N(RST_N), .EN(EN), .WE(WE), .SLEEP(SLEEP),
+        .RDEN(RDEN), .WREN(WREN), .RET(RET), .READY(READY)
+    );
+
+    logic [15:0] array [16];
+
+    task automatic lose_data();
+        foreach (array[i])
+            array[i] = 16'bx;
+    endtask
+
+    // array supply, first order towards VDD in active mode and the regulated level in sleep
+    real     VDDA = 0.0;
+    real     vdda_from = 0.0;
+    real     vdda_to = 0.0;
+    real     vdda_tau = TAU_WAKE;
+    realtime vdda_since = 0.0;
+    int      supply_moves = 0;
+
+    function automatic real vdda_at(input realtime t);
+        return vdda_to + (vdda_from - vdda_to) * $exp(-(t - vdda_since) / vdda_tau);
+    endfunction
+
+    task automatic settle_from_here();
+        vdda_from  = vdda_at($realtime);
+        vdda_since = $realtime;
+        if (RET === 1'b1) begin
+            vdda_to  = VREF + VDDA_SLEEP - VREF_RUN;
+            vdda_tau = TAU_SLEEP;
+        end else begin
+            vdda_to  = VDD;
+            vdda_tau = TAU_WAKE;
+        end
+        supply_moves++;
+    endtask
+
+    initial settle_from_here();
+
+    always @(RET or VDD or VREF)
+        settle_from_here();
+
+    // publish VDDA while it settles, and drop the data whenever it is below retention
+    initial begin
+        forever begin
+            VDDA = vdda_at($realtime);
+            if (VDDA - VSS < V_RETAIN)
+                lose_data();
+            if (VDDA - vdda_to < SETTLED && vdda_to - VDDA < SETTLED) begin
+                VDDA = vdda_to;
+                @(supply_moves);
+            end else begin
+                #(SUPPLY_STEP);
+            end
+        end
+    end
+
+    // address and data latches
+    logic [3:0]  address;
+    logic [15:0] data;
+
+    always_latch begin
+        if (!CLK) begin
+            address = ADDR;
+            data    = DIN;
+        end
+    end
+
+    // word line up in this high phase
+    logic       reading;
+    logic       writing;
+    logic [3:0] written;
+
+    // a later read or a cut word line cancels a read still in flight
+    int unsigned outputs = 0;
+
+    task automatic drive_dout(input logic [15:0] value);
+        int unsigned ticket;
+        outputs++;
+        ticket = outputs;
+        fork
+            begin
+                #(T_ACCESS);
+                if (ticket == outputs)
+                    DOUT = value;
+            end
+        join_none
+    endtask
+
+    function automatic logic [15:0] word(input logic [3:0] at);
+        if ($isunknown(at))
+            return 16'bx;
+        return array[at];
+    endfunction
+
+    task automatic store(input logic [3:0] at, input logic [15:0] value);
+        if ($isunknown(at)) begin
+            foreach (array[i])
+                array[i] = 16'bx;
+        end else if (VDDA - VSS < V_RETAIN) begin
+            array[at] = 16'bx;
+        end else begin
+            array[at] = value;
+        end
+    endtask
+
+    // the core sees RDEN and WREN only while RET is low, and an unknown
+    // enable is taken as a read and a write of the addressed word at once
+    always @(posedge CLK) begin
+        logic read, write;
+        read  = RDEN & !RET;
+        write = WREN & !RET;
+        if (read === 1'b1 && write === 1'b0) begin
+            reading = 1'b1;
+            drive_dout(word(address));
+        end else if (read === 1'b0 && write === 1'b1) begin
+            writing = 1'b1;
+            written = address;
+            store(address, data);
+        end else if (read !== 1'b0 || write !== 1'b0) begin
+            store(address, 16'bx);
+            drive_dout(16'bx);
+        end
+
+        // an access that the controller ignores leaves DOUT undefined
+        if (EN === 1'b1 && READY !== 1'b1)
+            drive_dout(16'bx);
+    end
+
+    always @(negedge CLK) begin
+        reading = 1'b0;
+        writing = 1'b0;
+    end
+
+    // reset or RET cuts the word line short in the high phase
+    task automatic cut_short();
+        if (writing)
+            store(written, 16'bx);
+        if (reading) begin
+            outputs++;
+            DOUT = 16'bx;
+        end
+        reading = 1'b0;
+        writing = 1'b0;
+    endtask
+
+    always @(negedge RST_N or posedge RET) begin
+        if (CLK === 1'b1)
+            cut_short();
+    end
+
+endmodule

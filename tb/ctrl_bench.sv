@@ -1,0 +1,395 @@
+`timescale 1ns / 1ps
+
+module ctrl_bench;
+
+    localparam real HALF = 5.0;
+    localparam real DRIVE = 2.0;
+    localparam real SAMPLE = 4.5;
+    localparam real LOSSY_RETAIN = 1.05;
+
+    logic        CLK = 1'b0;
+    logic        RST_N = 1'b1;
+    logic        EN = 1'b0;
+    logic        WE = 1'b0;
+    logic        SLEEP = 1'b0;
+    logic [3:0]  ADDR = 4'd0;
+    logic [15:0] DIN = 16'd0;
+    wire  [15:0] DOUT;
+    wire         READY;
+    wire  [15:0] lossy_dout;
+    wire         lossy_ready;
+
+    real vref = 1.0;
+    real iref = 100.0e-9;
+    real vdd = 1.8;
+    real vss = 0.0;
+
+    vanrow dut (
+        .CLK(CLK), .RST_N(RST_N), .EN(EN), .WE(WE), .SLEEP(SLEEP),
+        .ADDR(ADDR), .DIN(DIN), .DOUT(DOUT), .READY(READY),
+        .VREF(vref), .IREF(iref), .VDD(vdd), .VSS(vss)
+    );
+
+    // the same macro with a retention supply above the regulated level, so its data is lost in sleep
+    vanrow #(.V_RETAIN(LOSSY_RETAIN)) lossy (
+        .CLK(CLK), .RST_N(RST_N), .EN(EN), .WE(WE), .SLEEP(SLEEP),
+        .ADDR(ADDR), .DIN(DIN), .DOUT(lossy_dout), .READY(lossy_ready),
+        .VREF(vref), .IREF(iref), .VDD(vdd), .VSS(vss)
+    );
+
+    logic [15:0] reference [16];
+    logic [19:0] expected [$];
+
+    int failures = 0;
+    int checks = 0;
+    int reset_x = 0;
+    bit reset_seen = 1'b0;
+
+    realtime dout_moved = 0.0;
+    realtime ret_rose = 0.0;
+
+    function automatic real access_time();
+        return dut.T_CLK_RWL + dut.T_RWL_TRIP + dut.T_TRIP_DOUT;
+    endfunction
+
+    function automatic logic [15:0] distinct(input int index);
+        return 16'(32'h9E37 * (index + 1));
+    endfunction
+
+    task automatic fail(input string what);
+        failures++;
+        $display("FAIL %s at %0.3f ns", what, $realtime);
+    endtask
+
+    always @(DOUT) dout_moved = $realtime;
+    always @(posedge dut.control.RET) ret_rose = $realtime;
+
+    // unknown controller outputs from the first reset on
+    function automatic int unknown_outputs();
+        int count = 0;
+        if ($isunknown(dut.control.RDEN)) count++;
+        if ($isunknown(dut.control.WREN)) count++;
+        if ($isunknown(dut.control.RET)) count++;
+        if ($isunknown(dut.control.READY)) count++;
+        if ($isunknown(READY)) count++;
+        return count;
+    endfunction
+
+    always @(dut.control.RDEN or dut.control.WREN or dut.control.RET or dut.control.READY or READY) begin
+        if (reset_seen && unknown_outputs() > 0) begin
+            reset_x += unknown_outputs();
+            $display("FAIL unknown controller output at %0.3f ns", $realtime);
+        end
+    end
+
+    task automatic sample_unknown(input string what);
+        int count;
+        count = unknown_outputs();
+        if (count > 0) begin
+            reset_x += count;
+            $display("FAIL %0d unknown outputs, %s, at %0.3f ns", count, what, $realtime);
+        end
+    endtask
+
+    // every read that the controller makes takes the next expected read
+    task automatic read_made();
+        logic [3:0]  address;
+        logic [15:0] wanted;
+        realtime     rose;
+        logic [15:0] held;
+        rose = $realtime;
+        held = DOUT;
+        if (expected.size() == 0) begin
+            fail("read made with none expected");
+            return;
+        end
+        {address, wanted} = expected.pop_front();
+        fork
+            begin
+                #(SAMPLE);
+                checks++;
+                if (DOUT !== wanted)
+                    fail($sformatf("read of word %0d gave %h, expected %h", address, DOUT, wanted));
+                else if (DOUT !== held && (dout_moved - rose - access_time() > 0.001
+                                             || dout_moved - rose - access_time() < -0.001))
+                    fail($sformatf("read of word %0d moved DOUT %0.3f ns after the edge, expected %0.3f ns",
+                                   address, dout_moved - rose, access_time()));
+            end
+        join_none
+    endtask
+
+    always @(posedge CLK) begin
+        if (dut.control.RDEN !== 1'b0)
+            read_made();
+    end
+
+    // one cycle: the inputs set now are taken at the next rising edge
+    task automatic clock_cycle();
+        #(HALF - DRIVE) CLK = 1'b0;
+        #(HALF) CLK = 1'b1;
+        #(DRIVE);
+    endtask
+
+    task automatic read(input logic [3:0] address);
+        EN = 1'b1;
+        WE = 1'b0;
+        ADDR = address;
+        DIN = ~reference[address];
+        expected.push_back({address, reference[address]});
+        clock_cycle();
+    endtask
+
+    task automatic write(input logic [3:0] address, input logic [15:0] value);
+        EN = 1'b1;
+        WE = 1'b1;
+        ADDR = address;
+        DIN = value;
+        reference[address] = value;
+        clock_cycle();
+    endtask
+
+    task automatic idle(input logic we, input logic [3:0] address, input logic [15:0] value);
+        EN = 1'b0;
+        WE = we;
+        ADDR = address;
+        DIN = value;
+        clock_cycle();
+    endtask
+
+    // checks made at the sampling point of the edge just taken
+    task automatic dout_later(input logic [15:0] value, input string what);
+        realtime rose;
+        rose = $realtime - DRIVE;
+        fork
+            begin
+                #(SAMPLE - DRIVE);
+                if (DOUT !== value)
+                    fail($sformatf("%s: DOUT %h, expected %h", what, DOUT, value));
+                else if (value !== 16'bx && dout_moved > rose)
+                    fail($sformatf("%s: DOUT moved after the edge", what));
+            end
+        join_none
+    endtask
+
+    task automatic lossy_later(input logic [15:0] value, input string what);
+        fork
+            begin
+                #(SAMPLE - DRIVE);
+                if (lossy_dout !== value)
+                    fail($sformatf("%s: DOUT of the lossy macro %h, expected %h", what, lossy_dout, value));
+            end
+        join_none
+    endtask
+
+    // EN with READY low: nothing happens and DOUT is undefined
+    task automatic refused(input logic we, input logic [3:0] address, input logic [15:0] value, input string what);
+        EN = 1'b1;
+        WE = we;
+        ADDR = address;
+        DIN = value;
+        clock_cycle();
+        dout_later(16'bx, what);
+    endtask
+
+    task automatic expect_state(input logic ret, input logic ready, input string what);
+        if (dut.control.RET !== ret || READY !== ready)
+            fail($sformatf("%s: RET %b READY %b, expected %b %b", what, dut.control.RET, READY, ret, ready));
+    endtask
+
+    task automatic expect_outputs(input logic [3:0] outputs, input string what);
+        logic [3:0] seen;
+        seen = {dut.control.RDEN, dut.control.WREN, dut.control.RET, READY};
+        if (seen !== outputs)
+            fail($sformatf("%s: RDEN WREN RET READY %b, expected %b", what, seen, outputs));
+        sample_unknown(what);
+    endtask
+
+    task automatic expect_vdda(input real wanted, input real tolerance, input string what);
+        if (dut.VDDA - wanted > tolerance || wanted - dut.VDDA > tolerance)
+            fail($sformatf("%s: VDDA %0.4f V, expected %0.4f V", what, dut.VDDA, wanted));
+    endtask
+
+    task automatic wait_until(input realtime time_ns);
+        /* verilator lint_off ZERODLY */
+        if (time_ns > $realtime)
+            #(time_ns - $realtime);
+        /* verilator lint_on ZERODLY */
+    endtask
+
+    task automatic march(input logic [15:0] zero);
+        for (int i = 0; i < 16; i++)
+            write(4'(i), zero);
+        for (int i = 0; i < 16; i++) begin
+            read(4'(i));
+            write(4'(i), ~zero);
+        end
+        for (int i = 0; i < 16; i++) begin
+            read(4'(i));
+            write(4'(i), zero);
+        end
+        for (int i = 15; i >= 0; i--) begin
+            read(4'(i));
+            write(4'(i), ~zero);
+        end
+        for (int i = 15; i >= 0; i--) begin
+            read(4'(i));
+            write(4'(i), zero);
+        end
+        for (int i = 0; i < 16; i++)
+            read(4'(i));
+    endtask
+
+    initial begin
+        realtime stopped;
+        realtime woke;
+        real sleep_level;
+
+        foreach (reference[i])
+            reference[i] = 16'bx;
+        sleep_level = dut.VDDA_SLEEP;
+
+        // power-up reset with CLK low, then let VDDA settle to VDD
+        #1.0 RST_N = 1'b0;
+        #0.5 reset_seen = 1'b1;
+        expect_outputs(4'b0001, "reset from power-up");
+        #1.5 RST_N = 1'b1;
+        #1.0 expect_outputs(4'b0001, "after reset release");
+        wait_until(200.0);
+        expect_vdda(vdd, 0.001, "active supply");
+        CLK = 1'b1;
+        #(DRIVE);
+
+        // writes and reads of every word
+        for (int i = 0; i < 16; i++)
+            write(4'(i), distinct(i));
+        for (int i = 0; i < 16; i++) begin
+            read(4'(i));
+            lossy_later(distinct(i), "lossy macro before sleep");
+        end
+
+        // idle cycles and EN low hold DOUT and the array
+        idle(1'b0, 4'd3, 16'h0000);
+        dout_later(distinct(15), "DOUT held after a read");
+        idle(1'b1, 4'd3, 16'hFFFF);
+        dout_later(distinct(15), "DOUT held with EN low and WE high");
+        idle(1'b0, 4'd7, 16'h5555);
+        write(4'd4, 16'h0FF0);
+        dout_later(distinct(15), "DOUT held through a write");
+        read(4'd3);
+        read(4'd4);
+        read(4'd4);
+        write(4'd4, distinct(4));
+        read(4'd4);
+        idle(1'b0, 4'd0, 16'h0000);
+
+        // sleep entry: the read presented with SLEEP completes, the write one edge later is dropped
+        SLEEP = 1'b1;
+        read(4'd5);
+        expect_state(1'b0, 1'b0, "edge that samples SLEEP");
+        refused(1'b1, 4'd6, ~distinct(6), "write one edge after SLEEP");
+        expect_state(1'b1, 1'b0, "edge after SLEEP");
+        expect_vdda(vdd, 0.001, "array supply at RET");
+
+        // clock running in sleep
+        refused(1'b0, 4'd6, 16'h0000, "read in sleep");
+        expect_state(1'b1, 1'b0, "clock running in sleep");
+        refused(1'b1, 4'd2, ~distinct(2), "write in sleep");
+        expect_state(1'b1, 1'b0, "clock running in sleep");
+        EN = 1'b0;
+
+        // clock stopped low, inputs moving
+        #(HALF - DRIVE) CLK = 1'b0;
+        stopped = $realtime;
+        repeat (4) begin
+            #20.0 EN = !EN;
+            WE = !WE;
+            ADDR = ADDR + 4'd5;
+            expect_outputs(4'b0010, "clock stopped low in sleep");
+        end
+        wait_until(ret_rose + dut.TAU_SLEEP);
+        expect_vdda(sleep_level + (vdd - sleep_level) * $exp(-1.0), 0.001, "one time constant into sleep");
+        wait_until(ret_rose + 8.0 * dut.TAU_SLEEP);
+        expect_vdda(sleep_level, 0.001, "eight time constants into sleep");
+        expect_outputs(4'b0010, "end of the stopped clock");
+
+        // clock restarted in sleep, then wake
+        EN = 1'b1;
+        WE = 1'b0;
+        ADDR = 4'd1;
+        #(HALF) CLK = 1'b1;
+        #(DRIVE);
+        dout_later(16'bx, "read with the clock restarted in sleep");
+        expect_state(1'b1, 1'b0, "clock restarted in sleep");
+        SLEEP = 1'b0;
+        refused(1'b0, 4'd1, 16'h0000, "read at the wake edge");
+        woke = $realtime - DRIVE;
+        expect_state(1'b0, 1'b0, "wake edge");
+        refused(1'b1, 4'd6, ~distinct(6), "write in the wake count");
+        expect_state(1'b0, 1'b0, "wake count 1");
+        refused(1'b0, 4'd6, 16'h0000, "read in the wake count");
+        expect_state(1'b0, 1'b0, "wake count 2");
+        refused(1'b1, 4'd7, ~distinct(7), "write in the wake count");
+        expect_state(1'b0, 1'b0, "wake count 3");
+        refused(1'b1, 4'd8, ~distinct(8), "write at the end of the wake count");
+        expect_state(1'b0, 1'b1, "wake count 4");
+        read(4'd6);
+        expect_state(1'b0, 1'b1, "first access after wake");
+        wait_until(woke + 10.0 * dut.TAU_WAKE);
+        expect_vdda(vdd, 0.001, "array supply after wake");
+
+        // data held through sleep; lost where the retention supply is above the regulated level
+        for (int i = 0; i < 16; i++) begin
+            read(4'(i));
+            lossy_later(16'bx, "lossy macro after sleep");
+        end
+
+        // reset in the high phase of a write: that word is lost, the others stay
+        EN = 1'b1;
+        WE = 1'b1;
+        ADDR = 4'd9;
+        DIN = ~distinct(9);
+        #(HALF - DRIVE) CLK = 1'b0;
+        #(HALF) CLK = 1'b1;
+        #1.5 RST_N = 1'b0;
+        reference[9] = 16'bx;
+        #0.2 expect_outputs(4'b0001, "reset with CLK high in a write");
+        #0.3 RST_N = 1'b1;
+        expect_outputs(4'b0001, "released with CLK high");
+        for (int i = 0; i < 16; i++)
+            read(4'(i));
+        write(4'd9, distinct(9));
+        read(4'd9);
+
+        // reset with CLK low while the enable latch is open
+        EN = 1'b1;
+        WE = 1'b0;
+        ADDR = 4'd2;
+        DIN = 16'h0000;
+        expected.push_back({4'd2, reference[2]});
+        #(HALF - DRIVE) CLK = 1'b0;
+        #1.0 expect_outputs(4'b1001, "latch open before reset");
+        #0.5 RST_N = 1'b0;
+        #0.5 expect_outputs(4'b0001, "reset with CLK low");
+        #1.0 RST_N = 1'b1;
+        #0.5 expect_outputs(4'b1001, "released with CLK low");
+        #1.5 CLK = 1'b1;
+        #(DRIVE);
+        expect_outputs(4'b1001, "read after reset with CLK low");
+
+        // March C- with a solid and a checkerboard background
+        march(16'h0000);
+        march(16'h5555);
+        idle(1'b0, 4'd0, 16'h0000);
+        idle(1'b0, 4'd0, 16'h0000);
+
+        if (expected.size() != 0) begin
+            failures += expected.size();
+            $display("FAIL %0d expected reads never made", expected.size());
+        end
+        $display("failures = %0d", failures);
+        $display("checks = %0d", checks);
+        $display("reset_x = %0d", reset_x);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,8 @@
+module fatal;
+    initial begin
+        $display("failures = 0");
+        $display("checks = 40");
+        $display("reset_x = 0");
+        $fatal(1, "stopped");
+    end
+endmodule

@@ -1,0 +1,3 @@
+module silent;
+    initial #10 $finish;
+endmodule
