@@ -15,7 +15,7 @@ STIMULUS += $(BUILD)/stim/setup.inc $(BUILD)/stim/hold.inc
 IC_FILES := $(BUILD)/ic/array_core.nodeset $(BUILD)/ic/array_lone.ic $(BUILD)/ic/core_checkerboard.ic $(BUILD)/ic/macro_checkerboard.ic $(BUILD)/ic/macro_leak.ic
 IC_FILES += $(BUILD)/ic/macro_inverse.ic
 
-.PHONY: all build netlists layout layout-drc layout-lvs layout-picture controller controller-test controller-gatesim controller-flow read-tt sweep-all-words sweep-setup-hold crossings test clean
+.PHONY: all build netlists layout layout-drc layout-lvs layout-picture plots controller controller-test controller-gatesim controller-flow read-tt sweep-all-words sweep-setup-hold crossings test clean
 
 all: build read-tt
 
@@ -33,13 +33,18 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 controller: $(CONTROLLER)/controller.v $(CONTROLLER)/controller.spice
 
 # abc hangs under a long TMPDIR or without a terminal
-$(CONTROLLER)/controller.v: rtl/controller.sv scripts/controller_synth.tcl
+$(CONTROLLER)/controller_synth.v: rtl/controller.sv scripts/controller_synth.tcl
 	@mkdir -p $(dir $@)
 	TMPDIR=/tmp yosys -q -c scripts/controller_synth.tcl -l $(CONTROLLER)/synth.log > /dev/null
 
-$(CONTROLLER)/controller.spice: $(CONTROLLER)/controller.v scripts/controller_spice.tcl
+# the flow's final netlist, with its clock tree and resizing, is the one simulated
+$(CONTROLLER)/controller.v: $(CONTROLLER)/controller_synth.v flow/config.mk flow/constraint.sdc scripts/controller_flow.tcl
+	tclsh scripts/controller_flow.tcl build
+
+# ports in the synthesis netlist's order, which the benches connect by position
+$(CONTROLLER)/controller.spice: $(CONTROLLER)/controller.v $(CONTROLLER)/controller_synth.v scripts/controller_spice.tcl
 	tclsh scripts/controller_spice.tcl $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
-	  $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $@
+	  $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $@ $(CONTROLLER)/controller_synth.v
 
 controller-test: rtl/controller.sv tb/controller_tb.sv
 	@mkdir -p $(CONTROLLER)
@@ -166,15 +171,22 @@ layout-picture: $(BUILD)/layout/array_core.gds scripts/layout_png.py
 	klayout -b -r scripts/layout_png.py -rd gds=$< -rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
 	  -rd png=doc/array_core.png -rd width=760 -rd window="-4 0 16 18.5"
 
+# the datasheet's curves, from the bench output of the last sign-off run (make test)
+PLOT_RUN := $(BUILD)/signoff/vanrow
+
+plots:
+	command -v gnuplot > /dev/null || DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox
+	tclsh scripts/plots.tcl $(PLOT_RUN) doc
+
 # bench stimulus and expected reads
 
 # the datasheet's set-up at ss_cold (ADDR and DIN 1.5 ns, EN and WE 4.5 ns) and hold at ff_hot (1.0 ns), as change
 # times; the sweep passed at 0.5 ns of data set-up and 2.0 ns of control set-up, and at 0.5 ns of hold
-$(BUILD)/stim/setup.inc: scripts/stimulus.tcl
+$(BUILD)/stim/setup.inc: scripts/stimulus.tcl Makefile
 	@mkdir -p $(dir $@)
 	tclsh $< setup_hold $(BUILD)/stim/setup -data 8.5 -control 5.5
 
-$(BUILD)/stim/hold.inc: scripts/stimulus.tcl
+$(BUILD)/stim/hold.inc: scripts/stimulus.tcl Makefile
 	@mkdir -p $(dir $@)
 	tclsh $< setup_hold $(BUILD)/stim/hold -data 1.0 -control 1.0
 

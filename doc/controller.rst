@@ -7,11 +7,15 @@ makes the word-line, precharge and sense edges from CLK itself, so the
 controller is never on the clock-to-data path. The controller also runs the
 sleep and wake sequence through RET and READY.
 
-It is written in SystemVerilog (``rtl/controller.sv``) and synthesised to
-sky130_fd_sc_hd cells at build time. ``make controller`` writes the gate
-netlist ``build/controller/controller.v`` and its SPICE form
-``build/controller/controller.spice``, a subcircuit of kit cells with VPWR and
-VPB on VDD and VGND and VNB on VSS.
+It is written in SystemVerilog (``rtl/controller.sv``), synthesised to
+sky130_fd_sc_hd cells and placed and routed with the stock OpenROAD flow at
+build time. ``make controller`` writes the synthesis netlist
+``build/controller/controller_synth.v``, runs the flow on it once and copies
+the flow's final netlist, with its clock tree and hold buffers, to
+``build/controller/controller.v``. Its SPICE form
+``build/controller/controller.spice`` is a subcircuit of kit cells with VPWR
+and VPB on VDD and VGND and VNB on VSS, and it is the controller in every
+macro bench. The build needs ``$FLOW_HOME`` and ``$PDK_ROOT``.
 
 Ports
 -----
@@ -98,45 +102,62 @@ The synthesis script (``scripts/controller_synth.tcl``) maps the RTL with the
 typical library and keeps the stock flow's excluded cells (lpflow and probe
 cells) out. The two enable latches and the RET and READY flip-flops are then
 replaced by their strongest size (``_4``), because they drive the core's row
-drivers and the regulator. The netlist contains 20 cells.
+drivers and the regulator. The synthesis netlist contains 20 cells, and the
+flow adds five to them without resizing any.
 
-=========================  ======  ====================================
-Cell                       Count   Use
-=========================  ======  ====================================
-sky130_fd_sc_hd__dlrtn_4   2       RDEN and WREN latches
-sky130_fd_sc_hd__dfrtp_4   1       RET
-sky130_fd_sc_hd__dfstp_4   1       READY (set by reset)
-sky130_fd_sc_hd__dfrtp_1   3       sampled SLEEP, two-bit wake count
-gates                      13      latch inputs and next-state logic
-=========================  ======  ====================================
+==============================  ======  ======================================
+Cell                            Count   Use
+==============================  ======  ======================================
+sky130_fd_sc_hd__dlrtn_4        2       RDEN and WREN latches
+sky130_fd_sc_hd__dfrtp_4        1       RET
+sky130_fd_sc_hd__dfstp_4        1       READY (set by reset)
+sky130_fd_sc_hd__dfrtp_1        3       sampled SLEEP, two-bit wake count
+gates                           13      latch inputs and next-state logic
+sky130_fd_sc_hd__clkbuf_2       3       clock tree, root and two leaves
+sky130_fd_sc_hd__clkbuf_1       1       clock tree balancing load, output open
+sky130_fd_sc_hd__dlygate4sd3_1  1       hold buffer on RST_N to the flip-flops
+==============================  ======  ======================================
+
+The last three rows come from the flow. The latches take RST_N directly and
+the flip-flops through the hold buffers.
 
 ``scripts/controller_spice.tcl`` writes the SPICE netlist. It takes each
-cell's pin order from the kit's SPICE library and refuses any construct it
-cannot translate (a cell that is not a kit cell, a constant that is not driven
-by a conb cell, an input pin left open, two ports joined by an assignment).
+cell's pin order from the kit's SPICE library and the subcircuit's port order
+from the synthesis netlist, because the benches connect the controller by
+position and the flow sorts the ports by name. Fill and tap cells are left
+out, as their kit netlists contain no devices. Decap cells are kept. Power
+pins, where the netlist has them, must join only supply pins of one polarity,
+and their ports become VDD and VSS. The script refuses any construct it cannot
+translate (a cell that is not a kit cell, a constant that is not driven by a
+conb cell, an input pin left open, two ports joined by an assignment, a supply
+net on a signal pin).
 
 Verification
 ------------
 
 ``make controller-test`` runs the self-checking bench ``tb/controller_tb.sv``
 on the RTL in Icarus at 100 MHz, and ``make controller-gatesim`` runs the same
-bench on the synthesised netlist with the kit's functional Verilog models and
-unit delays. The bench checks reads, writes and idle cycles, sleep entry with
+bench on the final netlist with the kit's functional Verilog models and unit
+delays. The bench checks reads, writes and idle cycles, sleep entry with
 an access presented at the edge after SLEEP is sampled, the clock stopped low
 in retention, the four-cycle wake count, a one-cycle SLEEP pulse, SLEEP during
 the wake count, and reset asserted with CLK high and with CLK low. After every
 rising edge it also checks that no output moves while CLK is high, and it
 counts any unknown output after the first reset as a failure. It prints
-``N passed, N failed`` and exits non-zero on a failure.
+``N passed, N failed`` and exits non-zero on a failure. Both printed 111
+passed and 0 failed, the gate-level run on the final netlist of the flow run
+below.
 
 Transistor-level figures
 ------------------------
 
-The SPICE netlist was simulated once in ngspice, outside CI, with the kit's
-cell netlists and no wire loads. Every input was driven through a
-sky130_fd_sc_hd__buf_2 from a 100 ps edge, RDEN, WREN and RET were loaded with
-50 fF and READY with a kit buffer. The same run checked an access, sleep entry
-with a dropped write, and the wake count at each corner.
+The figures below were made once in ngspice, outside CI, from the SPICE form
+of the synthesis netlist, before the benches moved to the final netlist. They
+have not been rerun. The kit's cell netlists were used with no wire loads.
+Every input was driven through a sky130_fd_sc_hd__buf_2 from a 100 ps edge,
+RDEN, WREN and RET were loaded with 50 fF and READY with a kit buffer. The
+same run checked an access, sleep entry with a dropped write, and the wake
+count at each corner.
 
 =====================================  =======  ===========  ===========
 Figure (ns)                            tt       ss, 1.35 V,  ff, 1.95 V,
@@ -154,44 +175,91 @@ CLK rise to READY fall, 50%            0.34     1.28         0.24
 =====================================  =======  ===========  ===========
 
 The set-up that the core needs is the EN to RDEN delay at 90%, because RDEN
-must be settled before CLK rises. At the slow corner that is 2.3 ns, inside
-the 3.5 ns set-up budget for EN and WE.
+must be settled before CLK rises. At the slow corner that was 2.3 ns. The
+clock tree of the final netlist delays the latches' opening by about 0.8 ns
+at the slow library, which the flow's timing below includes.
 
 Layout flow
 -----------
 
-``make controller-flow`` places and routes the synthesised netlist with the
-stock OpenROAD flow for sky130hd (``flow/config.mk``) and prints the worst
-setup slack, the worst hold slack and the violation count from the flow's own
-reports. The flow times the slow library (ss, 1.35 V, -40 C) and the fast one
-(ff, 1.95 V, -40 C) in one run. The constraints (``flow/constraint.sdc``)
-are a 100 MHz clock, 5% early and late derates on cells and nets, inputs that
-settle 4 ns before the rising edge and hold for 1.5 ns after it, and outputs
-that must be settled by the next rising edge into 50 fF. No port buffers are
-added, as in the macro.
+The flow (``scripts/controller_flow.tcl`` with ``flow/config.mk``) is the
+stock OpenROAD flow for sky130hd on two cores. It times the slow library
+(sky130_fd_sc_hd__ss_n40C_1v35) and the fast one
+(sky130_fd_sc_hd__ff_n40C_1v95) in one run, and adds no port buffers, as in
+the macro. The constraints (``flow/constraint.sdc``) are a 100 MHz clock, 5%
+early and late derates on cells and nets, and outputs that must be settled by
+the next rising edge into 50 fF. Inputs are timed at the set-up and hold
+below, the stated values that the set-up and hold benches apply to EN and
+WE.
 
-The input set-up in the constraints is 0.5 ns longer than the 3.5 ns budget
-for EN and WE. In the slow library the enable latch alone takes 2.6 ns from D
-to Q into 50 fF, while the transistor netlist at the same corner takes 2.3 ns
-from EN to RDEN at 90%.
+=====  ==============  ===========
+Input  Set-up (ns)     Hold (ns)
+=====  ==============  ===========
+EN     4.5             1.0
+WE     4.5             1.0
+SLEEP  4.5             1.0
+RST_N  4.5             1.0
+=====  ==============  ===========
 
-=====================================  ========
-Result                                 Value
-=====================================  ========
-worst setup slack, both corners        0.000 ns
-worst hold slack, both corners         0.123 ns
-routing, antenna and electrical        0
+The flow's worst setup slack is zero by construction. It is found on the
+enable latches' inputs, where the timer lets the latch borrow exactly the time
+that the data needs, so it is not a margin. The margin of the enable path is
+the slack from each latch to its output at the next rising edge. After its
+final report the flow runs one more timing check on the routed database with
+its parasitics, the worst path to RDEN and to WREN at each library, and
+writes it to ``latch_margin.rpt`` beside the flow's reports. The latch margin
+is the worst of these four slacks. A report without the four sections, with a
+path that does not start at a latch or with an unread slack line fails the
+run.
+
+``make controller`` runs the flow once in ``build/controller/flow`` and copies
+its final netlist. ``make controller-flow`` and the sign-off bench ctrl_flow
+run the flow again from scratch in ``build/controller/flow_check`` and fail
+unless its final netlist is identical to ``build/controller/controller.v``,
+the netlist that the benches simulate. They print the figures below.
+
+=====================================  ========  ==========================
+Figure                                 Value     Output
+=====================================  ========  ==========================
+worst setup slack, both libraries      0.000 ns  ``setup_slack_ns``
+worst hold slack, both libraries       0.240 ns  ``hold_slack_ns``
+routing, antenna and electrical        0         ``violations``
 violations
-cells after the flow (no fill, taps)   25
-run time, two cores                    1.2 min
-=====================================  ========
+latch margin, RDEN and WREN, both      1.077 ns  ``latch_margin_ns``
+libraries
+run time, two cores                    1.0 min   ``flow_minutes``
+=====================================  ========  ==========================
 
-The worst setup slack is zero by construction. It is found on the enable
-latches' inputs, where the timer borrows exactly the time that the data needs.
-The real margin of the enable path appears at the outputs, where a separate
-timing run on the routed database with its parasitics gives 0.49 ns at RDEN
-and 0.63 ns at WREN at the slow corner.
+The four latch slacks were 1.077 ns (RDEN) and 1.097 ns (WREN) at the slow
+library and 3.882 ns and 3.874 ns at the fast one. A timing check of the
+same kind on the previous flow run, with an EN and WE set-up of 4.0 ns, gave
+0.49 ns (RDEN) and 0.63 ns (WREN) at the slow library.
 
-The flow adds a clock tree (three clkbuf_2 and one clkbuf_1) and one hold
-buffer on RST_N. These cells are not in the SPICE netlist, which is made from
-the synthesised netlist.
+The figures come from ``make controller``, ``tclsh scripts/controller_flow.tcl``
+and ``signoff sim signoff/vanrow.toml ctrl_flow``, which printed the same
+values. The flow ran four times on the same inputs (two builds and two
+checks) and wrote the same final netlist every time.
+
+In the macro
+------------
+
+With the final netlist in the macro, the set-up bench at ss_cold (EN and WE
+4.5 ns, ADDR and DIN 1.5 ns), the hold bench at ff_hot (1.0 ns) and the read
+bench at tt each read 0 errors, in 64, 64 and 192 bits
+(``signoff sim signoff/vanrow.toml setup --corner ss_cold``, ``hold --corner
+ff_hot`` and ``read_write --corner tt``). The read bench's figures moved as
+below against the last sign-off run with the synthesis netlist. The clock
+tree switches in every cycle, which would explain the higher read energy, and
+CLK now drives one clock buffer instead of the clock pins of seven registers,
+which would explain the faster access. Neither cause was checked on its own.
+
+==========================================  ==================  ===============
+Figure at tt                                Synthesis netlist   Final netlist
+==========================================  ==================  ===============
+read access, clock to data                  0.871 ns            0.858 ns
+read energy per access                      4.04 pJ             4.15 pJ
+SAE fall ahead of the read word line        0.066 ns            0.101 ns
+read word line fall ahead of precharge      0.340 ns            0.302 ns
+write word line fall ahead of WDEN          0.386 ns            0.388 ns
+write word line fall ahead of latch open    0.208 ns            0.212 ns
+==========================================  ==================  ===============

@@ -5,9 +5,10 @@ export DESIGN_NAME = controller
 export DESIGN_NICKNAME = controller
 export PLATFORM = sky130hd
 
-# place and route the netlist that the benches simulate
+# the flow starts from the synthesis netlist, and its final netlist is the
+# one that the benches simulate
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/controller.sv
-export SYNTH_NETLIST_FILES = $(PROJECT_ROOT)/build/controller/controller.v
+export SYNTH_NETLIST_FILES = $(PROJECT_ROOT)/build/controller/controller_synth.v
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
 export CORNERS = slow fast
@@ -19,6 +20,5 @@ export DIE_AREA = 0 0 60 60
 export CORE_AREA = 10 10 50 50
 export PLACE_DENSITY = 0.5
 
-# the macro instantiates the synthesised netlist, whose outputs already come
-# from size-4 cells, so no port buffers are added here either
+# the outputs already come from size-4 cells, so no port buffers are added
 export DONT_BUFFER_PORTS = 1

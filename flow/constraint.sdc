@@ -10,13 +10,13 @@ set_timing_derate -late 1.05 -cell_delay
 set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late 1.05 -net_delay
 
-# inputs are held 1.5 ns into the high phase and settle 4 ns before the next
-# rising edge; the enable latch alone takes 2.6 ns from D to Q into 50 fF in
-# the slow library, so a 3.5 ns set-up leaves no margin
+# every control input at the datasheet's set-up of 4.5 ns and hold of 1.0 ns;
+# the enable latch alone takes 2.6 ns from D to Q into 50 fF in the slow library
 set inputs [get_ports {EN WE SLEEP RST_N}]
+set_input_delay -clock clk -max 5.5 $inputs
+set_input_delay -clock clk -min 1.0 $inputs
+
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $inputs
-set_input_delay -clock clk -max 6.0 $inputs
-set_input_delay -clock clk -min 1.5 $inputs
 
 # the core needs RDEN and WREN settled when CLK rises
 set outputs [all_outputs]

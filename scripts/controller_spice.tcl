@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# usage: controller_spice.tcl NETLIST.v KIT.spice KIT.lib OUTPUT.spice
+# usage: controller_spice.tcl NETLIST.v KIT.spice KIT.lib OUTPUT.spice ?ORDER.v?
+# ORDER.v is a netlist whose module header sets the order of the subcircuit's ports
 
 set supplies {VPWR VDD VPB VDD VGND VSS VNB VSS}
 
@@ -69,6 +70,18 @@ proc node_name {reference} {
     return [regsub -all {[^A-Za-z0-9_]} $reference _]
 }
 
+# module name, port list and body, without comments or attributes
+proc module_text {path} {
+    set text [slurp $path]
+    regsub -all {/\*.*?\*/} $text {} text
+    regsub -all {\(\*.*?\*\)} $text {} text
+    regsub -all -line {//.*$} $text {} text
+    if {![regexp {module\s+(\w+)\s*\(([^)]*)\)\s*;(.*)\mendmodule\M} $text -> module header body]} {
+        fail "no module in $path"
+    }
+    return [list $module $header $body]
+}
+
 proc find {parent node} {
     while {[dict exists $parent $node]} {
         set node [dict get $parent $node]
@@ -76,23 +89,15 @@ proc find {parent node} {
     return $node
 }
 
-if {[llength $argv] != 4} {
-    fail "usage: controller_spice.tcl NETLIST.v KIT.spice KIT.lib OUTPUT.spice"
+if {[llength $argv] ni {4 5}} {
+    fail "usage: controller_spice.tcl NETLIST.v KIT.spice KIT.lib OUTPUT.spice ?ORDER.v?"
 }
-lassign $argv verilog_path kit_path liberty_path output_path
+lassign $argv verilog_path kit_path liberty_path output_path order_path
 
 set pins [kit_pins $kit_path]
 set directions [liberty_directions $liberty_path]
 
-# strip comments and attributes
-set text [slurp $verilog_path]
-regsub -all {/\*.*?\*/} $text {} text
-regsub -all {\(\*.*?\*\)} $text {} text
-regsub -all -line {//.*$} $text {} text
-
-if {![regexp {module\s+(\w+)\s*\(([^)]*)\)\s*;(.*)\mendmodule\M} $text -> module header body]} {
-    fail "no module in $verilog_path"
-}
+lassign [module_text $verilog_path] module header body
 if {[regexp {\mmodule\M} $body]} {
     fail "more than one module in $verilog_path"
 }
@@ -165,24 +170,80 @@ foreach statement [split $body \;] {
     fail "cannot translate statement '$statement'"
 }
 
+# nets on kit supply pins are rails and carry nothing else
+set rails {}
+foreach instance $instances {
+    lassign $instance cell name pinmap
+    dict for {pin net} $pinmap {
+        if {![dict exists $supplies $pin]} continue
+        set node [find $parent $net]
+        set rail [dict get $supplies $pin]
+        if {[dict exists $rails $node] && [dict get $rails $node] ne $rail} {
+            fail "net $node joins VDD and VSS pins"
+        }
+        dict set rails $node $rail
+    }
+}
+foreach instance $instances {
+    lassign $instance cell name pinmap
+    dict for {pin net} $pinmap {
+        set node [find $parent $net]
+        if {![dict exists $supplies $pin] && [dict exists $rails $node]} {
+            fail "supply net $node is on signal pin $name.$pin"
+        }
+    }
+}
+
+# supply ports become VDD and VSS
+set signal_ports {}
 foreach port $ports {
     if {![dict exists $directions_seen $port]} {
         fail "port $port has no direction"
     }
+    if {[dict exists $rails [find $parent $port]]} continue
     if {$port in {VDD VSS}} {
         fail "port $port clashes with a supply"
     }
+    lappend signal_ports $port
+}
+
+# the benches connect the subcircuit by position
+if {$order_path ne ""} {
+    lassign [module_text $order_path] order_module order_header
+    set order [lmap port [split $order_header ,] {string trim $port}]
+    if {$order_module ne $module || [lsort $order] ne [lsort $signal_ports]} {
+        fail "$order_module ($order) in $order_path does not match $module ($signal_ports)"
+    }
+    set signal_ports $order
 }
 
 # instance lines
 set lines {}
 set used {}
+set left_out 0
 foreach instance $instances {
     lassign $instance cell name pinmap
+    if {[dict exists $used $name]} {
+        fail "instance name $name is used twice"
+    }
+    dict set used $name 1
+
+    # fill and tap cells contain no devices
+    if {[string match sky130_fd_sc_hd__fill_* $cell] || [string match sky130_fd_sc_hd__tap* $cell]} {
+        foreach pin [dict keys $pinmap] {
+            if {$pin ni [dict get $pins $cell]} {
+                fail "pin $pin of $name is not a pin of $cell"
+            }
+        }
+        incr left_out
+        continue
+    }
+
     set line "X[node_name $name]"
     foreach pin [dict get $pins $cell] {
         if {[dict exists $supplies $pin]} {
             append line " [dict get $supplies $pin]"
+            dict unset pinmap $pin
             continue
         }
         if {[dict exists $pinmap $pin]} {
@@ -201,10 +262,6 @@ foreach instance $instances {
     if {[dict size $pinmap] > 0} {
         fail "pins [dict keys $pinmap] of $name are not pins of $cell"
     }
-    if {[dict exists $used $name]} {
-        fail "instance name $name is used twice"
-    }
-    dict set used $name 1
     lappend lines "$line $cell"
 }
 if {[llength $lines] == 0} {
@@ -212,8 +269,8 @@ if {[llength $lines] == 0} {
 }
 
 set channel [open $output_path.tmp w]
-puts $channel "* generated by scripts/controller_spice.tcl from the Yosys netlist [file tail $verilog_path]"
-puts $channel ".subckt $module $ports VDD VSS"
+puts $channel "* generated by scripts/controller_spice.tcl from [file tail $verilog_path], $left_out fill and tap cells left out"
+puts $channel ".subckt $module $signal_ports VDD VSS"
 puts $channel [join $lines \n]
 puts $channel ".ends $module"
 close $channel

@@ -2,7 +2,7 @@ yosys -import
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-set output $root/build/controller/controller.v
+set output $root/build/controller/controller_synth.v
 
 # power-domain and probe cells stay out, as in the stock flow
 set avoid {}

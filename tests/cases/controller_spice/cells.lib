@@ -52,4 +52,25 @@ library ("cases") {
             direction : "output";
         }
     }
+    cell ("sky130_fd_sc_hd__clkbuf_1") {
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("X") {
+            direction : "output";
+        }
+    }
+    cell ("sky130_fd_sc_hd__clkbuf_2") {
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("X") {
+            direction : "output";
+        }
+    }
+    cell ("sky130_fd_sc_hd__decap_3") {
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+        }
+    }
 }

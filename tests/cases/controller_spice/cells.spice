@@ -8,3 +8,13 @@
 .subckt sky130_fd_sc_hd__nor3b_1 A B C_N VGND VNB
 + VPB VPWR Y
 .ends
+.subckt sky130_fd_sc_hd__clkbuf_1 A VGND VNB VPB VPWR X
+.ends
+.subckt sky130_fd_sc_hd__clkbuf_2 A VGND VNB VPB VPWR X
+.ends
+.subckt sky130_fd_sc_hd__decap_3 VGND VNB VPB VPWR
+.ends
+.subckt sky130_fd_sc_hd__fill_1 VGND VNB VPB VPWR
+.ends
+.subckt sky130_fd_sc_hd__tapvpwrvgnd_1 VGND VPWR
+.ends
