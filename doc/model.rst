@@ -123,29 +123,33 @@ Parameters
 
 Every parameter can be overridden per instance, for example with
 ``defparam dut.T_RWL_TRIP = 0.412;``. The names and units below are fixed,
-because benches set them by name. The defaults are figures of the typical
-corner (tt, 1.8 V, 27 C) until the block runs of ``model_match`` replace them.
+because benches set them by name. The defaults are the figures of the
+typical corner (tt, 1.8 V, 27 C) from ``signoff sim signoff/vanrow.toml
+model_match --corner tt``, on the extracted array and the schematic periphery.
 
 =============  ====  =======  ===================================================
 Name           Unit  Default  Source
 =============  ====  =======  ===================================================
-T_CLK_RWL      ns    0.329    model_match, decoder and timing blocks, CLK pin to
-                              far-end RWL; default from read_write at tt
-T_RWL_TRIP     ns    0.209    model_match, one column of the extracted array with
-                              its sense, RWL to sense trip; default from
-                              read_write at tt
-T_TRIP_DOUT    ns    0.162    model_match, the same column run, sense trip to
-                              DOUT; default from read_write at tt
-TAU_SLEEP      ns    5000     model_match, sleep-entry settling of the regulator
-                              with the array; default estimated from the design
-                              settling time of about 20 us
-TAU_WAKE       ns    20       estimate, not yet given by a block run
-VDDA_SLEEP     V     1.0      model_match, sleep-entry settling of the regulator
-                              with the array; default is VREF
+T_CLK_RWL      ns    0.3653   model_match, decoder and timing blocks, CLK pin to
+                              far-end RWL
+T_RWL_TRIP     ns    0.2642   model_match, one column of the extracted array with
+                              its sense, RWL to sense trip
+T_TRIP_DOUT    ns    0.1871   model_match, the same column run, sense trip to
+                              DOUT
+TAU_SLEEP      ns    12150    model_match, sleep-entry settling of the regulator
+                              with the array, 63% of the fall
+TAU_WAKE       ns    0.79     model_match, the same run, VDDA's return to VDD
+                              after RET falls
+VDDA_SLEEP     V     1.0058   model_match, sleep-entry settling of the regulator
+                              with the array, end value
 V_RETAIN       V     0.85     hold_snm at a cell supply of 0.85 V (the retention
                               stretch row), the lowest supply at which retention
                               is shown
 =============  ====  =======  ===================================================
+
+The fall of VDDA after RET rises is a delay of about 4 us, while the OTA lifts
+the pass device's gate, followed by a nearly linear ramp, so the first-order
+settling matches it at its 63% point and at its end only.
 
 V_RETAIN is the lowest supply at which the hold margin has been shown to be
 positive, not a measured data-loss voltage. With the defaults VDDA never falls

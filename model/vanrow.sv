@@ -1,12 +1,12 @@
 `timescale 1ns / 1ps
 
 module vanrow #(
-    parameter real T_CLK_RWL   = 0.329,   // ns, model_match decoder and timing run (default: read_write, tt)
-    parameter real T_RWL_TRIP  = 0.209,   // ns, model_match column run, extracted array and sense (default: read_write, tt)
-    parameter real T_TRIP_DOUT = 0.162,   // ns, model_match column run, extracted array and sense (default: read_write, tt)
-    parameter real TAU_SLEEP   = 5000.0,  // ns, model_match sleep-entry settling, regulator and array (default: estimate)
-    parameter real TAU_WAKE    = 20.0,    // ns, estimate, not yet from a block run
-    parameter real VDDA_SLEEP  = 1.0,     // V, model_match sleep-entry settling, regulator and array (default: VREF)
+    parameter real T_CLK_RWL   = 0.3653,  // ns, model_match decoder and timing run, tt
+    parameter real T_RWL_TRIP  = 0.2642,  // ns, model_match column run, extracted array and sense, tt
+    parameter real T_TRIP_DOUT = 0.1871,  // ns, model_match column run, extracted array and sense, tt
+    parameter real TAU_SLEEP   = 12150.0, // ns, model_match sleep-entry settling, regulator and array, tt
+    parameter real TAU_WAKE    = 0.79,    // ns, model_match sleep run, VDDA back to VDD after RET falls, tt
+    parameter real VDDA_SLEEP  = 1.0058,  // V, model_match sleep-entry settling, regulator and array, tt
     parameter real V_RETAIN    = 0.85     // V, hold_snm run at 0.85 V cell supply, the lowest shown to retain
 ) (
     input  logic        CLK,

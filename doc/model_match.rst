@@ -1,0 +1,140 @@
+Model comparison
+================
+
+The macro model (``model/vanrow.sv``) takes its read timing and its array
+supply behaviour from block simulations at the corner where it is used, and
+its read access is then compared with a read of the whole macro on
+transistors. Both are made by the ``model_match`` command bench
+(``scripts/model_match.tcl``), which signoff runs once at each corner. Its
+figure ``err_pct`` is held to the specification's model read access row: the
+model's access may differ from that of the transistors by at most 15% at every
+corner.
+
+Every simulation of the bench takes the corner's header and netlist from
+signoff, so the array_core is the one extracted from its layout (capacitance
+only) and the other leaf cells are simulated from their schematics. The
+project's SPICE levels above the leaves (``spice/vanrow_core.sp`` and the files
+that it includes) are copied into each deck with the schematic array left out,
+and the kit's standard cells are added for the controller netlist and the
+bench drivers. Inputs come from PWL sources with 100 ps edges through kit
+buffers, and every DOUT is loaded by a kit buffer input and 20 fF. The decks
+run one after another, each on one thread. Their circuits and controls are
+kept in ``benches/model_*.sp``, to which the script adds the include lines and
+the cell states of each run.
+
+Block runs
+----------
+
+Times are taken between 50% crossings of the corner's VDD, at the same points
+as the stage figures of the read_write bench.
+
+================  ===============================  ===========================  =====================
+Run               Circuit                          Stimulus                     Parameters
+================  ===============================  ===========================  =====================
+model_clk_rwl     vanrow_core, with the            CLK rising at 5 and 15 ns;   T_CLK_RWL: CLK to
+                  controller held in reset         ADDR at word 15, RDEN high,  RWL15 at the edge at
+                  beside it                        WREN and RET low, as levels  15 ns
+model_column      array_core, the row driver of    precharge released at 1 ns,  T_RWL_TRIP: RWL0 to
+                  row 0 and 16 sense columns       row driver clocked at 2 ns,  the sense node SO of
+                                                   SAE and RDEN high            column 0; T_TRIP_DOUT:
+                                                                                SO to DOUT0
+model_sleep       regulator and array_core in      RET rising at 1 us and       VDDA_SLEEP, TAU_SLEEP,
+                  sleep                            falling at 61 us             TAU_WAKE
+================  ===============================  ===========================  =====================
+
+The word line of model_clk_rwl is loaded by the extracted array, as it is in
+the macro benches, and not by the replica_load cell. That cell is the
+schematic's estimate of one word line's gate and wire load and sets the
+replica row's timing. A word line loaded by it would put an estimate against
+the extracted array that the transistor read sees. The run therefore keeps the
+whole core, in which the timing block's outputs also carry their real loads
+(the columns, the precharge row and the core's estimated wire loads), and the
+controller's clock pins load CLK as they do in the macro. RDEN is driven as a
+level because the enable latch settles long before the edge of a read.
+
+In model_column the cells start with ones in the even columns of row 0 and the
+opposite value in every other row. The bitline of column 0 then discharges
+against fifteen cells holding zero while its neighbours hold, as in the
+macro's read of 5555 from word 15. The word line is driven by a row driver,
+so its edge is the macro's. The run is void when PRE_N or the bitline is below
+95% of VDD as the word line crosses 50%.
+
+model_sleep starts awake, with RET low, VDDA at VDD through the pass device
+and the cells at VDD in a checkerboard, and no load on VDDA but the array.
+After RET rises, VDDA stays near VDD for a few microseconds while the OTA lifts
+the pass-device gate, then falls nearly linearly through the bleeder and
+settles without undershoot. VDDA_SLEEP is the mean of VDDA over the last 5 us
+before RET falls, which must agree within 2 mV with the mean over the 5 us
+before. TAU_SLEEP is the time from RET's crossing to the 63% point of the fall,
+and TAU_WAKE the same for the rise after RET falls. The model's exponential
+therefore passes through the same point, but falls earlier than the circuit in
+the first microseconds. V_RETAIN is not given by a block run and keeps the
+model's default.
+
+The runs of the bench use a largest time step of 20 ps (5 ps for
+model_column). The transistor read deck was also run alone at tt with other
+steps. A step of 0.1 ns, as in the read_write bench, gave an access of
+0.860 ns, 10 ps gave 0.830 ns and 20 ps gave 0.831 ns.
+
+Model and transistor reads
+--------------------------
+
+The parameters are written as ``defparam`` lines into
+``model_match_params.svh`` in the run folder, together with the supply of the
+corner, and ``tb/model_read.sv`` includes that file. Icarus compiles
+``rtl/controller.sv``, ``model/vanrow.sv`` and the testbench. The testbench
+resets the model, waits 40 cycles for the model's array supply to rise from
+zero, writes aaaa to word 14 and 5555 to word 15, and reads words 14, 15 and
+14 at 100 MHz. The last two reads change every bit of DOUT, and
+``model_access_ns`` is the longest time from CLK rising to DOUT holding the
+word. A wrong word or a missing read fails the run.
+
+The transistor read (``benches/model_macro_read.sp``) simulates the macro
+netlist ``vanrow`` with the controller's gate netlist, from the checkerboard
+in the array, for 65 ns: two reset cycles, an idle cycle and reads of words
+14, 15 and 14 at 35, 45 and 55 ns. ``transistor_access_ns`` is the longest
+time from CLK 50% to DOUT 50% over the 32 bit changes of the last two reads.
+Each bit must have the other value before its read, cross 50% after the clock
+and hold the word 9 ns after the edge, so a bit that never changed fails the
+run. The bench then prints
+
+.. math::
+
+   err\_pct = 100\, \frac{|model\_access\_ns - transistor\_access\_ns|}{transistor\_access\_ns}
+
+The bench exits non-zero when a tool or an input file is missing, ngspice
+exits with an error or prints one, a data file is short or not numeric, an
+edge is not found in its cycle, VDDA does not settle, the model reads a wrong
+word or a figure is missing.
+
+Results
+-------
+
+The figures come from ``signoff sim signoff/vanrow.toml model_match --corner
+CORNER`` on this project's build machine, one run a corner, two corners at a
+time. The block runs and the transistor read use the extracted array_core with
+the schematic periphery and the controller's gate netlist from
+``build/controller/controller.spice``, and model_access_ns comes from the
+model in Icarus with those block figures.
+
+=====================  =======  =======  =======  =======  =======
+Figure                 tt       ss_cold  ff_hot   sf_cold  fs_hot
+=====================  =======  =======  =======  =======  =======
+T_CLK_RWL (ns)         0.3653   1.0249   0.3046   0.9343   0.6390
+T_RWL_TRIP (ns)        0.2642   0.7184   0.2011   0.5467   0.5227
+T_TRIP_DOUT (ns)       0.1871   0.5816   0.1414   0.4927   0.3483
+VDDA_SLEEP (V)         1.0058   1.0032   1.0106   1.0040   1.0065
+TAU_SLEEP (us)         12.15    5.86     13.80    5.97     8.00
+TAU_WAKE (ns)          0.79     1.50     0.71     1.33     1.43
+model_access_ns        0.8170   2.3250   0.6470   1.9740   1.5100
+transistor_access_ns   0.8311   2.3431   0.6680   2.0354   1.5225
+err_pct                1.69     0.77     3.14     3.02     0.82
+CPU time (min)         7.3      9.5      10.1     10.7     6.9
+Peak memory (MiB)      3,214    3,214    3,215    3,215    3,214
+=====================  =======  =======  =======  =======  =======
+
+The CPU time is the user time and the peak memory the largest resident set of
+``/usr/bin/time -v`` around the command. The largest run is the transistor
+read. The TAU_WAKE figures rest on few time points of a rise of about 1 ns and
+are rough, which matters little because the model uses TAU_WAKE only to
+return VDDA to VDD.

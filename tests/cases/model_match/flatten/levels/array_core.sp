@@ -1,0 +1,2 @@
+.subckt array_core A VDD VSS
+.ends
