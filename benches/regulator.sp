@@ -3,6 +3,7 @@ regulator stability and output in sleep, Tian double injection at the pass-devic
 .include ../spice/regulator.sp
 .include ../spice/array_core.sp
 .include ../build/ic/array_core.nodeset
+.include ../build/ic/array_core.ic
 
 .param iload=1u
 
@@ -24,7 +25,11 @@ vprobe gate out dc 0 ac 0
 iprobe 0 out dc 0 ac 0
 
 iload vdda 0 {iload}
-.nodeset v(vdda)={vref}
+
+* start of the loop, replaced by its settled values before the operating point
+.param start_vdda={vref} start_gate={vref}
+.nodeset v(vdda)={start_vdda} v(gate)={start_gate} v(out)={start_gate}
+.option noinit
 
 * array in sleep: word lines low, precharge off, bitlines left floating
 xarray_core 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wbl0 wbl1 wbl2 wbl3 
@@ -40,8 +45,21 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
-* newton from the stored cell states alone, for this and both ac runs; gmin and
-* source stepping restart every node from zero and let a cell settle at Q = QB
+* the .ic lines hold the stored states through the transient's operating point,
+* so gmin and source stepping are safe there, and the loop then settles with the
+* cells released
+optran 1 1 1 0 1u 0
+tran 20n 20u 0 100n
+let last = length(v(vdda)) - 1
+let settled_vdda = v(vdda)[last]
+let settled_gate = v(gate)[last]
+alterparam start_vdda = $&settled_vdda
+alterparam start_gate = $&settled_gate
+reset
+
+* newton alone from the settled loop and the cells' .nodeset lines, for this and
+* both ac runs; gmin and source stepping restart every node from zero and let a
+* cell settle at Q = QB
 optran 1 0 0 0 1u 0
 op
 let vout_v = v(vdda)

@@ -53,8 +53,12 @@ retention        core and controller, the first 20 us of the     ff_hot         
                  sleep_entry stimulus
 array_read       array_core alone with 16 sense columns: one     3 corners (array_core  1.2 min          2,215
                  cell holding 1 read over fifteen holding 0      configuration)
-ctrl_flow        stock OpenROAD flow on the controller           once                   1.2 min on 2     not sampled
+ctrl_flow        stock OpenROAD flow on the controller           once                   1.0 min on 2     not sampled
                                                                                         cores
+model_match      block runs for the model's parameters, the      5 corners              6.9 to 10.7 min  3,215
+                 model in Icarus, and a 65 ns read of the
+                 macro on transistors
+ctrl_bench       controller RTL inside the model, in Icarus      once                   under 1 s        not sampled
 ===============  ==============================================  =====================  ===============  ============
 
 The CPU times and peaks are those of each ngspice process (one thread each),
@@ -63,7 +67,10 @@ set) while ``signoff run signoff/vanrow.toml -j 4`` ran on this project's
 build machine, with the extracted array_core in the macro benches, except
 array_read's, which are the user time and the largest resident set of
 ``/usr/bin/time -v signoff sim signoff/array_core.toml array_read --corner tt
--j 1``, the layout extraction included. A macro run peaks at 3,199 MiB,
+-j 1``, the layout extraction included, and model_match's, which are the
+user time and the largest resident set of ``/usr/bin/time -v signoff sim
+signoff/vanrow.toml model_match --corner CORNER``, one corner a run, most of
+them in the macro read. A macro run peaks at 3,199 MiB,
 against about 2.8 GB with the schematic array, and ``make test`` takes signoff's cores from the available memory less a fifth
 of the total, over 3,400 MiB, and never more than the cores
 (``scripts/jobs.tcl``). On this machine, with 23.5 GiB and nearly all of it available, that is 5
@@ -215,7 +222,8 @@ sample falls beyond the end of the data counts all of its 16 bits as errors.
 The access time is taken from the CLK 50% crossing to the first 50% crossing of
 each bit that changes on that read, in the direction of the expected data. A bit that reaches its new value ahead of the clock's crossing counts as an error, because DOUT did not hold the previous read. The
 read energy integrates the power drawn from the macro's VDD pin (core,
-regulator and controller) over each read cycle. A read line of the expected
+regulator and controller) over each read cycle, and the write energy
+(e_write_pj) over each write cycle that the expected list names. A read line of the expected
 list may name a group (sleep_entry puts its read of word 6 in the group held),
 and the errors of each group are then also printed apart (held_errors).
 sleep_entry writes the power of the core's VDD alone, without the regulator

@@ -273,9 +273,19 @@ schematic, unless the entry says otherwise.
        benches simulate the synthesis netlist without the flow's clock
        tree.
      - medium
-     - Not done here: it belongs to the logic work that follows. It stands
-       in the pending list as controller_final_netlist.
-     - none yet
+     - The macro benches simulate the flow's final netlist, with its clock
+       tree and hold buffer, converted to SPICE as before. ctrl_flow runs
+       the flow afresh and fails unless it writes exactly that netlist. It
+       also times the paths from the enable latches to RDEN and WREN at
+       both libraries and prints the worst slack as latch_margin_ns, a
+       project row with a minimum of 0. The constraints time every control
+       input at the stated set-up of 4.5 ns and hold of 1.0 ns, the values
+       that the set-up and hold benches apply.
+     - ctrl_flow: latch margin 1.077 ns (RDEN, slow library), setup slack
+       0.000 ns (borrowed), hold slack 0.240 ns, no violations, and the
+       same final netlist in four runs; setup at ss_cold and hold at ff_hot
+       on the final netlist: 0 errors in 64 bits each, in ``signoff run
+       signoff/vanrow.toml``
    * - R19
      - In sleep the periphery draws tens of uA from VDD at ff_hot, and no
        row counted it.

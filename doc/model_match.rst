@@ -138,3 +138,27 @@ The CPU time is the user time and the peak memory the largest resident set of
 read. The TAU_WAKE figures rest on few time points of a rise of about 1 ns and
 are rough, which matters little because the model uses TAU_WAKE only to
 return VDDA to VDD.
+
+Planted sense fault
+-------------------
+
+The planted fault sense_unskewed (``tests/faults/sense_unskewed.patch``)
+draws the sense inverter's pull-up at 0.42 um in place of 1.5 um, so the
+inverter loses its skew and trips later on the falling read bitline. The
+array_core configuration's rbl_discharge row catches it (0.991 ns at ss_cold
+against at most 0.8 ns, in ``signoff sim signoff/array_core.toml array_read
+--corner ss_cold`` on a patched copy). model_match was run once at ss_cold on
+a clean clone with the patch applied (``make build``, then ``signoff sim
+signoff/vanrow.toml model_match --corner ss_cold``). The model's figures move
+with the transistors' and the row stays met, because the model takes its
+stages from the same circuit.
+
+=====================  ==========  ===========
+Figure at ss_cold      As drawn    With fault
+=====================  ==========  ===========
+T_RWL_TRIP (ns)        0.7184      0.9360
+T_TRIP_DOUT (ns)       0.5816      0.7605
+model_access_ns        2.3250      2.7210
+transistor_access_ns   2.3431      2.7212
+err_pct                0.77        0.008
+=====================  ==========  ===========

@@ -84,7 +84,9 @@ The bias mirrors are built from fingers of the diode's own 1 um width. With sing
 Stability testbench
 -------------------
 
-``benches/regulator.sp`` loads VDDA with the array core in its sleep state and with a load current ``iload``. Word lines are at VSS, PRE_N is at VDD, the read and write bitlines float, and the cells start from the checkerboard .nodeset lines that the array generator writes. VREF comes through 10 kohm, RET through 1 kohm, and IREF is a 100 nA source with 1 Gohm of output resistance.
+``benches/regulator.sp`` loads VDDA with the array core in its sleep state and with a load current ``iload``. Word lines are at VSS, PRE_N is at VDD, the read and write bitlines float, and the cells hold the checkerboard pattern at VREF, from the .ic and .nodeset lines that the array generator writes. VREF comes through 10 kohm, RET through 1 kohm, and IREF is a 100 nA source with 1 Gohm of output resistance.
+
+The operating point is solved in two steps. A 20 us transient comes first. Its own operating point holds every cell at its stored state through the .ic lines, so gmin and source stepping may be used there, and the loop then settles with the cells released. The settled VDDA and gate voltage become the starting values of the .nodeset lines on VDDA, the gate and the OTA output (``alterparam`` and ``reset``, which keep the mismatch sample), and the operating point is then solved by Newton iteration alone from these values and the cells' .nodeset lines. Both AC runs solve it in the same way. Gmin and source stepping are not allowed in this step, because they restart every node from zero and can leave a cell at Q = QB. Newton from the cells' .nodeset lines alone diverged in 14 of the 80 mismatch runs (see the design failures of the regulator). A run whose operating point does not converge ends with an ngspice error and gives no figure.
 
 Stability is measured with Tian's double injection at the pass-device gate. A zero-volt source lies between the OTA output and the gate, and a current source injects into the OTA output. Two AC runs are made, one with the voltage injection and one with the current injection. From them the testbench forms the voltage and current return ratios Tv and Ti and combines them as T = (Tv Ti - 1)/(Tv + Ti + 2), following Middlebrook's double-injection result (Shanin, "Feedback as Superposition", chapter 4 and appendix A). The break at the OTA output keeps the gate's loading in place, as "Simulating the Loop Transfer Function of Feedback Systems: Breaking the Loop" (Sahu, Milner and Rincón-Mora) requires. The phase margin is 180 degrees plus the phase of T where its magnitude first falls through 1.
 
@@ -111,7 +113,7 @@ cell_split_min_v must stay above 0.8 V. A smaller value means that the operating
 Results
 -------
 
-The table is from ``signoff run signoff/vanrow.toml -j 4``, with the regulator on the schematic and the array_core extracted from its layout (capacitance only), after the bench began to solve its operating point by Newton from the stored cell states alone. The specification's limits are 0.93 V to 1.07 V and 45 degrees.
+The table is from ``signoff sim signoff/vanrow.toml regulator --samples 0 -j 2``, with the regulator on the schematic and the array_core extracted from its layout (capacitance only), after the bench began to start its operating point from a settled transient. The specification's limits are 0.93 V to 1.07 V and 45 degrees.
 
 .. list-table:: Regulator results, schematic regulator and extracted array
    :header-rows: 1
@@ -126,26 +128,26 @@ The table is from ``signoff run signoff/vanrow.toml -j 4``, with the regulator o
      - dc_gain_db
    * - tt
      - 10n
-     - 1.0057
-     - 61.2
+     - 1.0058
+     - 61.1
      - 1.05
-     - 1.0057
+     - 1.0059
      - 178
      - 52.3
    * - tt
      - 1u
      - 1.0038
-     - 76.0
-     - 2.06
-     - 1.0038
-     - 195
+     - 75.8
+     - 2.04
+     - 1.0039
+     - 194
      - 52.4
    * - tt
      - 20u
      - 0.9970
      - 96.0
-     - 21.05
-     - 0.9970
+     - 21.04
+     - 0.9971
      - 220
      - 53.0
    * - ss_cold
@@ -153,7 +155,7 @@ The table is from ``signoff run signoff/vanrow.toml -j 4``, with the regulator o
      - 1.0032
      - 62.8
      - 1.09
-     - 1.0032
+     - 1.0033
      - 201
      - 54.2
    * - ss_cold
@@ -168,31 +170,31 @@ The table is from ``signoff run signoff/vanrow.toml -j 4``, with the regulator o
      - 20u
      - 0.9963
      - 99.1
-     - 21.21
-     - 0.9963
+     - 21.08
+     - 0.9964
      - 248
      - 52.9
    * - ff_hot
      - 10n
      - 1.0105
-     - 66.2
-     - 1.04
-     - 1.0105
+     - 65.9
+     - 1.02
+     - 1.0107
      - 151
-     - 45.6
+     - 45.5
    * - ff_hot
      - 1u
      - 1.0077
-     - 77.6
-     - 2.02
-     - 1.0077
+     - 77.5
+     - 2.01
+     - 1.0078
      - 163
      - 46.4
    * - ff_hot
      - 20u
      - 0.9974
      - 93.6
-     - 21.02
+     - 21.01
      - 0.9974
      - 184
      - 47.6
@@ -201,7 +203,7 @@ The table is from ``signoff run signoff/vanrow.toml -j 4``, with the regulator o
      - 1.0040
      - 59.5
      - 0.88
-     - 1.0040
+     - 1.0042
      - 185
      - 50.7
    * - sf_cold
@@ -209,15 +211,15 @@ The table is from ``signoff run signoff/vanrow.toml -j 4``, with the regulator o
      - 1.0020
      - 77.3
      - 1.87
-     - 1.0020
+     - 1.0021
      - 206
      - 50.5
    * - sf_cold
      - 20u
      - 0.9916
      - 97.5
-     - 20.88
-     - 0.9916
+     - 20.87
+     - 0.9922
      - 242
      - 37.6
    * - fs_hot
@@ -240,14 +242,47 @@ The table is from ``signoff run signoff/vanrow.toml -j 4``, with the regulator o
      - 20u
      - 0.9952
      - 95.1
-     - 21.18
-     - 0.9952
+     - 21.14
+     - 0.9953
      - 189
      - 50.6
 
-The lowest phase margin is 59.5 degrees (sf_cold, 10 nA), above the 55 degree design target. The largest VDDA error is 10.5 mV (ff_hot, 10 nA). At 10 nA the pass-device current is the bleeder plus the array's leakage, which is small at every corner. The error figures contain no random offset, because this testbench runs without mismatch.
+The lowest phase margin is 59.5 degrees (sf_cold, 10 nA), above the 55 degree design target. The largest VDDA error is 10.5 mV (ff_hot, 10 nA). At 10 nA the pass-device current is the bleeder plus the array's leakage, which is small at every corner.
 
-One run (one corner and one load) takes about 28 s of CPU time on one ngspice thread, most of it in the operating point of the 256 cells. The row's 15 runs take about 7 CPU-minutes.
+Against the earlier bench, which ran Newton from the cells' .nodeset lines alone, VDDA moved by at most 63 uV and the phase margin by at most 0.26 degrees (both at ff_hot and 10 nA), and cell_split_min_v by at most 0.56 mV (sf_cold, 20 uA). These are differences of convergence, not of the circuit. With reltol at 1e-6 and vntol at 1 nV, both benches give the same figures at ff_hot and 10 nA (VDDA 1.01054 V, 65.94 degrees, 1.0244 uA), which the new bench also gives at the default tolerance. cell_split_min_v is only good to the default reltol (1e-3), so it can exceed VDDA by a fraction of a millivolt.
+
+.. list-table:: Regulator under mismatch, 20 samples, schematic regulator and extracted array
+   :header-rows: 1
+
+   * - Corner
+     - iload
+     - vout_v (V)
+     - pm_deg, lowest
+     - cell_split_min_v (V), lowest
+   * - ff_hot
+     - 10n
+     - 0.9952 to 1.0298
+     - 63.9
+     - 0.9953
+   * - ff_hot
+     - 20u
+     - 0.9819 to 1.0167
+     - 93.3
+     - 0.9826
+   * - sf_cold
+     - 10n
+     - 0.9875 to 1.0246
+     - 55.0
+     - 0.9875
+   * - sf_cold
+     - 20u
+     - 0.9761 to 1.0103
+     - 96.8
+     - 0.9762
+
+The mismatch table is from ``signoff sim signoff/vanrow.toml regulator --corner ff_hot,sf_cold --samples 20 --at iload=10n,20u -j 2``. Every run found its operating point with every cell in its stored state. The lowest phase margin is 55.0 degrees (sf_cold, 10 nA, sample 2) and the widest VDDA error is 29.8 mV (ff_hot, 10 nA, sample 18).
+
+One run takes about 40 s on one ngspice thread, and about 75 s where the transient's operating point needs gmin stepping. It holds about 2.1 GB.
 
 Planted fault
 -------------

@@ -70,9 +70,43 @@ Attempts, each on the failing runs' own decks with the same seeds:
    node, the write bitlines set to 0 V, the pass device's gate set to VDD, and
    a first operating point at 10 nA before the one at 20 uA. None of the
    failing runs converged with its cells in their stored states.
+4. Write drivers and sense columns on the bitlines, as in the macro in
+   sleep: the columns block with RET high, CLKL, LATCH_N, WDEN and SAE at
+   VSS (the levels that the timing block holds while RET is high) and DIN at
+   VSS. This is faithful, but the write-driver header is then off and WDEN
+   holds both pull-downs off, so the write bitlines still see off devices
+   alone. Newton still diverged in ff_hot 20 uA sample 2, with the gate at
+   -29 V and bitlines at tens of volts, and the run grew to 2.5 GB and 62 s.
+5. ngspice's node damping (``.option nodedamping``), Newton only: fewer
+   nodes left the supply range, but ff_hot 20 uA sample 2 found no operating
+   point.
+6. Gmin stepping as in SPICE3 (``gminsteps`` 4, from 1e-8 S), which starts
+   from the stored states, after Newton: ff_hot 20 uA samples 2 and 13
+   converged with every cell in its state, sf_cold 10 nA sample 2 and
+   sf_cold 20 uA sample 8 found no operating point (also from 1e-6 S, and
+   with node damping), and sf_cold 20 uA sample 1 converged with a cell at
+   Q = QB (98 uV apart).
+7. .nodeset on all 831 nodes, copied from the end of a 20 us transient of
+   the same deck (cells held by .ic through the transient's operating point)
+   in sf_cold 10 nA sample 2: Newton converged with the cells in their states
+   and VDDA at 0.9876 V. It converged as well with .nodeset on the 15 nodes
+   of the regulator and its inputs alone, and on the gate and the OTA output
+   alone, so the divergence starts at the loop's starting point and not at
+   the cells or the floating bitlines.
+8. The bench as in 7, in one run: the settled VDDA and gate are passed
+   through ``alterparam`` and ``reset`` to the .nodeset lines, and the
+   transient's operating point is solved by Newton only. 18 of the 20
+   samples at sf_cold and 20 uA converged, all with the cells in their
+   states. In samples 1 and 17 the transient's operating point found no
+   solution.
+9. As 8, with gmin and source stepping allowed for the transient's operating
+   point only, where the .ic lines hold every cell. Samples 1 and 17 then
+   converged, and so did all 80 runs.
 
-Open: the three rows stand in the pending list with these figures. A bench
-that reaches the operating point from a transient with the cells held, or an
-operating point that ngspice can be told to hold node by node, would close
-them. The rows on VDDA and the phase margin without mismatch are met at
-every corner.
+Fix: attempt 9 is the bench. Its operating point is a true operating point,
+found by Newton alone from the settled loop and the stored states. The 80
+runs (``signoff sim signoff/vanrow.toml regulator --corner ff_hot,sf_cold
+--samples 20 --at iload=10n,20u -j 2``, schematic regulator, extracted array)
+gave VDDA from 0.9761 to 1.0298 V, a phase margin of at least 55.0 deg
+(sf_cold, 10 nA, sample 2) and a smallest split of 0.9762 V, so every cell
+kept its state and the three rows are met.
