@@ -29,7 +29,7 @@ Benches
 Bench            Circuit and stimulus                            Runs                   CPU time a run   Peak memory
                                                                                                          a run (MiB)
 ===============  ==============================================  =====================  ===============  ============
-read_write       macro, words 0, 1, 14, 15: checkerboard,        5 corners              5.3 to 7.9 min   3,195
+read_write       macro, words 0, 1, 14, 15: checkerboard,        5 corners              5.0 to 7.2 min   3,214
                  inverse and a distinct value, 285 ns
 read_write_all   macro, all 16 words: checkerboard, inverse,     tt                     19.9 min         3,196
                  then a distinct value in each, 1 us
@@ -42,10 +42,10 @@ hold             as setup, inputs at the stated hold             ff_hot         
 hold_snm         bit cell, DC butterfly                          5 corners x 2          under 1 s        28
                                                                  supplies x 50 samples
 write_margin     bit cell, DC bitline sweep                      ss_cold x 50 samples   under 1 s        28
-regulator        regulator and array core in sleep, Tian         5 corners x 3 loads,   16 to 32 s       2,024
+regulator        regulator and array core in sleep, Tian         5 corners x 3 loads,   33 to 81 s       2,007
                  injection at the pass-device gate               and 20 samples at 2
                                                                  corners x 2 loads
-sleep_entry      core and controller: four words written, sleep  5 corners x 2 loads    4.1 to 7.0 min   3,199
+sleep_entry      core and controller: four words written, sleep  5 corners x 2 loads    4.9 to 7.5 min   3,218
                  with four clock cycles under RET, then the
                  clock stopped low, wake and all 16 words read,
                  50.3 us
@@ -63,14 +63,17 @@ ctrl_bench       controller RTL inside the model, in Icarus      once           
 
 The CPU times and peaks are those of each ngspice process (one thread each),
 sampled every 2 s from /proc (utime and stime, and VmHWM, the peak resident
-set) while ``signoff run signoff/vanrow.toml -j 4`` ran on this project's
-build machine, with the extracted array_core in the macro benches, except
+set) while ``signoff run signoff/vanrow.toml`` ran on this project's build
+machine, with the extracted array_core in the macro benches. read_write,
+sleep_entry and regulator were sampled in the run of ``make test`` (5 runs at
+once, the controller's final netlist in the macro), the other macro benches
+in an earlier run with 4 at once and the synthesis netlist, except
 array_read's, which are the user time and the largest resident set of
 ``/usr/bin/time -v signoff sim signoff/array_core.toml array_read --corner tt
 -j 1``, the layout extraction included, and model_match's, which are the
 user time and the largest resident set of ``/usr/bin/time -v signoff sim
 signoff/vanrow.toml model_match --corner CORNER``, one corner a run, most of
-them in the macro read. A macro run peaks at 3,199 MiB,
+them in the macro read. A macro run peaks at 3,218 MiB,
 against about 2.8 GB with the schematic array, and ``make test`` takes signoff's cores from the available memory less a fifth
 of the total, over 3,400 MiB, and never more than the cores
 (``scripts/jobs.tcl``). On this machine, with 23.5 GiB and nearly all of it available, that is 5
@@ -138,7 +141,8 @@ so they read without error even when they change 0.3 ns after it, but the
 access grows once they change less than 0.5 ns ahead. The stated 1.5 ns
 keeps 1 ns over the last point at which the access is unchanged. EN and WE
 pass at 2.0 ns and fail at 1.0 ns; the stated 4.5 ns keeps 2.5 ns over the
-last passing point and covers the 4 ns that the controller's constraints assume. The hold
+last passing point, and the controller's constraints time EN and WE at the
+same 4.5 ns. The hold
 passes at 0.5 ns and fails at 0.2 ns at ff_hot; the stated 1.0 ns keeps 0.5 ns
 over the last passing point, and it is the change time of every other macro
 bench at every corner.

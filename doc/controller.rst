@@ -236,19 +236,19 @@ same kind on the previous flow run, with an EN and WE set-up of 4.0 ns, gave
 0.49 ns (RDEN) and 0.63 ns (WREN) at the slow library.
 
 The figures come from ``make controller``, ``tclsh scripts/controller_flow.tcl``
-and ``signoff sim signoff/vanrow.toml ctrl_flow``, which printed the same
-values. The flow ran four times on the same inputs (two builds and two
-checks) and wrote the same final netlist every time.
+and the ctrl_flow bench of ``make test``, which printed the same values. With
+the present constraints the flow ran three times on the same inputs (one
+build and two checks) and wrote the same final netlist every time, as it did
+in four runs with the earlier EN and WE timing.
 
 In the macro
 ------------
 
 With the final netlist in the macro, the set-up bench at ss_cold (EN and WE
 4.5 ns, ADDR and DIN 1.5 ns), the hold bench at ff_hot (1.0 ns) and the read
-bench at tt each read 0 errors, in 64, 64 and 192 bits
-(``signoff sim signoff/vanrow.toml setup --corner ss_cold``, ``hold --corner
-ff_hot`` and ``read_write --corner tt``). The read bench's figures moved as
-below against the last sign-off run with the synthesis netlist. The clock
+bench at every corner read 0 errors, in 64, 64 and 192 bits, in the sign-off
+run of ``make test``. The read bench's figures at tt moved as below against
+the earlier sign-off run with the synthesis netlist. The clock
 tree switches in every cycle, which would explain the higher read energy, and
 CLK now drives one clock buffer instead of the clock pins of seven registers,
 which would explain the faster access. Neither cause was checked on its own.
@@ -256,7 +256,7 @@ which would explain the faster access. Neither cause was checked on its own.
 ==========================================  ==================  ===============
 Figure at tt                                Synthesis netlist   Final netlist
 ==========================================  ==================  ===============
-read access, clock to data                  0.871 ns            0.858 ns
+read access, clock to data                  0.871 ns            0.859 ns
 read energy per access                      4.04 pJ             4.15 pJ
 SAE fall ahead of the read word line        0.066 ns            0.101 ns
 read word line fall ahead of precharge      0.340 ns            0.302 ns

@@ -260,14 +260,16 @@ schematic, unless the entry says otherwise.
        stored cell states alone, which cannot move a cell to Q = QB. Project
        rows on VDDA and the cells' split at ff_hot and sf_cold, 10 nA and
        20 uA, and on the phase margin at sf_cold, 10 nA, each with 20
-       fixed-seed samples. Open: in 14 of the 80 runs Newton finds no
-       operating point, and the rows stand in the pending list (regulator
-       failure notes, three attempts recorded).
+       fixed-seed samples. Newton from the stored states found no operating
+       point in 14 of the 80 runs, because the loop started far from its
+       settled point. The bench now lets the loop settle in a 20 us
+       transient whose own operating point holds the cells through .ic
+       lines, and starts the Newton solution from the settled VDDA and gate
+       (regulator failure notes, nine attempts recorded).
      - ``signoff sim signoff/vanrow.toml regulator --corner ff_hot,sf_cold
-       --samples 20 --at iload=10n,20u``, in the 66 runs that converged:
-       VDDA 0.9866 to 1.0297 V, lowest phase margin 56.9 deg (sf_cold,
-       10 nA), no cell lost its state (smallest split equal to VDDA within
-       0.03 mV)
+       --samples 20 --at iload=10n,20u``: every one of the 80 runs
+       converged, VDDA 0.9761 to 1.0298 V, lowest phase margin 55.0 deg
+       (sf_cold, 10 nA), smallest cell split 0.976 V
    * - R18
      - The controller's set-up slack is the latch's borrowed time, and the
        benches simulate the synthesis netlist without the flow's clock
@@ -283,7 +285,7 @@ schematic, unless the entry says otherwise.
        that the set-up and hold benches apply.
      - ctrl_flow: latch margin 1.077 ns (RDEN, slow library), setup slack
        0.000 ns (borrowed), hold slack 0.240 ns, no violations, and the
-       same final netlist in four runs; setup at ss_cold and hold at ff_hot
+       same final netlist in three runs; setup at ss_cold and hold at ff_hot
        on the final netlist: 0 errors in 64 bits each, in ``signoff run
        signoff/vanrow.toml``
    * - R19

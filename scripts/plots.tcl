@@ -94,10 +94,11 @@ set output "@doc@/sleep_vdda.png"
 set xlabel "time (us)"
 set ylabel "V"
 set xrange [*:*]
-set yrange [-0.1:2.0]
+set yrange [-0.1:2.1]
+set key at graph 0.85, graph 0.75
 plot "@sleep@" skip 1 using ($1*1e6):2 with lines lw 2 title "VDDA", \
-     "" skip 1 using ($1*1e6):3 with lines lw 1 title "RET", \
-     "" skip 1 using ($1*1e6):4 with lines lw 1 title "READY"
+     "" skip 1 using ($1*1e6):3 with lines lw 1 lc rgb "red" title "RET", \
+     "" skip 1 using ($1*1e6):4 with lines lw 1 lc rgb "blue" dt 2 title "READY"
 }]
 
 if {[catch {exec gnuplot << $script 2>@1} message]} { fail "gnuplot: $message" }

@@ -1,0 +1,631 @@
+Vanrow datasheet
+================
+
+Vanrow is a 256-bit static RAM macro, 16 words of 16 bits, for a low-power
+microcontroller in SKY130. Its 8T cell has a differential write port and a
+decoupled read port, so a read never disturbs the stored value and the cell
+keeps its data at a regulated 1.0 V in sleep. A read, a write or an idle
+cycle is chosen at every rising clock edge, and the read data follows the
+same edge. An on-macro regulator supplies the array in sleep from an external
+1.0 V reference and a 100 nA bias current.
+
+Pins
+----
+
+==========  =========  ==========================================================
+Pin         Direction  Function
+==========  =========  ==========================================================
+CLK         input      clock, up to 100 MHz, 50% duty; may stop low in sleep
+RST_N       input      asynchronous reset, active low; leaves the macro active and idle
+EN          input      access enable, set up before CLK rises
+WE          input      write select (1 write, 0 read), set up before CLK rises
+ADDR[3:0]   input      word address, set up before CLK rises
+DIN[15:0]   input      write data, set up before CLK rises
+DOUT[15:0]  output     read data, valid t_ACC after CLK rises, held until the next read
+SLEEP       input      retention request, sampled at CLK rising
+READY       output     low in sleep and for four cycles after wake; EN is ignored while low
+VREF        input      1.0 V reference for the retention regulator
+IREF        input      100 nA bias current, sourced into the pin
+VDD, VSS    supply     1.35 to 1.95 V
+==========  =========  ==========================================================
+
+Operating conditions
+--------------------
+
+=====================  ==================  ========================
+Parameter              Range               Corners run
+=====================  ==================  ========================
+VDD                    1.35 to 1.95 V      1.35, 1.8 and 1.95 V
+Junction temperature   -40 to 125 C        -40, 27 and 125 C
+VREF                   1.0 V               1.0 V
+IREF                   100 nA              100 nA
+Clock                  10 ns period, 50%   10 ns
+=====================  ==================  ========================
+
+The corners are tt (typical, 1.8 V, 27 C), ss_cold (slow, 1.35 V, -40 C,
+high resistance and capacitance), ff_hot (fast, 1.95 V, 125 C, low resistance
+and capacitance), sf_cold (slow NMOS and fast PMOS, 1.35 V, -40 C) and fs_hot
+(fast NMOS and slow PMOS, 1.35 V, 125 C).
+
+Operation
+---------
+
+Every access is set up before a rising edge of CLK and happens in the high
+phase that follows. ADDR, DIN, EN and WE pass through latches that are
+transparent while CLK is low and close at the rising edge, so they may change
+again once the hold time has passed. A read (EN high, WE low) puts the
+addressed word on DOUT t_ACC after the edge, and DOUT holds it until the next
+read. A write (EN and WE high) stores DIN in the addressed word during the
+high phase. A cycle with EN low is idle, and leaves DOUT and the array as they
+were.
+
+::
+
+                   read A          write B         idle
+        CLK      _____/"""""""\_______/"""""""\_______/"""""""\__________
+        ADDR     =X= A ==X========X= B ==X===============================
+        EN       _/"""""""""""""""""""""""""""""""\______________________
+        WE       _________________/"""""""""""""""\______________________
+        DIN      =================X= B ==X===============================
+        DOUT     === old =X======= A ====================================
+                      |<->| t_ACC
+
+Inputs must be settled t_S before the rising edge and held t_H after it.
+
+SLEEP is sampled at each rising edge. The access presented at the edge that
+first samples SLEEP high completes, and READY falls at that edge. RET rises
+one edge later, after which the word lines stay low, the read bitlines float,
+the regulator takes the array supply VDDA down to 1.0 V and the clock may
+stop low. The first edge that samples SLEEP low starts the wake: VDDA returns
+to VDD, and READY rises four edges later. EN is ignored while READY is low.
+
+::
+
+    edge        0         1                      W        W+1  ...  W+4      W+5
+    CLK      __/"\_/"\_/"\_/"\__ (stopped low) __/"\_/"\_/"\_/"\_/"\_/"\_/"\_
+    SLEEP    __/""""""""""""""""""""""""""""""""\______________________________
+    READY    """\_________________________________________________/""""""""""""
+    RET      ____________/"""""""""""""""""""""""\_____________________________
+    VDDA     """"""""""""""\___ 1.0 V ____________/""""""""""""""""""""""""""""
+                                                                   first access
+
+Reset leaves the macro active and idle with READY high, and never clears the
+array. DOUT is not reset and keeps the last word read.
+
+Specification
+-------------
+
+Every row of the specification and of the project's own rows is held at the
+corners listed in ``signoff/vanrow.toml`` by ``signoff run``, which ``make
+test`` calls. The figures below come from one such run on this project's
+build machine (``make test``, which ran ``signoff run signoff/vanrow.toml -j
+5``), unless the row names another run. Source gives what was simulated:
+*extracted* is the array_core extracted from its layout (capacitance only)
+with the periphery, regulator and controller netlist at transistor level from
+their schematics; *extracted cell* is the bit cell extracted from its layout;
+*model* is the real-number model in Icarus; *flow* is the stock OpenROAD
+flow's timing of the routed controller with the kit's Liberty.
+
+The table is the run's own specification table (``spec/table.md`` of that
+run), with the source and the bench added. Every row is met. The stretch rows
+are printed and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 10 8 16 12 12
+
+   * - Row
+     - Limit
+     - Figure
+     - Unit
+     - Worst at
+     - Source
+     - Bench
+   * - Clock-to-data read access
+     - at most 5
+     - 2.368
+     - ns
+     - ss_cold
+     - extracted
+     - read_write
+   * - Clock-to-data read access, stretch goal
+     - at most 3.5
+     - 2.368
+     - ns
+     - ss_cold
+     - extracted
+     - read_write
+   * - Read energy per access
+     - at most 8
+     - 4.152
+     - pJ
+     - tt
+     - extracted
+     - read_write
+   * - Checkerboard and inverse, words 0, 1, 14 and 15: bit errors
+     - at most 0
+     - 0
+     - bits
+     - tt
+     - extracted
+     - read_write
+   * - Checkerboard and inverse, words 0, 1, 14 and 15: bits read
+     - at least 128
+     - 192
+     - bits
+     - tt
+     - extracted
+     - read_write
+   * - Checkerboard and inverse, all 16 words: bit errors
+     - at most 0
+     - 0
+     - bits
+     - tt
+     - extracted
+     - read_write_all
+   * - Checkerboard and inverse, all 16 words: bits read
+     - at least 512
+     - 768
+     - bits
+     - tt
+     - extracted
+     - read_write_all
+   * - Hold noise margin at 0.93 V cell supply, mean - 3 sigma
+     - at least 100
+     - 192.0
+     - mV
+     - sf_cold vdd=0.93, 3sigma of 50 samples
+     - extracted cell
+     - hold_snm
+   * - Hold noise margin at 0.85 V cell supply, mean - 3 sigma, stretch goal
+     - at least 0
+     - 161.6
+     - mV
+     - sf_cold vdd=0.85, 3sigma of 50 samples
+     - extracted cell
+     - hold_snm
+   * - Write margin, bit-line sweep, mean - 3 sigma
+     - at least 150
+     - 292.3
+     - mV
+     - ss_cold, 3sigma of 50 samples
+     - extracted cell
+     - write_margin
+   * - Sleep current of the array and the regulator
+     - at most 20
+     - 1.894
+     - uA
+     - ff_hot
+     - extracted
+     - retention
+   * - Retention regulator output
+     - at least 0.93, at most 1.07
+     - 1.01
+     - V
+     - ff_hot 10n
+     - extracted
+     - regulator
+   * - Retention regulator phase margin, Tian injection at the pass-device gate
+     - at least 45
+     - 59.48
+     - deg
+     - sf_cold 10n
+     - extracted
+     - regulator
+   * - Array supply at the end of the sleep-entry run
+     - at least 0.93, at most 1.07
+     - 1.011
+     - V
+     - ff_hot 10n
+     - extracted
+     - sleep_entry
+   * - Lowest array supply after sleep entry
+     - at least 0.93
+     - 0.9658
+     - V
+     - tt 10n
+     - extracted
+     - sleep_entry
+   * - Model read access against the transistors, absolute difference
+     - at most 15
+     - 3.142
+     - %
+     - ff_hot
+     - model against extracted
+     - model_match
+   * - Controller bench around the model: failed checks
+     - at most 0
+     - 0
+     - 
+     - tt
+     - model
+     - ctrl_bench
+   * - Controller bench around the model: read checks made
+     - at least 32
+     - 216
+     - 
+     - tt
+     - model
+     - ctrl_bench
+   * - Controller outputs unknown after reset
+     - at most 0
+     - 0
+     - 
+     - tt
+     - model
+     - ctrl_bench
+   * - Controller setup slack at 100 MHz, slow and fast libraries, 5% derate
+     - at least 0
+     - 0
+     - ns
+     - tt
+     - flow
+     - ctrl_flow
+   * - Controller hold slack, slow and fast libraries, 5% derate
+     - at least 0
+     - 0.24
+     - ns
+     - tt
+     - flow
+     - ctrl_flow
+   * - Controller routing and DRC violations
+     - at most 0
+     - 0
+     - 
+     - tt
+     - flow
+     - ctrl_flow
+   * - Zeros read through a 15 us clock high phase with 15 leaking cells on each bitline
+     - at most 0
+     - 0
+     - bits
+     - ff_hot
+     - extracted
+     - read_hold
+   * - SAE falls ahead of the read word line
+     - at least 0
+     - 0.0726
+     - ns
+     - ff_hot
+     - extracted
+     - read_write
+   * - The read word line falls ahead of the precharge
+     - at least 0
+     - 0.24
+     - ns
+     - ff_hot
+     - extracted
+     - read_write
+   * - The write word line falls ahead of WDEN
+     - at least 0
+     - 0.2986
+     - ns
+     - ff_hot
+     - extracted
+     - read_write
+   * - The write word line falls ahead of the latches reopening
+     - at least 0
+     - 0.1793
+     - ns
+     - ff_hot
+     - extracted
+     - read_write
+   * - Lowest PRE_N in sleep, as a share of VDD
+     - at least 0.9
+     - 1
+     - 
+     - ff_hot 10n
+     - extracted
+     - sleep_entry
+   * - Highest read word line in sleep, the replica row's included
+     - at most 0.1
+     - 0.001541
+     - V
+     - ff_hot 10n
+     - extracted
+     - sleep_entry
+   * - Highest write word line in sleep
+     - at most 0.1
+     - 0.001552
+     - V
+     - ff_hot 10n
+     - extracted
+     - sleep_entry
+   * - Bits of word 6 read after wake changed by writes of inverted data presented under RET
+     - at most 0
+     - 0
+     - bits
+     - tt 10n
+     - extracted
+     - sleep_entry
+   * - Bit errors with ADDR and DIN changing 1.5 ns and EN and WE 4.5 ns before the rising edge
+     - at most 0
+     - 0
+     - bits
+     - ss_cold
+     - extracted
+     - setup
+   * - Bits read at the stated set-up
+     - at least 64
+     - 64
+     - bits
+     - ss_cold
+     - extracted
+     - setup
+   * - Bit errors with ADDR, DIN, EN and WE changing 1.0 ns after the rising edge
+     - at most 0
+     - 0
+     - bits
+     - ff_hot
+     - extracted
+     - hold
+   * - Bits read at the stated hold
+     - at least 64
+     - 64
+     - bits
+     - ff_hot
+     - extracted
+     - hold
+   * - Bit errors reading all 16 words after sleep and wake
+     - at most 0
+     - 0
+     - bits
+     - tt 10n
+     - extracted
+     - sleep_entry
+   * - Bits read after sleep and wake
+     - at least 256
+     - 256
+     - bits
+     - tt 10n
+     - extracted
+     - sleep_entry
+   * - Core VDD current in sleep with the clock stopped, at most the figure before the bitlines were left floating
+     - at most 34.9
+     - 32.84
+     - uA
+     - ff_hot 20u
+     - extracted
+     - sleep_entry
+   * - Array supply over the last microsecond of the retention run
+     - at least 0.93, at most 1.07
+     - 1.011
+     - V
+     - ff_hot
+     - extracted
+     - retention
+   * - Smallest abs(V(Q) - V(QB)) over the array in the regulator bench
+     - at least 0.8
+     - 0.9922
+     - V
+     - sf_cold 20u
+     - extracted
+     - regulator
+   * - Retention regulator output, every mismatch sample
+     - at least 0.93, at most 1.07
+     - 1.03
+     - V
+     - ff_hot 10n sample 18
+     - extracted
+     - regulator
+   * - Retention regulator phase margin, every mismatch sample
+     - at least 45
+     - 55.02
+     - deg
+     - sf_cold 10n sample 2
+     - extracted
+     - regulator
+   * - Smallest abs(V(Q) - V(QB)) over the array, every mismatch sample
+     - at least 0.8
+     - 0.9762
+     - V
+     - sf_cold 20u sample 2
+     - extracted
+     - regulator
+   * - Controller margin from the enable latches to RDEN and WREN at the stated EN and WE set-up, slow and fast libraries, 5% derate
+     - at least 0
+     - 1.077
+     - ns
+     - tt
+     - flow
+     - ctrl_flow
+
+Timing
+------
+
+Set-up and hold are given from the rising edge of CLK at the pins. The
+set-up and hold benches write words 5 and 10 and read them back with every
+input moving between accesses, and count errors in 64 bits. Each corner below
+read without error. ss_cold set-up and ff_hot hold are rows of the sign-off
+run. The other two were run for this datasheet alone (``signoff sim
+signoff/vanrow.toml setup --corner ff_hot`` and ``hold --corner ss_cold``).
+
+==========================================  ===========  ===========
+Parameter                                   ss_cold      ff_hot
+==========================================  ===========  ===========
+t_S, ADDR and DIN set-up                    1.5 ns       1.5 ns
+t_S, EN, WE, SLEEP and RST_N set-up         4.5 ns       4.5 ns
+t_H, hold of every input                    1.0 ns       1.0 ns
+t_ACC, clock to data, DOUT into 20 fF and   2.37 ns      0.69 ns
+a kit buffer input
+minimum clock period                        10 ns        10 ns
+==========================================  ===========  ===========
+
+The set-up of ADDR and DIN is set by the macro's own latches, which read
+without error down to 0.3 ns after the edge at ss_cold, and that of EN and WE
+by the controller's enable latches. The stock flow times the controller at
+these values with a margin of 1.08 ns from the enable latches to the core at
+the slow library (ctrl_flow). Set-up and hold come from a sweep with margin
+(bench notes, Set-up and hold). The clock period of every bench is 10 ns
+(100 MHz), and no shorter period was run, so 10 ns is the minimum stated.
+SLEEP and RST_N are timed at the same set-up and hold by the flow. The sleep
+benches change SLEEP 1 ns after the edge, so their set-up is 9 ns on
+transistors.
+The access at the other corners is 0.86 ns (tt), 2.05 ns (sf_cold) and
+1.56 ns (fs_hot).
+
+Energy and current
+------------------
+
+Read and write energy are the energy drawn from the VDD pin (core,
+regulator and controller) over a 10 ns cycle, averaged over the 12 reads and
+the 12 writes of read_write. The read energy row is held at tt.
+
+==========  ================  =================
+Corner      Read energy (pJ)  Write energy (pJ)
+==========  ================  =================
+tt          4.15              4.98
+ss_cold     2.16              2.37
+ff_hot      6.08              7.09
+sf_cold     2.11              2.37
+fs_hot      2.51              3.28
+==========  ================  =================
+
+In sleep the array and the regulator draw their current from the regulator's
+supply and IREF (1.89 uA at ff_hot, the retention row). The periphery and the
+controller draw their own leakage from VDD with the clock stopped low. It is
+largest at ff_hot, where the retention run gives 30.8 uA and sleep_entry
+32.8 uA at a 20 uA load on the array supply (project row sleep_vdd_current,
+at most 34.9 uA). At the other corners sleep_entry gives 0.041 uA (tt),
+0.76 nA (ss_cold and sf_cold) and 6.9 uA (fs_hot). The macro's VDD pin
+carries both, since the regulator's supply is VDD on the macro.
+
+Retention regulator
+-------------------
+
+The regulator holds VDDA at 0.9916 to 1.0105 V over every corner and loads
+of 10 nA, 1 uA and 20 uA, with a phase margin of at least 59.5 deg (sf_cold,
+10 nA) by Tian's injection at the pass-device gate. Over 20 fixed-seed
+mismatch samples at ff_hot and sf_cold, 10 nA and 20 uA, VDDA stays within
+0.9761 to 1.0298 V and the phase margin at sf_cold and 10 nA at or above
+55.0 deg.
+
+==========  =============  =============  ===============  ==============
+Corner      VDDA at 10 nA  VDDA at 20 uA  Phase margin     TAU_SLEEP
+            (V)            (V)            at 10 nA (deg)   (us)
+==========  =============  =============  ===============  ==============
+tt          1.0058         0.9970         61.1             12.2
+ss_cold     1.0032         0.9963         62.8             5.86
+ff_hot      1.0105         0.9974         65.9             13.8
+sf_cold     1.0040         0.9916         59.5             5.97
+fs_hot      1.0065         0.9952         66.4             8.00
+==========  =============  =============  ===============  ==============
+
+At sleep entry VDDA stays near VDD for a few microseconds while the OTA
+lifts the pass device's gate, then falls through the bleeder. TAU_SLEEP is
+the time from RET rising to 63% of the fall, from the model_match run at each
+corner, with no load but the array. VDDA's lowest value in sleep is 0.9658 V
+(tt, 10 nA, sleep_entry), so it settles without falling below the row's
+0.93 V.
+
+On wake, RET falls at the first edge that samples SLEEP low and the pass
+device's gate is pulled to VSS. VDDA is back at VDD within about 1 ns
+(TAU_WAKE 0.71 to 1.50 ns, model_match), and READY rises 40.5 to 42.3 ns
+after the wake edge (sleep_entry), four cycles at 100 MHz. All 16 words read
+back without error after a 50 us sleep at every corner and both loads.
+
+Cell margins
+------------
+
+The margins are taken on the bit cell extracted from its layout, with 50
+fixed-seed mismatch samples at each corner. The hold margin is the side of
+the largest square in the smaller lobe of the butterfly with both word lines
+low. The write margin is the write bitline voltage at which a cell storing 1
+flips, with WWL and WBLB at VDD. The statistics are from
+``scripts/margin_stats.tcl`` on the sample runs of the sign-off run, with the
+sample standard deviation, and its mean minus three sigma agrees with the
+sign-off rows.
+
+===========  ========  =========  ==========  ============  ============
+Margin       Corner    Mean (mV)  Sigma (mV)  Mean - 3      Least
+                                              sigma (mV)    sample (mV)
+===========  ========  =========  ==========  ============  ============
+hold, 0.93   tt        350.7      23.0        281.7         274.9
+hold, 0.93   ss_cold   353.7      17.6        301.0         287.8
+hold, 0.93   ff_hot    344.5      21.1        281.1         273.8
+hold, 0.93   sf_cold   256.9      21.6        192.0         184.0
+hold, 0.93   fs_hot    375.7      12.7        337.7         343.1
+hold, 0.85   sf_cold   216.8      18.4        161.6         150.7
+write        ss_cold   443.6      50.4        292.3         335.5
+===========  ========  =========  ==========  ============  ============
+
+The hold margin at 0.85 V is lowest at sf_cold too. The other corners at
+0.85 V give at least 251 mV of mean minus three sigma.
+
+Model
+-----
+
+``model/vanrow.sv`` is a real-number, timed SystemVerilog model of the
+macro for chip simulation (model notes). It contains the controller's RTL,
+puts DOUT out T_CLK_RWL + T_RWL_TRIP + T_TRIP_DOUT after CLK rises, models
+VDDA through sleep as a first-order settling, and puts X on DOUT or in the
+array wherever the macro's data is not defined. Its parameters are set per
+corner from the model_match block runs below, and its access agrees with a
+read of the macro on transistors within 3.2% at every corner.
+
+==========  ======  ======  ======  ======  ======  ==========  ===========  ======
+Corner      CLK to  RWL to  trip    VDDA    TAU     Model       Transistor   Error
+            RWL     trip    to      sleep   SLEEP   access      access       (%)
+            (ns)    (ns)    DOUT    (V)     (us)    (ns)        (ns)
+                            (ns)
+==========  ======  ======  ======  ======  ======  ==========  ===========  ======
+tt          0.365   0.264   0.187   1.0058  12.2    0.817       0.831        1.69
+ss_cold     1.025   0.718   0.582   1.0032  5.86    2.325       2.343        0.77
+ff_hot      0.305   0.201   0.141   1.0106  13.8    0.647       0.668        3.14
+sf_cold     0.934   0.547   0.493   1.0040  5.97    1.974       2.035        3.02
+fs_hot      0.639   0.523   0.348   1.0065  8.00    1.510       1.523        0.82
+==========  ======  ======  ======  ======  ======  ==========  ===========  ======
+
+The transistor access here is that of model_match's own 65 ns read with a
+20 ps step, which differs from read_write's figure (2.37 ns at ss_cold, 0.1 ns
+step) by 17 to 40 ps. ctrl_bench runs the controller's RTL inside the model
+through reads, writes, sleep and wake, reset and a March C- (216 read checks,
+no failure, no unknown output after reset).
+
+Area
+----
+
+=======================================================  ==========  ============================================
+Part                                                     Area (um²)  Source
+=======================================================  ==========  ============================================
+Bit cell                                                 18.30       drawn (``layout/array_core.tcl``)
+Precharge cell                                           8.32        drawn
+array_core: 16 x 16 cells, precharge row, dummy ring     5,729       drawn
+Periphery, regulator and controller                      7,600       estimated from device counts, the MIM
+                                                                     capacitors and the controller's cells
+Macro                                                    about       estimate, about 17,000 with wiring and
+                                                         13,300      the supply ring
+=======================================================  ==========  ============================================
+
+Only the array_core is drawn. The periphery's area is an estimate (layout
+notes), not a drawn figure.
+
+Curves
+------
+
+The curves are drawn by ``make plots`` (``scripts/plots.tcl`` with gnuplot)
+from the bench output of the sign-off run above.
+
+.. figure:: read_ss_cold.png
+
+   Read of word 15 (5555) after word 14 (aaaa) at ss_cold, read_write:
+   DOUT0 rises and DOUT1 falls after CLK rises at 105 ns.
+
+.. figure:: butterfly_093.png
+
+   Butterfly of the extracted bit cell at a 0.93 V supply, sf_cold, first
+   mismatch sample, hold_snm.
+
+.. figure:: regulator_loop.png
+
+   Loop gain and phase of the retention regulator at sf_cold and 10 nA, by
+   Tian's double injection, regulator.
+
+.. figure:: sleep_vdda.png
+
+   VDDA, RET and READY through sleep entry, the 50 us sleep and the wake at
+   tt and 10 nA, sleep_entry.
+
+.. figure:: array_core.png
+
+   Lower left corner of the drawn array_core.

@@ -35,19 +35,20 @@ not for read stability. The macro reads in 5 ns at the slow corner, 1.35 V and
 
 ## Results
 
-The figures below come from one `signoff run signoff/vanrow.toml -j 4` on
-the build machine (logs in `build/signoff/vanrow/`), unless the row names
-another run. The macro benches simulate the array_core extracted from its
-layout (capacitance only) and the rest of the macro from its schematics: the periphery, the regulator and the
-controller's gate netlist at transistor level, with inputs through kit
+The figures below come from one `make test` on the build machine, which
+ran `signoff run signoff/vanrow.toml -j 5` (logs in `build/signoff/vanrow/`),
+unless the row names another run. The macro benches simulate the array_core
+extracted from its layout (capacitance only) and the rest of the macro from
+its schematics: the periphery, the regulator and the controller's final
+netlist from the stock flow at transistor level, with inputs through kit
 buffers and each DOUT loaded by a kit buffer input and 20 fF. The bit-cell
-rows use the extracted bit cell. The read benches start from the inverse of
-the pattern that they write first.
+rows use the extracted bit cell. Every row of the specification is met. The
+datasheet (`doc/datasheet.rst`) gives every row with its source and bench.
 
 | Row | Limit | Figure | Worst corner | Bench |
 |---|---|---|---|---|
-| Read access, clock to data | at most 5 ns (stretch 3.5 ns) | 2.44 ns | ss_cold | read_write |
-| Read energy per access | at most 8 pJ | 4.04 pJ | tt | read_write |
+| Read access, clock to data | at most 5 ns (stretch 3.5 ns) | 2.37 ns | ss_cold | read_write |
+| Read energy per access | at most 8 pJ | 4.15 pJ | tt | read_write |
 | Words 0, 1, 14, 15: checkerboard, inverse and a distinct value | 0 errors in at least 128 bits | 0 errors in 192 bits | all five | read_write |
 | All 16 words: checkerboard, inverse and a distinct value | 0 errors in at least 512 bits | 0 errors in 768 bits | tt | read_write_all |
 | Hold noise margin at 0.93 V, mean - 3 sigma of 50 (extracted cell) | at least 100 mV | 192 mV | sf_cold | hold_snm |
@@ -55,13 +56,17 @@ the pattern that they write first.
 | Write margin, mean - 3 sigma of 50 (extracted cell) | at least 150 mV | 292 mV | ss_cold | write_margin |
 | Retention current, array and regulator | at most 20 uA | 1.89 uA | ff_hot | retention |
 | Regulator output, 10 nA to 20 uA | 0.93 to 1.07 V | 0.9916 to 1.0105 V | sf_cold, ff_hot | regulator |
-| Regulator phase margin, Tian injection | at least 45 deg | 59.5 deg | sf_cold, 10 nA | regulator |
-| Lowest array supply after sleep entry | at least 0.93 V | 0.968 V | tt, 10 nA | sleep_entry |
+| Regulator output, 20 mismatch samples | 0.93 to 1.07 V | 0.9761 to 1.0298 V | sf_cold, ff_hot | regulator |
+| Regulator phase margin, Tian injection | at least 45 deg | 59.5 deg (55.0 deg over 20 mismatch samples) | sf_cold, 10 nA | regulator |
+| Lowest array supply after sleep entry | at least 0.93 V | 0.966 V | tt, 10 nA | sleep_entry |
+| Model read access against the transistors | within 15% | 3.1% | ff_hot | model_match |
+| Controller bench around the model | 0 failures, at least 32 read checks, no unknown output after reset | 0 failures in 216 checks, none unknown | | ctrl_bench |
+| Controller setup and hold slack, 100 MHz, 5% derate | at least 0 ns | 0.000 and 0.240 ns | slow and fast libraries | ctrl_flow |
+| Controller margin from the enable latches to RDEN and WREN (project row) | at least 0 ns | 1.077 ns | slow library | ctrl_flow |
 | All 16 words read after a 50 us sleep (project row) | 0 errors in 256 bits | 0 errors | all five, both loads | sleep_entry |
-| Core VDD current in sleep (project row; the datasheet's periphery figure) | at most 34.9 uA | 31.9 uA | ff_hot, 20 uA | sleep_entry, retention |
+| Core VDD current in sleep (project row) | at most 34.9 uA | 32.8 uA | ff_hot, 20 uA | sleep_entry |
 | Reads at the stated set-up: ADDR, DIN 1.5 ns, EN, WE 4.5 ns (project row) | 0 errors in 64 bits | 0 errors | ss_cold | setup |
 | Reads at the stated hold of 1.0 ns (project row) | 0 errors in 64 bits | 0 errors | ff_hot | hold |
-| Controller setup and hold slack, 100 MHz, 5% derate | at least 0 ns | 0.000 and 0.123 ns | slow and fast libraries | ctrl_flow |
 | Read word line to sense trip, one cell holding 1 over fifteen holding 0 (array_core, project row) | at most 0.8 ns | 0.777 ns | ss_cold | array_read |
 
 The array_core row comes from `signoff run signoff/array_core.toml`, which
@@ -71,14 +76,15 @@ schematics (array_core: 2,064 devices and 84 ports match). The set-up and
 hold values were chosen from a sweep with margin (doc/benches.rst). The
 crossings of the ranges are in doc/crossings.rst: no row was missed there.
 
-The regulator's three mismatch rows do not yet have a value in every
-sample: in 14 of 80 runs ngspice finds no operating point from the stored
-cell states (doc/failures/regulator.rst). In the 66 runs that converged,
-VDDA stays within 0.9866 to 1.0297 V and the phase margin above 56.9 deg.
-The planted fault on the bit cell's pull-ups is no longer caught now that
-write_margin runs on the drawn cell (doc/failures/bitcell.rst). Both stand
-in `signoff/pending`, with the model, the controller's bench around it, the
-datasheet and the remaining planted faults.
+Five faults are planted, each a patch that `signoff run` applies to a copy:
+the regulator's bleeder switch on the wrong polarity (caught by the phase
+margin row), the sense inverter drawn without its skew (caught by
+rbl_discharge, and moving the model's read access with the transistors'), the
+read bitline strapped on met2 in the layout (caught by rbl_discharge), the
+controller's wake count ending one cycle early (caught by ctrl_bench), and
+the bit cell's pull-ups widened in the schematic. The last is no longer
+caught, because write_margin runs on the drawn cell, and it stands in
+`signoff/pending` as a listed miss (doc/failures/bitcell.rst).
 
 ### Area
 
@@ -90,9 +96,10 @@ datasheet and the remaining planted faults.
 | Periphery, regulator and controller | 7,600 | estimated from device counts, the regulator's MIM capacitors and the controller's cells (doc/layout.rst) |
 | Macro | about 13,300, or about 17,000 with wiring and the supply ring | estimate |
 
-The bit cell, the core, the regulator, the controller and the layout each
-have a reference section under `doc/`, beside the design review and the
-notes on design failures.
+The bit cell, the core, the regulator, the controller, the model, the model
+comparison and the layout each have a reference section under `doc/`, beside
+the datasheet (`doc/datasheet.rst`), the design review and the notes on
+design failures.
 
 ## Building and testing
 
@@ -106,7 +113,8 @@ runs the scripts.
 |---|---|
 | `make` | builds every netlist and runs the read bench at typical, printing its figures |
 | `make test` | builds everything from source, runs the script tests and the controller benches, prints `signoff/pending`, then runs `signoff run` on every configuration in `signoff/` |
-| `make controller-flow` | the stock OpenROAD flow on the controller |
+| `make controller-flow` | the stock OpenROAD flow on the controller, from scratch, checked against the final netlist that the benches simulate |
+| `make plots` | the datasheet's curves from the bench output of the last `make test` (needs gnuplot, which it installs from Debian) |
 | `make layout` | draws the bit cell, the precharge cell and array_core with Magic from `layout/array_core.tcl`, into `build/layout/` |
 | `make layout-drc`, `make layout-lvs` | Magic and KLayout DRC and Netgen LVS of the drawn cells, through `signoff run signoff/array_core.toml` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst) |
@@ -125,7 +133,8 @@ not built yet, which the run prints.
 | `xschem/` | leaf cells (xschem schematics) |
 | `spice/` | blocks above the leaf cells |
 | `layout/` | the Magic Tcl script that draws the array with its precharge row |
-| `rtl/`, `tb/` | controller and its testbench |
+| `rtl/`, `tb/` | controller and the testbenches of the controller and the model |
+| `model/` | the macro's real-number, timed SystemVerilog model |
 | `benches/` | ngspice decks, one for each bench of the configuration |
 | `scripts/` | Tcl generators and measurements |
 | `flow/` | the controller's flow settings |
