@@ -95,6 +95,14 @@ RET are low and READY is high, which is the active and idle state. The first
 access can be presented at the first rising edge after release, provided that
 RST_N rises at least one set-up time before it.
 
+A reset in sleep clears RET and raises READY at once, with no wake count. The
+gated periphery still needs the time T_WAKE for VDDP to return after RET
+falls (model notes, Wake of the periphery), and the controller does not wait
+for it. RST_N must therefore be held low long enough to cover the wake. The
+controller bench holds the model to a 30 ns low width and a 4.5 ns recovery
+before the edge of the first access, and checks that a 2 ns pulse gives X,
+with the clock running and with it stopped low.
+
 Implementation
 --------------
 

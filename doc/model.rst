@@ -27,7 +27,7 @@ Pin         Direction  Use in the model
 ==========  =========  ======================================================
 CLK         input      latches, access edges, controller clock
 RST_N       input      controller reset; cuts a word line short in the high
-                       phase
+                       phase, and in sleep starts the wake
 EN, WE      input      controller inputs
 SLEEP       input      controller input
 ADDR[3:0]   input      address latch
@@ -60,8 +60,9 @@ The access time is the sum of the three stages of the read path,
    t_{ACC} = T_{CLK\_RWL} + T_{RWL\_TRIP} + T_{TRIP\_DOUT}
 
 which is 0.700 ns with the default parameters. DOUT holds its value through
-write and idle cycles until the next read. It also holds through sleep, unless
-an access is presented there (see Unknown values).
+write and idle cycles until the next read, and through sleep and wake, because
+the output latches stay on VDD. An access presented while READY is low is
+refused. The controller keeps RDEN and WREN low, so DOUT and the array hold.
 
 Array supply
 ------------
@@ -94,6 +95,54 @@ V_RETAIN every 1 ns until it is within 0.1 mV of its final value.
 IREF is not used. VDDA_SLEEP and TAU_SLEEP come from runs with the nominal
 100 nA, and the model does not scale them with the bias current.
 
+Wake of the periphery
+---------------------
+
+In sleep the periphery's rail VDDP is switched off, and it needs T_WAKE to
+return after RET falls. RET falls at the edge that samples SLEEP low, or at
+once when RST_N is asserted, because reset clears it asynchronously. An
+access at a rising edge less than T_WAKE after RET fell is not served:
+
+* a read puts X on DOUT after the access time,
+* a write stores X in the addressed word, or in every word if the address is
+  unknown.
+
+VDDP itself is not modelled, only the time. After a normal wake READY rises
+four edges after RET falls (40 ns at 100 MHz), past T_WAKE. After a reset in
+sleep READY is high at once, so RST_N must be held low long enough to cover
+T_WAKE. The time is counted from RST_N falling, not from its release, so
+after a short pulse more than one edge can fall inside the wake. The model
+counts RET's first fall at power-up as a wake too.
+
+Timing checks
+-------------
+
+The model checks the set-up and hold of ADDR, DIN, EN and WE about the rising
+edge of CLK, at the stated values (see Parameters). An input that moves less
+than its set-up before the edge, or less than T_HOLD after it, spoils the
+access of that edge. An input that moves exactly at the limit meets it. A
+violation puts X on DOUT and on the words that the access reaches:
+
+=====  ================================================================
+Input  Effect of a violation
+=====  ================================================================
+ADDR   X on DOUT at a read, and in every word at a write
+DIN    a write puts X in the addressed word
+EN     the access may or may not happen, so DOUT and the addressed word
+       are X (every word if ADDR is violated too)
+WE     as EN, where EN is high at the edge
+=====  ================================================================
+
+EN and WE are checked only at edges where READY is high and RST_N is
+released, because the controller's latch inputs ignore them otherwise. ADDR
+and DIN are checked only for the access that uses them. A set-up violation
+takes effect at the edge, so DOUT is X after the access time. A hold
+violation takes effect when the input moves, so DOUT can be X before the
+access time. The controller's RTL inside the model still sees the input at
+the edge, so RDEN, WREN and READY are those of an ideal latch.
+
+SLEEP's set-up and RST_N's recovery are not checked.
+
 Unknown values
 --------------
 
@@ -102,8 +151,6 @@ The model puts X where the macro's output or content is not defined.
 =====================================================  ==========================
 Condition                                              Result
 =====================================================  ==========================
-EN high at a rising edge while READY is low            DOUT is X after t_ACC;
-                                                       the array is unchanged
 read of a word that is unknown                         DOUT is X after t_ACC
 RST_N falls or RET rises while CLK is high in a write  the word written is X
 RST_N falls or RET rises while CLK is high in a read   DOUT is X at once
@@ -112,6 +159,9 @@ RDEN or WREN unknown at a rising edge, or both high    the addressed word and
 address unknown at a write                             every word is X
 VDDA - VSS below V_RETAIN                              every word is X; a write
                                                        in that state stores X
+read less than T_WAKE after RET fell                   DOUT is X after t_ACC
+write less than T_WAKE after RET fell                  the word written is X
+set-up or hold violated                                see Timing checks
 =====================================================  ==========================
 
 Reset clears the controller but never the array. A read that is still in
@@ -123,29 +173,38 @@ Parameters
 
 Every parameter can be overridden per instance, for example with
 ``defparam dut.T_RWL_TRIP = 0.412;``. The names and units below are fixed,
-because benches set them by name. The defaults are the figures of the
-typical corner (tt, 1.8 V, 27 C) from ``signoff sim signoff/vanrow.toml
-model_match --corner tt``, on the extracted array and the schematic periphery.
+because benches set them by name. The defaults of the first six are the
+figures of the typical corner (tt, 1.8 V, 27 C) from ``signoff sim
+signoff/vanrow.toml model_match --corner tt``, on the extracted array and the
+schematic periphery.
 
-=============  ====  =======  ===================================================
-Name           Unit  Default  Source
-=============  ====  =======  ===================================================
-T_CLK_RWL      ns    0.3653   model_match, decoder and timing blocks, CLK pin to
-                              far-end RWL
-T_RWL_TRIP     ns    0.2642   model_match, one column of the extracted array with
-                              its sense, RWL to sense trip
-T_TRIP_DOUT    ns    0.1871   model_match, the same column run, sense trip to
-                              DOUT
-TAU_SLEEP      ns    12150    model_match, sleep-entry settling of the regulator
-                              with the array, 63% of the fall
-TAU_WAKE       ns    0.79     model_match, the same run, VDDA's return to VDD
-                              after RET falls
-VDDA_SLEEP     V     1.0058   model_match, sleep-entry settling of the regulator
-                              with the array, end value
-V_RETAIN       V     0.85     hold_snm at a cell supply of 0.85 V (the retention
-                              stretch row), the lowest supply at which retention
-                              is shown
-=============  ====  =======  ===================================================
+================  ====  =======  ===================================================
+Name              Unit  Default  Source
+================  ====  =======  ===================================================
+T_CLK_RWL         ns    0.3653   model_match, decoder and timing blocks, CLK pin to
+                                 far-end RWL
+T_RWL_TRIP        ns    0.2642   model_match, one column of the extracted array with
+                                 its sense, RWL to sense trip
+T_TRIP_DOUT       ns    0.1871   model_match, the same column run, sense trip to
+                                 DOUT
+TAU_SLEEP         ns    12150    model_match, sleep-entry settling of the regulator
+                                 with the array, 63% of the fall
+TAU_WAKE          ns    0.79     model_match, the same run, VDDA's return to VDD
+                                 after RET falls
+VDDA_SLEEP        V     1.0058   model_match, sleep-entry settling of the regulator
+                                 with the array, end value
+V_RETAIN          V     0.85     hold_snm at a cell supply of 0.85 V (the retention
+                                 stretch row), the lowest supply at which retention
+                                 is shown
+T_WAKE            ns    20.0     the wake budget for VDDP in Vanrow architecture
+                                 (Budgets), not the figure of a run
+T_SETUP_ADDR_DIN  ns    1.5      the datasheet's set-up of ADDR and DIN, held by the
+                                 setup bench at ss_cold
+T_SETUP_EN_WE     ns    4.5      the datasheet's set-up of EN and WE, held by the
+                                 setup bench at ss_cold
+T_HOLD            ns    1.0      the datasheet's hold of every input, held by the
+                                 hold bench at ff_hot
+================  ====  =======  ===================================================
 
 The fall of VDDA after RET rises is a delay of about 4 us, while the OTA lifts
 the pass device's gate, followed by a nearly linear ramp, so the first-order
@@ -172,7 +231,8 @@ Figure       Meaning                                                     Limit
 ===========  ==========================================================  =========
 failures     failed checks of every kind, including expected reads that  at most 0
              were never made
-checks       reads compared with the bench's reference array             at least 32
+checks       comparisons of DOUT with an expected word, at reads and at  at least 32
+             cycles in which DOUT must hold
 reset_x      unknown or floating values on RDEN, WREN, RET and READY of  at most 0
              the controller and READY of the model, after the first
              reset
@@ -184,18 +244,21 @@ to a list. At every rising edge at which the controller's RDEN is high, the
 next entry is taken from the list and DOUT is compared with it 4.5 ns after the
 edge. Where DOUT changes, its last change must fall at t_ACC after the edge,
 within 1 ps. A read made with no entry waiting is a failure, and every entry
-left at the end is a failure, so a read that never happened is counted.
+left at the end is a failure, so a read that never happened is counted. In
+cycles with no read, DOUT is compared at the same point with the word that it
+must hold, or with X where an access was spoilt. Every comparison counts in
+checks, and every miss in failures.
 
 The sequence is:
 
 * a write and a read of every word with distinct data, then idle cycles with
   EN low (WE low and high), in which DOUT and the array must hold;
 * sleep entry, with a read presented at the edge that samples SLEEP, which
-  completes, and a write at the next edge, which is dropped and leaves DOUT
-  unknown;
+  completes, and a write at the next edge, which is dropped;
 * two cycles with the clock running under RET, then the clock stopped low
   while the inputs move. VDDA is checked at one time constant after RET rises
-  and at eight, and the accesses presented in sleep must give X on DOUT;
+  and at eight, and DOUT must hold the word read at sleep entry through every
+  access presented in sleep and in the wake count;
 * wake, with an access presented at every edge of the wake count. RET and
   READY are checked at each edge, READY must rise at the fourth edge after
   SLEEP is sampled low and the first access is accepted at the fifth. VDDA
@@ -204,15 +267,29 @@ The sequence is:
 * a reset in the high phase of a write, after which that word reads X and the
   other fifteen read their data, then a reset with CLK low while the enable
   latch is open, after which the presented read is made at the next edge;
+* set-up and hold, with one input moved at the stated value and 0.1 ns inside
+  it: ADDR's set-up and hold on a read and on a write, DIN's set-up and hold
+  on a write, EN's on a read and WE's where a read turns into a write or back.
+  Each case inside a limit must give X where Timing checks puts it, and each
+  case at a limit must give the data. The words are read back after each
+  group, all 16 where a violated address lost them;
+* reset in sleep, with the clock running and with it stopped low, and a read
+  presented at the first edge after release. RST_N is held low 30 ns (the
+  low width that covers the default T_WAKE) and released 4.5 ns (the EN and
+  WE set-up) before the edge, and the read must return the stored word. A
+  2 ns pulse released 4.5 ns before the edge must give X, and a write there
+  must leave the word X. The edge after a short pulse is still inside the
+  wake, so the words are read back one cycle later;
 * March C- over all 16 words, with a solid and a checkerboard background.
 
 A second instance of the model, with V_RETAIN set to 1.05 V, runs on the same
 inputs. It must return the same data as the first before sleep and X for every
 word after wake, which exercises the retention rule.
 
-The bench makes 216 read checks. The planted fault
-``tests/faults/logic_wake_early.patch`` ends the controller's wake count one
-state early, so READY rises at the third edge after wake. The bench then
-reports four failures: the READY check at the third edge, and the write
-presented at the fourth edge, which is accepted and is found by two later reads
-of that word and by the second instance.
+``tclsh scripts/ctrl_bench.tcl`` printed 0 failures, 330 checks and
+reset_x 0. The planted fault ``tests/faults/logic_wake_early.patch`` ends the
+controller's wake count one state early, so READY rises at the third edge
+after wake. Applied to a copy of the RTL, the bench reported four failures:
+the READY check at the third edge, and the write presented at the fourth
+edge, which is accepted and is found by two later reads of that word and by
+the second instance.

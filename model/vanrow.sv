@@ -1,13 +1,17 @@
 `timescale 1ns / 1ps
 
 module vanrow #(
-    parameter real T_CLK_RWL   = 0.3653,  // ns, model_match decoder and timing run, tt
-    parameter real T_RWL_TRIP  = 0.2642,  // ns, model_match column run, extracted array and sense, tt
-    parameter real T_TRIP_DOUT = 0.1871,  // ns, model_match column run, extracted array and sense, tt
-    parameter real TAU_SLEEP   = 12150.0, // ns, model_match sleep-entry settling, regulator and array, tt
-    parameter real TAU_WAKE    = 0.79,    // ns, model_match sleep run, VDDA back to VDD after RET falls, tt
-    parameter real VDDA_SLEEP  = 1.0058,  // V, model_match sleep-entry settling, regulator and array, tt
-    parameter real V_RETAIN    = 0.85     // V, hold_snm run at 0.85 V cell supply, the lowest shown to retain
+    parameter real T_CLK_RWL        = 0.3653,  // ns, model_match decoder and timing run, tt
+    parameter real T_RWL_TRIP       = 0.2642,  // ns, model_match column run, extracted array and sense, tt
+    parameter real T_TRIP_DOUT      = 0.1871,  // ns, model_match column run, extracted array and sense, tt
+    parameter real TAU_SLEEP        = 12150.0, // ns, model_match sleep-entry settling, regulator and array, tt
+    parameter real TAU_WAKE         = 0.79,    // ns, model_match sleep run, VDDA back to VDD after RET falls, tt
+    parameter real VDDA_SLEEP       = 1.0058,  // V, model_match sleep-entry settling, regulator and array, tt
+    parameter real V_RETAIN         = 0.85,    // V, hold_snm run at 0.85 V cell supply, the lowest shown to retain
+    parameter real T_WAKE           = 20.0,    // ns, VDDP back after RET falls, the wake budget and not a block run
+    parameter real T_SETUP_ADDR_DIN = 1.5,     // ns, stated set-up, held by the setup bench at ss_cold
+    parameter real T_SETUP_EN_WE    = 4.5,     // ns, stated set-up, held by the setup bench at ss_cold
+    parameter real T_HOLD           = 1.0      // ns, stated hold of every input, held by the hold bench at ff_hot
 ) (
     input  logic        CLK,
     input  logic        RST_N,
@@ -34,6 +38,11 @@ module vanrow #(
 
     localparam real SUPPLY_STEP = 1.0;
     localparam real SETTLED = 1.0e-4;
+
+    // event times are whole picoseconds held as reals in ns, so intervals are
+    // compared with half a picosecond in hand, and an input that moves exactly
+    // at a stated limit meets it
+    localparam real ROUNDING = 0.0005;
 
     logic RDEN, WREN, RET;
 
@@ -105,10 +114,30 @@ module vanrow #(
         end
     end
 
-    // word line up in this high phase
+    function automatic bit too_soon(input realtime since, input real span);
+        return $realtime - since < span - ROUNDING;
+    endfunction
+
+    // last move of each input, for the set-up and hold checks
+    realtime addr_moved;
+    realtime din_moved;
+    realtime en_moved;
+    realtime we_moved;
+
+    // the gated periphery serves no access until VDDP is back
+    realtime ret_fell;
+
+    always @(negedge RET)
+        ret_fell = $realtime;
+
+    // access of the last rising edge, with its word line up until CLK falls,
+    // and whether EN and WE reached the controller's latches there
+    realtime    rose;
     logic       reading;
     logic       writing;
     logic [3:0] written;
+    logic       en_sampled;
+    logic       we_sampled;
 
     // a later read or a cut word line cancels a read still in flight
     int unsigned outputs = 0;
@@ -126,6 +155,11 @@ module vanrow #(
         join_none
     endtask
 
+    task automatic spoil_dout();
+        outputs++;
+        DOUT = 16'bx;
+    endtask
+
     function automatic logic [15:0] word(input logic [3:0] at);
         if ($isunknown(at))
             return 16'bx;
@@ -134,8 +168,7 @@ module vanrow #(
 
     task automatic store(input logic [3:0] at, input logic [15:0] value);
         if ($isunknown(at)) begin
-            foreach (array[i])
-                array[i] = 16'bx;
+            lose_data();
         end else if (VDDA - VSS < V_RETAIN) begin
             array[at] = 16'bx;
         end else begin
@@ -146,24 +179,40 @@ module vanrow #(
     // the core sees RDEN and WREN only while RET is low, and an unknown
     // enable is taken as a read and a write of the addressed word at once
     always @(posedge CLK) begin
-        logic read, write;
+        logic        read, write;
+        logic [3:0]  at;
+        logic [15:0] value;
+
         read  = RDEN & !RET;
         write = WREN & !RET;
+        at    = address;
+        value = data;
+        rose  = $realtime;
+
+        // set-up checks, with EN counted while READY is high and WE while EN is too
+        en_sampled = READY !== 1'b0 && RST_N !== 1'b0;
+        we_sampled = en_sampled && EN !== 1'b0;
+        if ((en_sampled && too_soon(en_moved, T_SETUP_EN_WE))
+                || (we_sampled && too_soon(we_moved, T_SETUP_EN_WE))) begin
+            read  = 1'bx;
+            write = 1'bx;
+        end
+        if (too_soon(addr_moved, T_SETUP_ADDR_DIN))
+            at = 4'bx;
+        if (too_soon(din_moved, T_SETUP_ADDR_DIN))
+            value = 16'bx;
+
+        reading = read !== 1'b0;
+        writing = write !== 1'b0;
+        written = at;
         if (read === 1'b1 && write === 1'b0) begin
-            reading = 1'b1;
-            drive_dout(word(address));
+            drive_dout(too_soon(ret_fell, T_WAKE) ? 16'bx : word(at));
         end else if (read === 1'b0 && write === 1'b1) begin
-            writing = 1'b1;
-            written = address;
-            store(address, data);
-        end else if (read !== 1'b0 || write !== 1'b0) begin
-            store(address, 16'bx);
+            store(at, too_soon(ret_fell, T_WAKE) ? 16'bx : value);
+        end else if (reading || writing) begin
+            store(at, 16'bx);
             drive_dout(16'bx);
         end
-
-        // an access that the controller ignores leaves DOUT undefined
-        if (EN === 1'b1 && READY !== 1'b1)
-            drive_dout(16'bx);
     end
 
     always @(negedge CLK) begin
@@ -171,14 +220,46 @@ module vanrow #(
         writing = 1'b0;
     end
 
+    // hold checks: an input that moves too soon after the edge spoils the access taken there
+    always @(ADDR) begin
+        addr_moved = $realtime;
+        if (too_soon(rose, T_HOLD)) begin
+            if (reading)
+                spoil_dout();
+            if (writing)
+                lose_data();
+        end
+    end
+
+    always @(DIN) begin
+        din_moved = $realtime;
+        if (too_soon(rose, T_HOLD) && writing)
+            store(written, 16'bx);
+    end
+
+    // with EN or WE late the access may or may not have happened
+    always @(EN) begin
+        en_moved = $realtime;
+        if (too_soon(rose, T_HOLD) && en_sampled) begin
+            store(written, 16'bx);
+            spoil_dout();
+        end
+    end
+
+    always @(WE) begin
+        we_moved = $realtime;
+        if (too_soon(rose, T_HOLD) && we_sampled) begin
+            store(written, 16'bx);
+            spoil_dout();
+        end
+    end
+
     // reset or RET cuts the word line short in the high phase
     task automatic cut_short();
         if (writing)
             store(written, 16'bx);
-        if (reading) begin
-            outputs++;
-            DOUT = 16'bx;
-        end
+        if (reading)
+            spoil_dout();
         reading = 1'b0;
         writing = 1'b0;
     endtask

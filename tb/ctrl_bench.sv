@@ -7,6 +7,17 @@ module ctrl_bench;
     localparam real SAMPLE = 4.5;
     localparam real LOSSY_RETAIN = 1.05;
 
+    // stated set-up and hold, and the step inside them that must give X
+    localparam real SETUP_ADDR_DIN = 1.5;
+    localparam real SETUP_EN_WE = 4.5;
+    localparam real HOLD = 1.0;
+    localparam real INSIDE = 0.1;
+
+    // RST_N in sleep: the low width that covers the wake, its recovery, and a pulse too short
+    localparam real RESET_WIDTH = 30.0;
+    localparam real RECOVERY = 4.5;
+    localparam real SHORT_RESET = 2.0;
+
     logic        CLK = 1'b0;
     logic        RST_N = 1'b1;
     logic        EN = 1'b0;
@@ -47,6 +58,7 @@ module ctrl_bench;
 
     realtime dout_moved = 0.0;
     realtime ret_rose = 0.0;
+    logic [15:0] last_word = 16'bx;
 
     function automatic real access_time();
         return dut.T_CLK_RWL + dut.T_RWL_TRIP + dut.T_TRIP_DOUT;
@@ -104,14 +116,16 @@ module ctrl_bench;
             return;
         end
         {address, wanted} = expected.pop_front();
+        last_word = wanted;
         fork
             begin
                 #(SAMPLE);
                 checks++;
                 if (DOUT !== wanted)
                     fail($sformatf("read of word %0d gave %h, expected %h", address, DOUT, wanted));
-                else if (DOUT !== held && (dout_moved - rose - access_time() > 0.001
-                                             || dout_moved - rose - access_time() < -0.001))
+                else if (!$isunknown(wanted) && DOUT !== held
+                         && (dout_moved - rose - access_time() > 0.001
+                             || dout_moved - rose - access_time() < -0.001))
                     fail($sformatf("read of word %0d moved DOUT %0.3f ns after the edge, expected %0.3f ns",
                                    address, dout_moved - rose, access_time()));
             end
@@ -130,29 +144,27 @@ module ctrl_bench;
         #(DRIVE);
     endtask
 
-    task automatic read(input logic [3:0] address);
-        EN = 1'b1;
-        WE = 1'b0;
+    task automatic present(input logic en, input logic we, input logic [3:0] address, input logic [15:0] value);
+        EN = en;
+        WE = we;
         ADDR = address;
-        DIN = ~reference[address];
+        DIN = value;
+    endtask
+
+    task automatic read(input logic [3:0] address);
+        present(1'b1, 1'b0, address, ~reference[address]);
         expected.push_back({address, reference[address]});
         clock_cycle();
     endtask
 
     task automatic write(input logic [3:0] address, input logic [15:0] value);
-        EN = 1'b1;
-        WE = 1'b1;
-        ADDR = address;
-        DIN = value;
+        present(1'b1, 1'b1, address, value);
         reference[address] = value;
         clock_cycle();
     endtask
 
     task automatic idle(input logic we, input logic [3:0] address, input logic [15:0] value);
-        EN = 1'b0;
-        WE = we;
-        ADDR = address;
-        DIN = value;
+        present(1'b0, we, address, value);
         clock_cycle();
     endtask
 
@@ -163,6 +175,7 @@ module ctrl_bench;
         fork
             begin
                 #(SAMPLE - DRIVE);
+                checks++;
                 if (DOUT !== value)
                     fail($sformatf("%s: DOUT %h, expected %h", what, DOUT, value));
                 else if (value !== 16'bx && dout_moved > rose)
@@ -175,20 +188,18 @@ module ctrl_bench;
         fork
             begin
                 #(SAMPLE - DRIVE);
+                checks++;
                 if (lossy_dout !== value)
                     fail($sformatf("%s: DOUT of the lossy macro %h, expected %h", what, lossy_dout, value));
             end
         join_none
     endtask
 
-    // EN with READY low: nothing happens and DOUT is undefined
+    // EN with READY low: nothing happens and DOUT holds the last word read
     task automatic refused(input logic we, input logic [3:0] address, input logic [15:0] value, input string what);
-        EN = 1'b1;
-        WE = we;
-        ADDR = address;
-        DIN = value;
+        present(1'b1, we, address, value);
         clock_cycle();
-        dout_later(16'bx, what);
+        dout_later(last_word, what);
     endtask
 
     task automatic expect_state(input logic ret, input logic ready, input string what);
@@ -239,6 +250,86 @@ module ctrl_bench;
             read(4'(i));
     endtask
 
+    // one cycle in which one input moves at an offset from the rising edge, negative before it
+    typedef enum {ADDR_PIN, DIN_PIN, EN_PIN, WE_PIN} input_pin;
+
+    task automatic cycle_moving(input input_pin pin, input logic [15:0] value, input real offset);
+        realtime moved;
+        moved = $realtime - DRIVE + 2.0 * HALF + offset;
+        fork
+            clock_cycle();
+            begin
+                wait_until(moved);
+                case (pin)
+                    ADDR_PIN: ADDR = value[3:0];
+                    DIN_PIN:  DIN = value;
+                    EN_PIN:   EN = value[0];
+                    WE_PIN:   WE = value[0];
+                endcase
+            end
+        join
+    endtask
+
+    // an access that may or may not have happened leaves DOUT and the word unknown
+    task automatic spoilt(input logic [3:0] address, input string what);
+        reference[address] = 16'bx;
+        dout_later(16'bx, what);
+        last_word = 16'bx;
+    endtask
+
+    // every word read as unknown, then written again
+    task automatic refill();
+        foreach (reference[i])
+            reference[i] = 16'bx;
+        for (int i = 0; i < 16; i++)
+            read(4'(i));
+        for (int i = 0; i < 16; i++)
+            write(4'(i), distinct(i));
+    endtask
+
+    // sleep with the clock running, RET high for the last of three cycles
+    task automatic enter_sleep(input string what);
+        SLEEP = 1'b1;
+        repeat (3)
+            idle(1'b0, 4'd0, 16'h0000);
+        expect_state(1'b1, 1'b0, what);
+    endtask
+
+    // reset pulse with the clock running, released RECOVERY before an edge
+    task automatic reset_running(input real width);
+        int      cycles;
+        realtime edge_at;
+        cycles = 1;
+        while (cycles * 2.0 * HALF < width + RECOVERY + DRIVE)
+            cycles++;
+        edge_at = $realtime - DRIVE + cycles * 2.0 * HALF;
+        fork
+            repeat (cycles)
+                clock_cycle();
+            begin
+                wait_until(edge_at - RECOVERY - width);
+                RST_N = 1'b0;
+                SLEEP = 1'b0;
+                wait_until(edge_at - RECOVERY);
+                RST_N = 1'b1;
+            end
+        join
+    endtask
+
+    // reset pulse with the clock stopped low, which restarts RECOVERY after release
+    task automatic reset_stopped(input real width);
+        realtime fell;
+        #(HALF - DRIVE) CLK = 1'b0;
+        #(2.0 * HALF);
+        fell = $realtime;
+        RST_N = 1'b0;
+        SLEEP = 1'b0;
+        wait_until(fell + width);
+        RST_N = 1'b1;
+        #(RECOVERY) CLK = 1'b1;
+        #(DRIVE);
+    endtask
+
     initial begin
         realtime stopped;
         realtime woke;
@@ -283,6 +374,7 @@ module ctrl_bench;
         idle(1'b0, 4'd0, 16'h0000);
 
         // sleep entry: the read presented with SLEEP completes, the write one edge later is dropped
+        // and DOUT holds the word read
         SLEEP = 1'b1;
         read(4'd5);
         expect_state(1'b0, 1'b0, "edge that samples SLEEP");
@@ -318,7 +410,7 @@ module ctrl_bench;
         ADDR = 4'd1;
         #(HALF) CLK = 1'b1;
         #(DRIVE);
-        dout_later(16'bx, "read with the clock restarted in sleep");
+        dout_later(last_word, "read with the clock restarted in sleep");
         expect_state(1'b1, 1'b0, "clock restarted in sleep");
         SLEEP = 1'b0;
         refused(1'b0, 4'd1, 16'h0000, "read at the wake edge");
@@ -375,6 +467,133 @@ module ctrl_bench;
         #1.5 CLK = 1'b1;
         #(DRIVE);
         expect_outputs(4'b1001, "read after reset with CLK low");
+
+        // ADDR at its set-up and 0.1 ns inside it, on reads and writes
+        present(1'b1, 1'b0, 4'd2, 16'h0000);
+        expected.push_back({4'd3, reference[3]});
+        cycle_moving(ADDR_PIN, 16'd3, -SETUP_ADDR_DIN);
+        present(1'b1, 1'b0, 4'd2, 16'h0000);
+        expected.push_back({4'd3, 16'bx});
+        cycle_moving(ADDR_PIN, 16'd3, -(SETUP_ADDR_DIN - INSIDE));
+        present(1'b1, 1'b1, 4'd4, 16'h3C3C);
+        cycle_moving(ADDR_PIN, 16'd5, -SETUP_ADDR_DIN);
+        reference[5] = 16'h3C3C;
+        read(4'd4);
+        read(4'd5);
+        present(1'b1, 1'b1, 4'd4, 16'hC3C3);
+        cycle_moving(ADDR_PIN, 16'd5, -(SETUP_ADDR_DIN - INSIDE));
+        refill();
+
+        // ADDR at its hold and 0.1 ns inside it
+        present(1'b1, 1'b0, 4'd6, 16'h0000);
+        expected.push_back({4'd6, reference[6]});
+        cycle_moving(ADDR_PIN, 16'd7, HOLD);
+        present(1'b1, 1'b0, 4'd6, 16'h0000);
+        expected.push_back({4'd6, 16'bx});
+        cycle_moving(ADDR_PIN, 16'd7, HOLD - INSIDE);
+        present(1'b1, 1'b1, 4'd8, 16'h0F0F);
+        cycle_moving(ADDR_PIN, 16'd9, HOLD);
+        reference[8] = 16'h0F0F;
+        read(4'd8);
+        read(4'd9);
+        present(1'b1, 1'b1, 4'd8, 16'hF0F0);
+        cycle_moving(ADDR_PIN, 16'd9, HOLD - INSIDE);
+        refill();
+
+        // DIN at its set-up and hold, and 0.1 ns inside them
+        present(1'b1, 1'b1, 4'd10, 16'h0000);
+        cycle_moving(DIN_PIN, 16'hA5A5, -SETUP_ADDR_DIN);
+        reference[10] = 16'hA5A5;
+        present(1'b1, 1'b1, 4'd11, 16'h0000);
+        cycle_moving(DIN_PIN, 16'h5A5A, -(SETUP_ADDR_DIN - INSIDE));
+        reference[11] = 16'bx;
+        present(1'b1, 1'b1, 4'd12, 16'h1234);
+        cycle_moving(DIN_PIN, 16'hEDCB, HOLD);
+        reference[12] = 16'h1234;
+        present(1'b1, 1'b1, 4'd13, 16'h4321);
+        cycle_moving(DIN_PIN, 16'hBCDE, HOLD - INSIDE);
+        reference[13] = 16'bx;
+        for (int i = 10; i < 14; i++)
+            read(4'(i));
+
+        // EN at its set-up and hold, and 0.1 ns inside them
+        present(1'b0, 1'b0, 4'd14, 16'h0000);
+        expected.push_back({4'd14, reference[14]});
+        cycle_moving(EN_PIN, 16'd1, -SETUP_EN_WE);
+        present(1'b0, 1'b0, 4'd15, 16'h0000);
+        expected.push_back({4'd15, 16'bx});
+        cycle_moving(EN_PIN, 16'd1, -(SETUP_EN_WE - INSIDE));
+        reference[15] = 16'bx;
+        present(1'b1, 1'b0, 4'd0, 16'h0000);
+        expected.push_back({4'd0, reference[0]});
+        cycle_moving(EN_PIN, 16'd0, HOLD);
+        present(1'b1, 1'b0, 4'd1, 16'h0000);
+        expected.push_back({4'd1, 16'bx});
+        cycle_moving(EN_PIN, 16'd0, HOLD - INSIDE);
+        reference[1] = 16'bx;
+        read(4'd14);
+        read(4'd15);
+        read(4'd0);
+        read(4'd1);
+
+        // WE at its set-up and hold, and 0.1 ns inside them
+        read(4'd2);
+        present(1'b1, 1'b0, 4'd3, 16'h6666);
+        cycle_moving(WE_PIN, 16'd1, -SETUP_EN_WE);
+        reference[3] = 16'h6666;
+        dout_later(last_word, "write with WE at its set-up");
+        present(1'b1, 1'b0, 4'd4, 16'h9999);
+        cycle_moving(WE_PIN, 16'd1, -(SETUP_EN_WE - INSIDE));
+        spoilt(4'd4, "WE inside its set-up");
+        read(4'd2);
+        present(1'b1, 1'b1, 4'd5, 16'h7777);
+        cycle_moving(WE_PIN, 16'd0, HOLD);
+        reference[5] = 16'h7777;
+        dout_later(last_word, "write with WE at its hold");
+        present(1'b1, 1'b1, 4'd6, 16'h8888);
+        cycle_moving(WE_PIN, 16'd0, HOLD - INSIDE);
+        spoilt(4'd6, "WE inside its hold");
+        for (int i = 3; i < 7; i++)
+            read(4'(i));
+        for (int i = 0; i < 16; i++)
+            write(4'(i), distinct(i));
+
+        // reset in sleep with the clock running: a pulse of the stated width reads the word,
+        // a short one reads X and a write there loses the word
+        enter_sleep("sleep before a reset of the stated width");
+        present(1'b1, 1'b0, 4'd3, 16'h0000);
+        expected.push_back({4'd3, reference[3]});
+        reset_running(RESET_WIDTH);
+        expect_state(1'b0, 1'b1, "read after a reset of the stated width");
+        enter_sleep("sleep before a short reset");
+        present(1'b1, 1'b0, 4'd4, 16'h0000);
+        expected.push_back({4'd4, 16'bx});
+        reset_running(SHORT_RESET);
+        expect_state(1'b0, 1'b1, "read after a short reset");
+        idle(1'b0, 4'd0, 16'h0000);
+        read(4'd4);
+        enter_sleep("sleep before a short reset and a write");
+        present(1'b1, 1'b1, 4'd7, ~distinct(7));
+        reset_running(SHORT_RESET);
+        reference[7] = 16'bx;
+        idle(1'b0, 4'd0, 16'h0000);
+        read(4'd7);
+        write(4'd7, distinct(7));
+        read(4'd7);
+
+        // reset in sleep with the clock stopped low
+        enter_sleep("sleep before a reset of the stated width, clock stopped");
+        present(1'b1, 1'b0, 4'd8, 16'h0000);
+        expected.push_back({4'd8, reference[8]});
+        reset_stopped(RESET_WIDTH);
+        expect_state(1'b0, 1'b1, "read after a reset of the stated width, clock stopped");
+        enter_sleep("sleep before a short reset, clock stopped");
+        present(1'b1, 1'b0, 4'd9, 16'h0000);
+        expected.push_back({4'd9, 16'bx});
+        reset_stopped(SHORT_RESET);
+        expect_state(1'b0, 1'b1, "read after a short reset, clock stopped");
+        idle(1'b0, 4'd0, 16'h0000);
+        read(4'd9);
 
         // March C- with a solid and a checkerboard background
         march(16'h0000);
