@@ -15,7 +15,7 @@ xbuf_rden src_high 0 0 vddio vddio rden sky130_fd_sc_hd__buf_2
 xbuf_sae src_high 0 0 vddio vddio sae sky130_fd_sc_hd__buf_2
 
 * row 0 selected: both predecode lines low
-xrow0 0 0 rden 0 clkl rwl0 wwl0 vdd 0 row_driver
+xrow0 0 0 rden 0 clkl 0 rwl0 wwl0 vdd vdd 0 row_driver
 
 * other word lines low and write bitlines high, as in a read
 xarray_core rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -26,22 +26,22 @@ xarray_core rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + pre_n vdda vdd 0 array_core
 
 * every read bitline loaded by its sense column and every DOUT by a kit buffer input and 20 fF
-xsense0 rbl0 sae 0 dout0 vdd 0 sense
-xsense1 rbl1 sae 0 dout1 vdd 0 sense
-xsense2 rbl2 sae 0 dout2 vdd 0 sense
-xsense3 rbl3 sae 0 dout3 vdd 0 sense
-xsense4 rbl4 sae 0 dout4 vdd 0 sense
-xsense5 rbl5 sae 0 dout5 vdd 0 sense
-xsense6 rbl6 sae 0 dout6 vdd 0 sense
-xsense7 rbl7 sae 0 dout7 vdd 0 sense
-xsense8 rbl8 sae 0 dout8 vdd 0 sense
-xsense9 rbl9 sae 0 dout9 vdd 0 sense
-xsense10 rbl10 sae 0 dout10 vdd 0 sense
-xsense11 rbl11 sae 0 dout11 vdd 0 sense
-xsense12 rbl12 sae 0 dout12 vdd 0 sense
-xsense13 rbl13 sae 0 dout13 vdd 0 sense
-xsense14 rbl14 sae 0 dout14 vdd 0 sense
-xsense15 rbl15 sae 0 dout15 vdd 0 sense
+xsense0 rbl0 sae 0 dout0 vdd vdd 0 sense
+xsense1 rbl1 sae 0 dout1 vdd vdd 0 sense
+xsense2 rbl2 sae 0 dout2 vdd vdd 0 sense
+xsense3 rbl3 sae 0 dout3 vdd vdd 0 sense
+xsense4 rbl4 sae 0 dout4 vdd vdd 0 sense
+xsense5 rbl5 sae 0 dout5 vdd vdd 0 sense
+xsense6 rbl6 sae 0 dout6 vdd vdd 0 sense
+xsense7 rbl7 sae 0 dout7 vdd vdd 0 sense
+xsense8 rbl8 sae 0 dout8 vdd vdd 0 sense
+xsense9 rbl9 sae 0 dout9 vdd vdd 0 sense
+xsense10 rbl10 sae 0 dout10 vdd vdd 0 sense
+xsense11 rbl11 sae 0 dout11 vdd vdd 0 sense
+xsense12 rbl12 sae 0 dout12 vdd vdd 0 sense
+xsense13 rbl13 sae 0 dout13 vdd vdd 0 sense
+xsense14 rbl14 sae 0 dout14 vdd vdd 0 sense
+xsense15 rbl15 sae 0 dout15 vdd vdd 0 sense
 xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vddio 0 dout_loads
 
 .control

@@ -29,7 +29,7 @@ xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
 set wr_singlescale
 set wr_vecnames
 save vdd clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd#branch
-+ xmacro.xcore.rwl15 xmacro.xcore.wwl0 xmacro.xcore.sae xmacro.xcore.pre_n xmacro.xcore.latch_n xmacro.xcore.wden xmacro.xcore.replica xmacro.xcore.xcolumns.xsense0.so
++ xmacro.xcore.vddp xmacro.xcore.rwl15 xmacro.xcore.wwl0 xmacro.xcore.sae xmacro.xcore.pre_n xmacro.xcore.latch_n xmacro.xcore.wden xmacro.xcore.replica xmacro.xcore.xcolumns.xsense0.so
 tran 0.1n 285n
 let half = v(vdd)[0]/2
 let supply_power = v(vdd)*(-i(vdd))
@@ -60,5 +60,8 @@ end
 let t_clk_rwl_ns = t_clk_rwl*1e9
 let t_rwl_trip_ns = t_rwl_trip*1e9
 let t_trip_dout_ns = t_trip_dout*1e9
-print t_clk_rwl_ns t_rwl_trip_ns t_trip_dout_ns sep_sae_rwl_ns sep_rwl_precharge_ns sep_wwl_wden_ns sep_wwl_latch_ns
+* the periphery's switched supply through every access, behind the headers
+meas tran vddp_min min v(xmacro.xcore.vddp) from=5n to=285n
+let vddp_droop_mv = (v(vdd)[0] - vddp_min)*1000
+print t_clk_rwl_ns t_rwl_trip_ns t_trip_dout_ns sep_sae_rwl_ns sep_rwl_precharge_ns sep_wwl_wden_ns sep_wwl_latch_ns vddp_droop_mv
 .endc

@@ -32,13 +32,18 @@ xcore clk a0 a1 a2 a3
 xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vddio 0 dout_loads
 
 .control
-save vdd vddr vddc xcore.vdda vddr#branch vdd#branch viref_meter#branch
+save vdd vddr vddc xcore.vdda xcore.vddp vddr#branch vdd#branch vddc#branch viref_meter#branch
 tran 50n 20u
 meas tran vdda_v avg v(xcore.vdda) from=19u to=20u
 meas tran i_vddr avg i(vddr) from=19u to=20u
 meas tran i_iref avg i(viref_meter) from=19u to=20u
 meas tran i_vdd avg i(vdd) from=19u to=20u
 let i_ret_ua = (-i_vddr + i_iref)*1e6
+meas tran i_vddc avg i(vddc) from=19u to=20u
+meas tran vddp_v avg v(xcore.vddp) from=19u to=20u
 let i_vdd_ua = -i_vdd*1e6
-print vdda_v i_ret_ua i_vdd_ua
+
+* the whole macro: its VDD pin (core, regulator and controller) and the bias current
+let i_macro_ua = (-i_vdd - i_vddr - i_vddc + i_iref)*1e6
+print vdda_v i_ret_ua i_vdd_ua i_macro_ua vddp_v
 .endc

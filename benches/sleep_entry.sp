@@ -36,7 +36,7 @@ xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd vddr vddc clk ret ready xcore.vdda xcore.pre_n xcore.clkl xcore.replica vddr#branch vdd#branch
+save vdd vddr vddc clk ret ready xcore.vdda xcore.vddp xcore.iso xcore.pre_n xcore.clkl xcore.replica vddr#branch vdd#branch vddc#branch
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + xcore.rwl0 xcore.rwl1 xcore.rwl2 xcore.rwl3 xcore.rwl4 xcore.rwl5 xcore.rwl6 xcore.rwl7 xcore.rwl8 xcore.rwl9 xcore.rwl10 xcore.rwl11 xcore.rwl12 xcore.rwl13 xcore.rwl14 xcore.rwl15
 + xcore.wwl0 xcore.wwl1 xcore.wwl2 xcore.wwl3 xcore.wwl4 xcore.wwl5 xcore.wwl6 xcore.wwl7 xcore.wwl8 xcore.wwl9 xcore.wwl10 xcore.wwl11 xcore.wwl12 xcore.wwl13 xcore.wwl14 xcore.wwl15
@@ -45,7 +45,7 @@ tran 50n 50.345u 0 500n
 let half = v(vdd)[0]/2
 let supply_power = v(vdd)*(-i(vdd))
 wrdata sleep_entry.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) supply_power
-wrdata sleep_vdda.dat v(xcore.vdda) v(ret) v(ready)
+wrdata sleep_vdda.dat v(xcore.vdda) v(ret) v(ready) v(xcore.vddp)
 
 * SLEEP is sampled at 75 ns and RET rises after the edge at 85 ns. The clock
 * stops low at 130 ns and restarts at 50.135 us with SLEEP low.
@@ -113,5 +113,25 @@ let late = (t_ready lt wake) + (ready_ns gt 50)
 if late gt 0
   echo Error: READY did not rise within five cycles of the wake edge
 end
+* the periphery's supply: its level at the wake edge, its settling, and its lowest value from READY on
+let near_vdd = v(vdd)[0] - 0.05
+meas tran vddp_sleep_v find v(xcore.vddp) at=$&wake
+if vddp_sleep_v lt near_vdd
+  meas tran t_vddp_back when v(xcore.vddp)=$&near_vdd rise=1 td=$&wake
+  let vddp_settle_ns = (t_vddp_back - wake)*1e9
+else
+  let vddp_settle_ns = 0
+end
+meas tran vddp_min min v(xcore.vddp) from=$&t_ready to=50.345u
+let vddp_droop_mv = (v(vdd)[0] - vddp_min)*1000
+
+* peak current into the macro, core, regulator and controller together, at the wake and in the reads after it
+let supply_current = -(i(vdd) + i(vddr) + i(vddc))
+meas tran wake_peak max supply_current from=$&wake to=$&t_ready
+meas tran read_peak max supply_current from=50.18u to=50.345u
+let wake_peak_ma = wake_peak*1e3
+let read_peak_ma = read_peak*1e3
+let wake_peak_share = wake_peak/read_peak
 print vdda_v vdda_min_v vdda_max_v vdda_wake_max_v pre_n_min_v pre_n_share clkl_max_v rwl_max_v wwl_max_v rbl_min_v i_vdd_ua ready_ns
+print vddp_sleep_v vddp_settle_ns vddp_droop_mv wake_peak_ma read_peak_ma wake_peak_share
 .endc

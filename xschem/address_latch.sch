@@ -9,7 +9,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPG1 W=0.84 L=0.15 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=CLKL}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=G1}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
@@ -45,7 +45,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPGB W=0.84 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=VDDP}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=G}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=GB}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l20 lab=VDD}
@@ -59,84 +59,103 @@ C {devices/lab_pin.sym} 380 200 0 0 {name=l22 lab=G}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l24 lab=VSS}
 T {minimum} 460 210 0 0 0.2 0.2 {}
-T {input transmission gate} 740 120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MNI W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 170 0 1 {name=l25 lab=X}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l26 lab=G}
-C {devices/lab_pin.sym} 820 230 0 1 {name=l27 lab=D}
-C {devices/lab_pin.sym} 820 200 0 1 {name=l28 lab=VSS}
-T {minimum, the input buffer drives X} 860 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MPI W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 170 0 1 {name=l29 lab=D}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l30 lab=GB}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=l31 lab=X}
-C {devices/lab_pin.sym} 1220 200 0 1 {name=l32 lab=VDD}
-T {minimum, passes the high level} 1260 210 0 0 0.2 0.2 {}
+T {clocked input inverter, gates only on the pin} 740 120 0 0 0.25 0.25 {}
 T {storage and outputs} -60 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPX W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l33 lab=VDD}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l34 lab=X}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l35 lab=QB}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l33 lab=VDDP}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l34 lab=XB}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l35 lab=Q}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l36 lab=VDD}
-T {twice the pull-down, equal edges} 60 410 0 0 0.2 0.2 {}
+T {drives three predecoder gates} 60 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MNX W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 370 0 1 {name=l37 lab=QB}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l38 lab=X}
+C {devices/lab_pin.sym} 420 370 0 1 {name=l37 lab=Q}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l38 lab=XB}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l40 lab=VSS}
-T {minimum} 460 410 0 0 0.2 0.2 {}
+T {half the pull-up} 460 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MPQ W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 370 0 1 {name=l41 lab=VDD}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l42 lab=QB}
-C {devices/lab_pin.sym} 820 430 0 1 {name=l43 lab=Q}
+C {devices/lab_pin.sym} 820 370 0 1 {name=l41 lab=VDDP}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l42 lab=Q}
+C {devices/lab_pin.sym} 820 430 0 1 {name=l43 lab=QB}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l44 lab=VDD}
-T {drives three predecoder gates} 860 410 0 0 0.2 0.2 {}
+T {twice the pull-down, equal edges} 860 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MNQ W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 370 0 1 {name=l45 lab=Q}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l46 lab=QB}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=l45 lab=QB}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l46 lab=Q}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l48 lab=VSS}
-T {half the pull-up} 1260 410 0 0 0.2 0.2 {}
+T {minimum} 1260 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNF W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=X}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=XB}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=GB}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=Q}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=QB}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=VSS}
 T {feedback gate, minimum} 60 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MPF W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 570 0 1 {name=l53 lab=Q}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l53 lab=XB}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l54 lab=G}
-C {devices/lab_pin.sym} 420 630 0 1 {name=l55 lab=X}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l55 lab=QB}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l56 lab=VDD}
 T {minimum} 460 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MPI1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 170 0 1 {name=l57 lab=VDDP}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l58 lab=D}
+C {devices/lab_pin.sym} 820 230 0 1 {name=l59 lab=I1}
+C {devices/lab_pin.sym} 820 200 0 1 {name=l60 lab=VDD}
+T {series pair, twice the nmos} 860 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MPI2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=l61 lab=I1}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l62 lab=GB}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=l63 lab=XB}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=l64 lab=VDD}
+T {as MPI1} 1260 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNI2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l65 lab=XB}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l66 lab=G}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l67 lab=I2}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l68 lab=VSS}
+T {minimum} 60 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MNI1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 770 0 1 {name=l69 lab=I2}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l70 lab=D}
+C {devices/lab_pin.sym} 420 830 0 1 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} 420 800 0 1 {name=l72 lab=VSS}
+T {minimum, the input buffer drives two gates} 460 810 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=D}
 C {devices/ipin.sym} -400 30 0 0 {name=p2 lab=LATCH_N}
 C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=CLKL}
 C {devices/opin.sym} -400 90 0 0 {name=p4 lab=Q}
 C {devices/opin.sym} -400 120 0 0 {name=p5 lab=QB}
-C {devices/iopin.sym} -400 150 0 0 {name=p6 lab=VDD}
-C {devices/iopin.sym} -400 180 0 0 {name=p7 lab=VSS}
+C {devices/iopin.sym} -400 150 0 0 {name=p6 lab=VDDP}
+C {devices/iopin.sym} -400 180 0 0 {name=p7 lab=VDD}
+C {devices/iopin.sym} -400 210 0 0 {name=p8 lab=VSS}

@@ -9,7 +9,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPA0 W=0.84 L=0.15 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=A0}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=A0B}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
@@ -27,7 +27,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPA1 W=0.84 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=VDDP}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=A1}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l11 lab=A1B}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
@@ -46,7 +46,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MP0A W=0.84 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=VDDP}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=A1B}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=Y0}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l20 lab=VDD}
@@ -55,7 +55,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MP0B W=0.84 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 170 0 1 {name=l21 lab=VDD}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l21 lab=VDDP}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l22 lab=A0B}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l23 lab=Y0}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l24 lab=VDD}
@@ -82,7 +82,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP1A W=0.84 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l33 lab=VDD}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l33 lab=VDDP}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l34 lab=A1B}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l35 lab=Y1}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l36 lab=VDD}
@@ -91,7 +91,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MP1B W=0.84 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 370 0 1 {name=l37 lab=VDD}
+C {devices/lab_pin.sym} 420 370 0 1 {name=l37 lab=VDDP}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l38 lab=A0}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l39 lab=Y1}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l40 lab=VDD}
@@ -118,7 +118,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP2A W=0.84 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=VDD}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=VDDP}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=A1}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=Y2}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=VDD}
@@ -127,7 +127,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MP2B W=0.84 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 570 0 1 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l53 lab=VDDP}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l54 lab=A0B}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l55 lab=Y2}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l56 lab=VDD}
@@ -154,7 +154,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP3A W=0.84 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l65 lab=VDD}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l65 lab=VDDP}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l66 lab=A1}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l67 lab=Y3}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l68 lab=VDD}
@@ -163,7 +163,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MP3B W=0.84 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 770 0 1 {name=l69 lab=VDD}
+C {devices/lab_pin.sym} 420 770 0 1 {name=l69 lab=VDDP}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l70 lab=A0}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l71 lab=Y3}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l72 lab=VDD}
@@ -192,5 +192,6 @@ C {devices/opin.sym} -400 60 0 0 {name=p3 lab=Y0}
 C {devices/opin.sym} -400 90 0 0 {name=p4 lab=Y1}
 C {devices/opin.sym} -400 120 0 0 {name=p5 lab=Y2}
 C {devices/opin.sym} -400 150 0 0 {name=p6 lab=Y3}
-C {devices/iopin.sym} -400 180 0 0 {name=p7 lab=VDD}
-C {devices/iopin.sym} -400 210 0 0 {name=p8 lab=VSS}
+C {devices/iopin.sym} -400 180 0 0 {name=p7 lab=VDDP}
+C {devices/iopin.sym} -400 210 0 0 {name=p8 lab=VDD}
+C {devices/iopin.sym} -400 240 0 0 {name=p9 lab=VSS}

@@ -9,7 +9,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPS1 W=1 L=0.15 nf=1 mult=1 model=p
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=PA_N}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=S1}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
@@ -46,7 +46,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPR1 W=0.84 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=VDDP}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=SEL}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=RN}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l20 lab=VDD}
@@ -55,7 +55,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MPR2 W=0.84 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 170 0 1 {name=l21 lab=VDD}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l21 lab=VDDP}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l22 lab=RDEN}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l23 lab=RN}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l24 lab=VDD}
@@ -64,7 +64,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MPR3 W=0.84 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 170 0 1 {name=l25 lab=VDD}
+C {devices/lab_pin.sym} 820 170 0 1 {name=l25 lab=VDDP}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l26 lab=CLKL}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l27 lab=RN}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l28 lab=VDD}
@@ -100,7 +100,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MPRD W=3 L=0.15 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 370 0 1 {name=l41 lab=VDD}
+C {devices/lab_pin.sym} 820 370 0 1 {name=l41 lab=VDDP}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l42 lab=RN}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l43 lab=RWL}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l44 lab=VDD}
@@ -119,7 +119,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPW1 W=0.84 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=VDD}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=VDDP}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=SEL}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=WN}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=VDD}
@@ -128,7 +128,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MPW2 W=0.84 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 570 0 1 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l53 lab=VDDP}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l54 lab=WREN}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l55 lab=WN}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l56 lab=VDD}
@@ -137,7 +137,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPW3 W=0.84 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 570 0 1 {name=l57 lab=VDD}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l57 lab=VDDP}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l58 lab=CLKL}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l59 lab=WN}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l60 lab=VDD}
@@ -173,7 +173,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MPWD W=3 L=0.15 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 770 0 1 {name=l73 lab=VDD}
+C {devices/lab_pin.sym} 820 770 0 1 {name=l73 lab=VDDP}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l74 lab=WN}
 C {devices/lab_pin.sym} 820 830 0 1 {name=l75 lab=WWL}
 C {devices/lab_pin.sym} 820 800 0 1 {name=l76 lab=VDD}
@@ -187,12 +187,33 @@ C {devices/lab_pin.sym} 1180 800 0 0 {name=l78 lab=WN}
 C {devices/lab_pin.sym} 1220 830 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l80 lab=VSS}
 T {as MNRD} 1260 810 0 0 0.2 0.2 {}
+T {word-line clamps, held on by ISO while VDDP is down} -60 920 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MNRC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l81 lab=RWL}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l82 lab=ISO}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l84 lab=VSS}
+T {minimum, holds a floating line against leakage only} 60 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=MNWC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 970 0 1 {name=l85 lab=WWL}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l86 lab=ISO}
+C {devices/lab_pin.sym} 420 1030 0 1 {name=l87 lab=VSS}
+C {devices/lab_pin.sym} 420 1000 0 1 {name=l88 lab=VSS}
+T {as MNRC} 460 1010 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=PA_N}
 C {devices/ipin.sym} -400 30 0 0 {name=p2 lab=PB_N}
 C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=RDEN}
 C {devices/ipin.sym} -400 90 0 0 {name=p4 lab=WREN}
 C {devices/ipin.sym} -400 120 0 0 {name=p5 lab=CLKL}
-C {devices/opin.sym} -400 150 0 0 {name=p6 lab=RWL}
-C {devices/opin.sym} -400 180 0 0 {name=p7 lab=WWL}
-C {devices/iopin.sym} -400 210 0 0 {name=p8 lab=VDD}
-C {devices/iopin.sym} -400 240 0 0 {name=p9 lab=VSS}
+C {devices/ipin.sym} -400 150 0 0 {name=p6 lab=ISO}
+C {devices/opin.sym} -400 180 0 0 {name=p7 lab=RWL}
+C {devices/opin.sym} -400 210 0 0 {name=p8 lab=WWL}
+C {devices/iopin.sym} -400 240 0 0 {name=p9 lab=VDDP}
+C {devices/iopin.sym} -400 270 0 0 {name=p10 lab=VDD}
+C {devices/iopin.sym} -400 300 0 0 {name=p11 lab=VSS}

@@ -9,17 +9,17 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPRB W=0.42 L=0.15 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=RET}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=RETB}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDP}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ISO}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=ISOB}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {minimum, RET is slow} 60 10 0 0 0.2 0.2 {}
+T {minimum, ISO is slow} 60 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNRB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=RETB}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=RET}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=ISOB}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=ISO}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
 T {minimum} 460 10 0 0 0.2 0.2 {}
@@ -27,17 +27,17 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPC1 W=2 L=0.15 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=VDDP}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=CLK}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l11 lab=CK1}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
-T {nand of CLK and RETB} 860 10 0 0 0.2 0.2 {}
+T {nand of CLK and ISOB} 860 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPC2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=VDD}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=RETB}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=VDDP}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=ISOB}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=CK1}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=VDD}
 T {as MPC1} 1260 10 0 0 0.2 0.2 {}
@@ -55,7 +55,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l21 lab=C1}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l22 lab=RETB}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l22 lab=ISOB}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l24 lab=VSS}
 T {as MNC1} 460 210 0 0 0.2 0.2 {}
@@ -63,7 +63,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MPCL W=8 L=0.15 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 170 0 1 {name=l25 lab=VDD}
+C {devices/lab_pin.sym} 820 170 0 1 {name=l25 lab=VDDP}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l26 lab=CK1}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l27 lab=CLKL}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l28 lab=VDD}
@@ -82,7 +82,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPG1 W=0.84 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l33 lab=VDD}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l33 lab=VDDP}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l34 lab=CLKL}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l35 lab=G1}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l36 lab=VDD}
@@ -118,7 +118,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPGB W=0.84 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=VDD}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=VDDP}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=G}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=GB}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=VDD}
@@ -132,39 +132,21 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l54 lab=G}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l56 lab=VSS}
 T {minimum} 460 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MNRI W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 570 0 1 {name=l57 lab=XR}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l58 lab=G}
-C {devices/lab_pin.sym} 820 630 0 1 {name=l59 lab=RDEN}
-C {devices/lab_pin.sym} 820 600 0 1 {name=l60 lab=VSS}
-T {the enables may change while the replica is still high, so they are held here} 860 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MPRI W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 570 0 1 {name=l61 lab=RDEN}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 lab=GB}
-C {devices/lab_pin.sym} 1220 630 0 1 {name=l63 lab=XR}
-C {devices/lab_pin.sym} 1220 600 0 1 {name=l64 lab=VDD}
-T {as MNRI} 1260 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPRX W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l65 lab=VDD}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l66 lab=XR}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l67 lab=RDLB}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l65 lab=VDDP}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l66 lab=XRB}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l67 lab=RDL}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l68 lab=VDD}
-T {twice the pull-down} 60 810 0 0 0.2 0.2 {}
+T {drives the two complex gates} 60 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MNRX W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 770 0 1 {name=l69 lab=RDLB}
-C {devices/lab_pin.sym} 380 800 0 0 {name=l70 lab=XR}
+C {devices/lab_pin.sym} 420 770 0 1 {name=l69 lab=RDL}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l70 lab=XRB}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l72 lab=VSS}
 T {minimum} 460 810 0 0 0.2 0.2 {}
@@ -172,17 +154,17 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MPRQ W=0.84 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 770 0 1 {name=l73 lab=VDD}
-C {devices/lab_pin.sym} 780 800 0 0 {name=l74 lab=RDLB}
-C {devices/lab_pin.sym} 820 830 0 1 {name=l75 lab=RDL}
+C {devices/lab_pin.sym} 820 770 0 1 {name=l73 lab=VDDP}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l74 lab=RDL}
+C {devices/lab_pin.sym} 820 830 0 1 {name=l75 lab=RDLB}
 C {devices/lab_pin.sym} 820 800 0 1 {name=l76 lab=VDD}
-T {drives the two complex gates} 860 810 0 0 0.2 0.2 {}
+T {twice the pull-down} 860 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MNRQ W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 770 0 1 {name=l77 lab=RDL}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l78 lab=RDLB}
+C {devices/lab_pin.sym} 1220 770 0 1 {name=l77 lab=RDLB}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l78 lab=RDL}
 C {devices/lab_pin.sym} 1220 830 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l80 lab=VSS}
 T {minimum} 1260 810 0 0 0.2 0.2 {}
@@ -190,53 +172,35 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MNRF W=0.42 L=0.15 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 970 0 1 {name=l81 lab=XR}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l81 lab=XRB}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l82 lab=GB}
-C {devices/lab_pin.sym} 20 1030 0 1 {name=l83 lab=RDL}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l83 lab=RDLB}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l84 lab=VSS}
 T {minimum feedback} 60 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MPRF W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 970 0 1 {name=l85 lab=RDL}
+C {devices/lab_pin.sym} 420 970 0 1 {name=l85 lab=XRB}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l86 lab=G}
-C {devices/lab_pin.sym} 420 1030 0 1 {name=l87 lab=XR}
+C {devices/lab_pin.sym} 420 1030 0 1 {name=l87 lab=RDLB}
 C {devices/lab_pin.sym} 420 1000 0 1 {name=l88 lab=VDD}
 T {as MNRF} 460 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MNWI W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 970 0 1 {name=l89 lab=XW}
-C {devices/lab_pin.sym} 780 1000 0 0 {name=l90 lab=G}
-C {devices/lab_pin.sym} 820 1030 0 1 {name=l91 lab=WREN}
-C {devices/lab_pin.sym} 820 1000 0 1 {name=l92 lab=VSS}
-T {as MNRI} 860 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MPWI W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 970 0 1 {name=l93 lab=WREN}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=l94 lab=GB}
-C {devices/lab_pin.sym} 1220 1030 0 1 {name=l95 lab=XW}
-C {devices/lab_pin.sym} 1220 1000 0 1 {name=l96 lab=VDD}
-T {as MNRI} 1260 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MPWX W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l97 lab=VDD}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 lab=XW}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l99 lab=WRLB}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l97 lab=VDDP}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 lab=XWB}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l99 lab=WRL}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l100 lab=VDD}
-T {twice the pull-down} 60 1210 0 0 0.2 0.2 {}
+T {drives the complex gate} 60 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MNWX W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 1170 0 1 {name=l101 lab=WRLB}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l102 lab=XW}
+C {devices/lab_pin.sym} 420 1170 0 1 {name=l101 lab=WRL}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l102 lab=XWB}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l104 lab=VSS}
 T {minimum} 460 1210 0 0 0.2 0.2 {}
@@ -244,17 +208,17 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MPWQ W=0.84 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 1170 0 1 {name=l105 lab=VDD}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l106 lab=WRLB}
-C {devices/lab_pin.sym} 820 1230 0 1 {name=l107 lab=WRL}
+C {devices/lab_pin.sym} 820 1170 0 1 {name=l105 lab=VDDP}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l106 lab=WRL}
+C {devices/lab_pin.sym} 820 1230 0 1 {name=l107 lab=WRLB}
 C {devices/lab_pin.sym} 820 1200 0 1 {name=l108 lab=VDD}
-T {drives the complex gate} 860 1210 0 0 0.2 0.2 {}
+T {twice the pull-down} 860 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MNWQ W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 1170 0 1 {name=l109 lab=WRL}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l110 lab=WRLB}
+C {devices/lab_pin.sym} 1220 1170 0 1 {name=l109 lab=WRLB}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l110 lab=WRL}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=l112 lab=VSS}
 T {minimum} 1260 1210 0 0 0.2 0.2 {}
@@ -262,27 +226,27 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MNWF W=0.42 L=0.15 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1370 0 1 {name=l113 lab=XW}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l113 lab=XWB}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l114 lab=GB}
-C {devices/lab_pin.sym} 20 1430 0 1 {name=l115 lab=WRL}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=l115 lab=WRLB}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l116 lab=VSS}
 T {minimum feedback} 60 1410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=MPWF W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 1370 0 1 {name=l117 lab=WRL}
+C {devices/lab_pin.sym} 420 1370 0 1 {name=l117 lab=XWB}
 C {devices/lab_pin.sym} 380 1400 0 0 {name=l118 lab=G}
-C {devices/lab_pin.sym} 420 1430 0 1 {name=l119 lab=XW}
+C {devices/lab_pin.sym} 420 1430 0 1 {name=l119 lab=WRLB}
 C {devices/lab_pin.sym} 420 1400 0 1 {name=l120 lab=VDD}
 T {as MNWF} 460 1410 0 0 0.2 0.2 {}
-T {precharge off: RET or a read while CLKL or the replica is high} 740 1320 0 0 0.25 0.25 {}
+T {precharge off: ISO or a read while CLKL or the replica is high} 740 1320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=MNP1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 1370 0 1 {name=l121 lab=PREB}
-C {devices/lab_pin.sym} 780 1400 0 0 {name=l122 lab=RET}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=l122 lab=ISO}
 C {devices/lab_pin.sym} 820 1430 0 1 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 820 1400 0 1 {name=l124 lab=VSS}
 T {pulls PREB low at sleep entry} 860 1410 0 0 0.2 0.2 {}
@@ -317,8 +281,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 1600 0 0 {name=MPP1 W=1.68 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 1570 0 1 {name=l137 lab=VDD}
-C {devices/lab_pin.sym} 780 1600 0 0 {name=l138 lab=RET}
+C {devices/lab_pin.sym} 820 1570 0 1 {name=l137 lab=VDDP}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l138 lab=ISO}
 C {devices/lab_pin.sym} 820 1630 0 1 {name=l139 lab=P2}
 C {devices/lab_pin.sym} 820 1600 0 1 {name=l140 lab=VDD}
 T {two in series, twice the nmos} 860 1610 0 0 0.2 0.2 {}
@@ -357,7 +321,7 @@ C {devices/lab_pin.sym} 820 1770 0 1 {name=l153 lab=VDD}
 C {devices/lab_pin.sym} 780 1800 0 0 {name=l154 lab=PREB}
 C {devices/lab_pin.sym} 820 1830 0 1 {name=l155 lab=PRE_N}
 C {devices/lab_pin.sym} 820 1800 0 1 {name=l156 lab=VDD}
-T {16 precharge gates and wire, about 40 fF} 860 1810 0 0 0.2 0.2 {}
+T {on VDD and on in sleep, so PRE_N stays high; minimum length leaks nothing when on} 860 1810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=MNPD W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -372,7 +336,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MPS1 W=1.68 L=0.15 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1970 0 1 {name=l161 lab=VDD}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=l161 lab=VDDP}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l162 lab=CLKL}
 C {devices/lab_pin.sym} 20 2030 0 1 {name=l163 lab=SAEB}
 C {devices/lab_pin.sym} 20 2000 0 1 {name=l164 lab=VDD}
@@ -381,7 +345,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 2000 0 0 {name=MPS2 W=1.68 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 1970 0 1 {name=l165 lab=VDD}
+C {devices/lab_pin.sym} 420 1970 0 1 {name=l165 lab=VDDP}
 C {devices/lab_pin.sym} 380 2000 0 0 {name=l166 lab=RDL}
 C {devices/lab_pin.sym} 420 2030 0 1 {name=l167 lab=SAEB}
 C {devices/lab_pin.sym} 420 2000 0 1 {name=l168 lab=VDD}
@@ -408,7 +372,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MPSD W=2 L=0.15 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 2170 0 1 {name=l177 lab=VDD}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l177 lab=VDDP}
 C {devices/lab_pin.sym} -20 2200 0 0 {name=l178 lab=SAEB}
 C {devices/lab_pin.sym} 20 2230 0 1 {name=l179 lab=SAE}
 C {devices/lab_pin.sym} 20 2200 0 1 {name=l180 lab=VDD}
@@ -437,7 +401,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 2170 0 1 {name=l189 lab=W1}
-C {devices/lab_pin.sym} 1180 2200 0 0 {name=l190 lab=RETB}
+C {devices/lab_pin.sym} 1180 2200 0 0 {name=l190 lab=ISOB}
 C {devices/lab_pin.sym} 1220 2230 0 1 {name=l191 lab=W2}
 C {devices/lab_pin.sym} 1220 2200 0 1 {name=l192 lab=VSS}
 T {as MNW1} 1260 2210 0 0 0.2 0.2 {}
@@ -463,7 +427,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 2400 0 0 {name=MPW1 W=0.84 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 2370 0 1 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} 820 2370 0 1 {name=l201 lab=VDDP}
 C {devices/lab_pin.sym} 780 2400 0 0 {name=l202 lab=WRL}
 C {devices/lab_pin.sym} 820 2430 0 1 {name=l203 lab=WDB}
 C {devices/lab_pin.sym} 820 2400 0 1 {name=l204 lab=VDD}
@@ -472,8 +436,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 1200 2400 0 0 {name=MPW2 W=0.84 L=0.15 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 2370 0 1 {name=l205 lab=VDD}
-C {devices/lab_pin.sym} 1180 2400 0 0 {name=l206 lab=RETB}
+C {devices/lab_pin.sym} 1220 2370 0 1 {name=l205 lab=VDDP}
+C {devices/lab_pin.sym} 1180 2400 0 0 {name=l206 lab=ISOB}
 C {devices/lab_pin.sym} 1220 2430 0 1 {name=l207 lab=WDB}
 C {devices/lab_pin.sym} 1220 2400 0 1 {name=l208 lab=VDD}
 T {as MPW1} 1260 2410 0 0 0.2 0.2 {}
@@ -481,7 +445,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=MPW3 W=0.84 L=0.15 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 2570 0 1 {name=l209 lab=VDD}
+C {devices/lab_pin.sym} 20 2570 0 1 {name=l209 lab=VDDP}
 C {devices/lab_pin.sym} -20 2600 0 0 {name=l210 lab=CLKL}
 C {devices/lab_pin.sym} 20 2630 0 1 {name=l211 lab=W3}
 C {devices/lab_pin.sym} 20 2600 0 1 {name=l212 lab=VDD}
@@ -499,7 +463,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 2600 0 0 {name=MPWD W=3 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 2570 0 1 {name=l217 lab=VDD}
+C {devices/lab_pin.sym} 820 2570 0 1 {name=l217 lab=VDDP}
 C {devices/lab_pin.sym} 780 2600 0 0 {name=l218 lab=WDB}
 C {devices/lab_pin.sym} 820 2630 0 1 {name=l219 lab=WDEN}
 C {devices/lab_pin.sym} 820 2600 0 1 {name=l220 lab=VDD}
@@ -518,7 +482,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=MPL1 W=0.84 L=0.15 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 2770 0 1 {name=l225 lab=VDD}
+C {devices/lab_pin.sym} 20 2770 0 1 {name=l225 lab=VDDP}
 C {devices/lab_pin.sym} -20 2800 0 0 {name=l226 lab=REPLICA}
 C {devices/lab_pin.sym} 20 2830 0 1 {name=l227 lab=LNB}
 C {devices/lab_pin.sym} 20 2800 0 1 {name=l228 lab=VDD}
@@ -536,7 +500,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 2800 0 0 {name=MPL2 W=3 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 2770 0 1 {name=l233 lab=VDD}
+C {devices/lab_pin.sym} 820 2770 0 1 {name=l233 lab=VDDP}
 C {devices/lab_pin.sym} 780 2800 0 0 {name=l234 lab=LNB}
 C {devices/lab_pin.sym} 820 2830 0 1 {name=l235 lab=LATCH_N}
 C {devices/lab_pin.sym} 820 2800 0 1 {name=l236 lab=VDD}
@@ -550,15 +514,89 @@ C {devices/lab_pin.sym} 1180 2800 0 0 {name=l238 lab=LNB}
 C {devices/lab_pin.sym} 1220 2830 0 1 {name=l239 lab=VSS}
 C {devices/lab_pin.sym} 1220 2800 0 1 {name=l240 lab=VSS}
 T {half the pull-up} 1260 2810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPRI1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l241 lab=VDDP}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l242 lab=RDEN}
+C {devices/lab_pin.sym} 820 630 0 1 {name=l243 lab=RI1}
+C {devices/lab_pin.sym} 820 600 0 1 {name=l244 lab=VDD}
+T {clocked input inverter, gates only on RDEN; the enables may change while the replica is high, so they are held here} 860 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MPRI2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l245 lab=RI1}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l246 lab=GB}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l247 lab=XRB}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l248 lab=VDD}
+T {as MPRI1} 1260 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=MPWI1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 970 0 1 {name=l249 lab=VDDP}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=l250 lab=WREN}
+C {devices/lab_pin.sym} 820 1030 0 1 {name=l251 lab=WI1}
+C {devices/lab_pin.sym} 820 1000 0 1 {name=l252 lab=VDD}
+T {as MPRI1, on WREN} 860 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MPWI2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 970 0 1 {name=l253 lab=WI1}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l254 lab=GB}
+C {devices/lab_pin.sym} 1220 1030 0 1 {name=l255 lab=XWB}
+C {devices/lab_pin.sym} 1220 1000 0 1 {name=l256 lab=VDD}
+T {as MPRI1} 1260 1010 0 0 0.2 0.2 {}
+T {enable latch inputs, pull-down halves} -60 2920 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=MNRI2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2970 0 1 {name=l257 lab=XRB}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l258 lab=G}
+C {devices/lab_pin.sym} 20 3030 0 1 {name=l259 lab=RI2}
+C {devices/lab_pin.sym} 20 3000 0 1 {name=l260 lab=VSS}
+T {minimum} 60 3010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3000 0 0 {name=MNRI1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 2970 0 1 {name=l261 lab=RI2}
+C {devices/lab_pin.sym} 380 3000 0 0 {name=l262 lab=RDEN}
+C {devices/lab_pin.sym} 420 3030 0 1 {name=l263 lab=VSS}
+C {devices/lab_pin.sym} 420 3000 0 1 {name=l264 lab=VSS}
+T {minimum} 460 3010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3000 0 0 {name=MNWI2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 2970 0 1 {name=l265 lab=XWB}
+C {devices/lab_pin.sym} 780 3000 0 0 {name=l266 lab=G}
+C {devices/lab_pin.sym} 820 3030 0 1 {name=l267 lab=WI2}
+C {devices/lab_pin.sym} 820 3000 0 1 {name=l268 lab=VSS}
+T {minimum} 860 3010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3000 0 0 {name=MNWI1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 2970 0 1 {name=l269 lab=WI2}
+C {devices/lab_pin.sym} 1180 3000 0 0 {name=l270 lab=WREN}
+C {devices/lab_pin.sym} 1220 3030 0 1 {name=l271 lab=VSS}
+C {devices/lab_pin.sym} 1220 3000 0 1 {name=l272 lab=VSS}
+T {minimum} 1260 3010 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=CLK}
 C {devices/ipin.sym} -400 30 0 0 {name=p2 lab=RDEN}
 C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=WREN}
-C {devices/ipin.sym} -400 90 0 0 {name=p4 lab=RET}
+C {devices/ipin.sym} -400 90 0 0 {name=p4 lab=ISO}
 C {devices/ipin.sym} -400 120 0 0 {name=p5 lab=REPLICA}
 C {devices/opin.sym} -400 150 0 0 {name=p6 lab=CLKL}
 C {devices/opin.sym} -400 180 0 0 {name=p7 lab=SAE}
 C {devices/opin.sym} -400 210 0 0 {name=p8 lab=PRE_N}
 C {devices/opin.sym} -400 240 0 0 {name=p9 lab=LATCH_N}
 C {devices/opin.sym} -400 270 0 0 {name=p10 lab=WDEN}
-C {devices/iopin.sym} -400 300 0 0 {name=p11 lab=VDD}
-C {devices/iopin.sym} -400 330 0 0 {name=p12 lab=VSS}
+C {devices/iopin.sym} -400 300 0 0 {name=p11 lab=VDDP}
+C {devices/iopin.sym} -400 330 0 0 {name=p12 lab=VDD}
+C {devices/iopin.sym} -400 360 0 0 {name=p13 lab=VSS}

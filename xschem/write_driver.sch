@@ -9,7 +9,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPG1 W=0.84 L=0.15 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=CLKL}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=G1}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
@@ -45,7 +45,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPGB W=0.84 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=VDDP}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=G}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=GB}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l20 lab=VDD}
@@ -59,39 +59,21 @@ C {devices/lab_pin.sym} 380 200 0 0 {name=l22 lab=G}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l24 lab=VSS}
 T {minimum} 460 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MNI W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 170 0 1 {name=l25 lab=X}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l26 lab=G}
-C {devices/lab_pin.sym} 820 230 0 1 {name=l27 lab=DIN}
-C {devices/lab_pin.sym} 820 200 0 1 {name=l28 lab=VSS}
-T {minimum, the input buffer drives X} 860 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MPI W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 170 0 1 {name=l29 lab=DIN}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l30 lab=GB}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=l31 lab=X}
-C {devices/lab_pin.sym} 1220 200 0 1 {name=l32 lab=VDD}
-T {as MNI} 1260 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPX W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l33 lab=VDD}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l34 lab=X}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l35 lab=DB}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l33 lab=VDDP}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l34 lab=XB}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l35 lab=DL}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l36 lab=VDD}
-T {twice the pull-down} 60 410 0 0 0.2 0.2 {}
+T {drives a pull-down gate and MPQ} 60 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MNX W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 370 0 1 {name=l37 lab=DB}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l38 lab=X}
+C {devices/lab_pin.sym} 420 370 0 1 {name=l37 lab=DL}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l38 lab=XB}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l40 lab=VSS}
 T {minimum} 460 410 0 0 0.2 0.2 {}
@@ -99,17 +81,17 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MPQ W=0.84 L=0.15 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 370 0 1 {name=l41 lab=VDD}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l42 lab=DB}
-C {devices/lab_pin.sym} 820 430 0 1 {name=l43 lab=DL}
+C {devices/lab_pin.sym} 820 370 0 1 {name=l41 lab=VDDP}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l42 lab=DL}
+C {devices/lab_pin.sym} 820 430 0 1 {name=l43 lab=DB}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l44 lab=VDD}
 T {drives a pull-down gate} 860 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MNQ W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 370 0 1 {name=l45 lab=DL}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l46 lab=DB}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=l45 lab=DB}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l46 lab=DL}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l48 lab=VSS}
 T {minimum} 1260 410 0 0 0.2 0.2 {}
@@ -117,18 +99,18 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNF W=0.42 L=0.15 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=X}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=XB}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=GB}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=DL}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=DB}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=VSS}
 T {minimum feedback} 60 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MPF W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 570 0 1 {name=l53 lab=DL}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l53 lab=XB}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l54 lab=G}
-C {devices/lab_pin.sym} 420 630 0 1 {name=l55 lab=X}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l55 lab=DB}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l56 lab=VDD}
 T {as MNF} 460 610 0 0 0.2 0.2 {}
 T {pull-downs, each a stack of two} 740 520 0 0 0.25 0.25 {}
@@ -168,13 +150,13 @@ C {devices/lab_pin.sym} 380 800 0 0 {name=l70 lab=DL}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l72 lab=VSS}
 T {as MNB1} 460 810 0 0 0.2 0.2 {}
-T {cross-coupled pull-ups under a header that RET releases} 740 720 0 0 0.25 0.25 {}
+T {cross-coupled pull-ups under a header that ISO releases} 740 720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MPH W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 770 0 1 {name=l73 lab=VDD}
-C {devices/lab_pin.sym} 780 800 0 0 {name=l74 lab=RET}
+C {devices/lab_pin.sym} 820 770 0 1 {name=l73 lab=VDDP}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l74 lab=ISO}
 C {devices/lab_pin.sym} 820 830 0 1 {name=l75 lab=HDR}
 C {devices/lab_pin.sym} 820 800 0 1 {name=l76 lab=VDD}
 T {off in sleep so both bitlines float} 860 810 0 0 0.2 0.2 {}
@@ -196,12 +178,49 @@ C {devices/lab_pin.sym} -20 1000 0 0 {name=l82 lab=WBL}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l83 lab=WBLB}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l84 lab=VDD}
 T {as MPX1} 60 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MPI1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 170 0 1 {name=l85 lab=VDDP}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l86 lab=DIN}
+C {devices/lab_pin.sym} 820 230 0 1 {name=l87 lab=I1}
+C {devices/lab_pin.sym} 820 200 0 1 {name=l88 lab=VDD}
+T {clocked input inverter, gates only on the pin; series pair} 860 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MPI2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=l89 lab=I1}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l90 lab=GB}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=l91 lab=XB}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=l92 lab=VDD}
+T {as MPI1} 1260 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=MNI2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 970 0 1 {name=l93 lab=XB}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l94 lab=G}
+C {devices/lab_pin.sym} 420 1030 0 1 {name=l95 lab=I2}
+C {devices/lab_pin.sym} 420 1000 0 1 {name=l96 lab=VSS}
+T {minimum} 460 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MNI1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 970 0 1 {name=l97 lab=I2}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=l98 lab=DIN}
+C {devices/lab_pin.sym} 820 1030 0 1 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 820 1000 0 1 {name=l100 lab=VSS}
+T {minimum, the input buffer drives two gates} 860 1010 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=DIN}
 C {devices/ipin.sym} -400 30 0 0 {name=p2 lab=CLKL}
 C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=LATCH_N}
 C {devices/ipin.sym} -400 90 0 0 {name=p4 lab=WDEN}
-C {devices/ipin.sym} -400 120 0 0 {name=p5 lab=RET}
+C {devices/ipin.sym} -400 120 0 0 {name=p5 lab=ISO}
 C {devices/iopin.sym} -400 150 0 0 {name=p6 lab=WBL}
 C {devices/iopin.sym} -400 180 0 0 {name=p7 lab=WBLB}
-C {devices/iopin.sym} -400 210 0 0 {name=p8 lab=VDD}
-C {devices/iopin.sym} -400 240 0 0 {name=p9 lab=VSS}
+C {devices/iopin.sym} -400 210 0 0 {name=p8 lab=VDDP}
+C {devices/iopin.sym} -400 240 0 0 {name=p9 lab=VDD}
+C {devices/iopin.sym} -400 270 0 0 {name=p10 lab=VSS}
