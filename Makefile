@@ -11,7 +11,7 @@ CONTROLLER := $(BUILD)/controller
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 CELL_NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 STIMULUS := $(BUILD)/stim/read_write.inc $(BUILD)/stim/read_write_all.inc $(BUILD)/stim/sleep_entry.inc
-STIMULUS += $(BUILD)/stim/setup.inc $(BUILD)/stim/hold.inc
+STIMULUS += $(BUILD)/stim/setup.inc $(BUILD)/stim/hold.inc $(BUILD)/stim/wake_reset.inc
 IC_FILES := $(BUILD)/ic/array_core.nodeset $(BUILD)/ic/array_lone.ic $(BUILD)/ic/core_checkerboard.ic $(BUILD)/ic/macro_checkerboard.ic $(BUILD)/ic/macro_leak.ic
 IC_FILES += $(BUILD)/ic/macro_inverse.ic $(BUILD)/ic/array_core.ic
 
@@ -85,7 +85,7 @@ crossings: build
 	  --corner $(CROSSINGS) --samples 0 -j $$jobs --out $(BUILD)/crossings/blocks
 
 # set-up at ss_cold and hold at ff_hot, one input group at a time, too long for CI; each point is
-# name:bench:ADDR and DIN change:EN and WE change, in ns after the rising edge of a 10 ns cycle
+# name:bench:ADDR and DIN change:RST_N, EN and WE change, in ns after the rising edge of a 10 ns cycle
 TIMING_SWEEP := $(BUILD)/sweep/setup_hold
 SETUP_POINTS := setup_data_1p5:setup:8.5:1.0 setup_data_0p5:setup:9.5:1.0 setup_data_0p1:setup:9.9:1.0
 SETUP_POINTS += setup_data_minus_0p3:setup:10.3:1.0 setup_data_minus_0p6:setup:10.6:1.0
@@ -193,6 +193,11 @@ $(BUILD)/stim/setup.inc: scripts/stimulus.tcl Makefile
 $(BUILD)/stim/hold.inc: scripts/stimulus.tcl Makefile
 	@mkdir -p $(dir $@)
 	tclsh $< setup_hold $(BUILD)/stim/hold -data 1.0 -control 1.0
+
+# reset in sleep, released with EN and WE 4.5 ns before the first read
+$(BUILD)/stim/wake_reset.inc: scripts/stimulus.tcl Makefile
+	@mkdir -p $(dir $@)
+	tclsh $< wake_reset $(BUILD)/stim/wake_reset -control 5.5
 
 $(BUILD)/stim/%.inc: scripts/stimulus.tcl
 	@mkdir -p $(dir $@)

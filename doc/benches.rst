@@ -12,7 +12,7 @@ inputs are driven through kit buffers (sky130_fd_sc_hd__buf_2) from PWL sources
 with 100 ps edges and every DOUT loaded by a kit buffer input and 20 fF. The
 stimulus and the list of expected reads are written by ``scripts/stimulus.tcl``
 at build time, at a 100 MHz clock. The time at which ADDR and DIN change, and
-the time at which EN and WE change, are parameters of the stimulus
+the time at which RST_N, EN and WE change, are parameters of the stimulus
 (``-data`` and ``-control``, in ns after the rising edge before the cycle
 that uses them); every bench but setup and hold keeps 1 ns for both, in the
 high phase. The array starts from the .ic lines of the array generator: the
@@ -147,18 +147,26 @@ passes at 0.5 ns and fails at 0.2 ns at ff_hot; the stated 1.0 ns keeps 0.5 ns
 over the last passing point, and it is the change time of every other macro
 bench at every corner.
 
+RST_N is released at the change time of EN and WE, so the setup bench leaves
+reset 4.5 ns before its first idle edge. The sweep points above were run with
+RST_N released 1 ns after the edge.
+
 Sleep and wake
 --------------
 
 sleep_entry writes a distinct value to words 0, 5, 10 and 15 and presents
-SLEEP, which is sampled at 75 ns. RET rises at the next edge (85 ns), and the
-clock keeps running for four more cycles, in which writes of the inverse of
-word 6's data and reads of word 9 are presented. The clock then stops low at
+SLEEP, which is sampled at 75 ns by an edge that also reads word 10. RET
+rises at the next edge (85 ns), and the clock keeps running for four more
+cycles, in which writes of the inverse of word 6's data and reads of word 9
+are presented. The clock then stops low at
 130 ns and restarts with SLEEP low at 50.135 us. READY rises at the fifth
 edge after the wake, and the 16 words are read in order from 50.185 us. Words
 that were not written must still hold the checkerboard of the .ic lines, so
 every bit of the array is checked against the full list. The errors of word 6
-are also counted apart (held_errors).
+are also counted apart (held_errors). DOUT must keep word 10 from 85 ns up to
+the first read after the wake, through the refused accesses, the pause and the
+wake. The errors of that hold and of the read of word 10 are printed as
+kept_errors, and only the read's count in the total.
 
 The sleep state is measured from the falling edge after RET rises (90 ns) up
 to the wake edge, so it covers the running clock and the pause. The bench
@@ -230,6 +238,11 @@ regulator and controller) over each read cycle, and the write energy
 (e_write_pj) over each write cycle that the expected list names. A read line of the expected
 list may name a group (sleep_entry puts its read of word 6 in the group held),
 and the errors of each group are then also printed apart (held_errors).
+A hold line names a window, a word and a group. At every data row in the
+window each DOUT bit must be on the side of half the supply that the word
+gives it, and a bit that is wrong anywhere in the window is one error of the
+group, never of the total. A hold line that is garbled or reversed, or whose
+window runs past the data or holds no data row, stops the check.
 sleep_entry writes the power of the core's VDD alone, without the regulator
 and the controller, so its e_read_pj is not the figure of the read energy row. The bench drivers and the DOUT loads are on a
 supply of their own, which is not counted.

@@ -16,6 +16,7 @@ proc load_expect {path} {
     if {![file readable $path]} { fail "no expected reads in $path" }
     set reads {}
     set writes {}
+    set holds {}
     set period ""
     foreach line [split [read [set channel [open $path]]] \n] {
         set line [string trim $line]
@@ -39,13 +40,22 @@ proc load_expect {path} {
                 }
                 lappend writes $time
             }
+            hold {
+                lassign $line - from to data group
+                if {![finite $from] || ![finite $to] || ![regexp {^[0-9a-fA-F]{4}$} $data]
+                    || [llength $line] != 5 || ![regexp {^[a-z]+$} $group]} {
+                    fail "bad hold line in $path: $line"
+                }
+                if {$from >= $to} { fail "reversed or empty hold window in $path: $line" }
+                lappend holds [list $from $to [expr {"0x$data"}] $group]
+            }
             default { fail "unknown line in $path: $line" }
         }
     }
     close $channel
     if {![finite $period] || $period <= 0} { fail "no period in $path" }
     if {[llength $reads] == 0} { fail "no reads in $path" }
-    return [list $period $reads $writes]
+    return [list $period $reads $writes $holds]
 }
 
 # columns: time, v(clk), v(dout0) to v(dout15), supply_power
@@ -142,7 +152,7 @@ if {[llength $argv] == 1} {
     set argv [list build/stim/[lindex $argv 0].expect [file join $env(SIGNOFF_DIR) [lindex $argv 0].dat]]
 }
 if {[llength $argv] != 2} { fail "usage: read_check.tcl NAME | EXPECT DATA" }
-lassign [load_expect [lindex $argv 0]] period reads writes
+lassign [load_expect [lindex $argv 0]] period reads writes holds
 set rows [load_data [lindex $argv 1]]
 set period [expr {$period * 1e-9}]
 
@@ -195,6 +205,32 @@ foreach read $reads {
     }
     set spent [energy $rows $edge [expr {$edge + $period}]]
     if {$spent ne ""} { lappend energies $spent }
+}
+
+# hold windows, each wrong bit once and in its group alone; rows within 1 fs of either end
+# count as inside, because the printed times round the edge times
+set slack 1e-15
+foreach hold $holds {
+    lassign $hold from to data group
+    set from [expr {$from * 1e-9}]
+    set to [expr {$to * 1e-9}]
+    if {$from < [lindex $rows 0 0] - $slack || $to > [lindex $rows end 0] + $slack} {
+        fail [format "hold window %.3f to %.3f ns lies outside the data" [expr {$from * 1e9}] [expr {$to * 1e9}]]
+    }
+    set wrong [lrepeat 16 0]
+    set count 0
+    for {set index [index_at $rows [expr {$from - $slack}]]} {$index < [llength $rows]} {incr index} {
+        set row [lindex $rows $index]
+        if {[lindex $row 0] > $to + $slack} break
+        incr count
+        for {set bit 0} {$bit < 16} {incr bit} {
+            if {([lindex $row [expr {$bit + 2}]] > $half) != (($data >> $bit) & 1)} { lset wrong $bit 1 }
+        }
+    }
+    if {$count == 0} {
+        fail [format "no data rows in the hold window %.3f to %.3f ns" [expr {$from * 1e9}] [expr {$to * 1e9}]]
+    }
+    dict incr group_errors $group [tcl::mathop::+ {*}$wrong]
 }
 
 # writes are judged by the reads that follow them; only their energy is taken here

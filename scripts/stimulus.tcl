@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: stimulus.tcl SEQUENCE OUTPUT_PREFIX ?-data NS? ?-control NS?
+# usage: stimulus.tcl SEQUENCE OUTPUT_PREFIX ?-data NS? ?-control NS? ?-resets N?
 # writes OUTPUT_PREFIX.inc (PWL sources) and OUTPUT_PREFIX.expect (reads and their data)
 
 set period 10.0
@@ -7,9 +7,10 @@ set start 5.0
 set hold 1.0
 set edge 0.1
 
-# ns after a rising edge at which ADDR and DIN (data) and EN and WE (control) move to the next cycle's value
+# ns after a rising edge at which ADDR and DIN (data) and RST_N, EN and WE (control) move to the next cycle's value
 set change(data) $hold
 set change(control) $hold
+set resets 3
 
 proc checkerboard {word} {
     expr {$word % 2 ? 0x5555 : 0xaaaa}
@@ -21,15 +22,18 @@ proc unique_word {word} {
 }
 
 proc sequence {name} {
+    global resets
     set cycles {{reset} {reset} {idle}}
     switch -- $name {
         sleep_entry {
             set written {0 5 10 15}
             foreach word $written { lappend cycles [list write $word [unique_word $word]] }
 
+            # word 10 is read at the edge that samples SLEEP, and DOUT keeps it until the first read after wake;
             # with the clock running under RET, a write of inverted data to word 6 and reads must be ignored
             set inverted [expr {[checkerboard 6] ^ 0xffff}]
-            lappend cycles {sleep} [list sleep_write 6 $inverted] {sleep_read 9} [list sleep_write 6 $inverted] {sleep_read 9} {sleep}
+            lappend cycles [list last_read 10 [unique_word 10]]
+            lappend cycles [list sleep_write 6 $inverted] {sleep_read 9} [list sleep_write 6 $inverted] {sleep_read 9} {sleep}
             lappend cycles {pause 50000}
 
             # READY rises at the fifth edge after wake; words not written keep the checkerboard of the .ic lines
@@ -38,6 +42,13 @@ proc sequence {name} {
                 set data [expr {$word in $written ? [unique_word $word] : [checkerboard $word]}]
                 lappend cycles [list read $word $data [expr {$word == 6 ? "held" : ""}]]
             }
+            return $cycles
+        }
+        wake_reset {
+            # the bench starts VDDP and VDDA at their sleep levels, so the first edge after reset is the first access
+            set cycles [lrepeat $resets {reset}]
+            for {set word 0} {$word < 16} {incr word} { lappend cycles [list read $word [checkerboard $word]] }
+            lappend cycles {sleep} {sleep} {reset} {idle} {idle}
             return $cycles
         }
         setup_hold {
@@ -83,13 +94,25 @@ proc pwl {name points} {
 }
 
 proc usage {} {
-    puts stderr "usage: stimulus.tcl SEQUENCE OUTPUT_PREFIX ?-data NS? ?-control NS?"
+    puts stderr "usage: stimulus.tcl SEQUENCE OUTPUT_PREFIX ?-data NS? ?-control NS? ?-resets N?"
     exit 1
 }
 
 if {[llength $argv] < 2 || [llength $argv] % 2} usage
 lassign $argv name prefix
 foreach {option value} [lrange $argv 2 end] {
+    if {$option eq "-resets"} {
+        if {$name ne "wake_reset"} {
+            puts stderr "stimulus.tcl: -resets applies to wake_reset alone"
+            exit 1
+        }
+        if {![regexp {^[0-9]{1,3}$} $value] || [scan $value %d] < 1 || [scan $value %d] > 100} {
+            puts stderr "stimulus.tcl: -resets $value is not a count of 1 to 100 cycles"
+            exit 1
+        }
+        set resets [scan $value %d]
+        continue
+    }
     if {$option ni {-data -control}} usage
 
     # a change later than one period after the edge is a negative set-up, and must
@@ -132,19 +155,20 @@ foreach signal $signals {
     set wave($signal) {0 0}
     switch -glob -- $signal {
         src_a* - src_din* { set after($signal) $change(data) }
-        src_en - src_we { set after($signal) $change(control) }
+        src_rst_n - src_en - src_we { set after($signal) $change(control) }
         default { set after($signal) $hold }
     }
 }
 set reads {}
 set writes {}
+set holds {}
 for {set k 0} {$k < $count} {incr k} {
     lassign [lindex $cycles $k] op word data group
     set level(src_rst_n) [expr {$op ne "reset"}]
-    set level(src_en) [expr {$op in {read write sleep_read sleep_write}}]
+    set level(src_en) [expr {$op in {read write sleep_read sleep_write last_read}}]
     set level(src_we) [expr {$op in {write sleep_write}}]
-    set level(src_sleep) [expr {[string match sleep* $op] || $op eq "pause"}]
-    if {$op in {read write sleep_read sleep_write}} {
+    set level(src_sleep) [expr {[string match sleep* $op] || $op in {pause last_read}}]
+    if {$op in {read write sleep_read sleep_write last_read}} {
         for {set bit 0} {$bit < 4} {incr bit} { set level(src_a$bit) [expr {($word >> $bit) & 1}] }
     }
     if {$op in {write sleep_write}} {
@@ -157,6 +181,15 @@ for {set k 0} {$k < $count} {incr k} {
     if {$op eq "read"} {
         lappend reads [list [lindex $edges $k] $word $data $group]
     }
+
+    # DOUT keeps the last read's word from the next edge to the first read that the controller accepts
+    if {$op eq "last_read"} {
+        set read_at [lindex $edges $k]
+        lappend reads [list $read_at $word $data kept]
+        set next [lsearch -start [expr {$k + 1}] -regexp $cycles {^(read|last_read) }]
+        if {$next < 0} { error "no read after the last read at $read_at ns" }
+        lappend holds [list [expr {$read_at + $period}] [lindex $edges $next] $data kept]
+    }
     if {$op eq "write"} {
         lappend writes [list [lindex $edges $k] $word $data]
     }
@@ -164,7 +197,7 @@ for {set k 0} {$k < $count} {incr k} {
 
 set stop $time
 set out [open $prefix.inc w]
-puts $out "* generated by scripts/stimulus.tcl $name -data $change(data) -control $change(control)"
+puts $out "* generated by scripts/stimulus.tcl $name -data $change(data) -control $change(control)[expr {$name eq "wake_reset" ? " -resets $resets" : ""}]"
 puts $out [pwl src_clk $clock]
 foreach signal $signals { puts $out [pwl $signal $wave($signal)] }
 puts $out ".param t_stop=[format %.1fn $stop]"
@@ -181,5 +214,9 @@ foreach read $reads {
 foreach write $writes {
     lassign $write time word data
     puts $out [format "write %.3f %d %04x" $time $word $data]
+}
+foreach hold $holds {
+    lassign $hold from to data group
+    puts $out [format "hold %.3f %.3f %04x %s" $from $to $data $group]
 }
 close $out

@@ -105,10 +105,11 @@ proc data_lines {columns end} {
 
 # options: -delays (see dout_events), -events {bit events ...} replacing a bit's own,
 # -power PWL in watts, -skew of every clock edge, -end of the data in ns,
-# -supply in volts, -ramp of DOUT in ns (the clock ramps in 100 ps)
+# -supply in volts, -ramp of DOUT in ns (the clock ramps in 100 ps),
+# -writes edges, -holds {from to hex group} lines
 proc write_case {name reads args} {
     global scratch
-    set options [dict merge {-delays {} -events {} -power {0 1e-3} -skew 0 -end {} -supply 1.8 -ramp 0.1 -writes {}} $args]
+    set options [dict merge {-delays {} -events {} -power {0 1e-3} -skew 0 -end {} -supply 1.8 -ramp 0.1 -writes {} -holds {}} $args]
     set supply [dict get $options -supply]
     set end [dict get $options -end]
     if {$end eq ""} { set end [expr {[lindex $reads end 0] + 12}] }
@@ -119,6 +120,7 @@ proc write_case {name reads args} {
     lappend columns [dict get $options -power]
     set lines [expect_lines $reads]
     foreach edge [dict get $options -writes] { lappend lines [format "write %.3f 3 a5a5" $edge] }
+    foreach hold [dict get $options -holds] { lappend lines [format "hold %.3f %.3f %s %s" {*}$hold] }
     write_lines $scratch/$name.expect $lines
     write_lines $scratch/$name.dat [data_lines $columns $end]
 }
@@ -294,6 +296,70 @@ check read_check_group_read_missing {
 check read_check_no_group_no_figure {
     set found [read_figures no_group {{15 00ff} {25 ff00}}]
     expr {![dict exists $found held_errors]}
+}
+
+# word a5a5 read at 25 ns and held from 45 to 60 ns; bits 0 and 2 are high in both reads, bit 9 low
+set kept {{15 00ff held} {25 a5a5 kept}}
+set kept_window {{45 60 a5a5 kept}}
+
+check read_check_hold_constant {
+    set found [read_figures hold_constant $kept -holds $kept_window -end 72]
+    expr {[dict get $found errors] == 0 && [dict get $found bits_read] == 32
+          && [dict get $found kept_errors] == 0 && [dict get $found held_errors] == 0}
+}
+
+# a dip of bit 0 just inside either end of the window, or a rise of bit 9 across all of it, counts once
+foreach {name bit events} {
+    dip_at_start 0 {16.2 1 45.3 0 45.7 1}
+    dip_at_end 0 {16.2 1 59.5 0}
+    wrong_throughout 9 {40 1 62 0}
+} {
+    check read_check_hold_$name {
+        global kept kept_window
+        set found [read_figures hold_$name $kept -holds $kept_window -end 72 -events [list $bit $events]]
+        expr {[dict get $found errors] == 0 && [dict get $found kept_errors] == 1 && [dict get $found held_errors] == 0}
+    }
+}
+
+# the same dips half a nanosecond outside the window, after the read's sample at 34 ns
+foreach {name events} {dip_before {16.2 1 40 0 44.5 1} dip_after {16.2 1 60.5 0}} {
+    check read_check_hold_$name {
+        global kept kept_window
+        set found [read_figures hold_$name $kept -holds $kept_window -end 72 -events [list 0 $events]]
+        expr {[dict get $found errors] == 0 && [dict get $found kept_errors] == 0}
+    }
+}
+
+# bit 2 falls in the first hold window and bit 9 rises in the second, both counted in kept alone
+check read_check_hold_two_windows {
+    global kept
+    set found [read_figures hold_two_windows $kept -holds {{45 55 a5a5 kept} {58 70 a5a5 kept}} -end 72 \
+                   -events {2 {16.2 1 50 0 51 1} 9 {65 1}}]
+    expr {[dict get $found errors] == 0 && [dict get $found bits_read] == 32
+          && [dict get $found kept_errors] == 2 && [dict get $found held_errors] == 0}
+}
+
+# a hold line alone makes its group's figure
+check read_check_hold_without_read {
+    set found [read_figures hold_alone {{15 00ff}} -holds {{30 40 00ff kept}} -end 45]
+    expr {[dict get $found errors] == 0 && [dict get $found kept_errors] == 0}
+}
+
+# garbled hold lines, a reversed window, windows past the data or between two rows (46.05 to 46.2 ns)
+foreach {name line} {hold_hex {hold 45.000 60.000 a5g5 kept} hold_no_group {hold 45.000 60.000 a5a5}
+                     hold_extra {hold 45.000 60.000 a5a5 kept more} hold_time {hold 45.000 nan a5a5 kept}
+                     hold_group {hold 45.000 60.000 a5a5 Kept!} hold_reversed {hold 60.000 45.000 a5a5 kept}
+                     hold_empty {hold 45.000 45.000 a5a5 kept} hold_past_end {hold 45.000 80.000 a5a5 kept}
+                     hold_outside {hold 100.000 120.000 a5a5 kept} hold_before_start {hold -5.000 10.000 a5a5 kept}
+                     hold_no_rows {hold 46.050 46.200 a5a5 kept}} {
+    check read_check_refuses_$name {
+        global kept scratch
+        write_case $name $kept -end 72
+        set channel [open $scratch/$name.expect a]
+        puts $channel $line
+        close $channel
+        refused $name
+    }
 }
 
 # garbled or missing input

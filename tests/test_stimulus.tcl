@@ -94,7 +94,7 @@ check stimulus_setup_hold_reads {
     expr {$code == 0 && $reads eq {{55.000 5 5555} {65.000 10 aaaa} {85.000 5 5555} {105.000 10 5555}}}
 }
 
-# 1.5 ns of set-up on ADDR and DIN, 4.5 ns on EN and WE; RST_N keeps its 1 ns after the edge
+# 1.5 ns of set-up on ADDR and DIN, 4.5 ns on RST_N, EN and WE; SLEEP keeps its 1 ns after the edge
 check stimulus_change_times {
     lassign [stimulus setup_hold -data 8.5 -control 5.5] code output
     set a0 [transitions setup_hold src_a0]
@@ -103,13 +103,13 @@ check stimulus_change_times {
                     && [near [lindex $a0 0 0] 33.5 1e-6] && [lindex $a0 0 1] == 1
                     && [near [lindex $en 0 0] 30.5 1e-6] && [lindex $en 0 1] == 1
                     && [near [lindex $en 1 0] 70.5 1e-6] && [lindex $en 1 1] == -1
-                    && [near [lindex [transitions setup_hold src_rst_n] 0 0] 16 1e-6]}]
+                    && [transitions setup_hold src_rst_n] eq {{20.5 1}}}]
     foreach source {src_a0 src_a1 src_a2 src_a3 src_din0 src_din15} {
         foreach transition [transitions setup_hold $source] {
             set good [expr {$good && [near [expr {fmod([lindex $transition 0] - 5, 10)}] 8.5 1e-6]}]
         }
     }
-    foreach source {src_en src_we} {
+    foreach source {src_rst_n src_en src_we} {
         foreach transition [transitions setup_hold $source] {
             set good [expr {$good && [near [expr {fmod([lindex $transition 0] - 5, 10)}] 5.5 1e-6]}]
         }
@@ -137,22 +137,22 @@ check stimulus_refuses_garbled_change_time {
     set refused
 }
 
-# all 16 words read after the wake, word 6 in its own group
+# word 10 read at the edge that samples SLEEP, then all 16 words after the wake, word 6 in its own group
 check stimulus_sleep_entry_reads {
     lassign [stimulus sleep_entry] code output
     set reads [expected_reads sleep_entry]
     set words {}
     set data {}
-    foreach read $reads {
+    foreach read [lrange $reads 1 end] {
         lappend words [lindex $read 1]
         lappend data [lindex $read 2]
     }
     set channel [open $stimulus/sleep_entry.expect]
     set held [regexp -all -line {^read \S+ 6 aaaa held$} [read $channel]]
     close $channel
-    expr {$code == 0 && $words eq {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+    expr {$code == 0 && [lindex $reads 0] eq {75.000 10 a5a5} && $words eq {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
           && $data eq {0f0f 5555 aaaa 5555 aaaa 5a5a aaaa 5555 aaaa 5555 a5a5 5555 aaaa 5555 aaaa f0f0}
-          && $held == 1 && [near [lindex $reads 0 0] 50185 1e-6]}
+          && $held == 1 && [near [lindex $reads 1 0] 50185 1e-6]}
 }
 
 # the clock runs to 130 ns, stays low through the 50 us pause, and restarts at 50.135 us
@@ -168,7 +168,7 @@ check stimulus_sleep_entry_pause {
 }
 
 # SLEEP high from the edge at 75 ns through the pause, low again ahead of the wake edge;
-# EN high at the writes and reads presented under RET, WE at the writes alone
+# EN high from the first write through the reads presented under RET, WE at the writes alone
 check stimulus_sleep_entry_controls {
     set sleep [transitions sleep_entry src_sleep]
     set we [transitions sleep_entry src_we]
@@ -176,5 +176,90 @@ check stimulus_sleep_entry_controls {
     expr {[llength $sleep] == 2 && [near [lindex $sleep 0 0] 66 1e-6] && [lindex $sleep 0 1] == 1
           && [near [lindex $sleep 1 0] 50126 1e-6] && [lindex $sleep 1 1] == -1
           && [lrange $we 2 end] eq {{76.0 1} {86.0 -1} {96.0 1} {106.0 -1}}
-          && [lrange $en 2 end] eq {{76.0 1} {116.0 -1} {50176.0 1}}}
+          && $en eq {{26.0 1} {116.0 -1} {50176.0 1}}}
+}
+
+# level of a source at a time, from its transitions
+proc level_at {sequence source time} {
+    set level 0
+    foreach transition [transitions $sequence $source] {
+        if {[lindex $transition 0] > $time} break
+        set level [expr {[lindex $transition 1] > 0}]
+    }
+    return $level
+}
+
+# the edge at 75 ns reads word 10 with SLEEP high, after a write of word 15 with SLEEP low
+check stimulus_last_read_levels {
+    set good 1
+    foreach {time levels} {65 {0 1 1 1 1 1 1} 75 {1 1 0 0 1 0 1}} {
+        set found [lmap source {src_sleep src_en src_we src_a0 src_a1 src_a2 src_a3} {level_at sleep_entry $source $time}]
+        set good [expr {$good && $found eq $levels}]
+    }
+    set good
+}
+
+# DOUT keeps word 10 from the edge after its read to the first read after the wake
+check stimulus_last_read_lines {
+    set channel [open $stimulus/sleep_entry.expect]
+    set lines [split [read $channel] \n]
+    close $channel
+    expr {[lsearch -all -inline $lines {read 75.000 *}] eq {{read 75.000 10 a5a5 kept}}
+          && [lsearch -all -inline $lines {hold *}] eq {{hold 85.000 50185.000 a5a5 kept}}}
+}
+
+check stimulus_reset_release {
+    set found {}
+    foreach control {5.5 1.0} {
+        lassign [stimulus setup_hold -control $control] code output
+        lappend found $code [transitions setup_hold src_rst_n]
+    }
+    expr {$found eq {0 {{20.5 1}} 0 {{16.0 1}}}}
+}
+
+# three reset cycles, 16 reads from 35 ns, two sleep cycles, a reset pulse and two idle cycles
+check stimulus_wake_reset_reads {
+    lassign [stimulus wake_reset] code output
+    set reads [expected_reads wake_reset]
+    set wanted {}
+    for {set word 0} {$word < 16} {incr word} {
+        lappend wanted [list [format %.3f [expr {35 + 10 * $word}]] $word [expr {$word % 2 ? "5555" : "aaaa"}]]
+    }
+    set channel [open $stimulus/wake_reset.inc]
+    set text [read $channel]
+    close $channel
+    expr {$code == 0 && $reads eq $wanted && [regexp -line {^\.param t_stop=245\.0n$} $text]
+          && [transitions wake_reset src_sleep] eq {{186.0 1} {206.0 -1}}
+          && [transitions wake_reset src_en] eq {{26.0 1} {186.0 -1}}}
+}
+
+# RST_N, EN and WE released 4.5 ns before the first read; SLEEP stays at 1 ns after the edge
+check stimulus_wake_reset_release {
+    lassign [stimulus wake_reset -control 5.5] code output
+    expr {$code == 0 && [transitions wake_reset src_rst_n] eq {{30.5 1} {210.5 -1} {220.5 1}}
+          && [transitions wake_reset src_en] eq {{30.5 1} {190.5 -1}}
+          && [transitions wake_reset src_sleep] eq {{186.0 1} {206.0 -1}}
+          && [lindex [transitions wake_reset src_a0] 0] eq {36.0 1}
+          && [lindex [expected_reads wake_reset] 0 0] eq "35.000"}
+}
+
+# one reset cycle: the first read at 15 ns
+check stimulus_wake_reset_count {
+    lassign [stimulus wake_reset -resets 1] code output
+    set reads [expected_reads wake_reset]
+    expr {$code == 0 && [llength $reads] == 16 && [lindex $reads 0] eq {15.000 0 aaaa} && [lindex $reads end] eq {165.000 15 5555}
+          && [transitions wake_reset src_rst_n] eq {{6.0 1} {186.0 -1} {196.0 1}}}
+}
+
+check stimulus_refuses_bad_reset_count {
+    set refused 1
+    foreach arguments {{wake_reset -resets 0} {wake_reset -resets 101} {wake_reset -resets 2.5} {wake_reset -resets abc}
+                       {wake_reset -resets -1} {wake_reset -resets} {setup_hold -resets 3}} {
+        set sequence [lindex $arguments 0]
+        file delete -force $stimulus/$sequence.inc $stimulus/$sequence.expect
+        lassign [stimulus {*}$arguments] code output
+        set refused [expr {$refused && $code != 0
+                           && ![file exists $stimulus/$sequence.inc] && ![file exists $stimulus/$sequence.expect]}]
+    }
+    set refused
 }
