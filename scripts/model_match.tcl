@@ -7,7 +7,7 @@ namespace eval model_match {
     variable period 10e-9
 
     # model parameters from the block runs, in the model's units
-    variable parameters {T_CLK_RWL T_RWL_TRIP T_TRIP_DOUT TAU_SLEEP TAU_WAKE VDDA_SLEEP}
+    variable parameters {T_CLK_RWL T_RWL_TRIP T_TRIP_DOUT TAU_SLEEP TAU_WAKE VDDA_SLEEP T_WAKE}
 
     # the schematic array would stand in for the extracted one that the netlist brings
     variable schematic_array {array_core.sp array.sp}
@@ -409,6 +409,16 @@ proc model_match::main {} {
     dict set values TAU_SLEEP [expr {[dict get $settled tau_sleep] * 1e9}]
     dict set values TAU_WAKE [expr {[dict get $settled tau_wake] * 1e9}]
 
+    # wake of the periphery from a collapsed VDDP, RET falling at 2 ns to ISO falling
+    deck model_wake {spice/vanrow_core.sp benches/drivers.sp} [states xcore.xarray_core checkerboard]
+    set rows [simulate model_wake {v(ret) v(xcore.iso) v(xcore.vddp)} 60e-9]
+    if {[catch {
+        if {[value_at $rows 3 1.9e-9] > 0.1 * $supply} { error "VDDP was not collapsed before the wake" }
+        dict set values T_WAKE [expr {[stage $rows {1 -1} {2 -1} $half 1e-9 60e-9] * 1e9}]
+    } message]} {
+        fail "model_wake: $message"
+    }
+
     write_text model_match_params.svh [defparams $values $supply]
     puts [format "t_clk_rwl_ns = %.4f" [dict get $values T_CLK_RWL]]
     puts [format "t_rwl_trip_ns = %.4f" [dict get $values T_RWL_TRIP]]
@@ -417,6 +427,7 @@ proc model_match::main {} {
     puts [format "vdda_sleep_v = %.4f" [dict get $values VDDA_SLEEP]]
     puts [format "tau_sleep_ns = %.1f" [dict get $values TAU_SLEEP]]
     puts [format "tau_wake_ns = %.3f" [dict get $values TAU_WAKE]]
+    puts [format "t_wake_ns = %.3f" [dict get $values T_WAKE]]
 
     # the model in Icarus, with the controller's RTL
     set sources [lmap file {rtl/controller.sv model/vanrow.sv tb/model_read.sv} {file join $root $file}]

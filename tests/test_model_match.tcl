@@ -121,12 +121,18 @@ check model_match_figure_refused {
 
 check model_match_defparams {
     set text [model_match::defparams {T_CLK_RWL 1.111 T_RWL_TRIP 0.699 T_TRIP_DOUT 0.622 TAU_SLEEP 12150
-                                      TAU_WAKE 0.79 VDDA_SLEEP 1.0058} 1.35]
+                                      TAU_WAKE 0.79 VDDA_SLEEP 1.0058 T_WAKE 7.5} 1.35]
     expr {[string match "*defparam dut.T_RWL_TRIP = 0.699;*" $text] && [string match "*defparam dut.VDDA_SLEEP = 1.0058;*" $text]
-          && [string match "*defparam SUPPLY = 1.35;*" $text] && [llength [regexp -all -inline {defparam} $text]] == 7}
+          && [string match "*defparam dut.T_WAKE = 7.5;*" $text]
+          && [string match "*defparam SUPPLY = 1.35;*" $text] && [llength [regexp -all -inline {defparam} $text]] == 8}
 }
 check model_match_defparams_missing {
     refuses { model_match::defparams {T_CLK_RWL 1.1 T_RWL_TRIP 0.7 T_TRIP_DOUT 0.6 TAU_SLEEP 12150 TAU_WAKE 0.79} 1.35 }
+}
+
+check model_match_defparams_no_wake {
+    refuses { model_match::defparams {T_CLK_RWL 1.1 T_RWL_TRIP 0.7 T_TRIP_DOUT 0.6 TAU_SLEEP 12150 TAU_WAKE 0.79
+                                      VDDA_SLEEP 1.0058} 1.35 }
 }
 
 # nested levels inlined with the schematic array left out

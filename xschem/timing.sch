@@ -368,15 +368,15 @@ C {devices/lab_pin.sym} 1180 2000 0 0 {name=l174 lab=RDL}
 C {devices/lab_pin.sym} 1220 2030 0 1 {name=l175 lab=VSS}
 C {devices/lab_pin.sym} 1220 2000 0 1 {name=l176 lab=VSS}
 T {as MNS1} 1260 2010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MPSD W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MPSD W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 2170 0 1 {name=l177 lab=VDDP}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l177 lab=SN1}
 C {devices/lab_pin.sym} -20 2200 0 0 {name=l178 lab=SAEB}
 C {devices/lab_pin.sym} 20 2230 0 1 {name=l179 lab=SAE}
 C {devices/lab_pin.sym} 20 2200 0 1 {name=l180 lab=VDD}
-T {16 sense latches} 60 2210 0 0 0.2 0.2 {}
+T {series pair on VDD with MPSI, at about the drive of a 2 um pull-up} 60 2210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=MNSD W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -587,6 +587,25 @@ C {devices/lab_pin.sym} 1180 3000 0 0 {name=l270 lab=WREN}
 C {devices/lab_pin.sym} 1220 3030 0 1 {name=l271 lab=VSS}
 C {devices/lab_pin.sym} 1220 3000 0 1 {name=l272 lab=VSS}
 T {minimum} 1260 3010 0 0 0.2 0.2 {}
+T {SAE held low by ISO, so the output latches stay closed while VDDP is down} -60 3120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=MPSI W=8 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 3170 0 1 {name=l273 lab=VDD}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=l274 lab=ISO}
+C {devices/lab_pin.sym} 20 3230 0 1 {name=l275 lab=SN1}
+C {devices/lab_pin.sym} 20 3200 0 1 {name=l276 lab=VDD}
+T {off in sleep, so 0.25 um long and widened} 60 3210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3200 0 0 {name=MNSI W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 3170 0 1 {name=l277 lab=SAE}
+C {devices/lab_pin.sym} 380 3200 0 0 {name=l278 lab=ISO}
+C {devices/lab_pin.sym} 420 3230 0 1 {name=l279 lab=VSS}
+C {devices/lab_pin.sym} 420 3200 0 1 {name=l280 lab=VSS}
+T {minimum, SAE is already low when ISO rises} 460 3210 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=CLK}
 C {devices/ipin.sym} -400 30 0 0 {name=p2 lab=RDEN}
 C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=WREN}
