@@ -132,6 +132,12 @@ meas tran read_peak max supply_current from=50.18u to=50.345u
 let wake_peak_ma = wake_peak*1e3
 let read_peak_ma = read_peak*1e3
 let wake_peak_share = wake_peak/read_peak
+let core_current = -i(vdd)
+let regulator_current = -i(vddr)
+meas tran wake_core_peak max core_current from=$&wake to=$&t_ready
+meas tran wake_regulator_peak max regulator_current from=$&wake to=$&t_ready
+let wake_core_peak_ma = wake_core_peak*1e3
+let wake_regulator_peak_ma = wake_regulator_peak*1e3
 print vdda_v vdda_min_v vdda_max_v vdda_wake_max_v pre_n_min_v pre_n_share clkl_max_v rwl_max_v wwl_max_v rbl_min_v i_vdd_ua ready_ns
-print vddp_sleep_v vddp_settle_ns vddp_droop_mv wake_peak_ma read_peak_ma wake_peak_share
+print vddp_sleep_v vddp_settle_ns vddp_droop_mv wake_peak_ma read_peak_ma wake_peak_share wake_core_peak_ma wake_regulator_peak_ma
 .endc

@@ -52,9 +52,13 @@ let first_edge = 35n
 let reads_end = 195n
 let near_vdd = v(vdd)[0] - 0.05
 meas tran t_vddp_back when v(xcore.vddp)=$&near_vdd rise=1
+meas tran iso_start find v(xcore.iso) at=0
 meas tran t_iso_fall when v(xcore.iso)=$&half fall=1
 let vddp_settle_ns = t_vddp_back*1e9
 let iso_release_ns = t_iso_fall*1e9
+if (iso_start lt half) + (t_iso_fall gt first_edge) gt 0
+  echo Error: ISO did not hold the periphery from the start and release it before the first edge
+end
 meas tran vddp_min min v(xcore.vddp) from=$&first_edge to=$&reads_end
 let vddp_droop_mv = (v(vdd)[0] - vddp_min)*1000
 
@@ -64,6 +68,12 @@ meas tran read_peak max supply_current from=$&first_edge to=$&reads_end
 let wake_peak_ma = wake_peak*1e3
 let read_peak_ma = read_peak*1e3
 let wake_peak_share = wake_peak/read_peak
+let core_current = -i(vdd)
+let regulator_current = -i(vddr)
+meas tran wake_core_peak max core_current from=0 to=$&first_edge
+meas tran wake_regulator_peak max regulator_current from=0 to=$&first_edge
+let wake_core_peak_ma = wake_core_peak*1e3
+let wake_regulator_peak_ma = wake_regulator_peak*1e3
 
 * the reset path at the end: RET rises at 205 ns and RST_N falls at 210.5 ns
 meas tran t_rst_fall when v(rst_n)=$&half fall=1 td=200n
@@ -72,5 +82,5 @@ let reset_to_ret_ns = (t_ret_fall - t_rst_fall)*1e9
 if (t_rst_fall lt 209n) + (t_rst_fall gt 212n) + (t_ret_fall lt t_rst_fall) gt 0
   echo Error: RST_N or RET out of place at the end of the run
 end
-print vddp_settle_ns iso_release_ns vddp_droop_mv wake_peak_ma read_peak_ma wake_peak_share reset_to_ret_ns
+print vddp_settle_ns iso_release_ns vddp_droop_mv wake_peak_ma read_peak_ma wake_peak_share wake_core_peak_ma wake_regulator_peak_ma reset_to_ret_ns
 .endc
