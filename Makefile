@@ -13,7 +13,7 @@ CELL_NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 STIMULUS := $(BUILD)/stim/read_write.inc $(BUILD)/stim/read_write_all.inc $(BUILD)/stim/sleep_entry.inc
 STIMULUS += $(BUILD)/stim/setup.inc $(BUILD)/stim/hold.inc
 IC_FILES := $(BUILD)/ic/array_core.nodeset $(BUILD)/ic/array_lone.ic $(BUILD)/ic/core_checkerboard.ic $(BUILD)/ic/macro_checkerboard.ic $(BUILD)/ic/macro_leak.ic
-IC_FILES += $(BUILD)/ic/macro_inverse.ic $(BUILD)/ic/array_core.ic
+IC_FILES += $(BUILD)/ic/macro_inverse.ic $(BUILD)/ic/array_core.ic $(BUILD)/ic/array_core_lone.ic
 
 .PHONY: all build netlists layout layout-drc layout-lvs layout-picture plots controller controller-test controller-gatesim controller-flow read-tt sweep-all-words sweep-setup-hold crossings test clean
 
@@ -140,6 +140,10 @@ $(BUILD)/ic/array_core.nodeset: scripts/array.tcl
 $(BUILD)/ic/array_core.ic: scripts/array.tcl
 	@mkdir -p $(dir $@)
 	tclsh $< ic xarray_core checkerboard vref > $@
+
+$(BUILD)/ic/array_core_lone.ic: scripts/array.tcl
+	@mkdir -p $(dir $@)
+	tclsh $< ic xarray_core lone vref > $@
 
 $(BUILD)/ic/array_lone.ic: scripts/array.tcl
 	@mkdir -p $(dir $@)
