@@ -34,7 +34,7 @@ xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
 * microseconds reaches at the cold corners: the periphery's supply at 0 V, the array at
 * its regulated level, and the headers' turn-on latch cleared. The controller comes up in
 * reset, so RET is low from the start.
-.ic v(xcore.vddp)=0 v(xcore.vdda)={vref}
+.ic v(xcore.vddp)=0 v(xcore.vdda)={vref} v(xcore.xpower.on)=0
 
 .control
 set wr_singlescale
