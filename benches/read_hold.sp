@@ -40,7 +40,8 @@ save vdd clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 
 + xmacro.xcore.rbl0 xmacro.xcore.rbl1 xmacro.xcore.rbl2 xmacro.xcore.rbl3 xmacro.xcore.rbl4 xmacro.xcore.rbl5
 + xmacro.xcore.rbl6 xmacro.xcore.rbl7 xmacro.xcore.rbl8 xmacro.xcore.rbl9 xmacro.xcore.rbl10 xmacro.xcore.rbl11
 + xmacro.xcore.rbl12 xmacro.xcore.rbl13 xmacro.xcore.rbl14 xmacro.xcore.rbl15
-tran 50n 31.31u
+* at most 100 ns a step, as in the sleep benches, where 500 ns steps let Newton flip every latch at once
+tran 50n 31.31u 0 100n
 let half = v(vdd)[0]/2
 
 * DOUT after the fast read (ones), at the end of the slow high phase and at

@@ -33,7 +33,8 @@ xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
 
 .control
 save vdd vddr vddc xcore.vdda xcore.vddp vddr#branch vdd#branch vddc#branch viref_meter#branch
-tran 50n 20u
+* at most 100 ns a step: with 500 ns steps Newton flipped every cell and latch at once as VDDA fell
+tran 50n 20u 0 100n
 meas tran vdda_v avg v(xcore.vdda) from=19u to=20u
 meas tran i_vddr avg i(vddr) from=19u to=20u
 meas tran i_iref avg i(viref_meter) from=19u to=20u

@@ -41,7 +41,8 @@ save vdd vddr vddc clk ret ready xcore.vdda xcore.vddp xcore.iso xcore.pre_n xco
 + xcore.rwl0 xcore.rwl1 xcore.rwl2 xcore.rwl3 xcore.rwl4 xcore.rwl5 xcore.rwl6 xcore.rwl7 xcore.rwl8 xcore.rwl9 xcore.rwl10 xcore.rwl11 xcore.rwl12 xcore.rwl13 xcore.rwl14 xcore.rwl15
 + xcore.wwl0 xcore.wwl1 xcore.wwl2 xcore.wwl3 xcore.wwl4 xcore.wwl5 xcore.wwl6 xcore.wwl7 xcore.wwl8 xcore.wwl9 xcore.wwl10 xcore.wwl11 xcore.wwl12 xcore.wwl13 xcore.wwl14 xcore.wwl15
 + xcore.rbl0 xcore.rbl1 xcore.rbl2 xcore.rbl3 xcore.rbl4 xcore.rbl5 xcore.rbl6 xcore.rbl7 xcore.rbl8 xcore.rbl9 xcore.rbl10 xcore.rbl11 xcore.rbl12 xcore.rbl13 xcore.rbl14 xcore.rbl15
-tran 50n 50.345u 0 500n
+* at most 100 ns a step: with 500 ns steps Newton flipped every cell and latch at once as VDDA fell
+tran 50n 50.345u 0 100n
 let half = v(vdd)[0]/2
 let supply_power = v(vdd)*(-i(vdd))
 wrdata sleep_entry.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) supply_power
@@ -96,7 +97,7 @@ let rbl_min_v = 10
 foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bitline = -1
   meas tran bitline find v(xcore.rbl$column) at=50.1u
-  if bitline lt 0
+  if bitline lt -0.5
     echo Error: no read bitline level for column $column
   end
   if bitline lt rbl_min_v

@@ -1,4 +1,4 @@
-Vanrow wake by reset from a collapsed periphery supply, then a read of all 16 words from the first allowed edge
+Vanrow wake by reset from a collapsed periphery supply, then a read of all 16 words from the first allowed edge and a read of ones
 .include ../spice/vanrow_core.sp
 .include ../build/controller/controller.spice
 .include drivers.sp
@@ -32,24 +32,25 @@ xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
 
 * the state after a sleep long enough for VDDP to collapse, which no run of tens of
 * microseconds reaches at the cold corners: the periphery's supply at 0 V, the array at
-* its regulated level, and the headers' turn-on latch cleared. The controller comes up in
-* reset, so RET is low from the start.
-.ic v(xcore.vddp)=0 v(xcore.vdda)={vref} v(xcore.xpower.on)=0
+* its regulated level with the pass device off, and the headers' turn-on latch cleared.
+* The controller comes up in reset, so RET is low from the start.
+.ic v(xcore.vddp)=0 v(xcore.vdda)={vref} v(xcore.xregulator.gate)={vdd} v(xcore.xpower.on)=0
 
 .control
 set wr_singlescale
 set wr_vecnames
 save vdd vddr vddc clk rst_n ret ready xcore.vddp xcore.vdda xcore.iso vdd#branch vddr#branch vddc#branch
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-tran 0.1n 245n
+tran 0.1n 265n
 let half = v(vdd)[0]/2
 let supply_current = -(i(vdd) + i(vddr) + i(vddc))
 let supply_power = v(vdd)*supply_current
 wrdata wake_reset.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) supply_power
 
-* RST_N is released at 30.5 ns, 4.5 ns ahead of the first read at 35 ns; the reads end at 195 ns
+* RST_N is released at 30.5 ns, 4.5 ns ahead of the first read at 35 ns; the reads end at 215 ns, the
+* last of them a word of ones, which discharges every read bitline
 let first_edge = 35n
-let reads_end = 195n
+let reads_end = 215n
 let near_vdd = v(vdd)[0] - 0.05
 meas tran t_vddp_back when v(xcore.vddp)=$&near_vdd rise=1
 meas tran iso_start find v(xcore.iso) at=0
@@ -75,11 +76,11 @@ meas tran wake_regulator_peak max regulator_current from=0 to=$&first_edge
 let wake_core_peak_ma = wake_core_peak*1e3
 let wake_regulator_peak_ma = wake_regulator_peak*1e3
 
-* the reset path at the end: RET rises at 205 ns and RST_N falls at 210.5 ns
-meas tran t_rst_fall when v(rst_n)=$&half fall=1 td=200n
-meas tran t_ret_fall when v(ret)=$&half fall=1 td=200n
+* the reset path at the end: RET rises at 225 ns and RST_N falls at 230.5 ns
+meas tran t_rst_fall when v(rst_n)=$&half fall=1 td=220n
+meas tran t_ret_fall when v(ret)=$&half fall=1 td=220n
 let reset_to_ret_ns = (t_ret_fall - t_rst_fall)*1e9
-if (t_rst_fall lt 209n) + (t_rst_fall gt 212n) + (t_ret_fall lt t_rst_fall) gt 0
+if (t_rst_fall lt 229n) + (t_rst_fall gt 232n) + (t_ret_fall lt t_rst_fall) gt 0
   echo Error: RST_N or RET out of place at the end of the run
 end
 print vddp_settle_ns iso_release_ns vddp_droop_mv wake_peak_ma read_peak_ma wake_peak_share wake_core_peak_ma wake_regulator_peak_ma reset_to_ret_ns

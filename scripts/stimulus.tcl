@@ -21,25 +21,30 @@ proc unique_word {word} {
     expr {($word * 0x1111) ^ 0x0f0f}
 }
 
+# a word of ones discharges every read bitline, the heaviest read, against which a wake's peak current is judged
+proc sleep_word {word} {
+    expr {$word == 15 ? 0xffff : [unique_word $word]}
+}
+
 proc sequence {name} {
     global resets
     set cycles {{reset} {reset} {idle}}
     switch -- $name {
         sleep_entry {
             set written {0 5 10 15}
-            foreach word $written { lappend cycles [list write $word [unique_word $word]] }
+            foreach word $written { lappend cycles [list write $word [sleep_word $word]] }
 
             # word 10 is read at the edge that samples SLEEP, and DOUT keeps it until the first read after wake;
             # with the clock running under RET, a write of inverted data to word 6 and reads must be ignored
             set inverted [expr {[checkerboard 6] ^ 0xffff}]
-            lappend cycles [list last_read 10 [unique_word 10]]
+            lappend cycles [list last_read 10 [sleep_word 10]]
             lappend cycles [list sleep_write 6 $inverted] {sleep_read 9} [list sleep_write 6 $inverted] {sleep_read 9} {sleep}
             lappend cycles {pause 50000}
 
             # READY rises at the fifth edge after wake; words not written keep the checkerboard of the .ic lines
             lappend cycles {idle} {idle} {idle} {idle} {idle}
             for {set word 0} {$word < 16} {incr word} {
-                set data [expr {$word in $written ? [unique_word $word] : [checkerboard $word]}]
+                set data [expr {$word in $written ? [sleep_word $word] : [checkerboard $word]}]
                 lappend cycles [list read $word $data [expr {$word == 6 ? "held" : ""}]]
             }
             return $cycles
@@ -48,6 +53,7 @@ proc sequence {name} {
             # the bench starts VDDP and VDDA at their sleep levels, so the first edge after reset is the first access
             set cycles [lrepeat $resets {reset}]
             for {set word 0} {$word < 16} {incr word} { lappend cycles [list read $word [checkerboard $word]] }
+            lappend cycles {write 3 0xffff} {read 3 0xffff}
             lappend cycles {sleep} {sleep} {reset} {idle} {idle}
             return $cycles
         }

@@ -151,7 +151,7 @@ check stimulus_sleep_entry_reads {
     set held [regexp -all -line {^read \S+ 6 aaaa held$} [read $channel]]
     close $channel
     expr {$code == 0 && [lindex $reads 0] eq {75.000 10 a5a5} && $words eq {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
-          && $data eq {0f0f 5555 aaaa 5555 aaaa 5a5a aaaa 5555 aaaa 5555 a5a5 5555 aaaa 5555 aaaa f0f0}
+          && $data eq {0f0f 5555 aaaa 5555 aaaa 5a5a aaaa 5555 aaaa 5555 a5a5 5555 aaaa 5555 aaaa ffff}
           && $held == 1 && [near [lindex $reads 1 0] 50185 1e-6]}
 }
 
@@ -217,7 +217,8 @@ check stimulus_reset_release {
     expr {$found eq {0 {{20.5 1}} 0 {{16.0 1}}}}
 }
 
-# three reset cycles, 16 reads from 35 ns, two sleep cycles, a reset pulse and two idle cycles
+# three reset cycles, 16 reads from 35 ns, a write and a read of ones, two sleep cycles, a reset pulse and two
+# idle cycles
 check stimulus_wake_reset_reads {
     lassign [stimulus wake_reset] code output
     set reads [expected_reads wake_reset]
@@ -225,20 +226,22 @@ check stimulus_wake_reset_reads {
     for {set word 0} {$word < 16} {incr word} {
         lappend wanted [list [format %.3f [expr {35 + 10 * $word}]] $word [expr {$word % 2 ? "5555" : "aaaa"}]]
     }
+    lappend wanted {205.000 3 ffff}
     set channel [open $stimulus/wake_reset.inc]
     set text [read $channel]
     close $channel
-    expr {$code == 0 && $reads eq $wanted && [regexp -line {^\.param t_stop=245\.0n$} $text]
-          && [transitions wake_reset src_sleep] eq {{186.0 1} {206.0 -1}}
-          && [transitions wake_reset src_en] eq {{26.0 1} {186.0 -1}}}
+    expr {$code == 0 && $reads eq $wanted && [regexp -line {^\.param t_stop=265\.0n$} $text]
+          && [transitions wake_reset src_sleep] eq {{206.0 1} {226.0 -1}}
+          && [transitions wake_reset src_en] eq {{26.0 1} {206.0 -1}}
+          && [transitions wake_reset src_we] eq {{186.0 1} {196.0 -1}}}
 }
 
 # RST_N, EN and WE released 4.5 ns before the first read; SLEEP stays at 1 ns after the edge
 check stimulus_wake_reset_release {
     lassign [stimulus wake_reset -control 5.5] code output
-    expr {$code == 0 && [transitions wake_reset src_rst_n] eq {{30.5 1} {210.5 -1} {220.5 1}}
-          && [transitions wake_reset src_en] eq {{30.5 1} {190.5 -1}}
-          && [transitions wake_reset src_sleep] eq {{186.0 1} {206.0 -1}}
+    expr {$code == 0 && [transitions wake_reset src_rst_n] eq {{30.5 1} {230.5 -1} {240.5 1}}
+          && [transitions wake_reset src_en] eq {{30.5 1} {210.5 -1}}
+          && [transitions wake_reset src_sleep] eq {{206.0 1} {226.0 -1}}
           && [lindex [transitions wake_reset src_a0] 0] eq {36.0 1}
           && [lindex [expected_reads wake_reset] 0 0] eq "35.000"}
 }
@@ -247,8 +250,8 @@ check stimulus_wake_reset_release {
 check stimulus_wake_reset_count {
     lassign [stimulus wake_reset -resets 1] code output
     set reads [expected_reads wake_reset]
-    expr {$code == 0 && [llength $reads] == 16 && [lindex $reads 0] eq {15.000 0 aaaa} && [lindex $reads end] eq {165.000 15 5555}
-          && [transitions wake_reset src_rst_n] eq {{6.0 1} {186.0 -1} {196.0 1}}}
+    expr {$code == 0 && [llength $reads] == 17 && [lindex $reads 0] eq {15.000 0 aaaa} && [lindex $reads 15] eq {165.000 15 5555}
+          && [lindex $reads end] eq {185.000 3 ffff} && [transitions wake_reset src_rst_n] eq {{6.0 1} {206.0 -1} {216.0 1}}}
 }
 
 check stimulus_refuses_bad_reset_count {

@@ -63,3 +63,25 @@ Fix
    sleep_read_wordline_low failed (limit 0.1 V). PRE_N stayed at 0.9999 VDD,
    because RET also holds it high directly. The change to the timing block
    was never committed.
+
+Every latch flipped in one long time step
+-----------------------------------------
+
+What failed
+   With the periphery gated, sleep_entry at ff_hot and 20 uA of load read wrong data from all
+   16 words after the wake (135 of 272 bits) and lost the word that DOUT held through the
+   sleep (9 bits), in ``signoff sim signoff/vanrow.toml wake_reset sleep_entry --corner
+   tt,ff_hot -j 4``.
+
+Cause
+   The bench let ngspice take steps of up to 500 ns. A rerun of the same deck with more nodes
+   saved showed a step from 5.45 to 5.95 us into the sleep, as VDDA began its descent, followed
+   by one 10 ns step in which every cell that was probed, both nodes of the output latch and
+   VDDA (1.77 to 1.58 V) moved together, the cells through 0.6 V on both nodes. Nothing
+   physical acts on every latch at once. Newton's solution at the end of the long step had
+   found the other state of the bistable circuits, and the step was accepted.
+
+Fix
+   The sleep_entry, retention and read_hold benches now step at most 100 ns. The same deck at
+   ff_hot and 20 uA then read all 272 bits right and kept the held word, in 6.4 minutes of
+   wall time against about 5.

@@ -1,6 +1,12 @@
 Power switch design failures
 ============================
 
+The runs below used a development bench of the cell, ``power_switch``, whose load was the
+periphery before it was moved to VDDP: timing, the decoder, the columns and the precharge row
+ran from VDDP with their n-wells on it, and took ISO where they had taken RET. The bench was
+removed once the macro benches (read_write, sleep_entry, wake_reset, retention and
+sense_sleep) measured the same figures on the gated periphery.
+
 ISO too slow at sleep entry
 ---------------------------
 
@@ -17,7 +23,7 @@ With reads of checkerboard words, the peak VDD current in the wake at ff_hot was
 
 Cause: a collapsed VDDP leaves every read bitline and write bitline at VSS. When ISO falls, the precharge row restores all 16 read bitlines at once and the write drivers restore their bitlines. A checkerboard read discharges only 8 read bitlines, so its precharge draws about half as much.
 
-Fix: none in the cell, which cannot shape the periphery's own restore. The testbench now reads a word of ones, which discharges all 16 read bitlines as the wake does, and compares the wake with that read. The comparison therefore rests on the data read, which the section on the power switch states.
+Fix: none in the cell, which cannot shape the periphery's own restore. The benches that judge the wake's peak (sleep_entry and wake_reset) each read a word of ones, which discharges all 16 read bitlines as the wake does, and compare the wake with the heaviest read of the run.
 
 Detector node creeping in sleep
 -------------------------------
