@@ -2,7 +2,8 @@ Core
 ====
 
 The core holds the 16 by 16 array of 8T cells, its precharge row, the row
-decoder, the timing block, 16 read sense columns and 16 write drivers. Every
+decoder, the timing block, 16 read sense columns, 16 write drivers and the
+power switch of the periphery. Every
 edge of an access is made from the CLK pin by custom gates in the core. The
 controller only hands over two enable levels, RDEN and WREN, that are stable
 while CLK is high, and RET in sleep.
@@ -17,7 +18,7 @@ Read
 While CLK is low the address latches, the data latches and the two enable
 latches of the timing block are transparent, so the decode settles before the
 rising edge. The timing block buffers CLK into the local clock CLKL, which is
-held low while RET is high.
+held low while ISO is high.
 
 On a read, CLKL rising closes the latches and, through a complex gate,
 raises PRE_N to release the precharge. The selected row driver raises RWL as
@@ -59,35 +60,89 @@ list, so that DIN may change one hold time after the edge.
 Sleep
 -----
 
-RET forces CLKL, SAE and WDEN low and PRE_N high whatever CLK does. The word
-lines stay low and the write-driver header releases both write bitlines. The
-regulator then holds the array supply VDDA at VREF.
+In sleep the array and the regulator hold the data, and the rest of the core
+is switched off. The periphery runs from VDDP, a rail that the power switch
+connects to VDD through PMOS headers while RET is low. Only the sources of the
+gated PMOS devices are on VDDP. Their n-wells stay on VDD, so no junction is
+forward biased when VDDP collapses, and an off device sees reverse body bias.
 
-Each sense column makes its own RETB from RET. In sleep the footer (MNG)
-under the skewed inverter's pull-down turns off, and a small PMOS (MPC)
-holds SO at VDD, which also turns the keeper off. The read bitlines then
-float, and whatever level they drift to, no path from VDD to VSS through the
-skewed inverter is left. The footer is twice the width of the pull-down at
-half its length, so it moves the trip point little.
+==========  ======  =====================================================
+Domain      Supply  Contents
+==========  ======  =====================================================
+always on   VDD     controller, regulator, array (on VDDA), power switch,
+                    PRE_N driver and SAE gate in the timing block, output
+                    latches and DOUT drivers, word-line clamps
+gated       VDDP    local clock and falling-edge timing, address and data
+                    latches, predecoders, row drivers, replica row,
+                    precharge row, sense inverters and keepers, write
+                    drivers
+==========  ======  =====================================================
 
-A keeper released without the gating would leave the skewed inverter to
-draw crowbar current from a bitline that floats near its trip point. The
-figures below compare the column with and without its RET input. They come
-from a slow sweep of RBL on one sense column at ff_hot with SAE low, on the
-schematic, run as a scratch deck outside the benches.
+The power switch (its own section) is the one always-on buffer of RET. It
+turns both headers off and raises ISO within about 1 ns of RET rising. ISO
+takes over every job that RET did in the periphery: it forces CLKL, WDEN and
+SAE low and PRE_N high, and it turns on an NMOS clamp on every read, write and
+replica word line. The clock may keep running, and the word lines stay low
+whatever VDDP does, so no cell sees its word line while the row drivers lose
+their supply. VDDP then decays through the periphery's own leakage, in a few
+microseconds at the hot corners and over milliseconds at the cold ones.
 
-=============================================  ======================
-Sense column at ff_hot, RBL from 0 V to VDD    Value
-=============================================  ======================
-VSS current without RET input, peak            42.9 uA at RBL = 1.17 V
-VSS current in sleep                           0.375 to 0.376 uA
-Trip point without RET input                   1.122 V
-Trip point with the footer, RET low            1.148 V
-SO in sleep, lowest                            1.950 V
-=============================================  ======================
+Every net that crosses between the domains has a defined state in sleep:
 
-The 0.38 uA left in sleep does not change with RBL. The column without the
-RET input draws the same at RBL = 0 V, where its skewed inverter is off.
+==================  ==================================================
+Net                 State in sleep
+==================  ==================================================
+RWL, WWL, REPLICA   low, held by the clamps
+PRE_N               high, from the always-on driver, whose input PREB
+                    is held low by an NMOS on ISO; the precharge row's
+                    sources are on VDDP, so no bitline current flows
+                    from VDD
+RBL                 floats, and follows VDDP down at the hot corners
+WBL, WBLB           float; the word lines are clamped, so no cell sees
+                    them
+SAE                 low, from a NOR of the gated sense enable and ISO
+                    on VDD, so the output latches stay closed
+DOUT                the last word read, held by the always-on latch
+ADDR, DIN, CLK,     reach only transistor gates in the gated domain, so
+RDEN, WREN          a pin held high never back-powers VDDP
+==================  ==================================================
+
+The address, data and enable latches take their inputs through clocked
+inverters for that last reason. A transmission gate from a pin would connect
+the pin to VDDP through the latch's own inverters once VDDP had collapsed.
+
+When RET falls, the weak header charges VDDP, and the power switch turns the
+main header on once VDDP is high and then lowers ISO. The clamps release, the
+precharge row restores the read bitlines and the write drivers restore their
+bitlines, and the core is ready for the next edge. A reset in sleep clears RET
+at once, so the same wake runs with no clock edge. The regulator's pass-device
+gate is pulled down by a weak device from the same RET, so VDDA returns to VDD
+over tens of nanoseconds and its current adds little to the periphery's.
+
+In the sense columns the skewed inverter, its footer and the keeper are on
+VDDP. The footer (MNG) and the small pull-up on SO (MPC) still act on ISO, so
+a read bitline that floats through the inverter's trip point while VDDP is
+still up draws no current from it. The output latch and the DOUT driver are on
+VDD, so DOUT keeps the last word read through the sleep and the wake.
+
+Leakage in sleep
+----------------
+
+A pfet_01v8 at the kit's minimum length that is off with the full supply
+across it leaks about 126 nA/um at ff_hot, and one at 0.25 um about 7.9 pA/um.
+Every always-on PMOS that is off in sleep is therefore at 0.25 um or longer:
+the headers and the whole power switch, the pull-ups of the output latches and
+DOUT drivers (MPX, MPO), the latch's input pass device (MPI), and the
+ISO-gated pull-up of the SAE gate in the timing block (MPSI). The always-on
+PMOS devices that conduct in sleep (the PRE_N pull-up MPPD, the SAE inverter's
+pull-up MPE and the latch's feedback MPF) have no supply across them and stay
+at minimum length. The NMOS devices keep their lengths, since they leak about
+0.2 nA/um at ff_hot.
+
+The longer pull-ups slow the output stage, so MPX and MPO are wider than
+before (1.5 and 5 um), MNX is 1 um, and the skewed inverter's pull-up MPS is
+2 um, which also speeds SO into the latch. The read bitline's load is no
+larger than before, so the array_core row on RWL to trip holds.
 
 Sizes
 -----
@@ -96,14 +151,15 @@ The reasons for each size stand beside the device in the schematics. The
 main loads are below (estimated wire loads at 0.2 fF/um are in the SPICE
 blocks and are marked as such).
 
-============  ==========================================  ===============
-Net           Load                                        Driver (P/N um)
-============  ==========================================  ===============
-CLKL          34 NAND3 inputs, 21 latch gates, wire        8 / 4
-RWL, WWL      16 read or 32 write access gates, 10 fF      3 / 1.5
-PRE_N         16 precharge gates, 15 fF                    3 / 1.5
-SAE           16 sense latches, 15 fF                      2 / 2
-WDEN          32 pull-down gates, 15 fF                    3 / 1.5
-LATCH_N       20 latch gates, 25 fF                        3 / 1.5
-DOUT          kit buffer input and 20 fF                   2 / 1
-============  ==========================================  ===============
+========  ===================================================================  ===============================
+Net       Load                                                                 Driver (P/N um)
+========  ===================================================================  ===============================
+CLKL      34 NAND3 inputs, 21 latch gates, wire                                8 / 4
+RWL, WWL  16 read or 32 write access gates, 10 fF                              3 / 1.5
+PRE_N     16 precharge gates, the extracted row, 5 fF                          3 / 1.5
+SAE       16 sense latches, 15 fF                                              4 and 8 (0.25 um) in series / 2
+ISO       34 clamps, timing, 16 sense columns, 16 write-driver headers, 30 fF  64 (0.25 um) / 4 (0.25 um)
+WDEN      32 pull-down gates, 15 fF                                            3 / 1.5
+LATCH_N   20 latch gates, 25 fF                                                3 / 1.5
+DOUT      kit buffer input and 20 fF                                           5 (0.25 um) / 1
+========  ===================================================================  ===============================
