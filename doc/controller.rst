@@ -97,11 +97,14 @@ RST_N rises at least one set-up time before it.
 
 A reset in sleep clears RET and raises READY at once, with no wake count. The
 gated periphery still needs the time T_WAKE for VDDP to return after RET
-falls (model notes, Wake of the periphery), and the controller does not wait
-for it. RST_N must therefore be held low long enough to cover the wake. The
-controller bench holds the model to a 30 ns low width and a 4.5 ns recovery
-before the edge of the first access, and checks that a 2 ns pulse gives X,
-with the clock running and with it stopped low.
+falls (about 4.5 ns at tt and 11 ns at ss_cold), and the controller does not
+wait for it. The datasheet therefore states, for a reset in sleep, an RST_N
+low width of at least 35 ns and a recovery of 4.5 ns before the next rising
+edge. The macro model checks both (model notes, Timing checks). In the
+controller bench the model returns data at the stated values, with the clock
+running and with it stopped low, and X 0.1 ns inside each of them and after a
+2 ns pulse. The word is read back once the 39.5 ns window from the fall of
+RST_N has passed. A reset while RET is low has no such limits.
 
 Implementation
 --------------

@@ -27,7 +27,8 @@ Pin         Direction  Use in the model
 ==========  =========  ======================================================
 CLK         input      latches, access edges, controller clock
 RST_N       input      controller reset; cuts a word line short in the high
-                       phase, and in sleep starts the wake
+                       phase, and in sleep starts the wake and the reset
+                       checks
 EN, WE      input      controller inputs
 SLEEP       input      controller input
 ADDR[3:0]   input      address latch
@@ -98,21 +99,24 @@ IREF is not used. VDDA_SLEEP and TAU_SLEEP come from runs with the nominal
 Wake of the periphery
 ---------------------
 
-In sleep the periphery's rail VDDP is switched off, and it needs T_WAKE to
-return after RET falls. RET falls at the edge that samples SLEEP low, or at
-once when RST_N is asserted, because reset clears it asynchronously. An
-access at a rising edge less than T_WAKE after RET fell is not served:
+In sleep the periphery's rail VDDP is switched off. After RET falls, the
+power switch brings VDDP back and releases the isolation signal ISO, and
+T_WAKE is the time from RET falling to ISO falling. RET falls at the edge
+that samples SLEEP low, or at once when RST_N is asserted, because reset
+clears it asynchronously. An access at a rising edge less than T_WAKE after
+RET fell is not served:
 
 * a read puts X on DOUT after the access time,
 * a write stores X in the addressed word, or in every word if the address is
   unknown.
 
 VDDP itself is not modelled, only the time. After a normal wake READY rises
-four edges after RET falls (40 ns at 100 MHz), past T_WAKE. After a reset in
-sleep READY is high at once, so RST_N must be held low long enough to cover
-T_WAKE. The time is counted from RST_N falling, not from its release, so
-after a short pulse more than one edge can fall inside the wake. The model
-counts RET's first fall at power-up as a wake too.
+four edges after RET falls (40 ns at 100 MHz), well past T_WAKE. After a
+reset in sleep READY is high at once and the controller does not wait for
+VDDP, so the reset itself is held to a stated low width and recovery (see
+Timing checks). Both are far longer than T_WAKE, and a reset that meets them
+never reaches the wake check. The model counts RET's first fall at power-up
+as a wake too.
 
 Timing checks
 -------------
@@ -141,7 +145,25 @@ violation takes effect when the input moves, so DOUT can be X before the
 access time. The controller's RTL inside the model still sees the input at
 the edge, so RDEN, WREN and READY are those of an ideal latch.
 
-SLEEP's set-up and RST_N's recovery are not checked.
+A reset in sleep, in which RST_N falls while RET is high, is checked
+against the stated low width T_RESET_LOW and recovery T_RECOVERY. An access
+is spoilt when
+
+* its rising edge is less than T_RESET_LOW + T_RECOVERY after RST_N fell,
+* it is at the first rising edge after RST_N rises, and the pulse was
+  shorter than T_RESET_LOW,
+* it is at the first rising edge after RST_N rises, and that edge is less
+  than T_RECOVERY after the release.
+
+A spoilt read puts X on DOUT after the access time, and a spoilt write stores
+X in the addressed word, or in every word if the address is unknown. The
+width and recovery are judged at the first edge after release whether an
+access is made there or not. A short pulse therefore gives X at that edge
+even when the clock stays stopped past the window, but an idle first edge
+leaves later accesses to the window alone.
+
+A reset while RET is low is not checked against these values, and neither is
+SLEEP's set-up.
 
 Unknown values
 --------------
@@ -161,7 +183,8 @@ VDDA - VSS below V_RETAIN                              every word is X; a write
                                                        in that state stores X
 read less than T_WAKE after RET fell                   DOUT is X after t_ACC
 write less than T_WAKE after RET fell                  the word written is X
-set-up or hold violated                                see Timing checks
+set-up or hold violated, or a reset in sleep too       see Timing checks
+short or too close to the edge
 =====================================================  ==========================
 
 Reset clears the controller but never the array. A read that is still in
@@ -176,7 +199,9 @@ Every parameter can be overridden per instance, for example with
 because benches set them by name. The defaults of the first six are the
 figures of the typical corner (tt, 1.8 V, 27 C) from ``signoff sim
 signoff/vanrow.toml model_match --corner tt``, on the extracted array and the
-schematic periphery.
+schematic periphery. T_WAKE comes from the wake run of the same bench, which
+gave about 4.5 ns at tt and about 11 ns at ss_cold. Its default is the tt
+figure, rounded.
 
 ================  ====  =======  ===================================================
 Name              Unit  Default  Source
@@ -196,19 +221,26 @@ VDDA_SLEEP        V     1.0058   model_match, sleep-entry settling of the regula
 V_RETAIN          V     0.85     hold_snm at a cell supply of 0.85 V (the retention
                                  stretch row), the lowest supply at which retention
                                  is shown
-T_WAKE            ns    20.0     the wake budget for VDDP in Vanrow architecture
-                                 (Budgets), not the figure of a run
+T_WAKE            ns    4.5      model_match, the periphery's wake from a collapsed
+                                 VDDP, RET falling to ISO falling
 T_SETUP_ADDR_DIN  ns    1.5      the datasheet's set-up of ADDR and DIN, held by the
                                  setup bench at ss_cold
 T_SETUP_EN_WE     ns    4.5      the datasheet's set-up of EN and WE, held by the
                                  setup bench at ss_cold
 T_HOLD            ns    1.0      the datasheet's hold of every input, held by the
                                  hold bench at ff_hot
+T_RESET_LOW       ns    35.0     the datasheet's RST_N low width for a reset in
+                                 sleep, held by the wake_reset bench on transistors
+T_RECOVERY        ns    4.5      the datasheet's RST_N recovery for a reset in
+                                 sleep, held by the wake_reset bench on transistors
 ================  ====  =======  ===================================================
 
 The fall of VDDA after RET rises is a delay of about 4 us, while the OTA lifts
 the pass device's gate, followed by a nearly linear ramp, so the first-order
 settling matches it at its 63% point and at its end only.
+
+The wake_reset bench starts from a collapsed VDDP with RST_N low, releases it
+30.5 ns into the run and makes the first read 4.5 ns later.
 
 V_RETAIN is the lowest supply at which the hold margin has been shown to be
 positive, not a measured data-loss voltage. With the defaults VDDA never falls
@@ -266,27 +298,35 @@ The sequence is:
 * a read of all 16 words after wake;
 * a reset in the high phase of a write, after which that word reads X and the
   other fifteen read their data, then a reset with CLK low while the enable
-  latch is open, after which the presented read is made at the next edge;
+  latch is open, after which the presented read is made at the next edge.
+  Both are resets while awake, the second released 2 ns before the edge, so
+  neither is held to the stated width and recovery;
 * set-up and hold, with one input moved at the stated value and 0.1 ns inside
   it: ADDR's set-up and hold on a read and on a write, DIN's set-up and hold
   on a write, EN's on a read and WE's where a read turns into a write or back.
   Each case inside a limit must give X where Timing checks puts it, and each
   case at a limit must give the data. The words are read back after each
   group, all 16 where a violated address lost them;
-* reset in sleep, with the clock running and with it stopped low, and a read
-  presented at the first edge after release. RST_N is held low 30 ns (the
-  low width that covers the default T_WAKE) and released 4.5 ns (the EN and
-  WE set-up) before the edge, and the read must return the stored word. A
-  2 ns pulse released 4.5 ns before the edge must give X, and a write there
-  must leave the word X. The edge after a short pulse is still inside the
-  wake, so the words are read back one cycle later;
+* reset in sleep, with the clock running and with it stopped low, and an
+  access presented at the first edge after release. RST_N is held low for the
+  stated 35 ns and released 4.5 ns before the edge, and the read must return
+  the stored word. A 2 ns pulse released 4.5 ns before the edge must give X,
+  and a write there must leave the word X. The window after a short pulse
+  closes 33 ns after that edge, and the bench counts its idle cycles from the
+  stated values, so the words are read back at the fourth edge after it.
+  After the short pulse with the clock running and a read, a second read at
+  the last edge inside the window must give X as well;
+* the low width and the recovery of a reset in sleep, each at its stated
+  value (data) and 0.1 ns inside it (X), with the other 0.1 ns longer than
+  stated so that only the one limit is at stake. The words are read back
+  after the group;
 * March C- over all 16 words, with a solid and a checkerboard background.
 
 A second instance of the model, with V_RETAIN set to 1.05 V, runs on the same
 inputs. It must return the same data as the first before sleep and X for every
 word after wake, which exercises the retention rule.
 
-``tclsh scripts/ctrl_bench.tcl`` printed 0 failures, 330 checks and
+``tclsh scripts/ctrl_bench.tcl`` printed 0 failures, 339 checks and
 reset_x 0. The planted fault ``tests/faults/logic_wake_early.patch`` ends the
 controller's wake count one state early, so READY rises at the third edge
 after wake. Applied to a copy of the RTL, the bench reported four failures:

@@ -8,10 +8,12 @@ module vanrow #(
     parameter real TAU_WAKE         = 0.79,    // ns, model_match sleep run, VDDA back to VDD after RET falls, tt
     parameter real VDDA_SLEEP       = 1.0058,  // V, model_match sleep-entry settling, regulator and array, tt
     parameter real V_RETAIN         = 0.85,    // V, hold_snm run at 0.85 V cell supply, the lowest shown to retain
-    parameter real T_WAKE           = 20.0,    // ns, VDDP back after RET falls, the wake budget and not a block run
+    parameter real T_WAKE           = 4.5,     // ns, model_match wake run, RET falling to ISO falling from a collapsed VDDP, tt
     parameter real T_SETUP_ADDR_DIN = 1.5,     // ns, stated set-up, held by the setup bench at ss_cold
     parameter real T_SETUP_EN_WE    = 4.5,     // ns, stated set-up, held by the setup bench at ss_cold
-    parameter real T_HOLD           = 1.0      // ns, stated hold of every input, held by the hold bench at ff_hot
+    parameter real T_HOLD           = 1.0,     // ns, stated hold of every input, held by the hold bench at ff_hot
+    parameter real T_RESET_LOW      = 35.0,    // ns, stated RST_N low width in sleep, held by the wake_reset bench on transistors
+    parameter real T_RECOVERY       = 4.5      // ns, stated RST_N recovery after a reset in sleep, held by the wake_reset bench on transistors
 ) (
     input  logic        CLK,
     input  logic        RST_N,
@@ -130,6 +132,32 @@ module vanrow #(
     always @(negedge RET)
         ret_fell = $realtime;
 
+    // reset in sleep, for the stated low width and recovery
+    // RET still reads high at the fall of RST_N, because the controller
+    // clears it with a non-blocking assignment
+    logic    slept_reset = 1'b0;
+    logic    pulse_in_sleep = 1'b0;
+    logic    recovering = 1'b0;
+    logic    reset_short = 1'b0;
+    realtime reset_fell;
+    realtime reset_rose;
+
+    always @(negedge RST_N) begin
+        pulse_in_sleep = RET === 1'b1;
+        if (pulse_in_sleep) begin
+            slept_reset = 1'b1;
+            reset_fell  = $realtime;
+        end
+    end
+
+    always @(posedge RST_N) begin
+        if (pulse_in_sleep) begin
+            recovering  = 1'b1;
+            reset_short = too_soon(reset_fell, T_RESET_LOW);
+            reset_rose  = $realtime;
+        end
+    end
+
     // access of the last rising edge, with its word line up until CLK falls,
     // and whether EN and WE reached the controller's latches there
     realtime    rose;
@@ -182,12 +210,23 @@ module vanrow #(
         logic        read, write;
         logic [3:0]  at;
         logic [15:0] value;
+        logic        late;
 
         read  = RDEN & !RET;
         write = WREN & !RET;
         at    = address;
         value = data;
         rose  = $realtime;
+
+        // wake and reset windows, and the width and recovery of a reset in
+        // sleep at the first edge after its release
+        late = too_soon(ret_fell, T_WAKE)
+            || (slept_reset && too_soon(reset_fell, T_RESET_LOW + T_RECOVERY));
+        if (recovering && RST_N === 1'b1) begin
+            if (reset_short || too_soon(reset_rose, T_RECOVERY))
+                late = 1'b1;
+            recovering = 1'b0;
+        end
 
         // set-up checks, with EN counted while READY is high and WE while EN is too
         en_sampled = READY !== 1'b0 && RST_N !== 1'b0;
@@ -206,9 +245,9 @@ module vanrow #(
         writing = write !== 1'b0;
         written = at;
         if (read === 1'b1 && write === 1'b0) begin
-            drive_dout(too_soon(ret_fell, T_WAKE) ? 16'bx : word(at));
+            drive_dout(late ? 16'bx : word(at));
         end else if (read === 1'b0 && write === 1'b1) begin
-            store(at, too_soon(ret_fell, T_WAKE) ? 16'bx : value);
+            store(at, late ? 16'bx : value);
         end else if (reading || writing) begin
             store(at, 16'bx);
             drive_dout(16'bx);

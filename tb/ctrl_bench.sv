@@ -13,8 +13,8 @@ module ctrl_bench;
     localparam real HOLD = 1.0;
     localparam real INSIDE = 0.1;
 
-    // RST_N in sleep: the low width that covers the wake, its recovery, and a pulse too short
-    localparam real RESET_WIDTH = 30.0;
+    // RST_N in sleep: stated low width and recovery, and a pulse far too short
+    localparam real RESET_WIDTH = 35.0;
     localparam real RECOVERY = 4.5;
     localparam real SHORT_RESET = 2.0;
 
@@ -58,6 +58,7 @@ module ctrl_bench;
 
     realtime dout_moved = 0.0;
     realtime ret_rose = 0.0;
+    realtime reset_fell = 0.0;
     logic [15:0] last_word = 16'bx;
 
     function automatic real access_time();
@@ -295,39 +296,79 @@ module ctrl_bench;
         expect_state(1'b1, 1'b0, what);
     endtask
 
-    // reset pulse with the clock running, released RECOVERY before an edge
-    task automatic reset_running(input real width);
+    // reset pulse with the clock running, released a recovery before an edge
+    task automatic reset_running(input real width, input real recovery);
         int      cycles;
         realtime edge_at;
         cycles = 1;
-        while (cycles * 2.0 * HALF < width + RECOVERY + DRIVE)
+        while (cycles * 2.0 * HALF < width + recovery + DRIVE)
             cycles++;
         edge_at = $realtime - DRIVE + cycles * 2.0 * HALF;
         fork
             repeat (cycles)
                 clock_cycle();
             begin
-                wait_until(edge_at - RECOVERY - width);
+                wait_until(edge_at - recovery - width);
                 RST_N = 1'b0;
                 SLEEP = 1'b0;
-                wait_until(edge_at - RECOVERY);
+                reset_fell = $realtime;
+                wait_until(edge_at - recovery);
                 RST_N = 1'b1;
             end
         join
     endtask
 
-    // reset pulse with the clock stopped low, which restarts RECOVERY after release
-    task automatic reset_stopped(input real width);
-        realtime fell;
+    // reset pulse with the clock stopped low, which restarts a recovery after release
+    task automatic reset_stopped(input real width, input real recovery);
         #(HALF - DRIVE) CLK = 1'b0;
         #(2.0 * HALF);
-        fell = $realtime;
+        reset_fell = $realtime;
         RST_N = 1'b0;
         SLEEP = 1'b0;
-        wait_until(fell + width);
+        wait_until(reset_fell + width);
         RST_N = 1'b1;
-        #(RECOVERY) CLK = 1'b1;
+        #(recovery) CLK = 1'b1;
         #(DRIVE);
+    endtask
+
+    // the stated window after RST_N fell in sleep, with half a picosecond for rounding
+    function automatic bit in_reset_window(input realtime edge_at);
+        return edge_at < reset_fell + RESET_WIDTH + RECOVERY - 0.0005;
+    endfunction
+
+    function automatic realtime next_edge();
+        return $realtime - DRIVE + 2.0 * HALF;
+    endfunction
+
+    // idle cycles until the next edge is past the window
+    task automatic idle_past_window();
+        while (in_reset_window(next_edge()))
+            idle(1'b0, 4'd0, 16'h0000);
+    endtask
+
+    // idle cycles up to the last edge inside the window, and a read there that must give X
+    task automatic read_window_end(input logic [3:0] address);
+        while (in_reset_window(next_edge() + 2.0 * HALF))
+            idle(1'b0, 4'd0, 16'h0000);
+        if (!in_reset_window(next_edge()))
+            fail("no edge inside the reset window");
+        present(1'b1, 1'b0, address, 16'h0000);
+        expected.push_back({address, 16'bx});
+        clock_cycle();
+    endtask
+
+    // a read presented in sleep and made at the first edge after a reset pulse
+    task automatic read_after_reset(input logic [3:0] address, input logic [15:0] wanted,
+                                    input real width, input real recovery, input bit stopped,
+                                    input string what);
+        enter_sleep({"sleep before a ", what});
+        present(1'b1, 1'b0, address, 16'h0000);
+        expected.push_back({address, wanted});
+        if (stopped)
+            reset_stopped(width, recovery);
+        else
+            reset_running(width, recovery);
+        expect_state(1'b0, 1'b1, {"read after a ", what});
     endtask
 
     initial begin
@@ -558,42 +599,34 @@ module ctrl_bench;
         for (int i = 0; i < 16; i++)
             write(4'(i), distinct(i));
 
-        // reset in sleep with the clock running: a pulse of the stated width reads the word,
-        // a short one reads X and a write there loses the word
-        enter_sleep("sleep before a reset of the stated width");
-        present(1'b1, 1'b0, 4'd3, 16'h0000);
-        expected.push_back({4'd3, reference[3]});
-        reset_running(RESET_WIDTH);
-        expect_state(1'b0, 1'b1, "read after a reset of the stated width");
-        enter_sleep("sleep before a short reset");
-        present(1'b1, 1'b0, 4'd4, 16'h0000);
-        expected.push_back({4'd4, 16'bx});
-        reset_running(SHORT_RESET);
-        expect_state(1'b0, 1'b1, "read after a short reset");
-        idle(1'b0, 4'd0, 16'h0000);
+        // reset in sleep at the stated width and recovery, with the clock running and stopped low
+        read_after_reset(4'd3, reference[3], RESET_WIDTH, RECOVERY, 1'b0, "reset of the stated width");
+        read_after_reset(4'd8, reference[8], RESET_WIDTH, RECOVERY, 1'b1, "reset of the stated width, clock stopped");
+
+        // a short reset in sleep gives X up to the end of the stated window
+        read_after_reset(4'd4, 16'bx, SHORT_RESET, RECOVERY, 1'b0, "short reset");
+        read_window_end(4'd4);
         read(4'd4);
+        read_after_reset(4'd9, 16'bx, SHORT_RESET, RECOVERY, 1'b1, "short reset, clock stopped");
+        idle_past_window();
+        read(4'd9);
         enter_sleep("sleep before a short reset and a write");
         present(1'b1, 1'b1, 4'd7, ~distinct(7));
-        reset_running(SHORT_RESET);
+        reset_running(SHORT_RESET, RECOVERY);
         reference[7] = 16'bx;
-        idle(1'b0, 4'd0, 16'h0000);
+        idle_past_window();
         read(4'd7);
         write(4'd7, distinct(7));
         read(4'd7);
 
-        // reset in sleep with the clock stopped low
-        enter_sleep("sleep before a reset of the stated width, clock stopped");
-        present(1'b1, 1'b0, 4'd8, 16'h0000);
-        expected.push_back({4'd8, reference[8]});
-        reset_stopped(RESET_WIDTH);
-        expect_state(1'b0, 1'b1, "read after a reset of the stated width, clock stopped");
-        enter_sleep("sleep before a short reset, clock stopped");
-        present(1'b1, 1'b0, 4'd9, 16'h0000);
-        expected.push_back({4'd9, 16'bx});
-        reset_stopped(SHORT_RESET);
-        expect_state(1'b0, 1'b1, "read after a short reset, clock stopped");
-        idle(1'b0, 4'd0, 16'h0000);
-        read(4'd9);
+        // low width and recovery at their stated values and 0.1 ns inside them, with the other
+        // 0.1 ns long so that the edge never falls inside the window
+        read_after_reset(4'd10, reference[10], RESET_WIDTH, RECOVERY + INSIDE, 1'b0, "reset at the stated width");
+        read_after_reset(4'd11, 16'bx, RESET_WIDTH - INSIDE, RECOVERY + INSIDE, 1'b0, "reset inside the stated width");
+        read_after_reset(4'd12, reference[12], RESET_WIDTH + INSIDE, RECOVERY, 1'b0, "reset at the stated recovery");
+        read_after_reset(4'd13, 16'bx, RESET_WIDTH + INSIDE, RECOVERY - INSIDE, 1'b0, "reset inside the stated recovery");
+        for (int i = 10; i < 14; i++)
+            read(4'(i));
 
         // March C- with a solid and a checkerboard background
         march(16'h0000);
