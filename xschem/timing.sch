@@ -322,7 +322,7 @@ C {devices/lab_pin.sym} 780 1800 0 0 {name=l154 lab=PREB}
 C {devices/lab_pin.sym} 820 1830 0 1 {name=l155 lab=PRE_N}
 C {devices/lab_pin.sym} 820 1800 0 1 {name=l156 lab=VDD}
 T {on VDD and on in sleep, so PRE_N stays high; minimum length leaks nothing when on} 860 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=MNPD W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=MNPD W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -330,7 +330,7 @@ C {devices/lab_pin.sym} 1220 1770 0 1 {name=l157 lab=PRE_N}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l158 lab=PREB}
 C {devices/lab_pin.sym} 1220 1830 0 1 {name=l159 lab=VSS}
 C {devices/lab_pin.sym} 1220 1800 0 1 {name=l160 lab=VSS}
-T {half the pull-up} 1260 1810 0 0 0.2 0.2 {}
+T {weak and long: PRE_N falls over about a nanosecond, which spreads the restore of 16 bitlines; the low phase leaves time} 1260 1810 0 0 0.2 0.2 {}
 T {sense enable, falls with CLKL} -60 1920 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MPS1 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
