@@ -16,7 +16,7 @@ vsweep sweep 0 pwl(0 0 1u 0 11u 1 21u 0)
 erbl rbl 0 sweep 0 {vdd}
 
 * one column holds a 0 and one a 1 on DOUT, so the sweep starts from neither latch's metastable point
-xpower ret vddp iso isow vdd 0 power_switch
+xpower ret vddp iso reta vdd 0 power_switch
 xsense0 rbl sae iso dout0 vddp vdd 0 sense
 xsense1 rbl sae iso dout1 vddp vdd 0 sense
 xload0 dout0 0 0 vddio vddio sink0 sky130_fd_sc_hd__buf_1

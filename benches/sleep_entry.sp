@@ -36,7 +36,7 @@ xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd vddr vddc clk ret ready xcore.vdda xcore.vddp xcore.iso xcore.pre_n xcore.clkl xcore.replica vddr#branch vdd#branch vddc#branch
+save vdd vddr vddc clk ret ready xcore.vdda xcore.vddp xcore.xregulator.gate xcore.iso xcore.pre_n xcore.clkl xcore.replica vddr#branch vdd#branch vddc#branch
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + xcore.rwl0 xcore.rwl1 xcore.rwl2 xcore.rwl3 xcore.rwl4 xcore.rwl5 xcore.rwl6 xcore.rwl7 xcore.rwl8 xcore.rwl9 xcore.rwl10 xcore.rwl11 xcore.rwl12 xcore.rwl13 xcore.rwl14 xcore.rwl15
 + xcore.wwl0 xcore.wwl1 xcore.wwl2 xcore.wwl3 xcore.wwl4 xcore.wwl5 xcore.wwl6 xcore.wwl7 xcore.wwl8 xcore.wwl9 xcore.wwl10 xcore.wwl11 xcore.wwl12 xcore.wwl13 xcore.wwl14 xcore.wwl15
@@ -117,6 +117,7 @@ end
 * the periphery's supply: its level at the wake edge, its settling, and its lowest value from READY on
 let near_vdd = v(vdd)[0] - 0.05
 meas tran vddp_sleep_v find v(xcore.vddp) at=$&wake
+meas tran gate_sleep_v find v(xcore.xregulator.gate) at=$&wake
 if vddp_sleep_v lt near_vdd
   meas tran t_vddp_back when v(xcore.vddp)=$&near_vdd rise=1 td=$&wake
   let vddp_settle_ns = (t_vddp_back - wake)*1e9
@@ -140,5 +141,5 @@ meas tran wake_regulator_peak max regulator_current from=$&wake to=$&t_ready
 let wake_core_peak_ma = wake_core_peak*1e3
 let wake_regulator_peak_ma = wake_regulator_peak*1e3
 print vdda_v vdda_min_v vdda_max_v vdda_wake_max_v pre_n_min_v pre_n_share clkl_max_v rwl_max_v wwl_max_v rbl_min_v i_vdd_ua ready_ns
-print vddp_sleep_v vddp_settle_ns vddp_droop_mv wake_peak_ma read_peak_ma wake_peak_share wake_core_peak_ma wake_regulator_peak_ma
+print gate_sleep_v vddp_sleep_v vddp_settle_ns vddp_droop_mv wake_peak_ma read_peak_ma wake_peak_share wake_core_peak_ma wake_regulator_peak_ma
 .endc

@@ -32,9 +32,10 @@ xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
 
 * the state after a sleep long enough for VDDP to collapse, which no run of tens of
 * microseconds reaches at the cold corners: the periphery's supply at 0 V, the array at
-* its regulated level with the pass device off, and the headers' turn-on latch cleared.
+* its regulated level with the pass device's gate about a threshold below VDD, where the
+* bleeder's current leaves it, and the headers' turn-on latch cleared.
 * The controller comes up in reset, so RET is low from the start.
-.ic v(xcore.vddp)=0 v(xcore.vdda)={vref} v(xcore.xregulator.gate)={vdd} v(xcore.xpower.on)=0
+.ic v(xcore.vddp)=0 v(xcore.vdda)={vref} v(xcore.xregulator.gate)={vdd-0.5} v(xcore.xpower.on)=0
 
 .control
 set wr_singlescale

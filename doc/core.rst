@@ -79,10 +79,10 @@ gated       VDDP    local clock and falling-edge timing, address and data
 ==========  ======  =====================================================
 
 The power switch (its own section) is the one always-on buffer of RET. It
-turns both headers off and raises ISO within about 1 ns of RET rising. ISO
-takes over every job that RET did in the periphery: it forces CLKL, WDEN and
-SAE low and PRE_N high, and it turns on an NMOS clamp on every read, write and
-replica word line. The clock may keep running, and the word lines stay low
+turns both headers off and raises ISO and RETA within about 1 ns of RET
+rising. ISO forces CLKL, WDEN and SAE low and turns on an NMOS clamp on every
+read, write and replica word line. RETA, a buffered copy of RET, forces PRE_N
+high and turns off the write drivers' headers, which release the bitlines. The clock may keep running, and the word lines stay low
 whatever VDDP does, so no cell sees its word line while the row drivers lose
 their supply. VDDP then decays through the periphery's own leakage, in a few
 microseconds at the hot corners and over milliseconds at the cold ones.
@@ -94,7 +94,7 @@ Net                 State in sleep
 ==================  ==================================================
 RWL, WWL, REPLICA   low, held by the clamps
 PRE_N               high, from the always-on driver, whose input PREB
-                    is held low by an NMOS on ISO; the precharge row's
+                    is held low by an NMOS on RETA; the precharge row's
                     sources are on VDDP, so no bitline current flows
                     from VDD
 RBL                 floats, and follows VDDP down at the hot corners
@@ -111,10 +111,14 @@ The address, data and enable latches take their inputs through clocked
 inverters for that last reason. A transmission gate from a pin would connect
 the pin to VDDP through the latch's own inverters once VDDP had collapsed.
 
-When RET falls, the weak header charges VDDP, and the power switch turns the
-main header on once VDDP is high and then lowers ISO. The clamps release, the
-precharge row restores the read bitlines and the write drivers restore their
-bitlines, and the core is ready for the next edge. A reset in sleep clears RET
+When RET falls, RETA falls with it and the weak header charges VDDP. A
+collapsed VDDP has left every read and write bitline near VSS, and the
+precharge row and the write drivers' pull-ups now restore them as VDDP rises,
+through the weak header, so their current is spread over the ramp. The power
+switch turns the main header on once VDDP is high and then lowers ISO. The
+clamps release and CLKL follows CLK again, so the core is ready for the next
+edge. No restore is left to coincide with the first clock edge after ISO
+falls. A reset in sleep clears RET
 at once, so the same wake runs with no clock edge. The regulator's pass-device
 gate is pulled down by a weak device from the same RET, so VDDA returns to VDD
 over tens of nanoseconds and its current adds little to the periphery's.

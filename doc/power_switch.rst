@@ -20,9 +20,9 @@ The cell is simulated from its schematic in the macro benches, with the gated pe
    * - ISO
      - output
      - high while RET is high, low once the main header is fully on, driving about 200 fF of clamps, latches and wire
-   * - ISOW
+   * - RETA
      - output
-     - ISO with a fall some nanoseconds later, for the headers of the 16 write drivers
+     - RET buffered for the periphery: forces PRE_N high and turns off the 16 write drivers' headers
    * - VDD, VSS
      - supply
      - always-on supply, 1.35 to 1.95 V
@@ -38,10 +38,10 @@ When RET falls, RETD falls and the weak header (16 um) charges VDDP. The detecto
 
 ISO falls when ONF rises. ONF is an inverter of GM skewed towards a low trip, so it rises only when GM is close to VSS and the header is fully on. At ss_cold the header barely conducts with GM at 0.5 V. In the development bench VDDP was within 1.6 to 12.9 mV of VDD at every corner when ISO fell.
 
-When ISO falls the precharge row restores all 16 read bitlines at once, and a
-collapsed VDDP has left the write bitlines at VSS too. ISOW releases the write
-drivers' headers a few nanoseconds after ISO, through a weak, long pull-up
-(MPWA), so the two restores do not add. ISOW rises with ISO at sleep entry.
+A collapsed VDDP leaves every read and write bitline near VSS. RETA, a
+buffer of RET, releases the precharge row and the write drivers' headers as
+soon as RET falls, so the bitlines are restored while the weak header charges
+VDDP and before ISO lets the clock back in.
 
 .. list-table:: Devices (W and L in um)
    :header-rows: 1
@@ -94,12 +94,9 @@ drivers' headers a few nanoseconds after ISO, through a weak, long pull-up
    * - MPO, MNO
      - 64 / 0.25 (8 fingers), 4 / 0.25
      - ISO driver, MNO long because it has VDD across it in sleep
-   * - MPWA, MNWA
-     - 0.42 / 4, 0.42 / 0.15
-     - ISOWB, slow to rise so that ISOW falls late
    * - MPWB, MNWB
      - 4 / 0.25, 2 / 0.15
-     - ISOW driver, 16 header gates and wire
+     - RETA driver, the precharge forcing in the timing block, 16 header gates and wire
 
 
 Results

@@ -39,7 +39,7 @@ set read [data $spec/read_write/ss_cold/read_write.dat [douts]]
 set butterfly_q [data $spec/hold_snm/sf_cold_vdd_0.93_sample_1/vtc_q.dat {v-sweep q qb}]
 set butterfly_qb [data $spec/hold_snm/sf_cold_vdd_0.93_sample_1/vtc_qb.dat {v-sweep q qb}]
 set loop [data $spec/regulator/sf_cold_iload_10n/regulator_loop.dat {frequency loop_db loop_phase}]
-set sleep [data $spec/sleep_entry/tt_iload_10n/sleep_vdda.dat {time v(xcore.vdda) v(ret) v(ready)}]
+set sleep [data $spec/sleep_entry/ff_hot_iload_10n/sleep_vdda.dat {time v(xcore.vdda) v(ret) v(ready) v(xcore.vddp)}]
 
 set script [string map [list @doc@ $doc @read@ $read @butterfly_q@ $butterfly_q @butterfly_qb@ $butterfly_qb \
                             @loop@ $loop @sleep@ $sleep] {
@@ -89,7 +89,7 @@ unset y2label
 set ytics mirror
 set format x "%g"
 
-# array supply through sleep entry and wake at tt and 10 nA
+# array and periphery supplies through sleep entry and wake at ff_hot and 10 nA
 set output "@doc@/sleep_vdda.png"
 set xlabel "time (us)"
 set ylabel "V"
@@ -97,6 +97,7 @@ set xrange [*:*]
 set yrange [-0.1:2.1]
 set key at graph 0.85, graph 0.75
 plot "@sleep@" skip 1 using ($1*1e6):2 with lines lw 2 title "VDDA", \
+     "" skip 1 using ($1*1e6):5 with lines lw 2 title "VDDP", \
      "" skip 1 using ($1*1e6):3 with lines lw 1 lc rgb "red" title "RET", \
      "" skip 1 using ($1*1e6):4 with lines lw 1 lc rgb "blue" dt 2 title "READY"
 }]

@@ -8,10 +8,11 @@
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
 + VREF IREF RDEN WREN RET VDD VDDR VSS
 
-* periphery on VDDP, switched off in sleep; ISO holds its outputs while VDDP is down
-xpower RET VDDP ISO ISOW VDD VSS power_switch
+* periphery on VDDP, switched off in sleep; ISO holds its outputs while VDDP is down, and RETA
+* lets the bitlines restore as VDDP comes back
+xpower RET VDDP ISO RETA VDD VSS power_switch
 
-xtiming CLK RDEN WREN ISO REPLICA CLKL SAE PRE_N LATCH_N WDEN VDDP VDD VSS timing
+xtiming CLK RDEN WREN ISO RETA REPLICA CLKL SAE PRE_N LATCH_N WDEN VDDP VDD VSS timing
 
 xdecoder A0 A1 A2 A3 CLKL LATCH_N RDEN WREN ISO
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
@@ -30,7 +31,7 @@ xcolumns RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL
 + WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
-+ SAE CLKL LATCH_N WDEN ISO ISOW VDDP VDD VSS columns
++ SAE CLKL LATCH_N WDEN ISO RETA VDDP VDD VSS columns
 
 xregulator VREF IREF RET VDDA VDDR VSS regulator
 
@@ -42,7 +43,7 @@ cw_wden WDEN VSS 15f
 cw_rden RDEN VSS 15f
 cw_wren WREN VSS 15f
 cw_iso ISO VSS 30f
-cw_isow ISOW VSS 15f
+cw_reta RETA VSS 15f
 
 * PRE_N from the timing block to the array's edge; its run along the columns is in the drawn array_core
 cw_pre_n PRE_N VSS 5f

@@ -243,46 +243,28 @@ C {devices/lab_pin.sym} 380 1400 0 0 {name=l102 lab=ISOB}
 C {devices/lab_pin.sym} 420 1430 0 1 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 420 1400 0 1 {name=l104 lab=VSS}
 T {long, as it leaks with VDD across it in sleep} 460 1410 0 0 0.2 0.2 {}
-T {ISOW: ISO with a late fall, so the write bitlines restore after the read bitlines at wake} -60 1520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPWA W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l105 lab=VDD}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l106 lab=ISO}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l107 lab=ISOWB}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=l108 lab=VDD}
-T {weak and long, so ISOWB rises some ns after ISO falls} 60 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MNWA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 1570 0 1 {name=l109 lab=ISOWB}
-C {devices/lab_pin.sym} 380 1600 0 0 {name=l110 lab=ISO}
-C {devices/lab_pin.sym} 420 1630 0 1 {name=l111 lab=VSS}
-C {devices/lab_pin.sym} 420 1600 0 1 {name=l112 lab=VSS}
-T {minimum, ISOW follows ISO up at once} 460 1610 0 0 0.2 0.2 {}
+T {RETA: RET for the periphery, so the bitlines restore while the weak header charges VDDP} -60 1520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1600 0 0 {name=MPWB W=4 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 1570 0 1 {name=l113 lab=VDD}
-C {devices/lab_pin.sym} 780 1600 0 0 {name=l114 lab=ISOWB}
-C {devices/lab_pin.sym} 820 1630 0 1 {name=l115 lab=ISOW}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l114 lab=RETB}
+C {devices/lab_pin.sym} 820 1630 0 1 {name=l115 lab=RETA}
 C {devices/lab_pin.sym} 820 1600 0 1 {name=l116 lab=VDD}
-T {16 write-driver headers and wire, about 80 fF; on in sleep} 860 1610 0 0 0.2 0.2 {}
+T {precharge forcing in timing, 16 write-driver headers and wire, about 90 fF; on in sleep} 860 1610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MNWB W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 1570 0 1 {name=l117 lab=ISOW}
-C {devices/lab_pin.sym} 1180 1600 0 0 {name=l118 lab=ISOWB}
+C {devices/lab_pin.sym} 1220 1570 0 1 {name=l117 lab=RETA}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l118 lab=RETB}
 C {devices/lab_pin.sym} 1220 1630 0 1 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 1220 1600 0 1 {name=l120 lab=VSS}
 T {half the pull-up} 1260 1610 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=RET}
 C {devices/iopin.sym} -400 30 0 0 {name=p2 lab=VDDP}
 C {devices/opin.sym} -400 60 0 0 {name=p3 lab=ISO}
-C {devices/opin.sym} -400 90 0 0 {name=p4 lab=ISOW}
+C {devices/opin.sym} -400 90 0 0 {name=p4 lab=RETA}
 C {devices/iopin.sym} -400 120 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -400 150 0 0 {name=p6 lab=VSS}

@@ -240,16 +240,16 @@ C {devices/lab_pin.sym} 380 1400 0 0 {name=l118 lab=G}
 C {devices/lab_pin.sym} 420 1430 0 1 {name=l119 lab=WRLB}
 C {devices/lab_pin.sym} 420 1400 0 1 {name=l120 lab=VDD}
 T {as MNWF} 460 1410 0 0 0.2 0.2 {}
-T {precharge off: ISO or a read while CLKL or the replica is high} 740 1320 0 0 0.25 0.25 {}
+T {precharge off: RETA or a read while CLKL or the replica is high} 740 1320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=MNP1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 1370 0 1 {name=l121 lab=PREB}
-C {devices/lab_pin.sym} 780 1400 0 0 {name=l122 lab=ISO}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=l122 lab=RETA}
 C {devices/lab_pin.sym} 820 1430 0 1 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 820 1400 0 1 {name=l124 lab=VSS}
-T {pulls PREB low at sleep entry} 860 1410 0 0 0.2 0.2 {}
+T {pulls PREB low at sleep entry; RETA, not ISO, so the precharge restores the bitlines while VDDP comes up at wake} 860 1410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=MNP2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -282,7 +282,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 1570 0 1 {name=l137 lab=VDDP}
-C {devices/lab_pin.sym} 780 1600 0 0 {name=l138 lab=ISO}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l138 lab=RETA}
 C {devices/lab_pin.sym} 820 1630 0 1 {name=l139 lab=P2}
 C {devices/lab_pin.sym} 820 1600 0 1 {name=l140 lab=VDD}
 T {two in series, twice the nmos} 860 1610 0 0 0.2 0.2 {}
@@ -610,12 +610,13 @@ C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=CLK}
 C {devices/ipin.sym} -400 30 0 0 {name=p2 lab=RDEN}
 C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=WREN}
 C {devices/ipin.sym} -400 90 0 0 {name=p4 lab=ISO}
-C {devices/ipin.sym} -400 120 0 0 {name=p5 lab=REPLICA}
-C {devices/opin.sym} -400 150 0 0 {name=p6 lab=CLKL}
-C {devices/opin.sym} -400 180 0 0 {name=p7 lab=SAE}
-C {devices/opin.sym} -400 210 0 0 {name=p8 lab=PRE_N}
-C {devices/opin.sym} -400 240 0 0 {name=p9 lab=LATCH_N}
-C {devices/opin.sym} -400 270 0 0 {name=p10 lab=WDEN}
-C {devices/iopin.sym} -400 300 0 0 {name=p11 lab=VDDP}
-C {devices/iopin.sym} -400 330 0 0 {name=p12 lab=VDD}
-C {devices/iopin.sym} -400 360 0 0 {name=p13 lab=VSS}
+C {devices/ipin.sym} -400 120 0 0 {name=p5 lab=RETA}
+C {devices/ipin.sym} -400 150 0 0 {name=p6 lab=REPLICA}
+C {devices/opin.sym} -400 180 0 0 {name=p7 lab=CLKL}
+C {devices/opin.sym} -400 210 0 0 {name=p8 lab=SAE}
+C {devices/opin.sym} -400 240 0 0 {name=p9 lab=PRE_N}
+C {devices/opin.sym} -400 270 0 0 {name=p10 lab=LATCH_N}
+C {devices/opin.sym} -400 300 0 0 {name=p11 lab=WDEN}
+C {devices/iopin.sym} -400 330 0 0 {name=p12 lab=VDDP}
+C {devices/iopin.sym} -400 360 0 0 {name=p13 lab=VDD}
+C {devices/iopin.sym} -400 390 0 0 {name=p14 lab=VSS}
