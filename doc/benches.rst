@@ -51,8 +51,10 @@ sleep_entry      core and controller: four words written, sleep  5 corners x 2 l
                  50.3 us
 retention        core and controller, the first 20 us of the     ff_hot                 2.7 min          3,196
                  sleep_entry stimulus
-array_read       array_core alone with 16 sense columns: one     3 corners (array_core  1.2 min          2,215
-                 cell holding 1 read over fifteen holding 0      configuration)
+array_read       array_core alone with 16 sense columns: one     3 corners, and 30      1.2 min (tt),    2,216
+                 cell holding 1 read over fifteen holding 0      samples at ss_cold     1.6 min
+                                                                 (array_core            (ss_cold)
+                                                                 configuration)
 ctrl_flow        stock OpenROAD flow on the controller           once                   1.0 min on 2     not sampled
                                                                                         cores
 model_match      block runs for the model's parameters, the      5 corners              6.9 to 10.7 min  3,215
@@ -70,7 +72,9 @@ once, the controller's final netlist in the macro), the other macro benches
 in an earlier run with 4 at once and the synthesis netlist, except
 array_read's, which are the user time and the largest resident set of
 ``/usr/bin/time -v signoff sim signoff/array_core.toml array_read --corner tt
--j 1``, the layout extraction included, and model_match's, which are the
+-j 1``, the layout extraction included (at ss_cold, 3,012 s of user time for
+the nominal run and 30 samples of ``--corner ss_cold --samples 30 -j 2``,
+divided by the 31 runs), and model_match's, which are the
 user time and the largest resident set of ``/usr/bin/time -v signoff sim
 signoff/vanrow.toml model_match --corner CORNER``, one corner a run, most of
 them in the macro read. A macro run peaks at 3,218 MiB,
@@ -78,6 +82,14 @@ against about 2.8 GB with the schematic array, and ``make test`` takes signoff's
 of the total, over 3,400 MiB, and never more than the cores
 (``scripts/jobs.tcl``). On this machine, with 23.5 GiB and nearly all of it available, that is 5
 runs at once.
+
+The mismatch row of ``signoff/array_core.toml`` (rbl_discharge_mismatch, 30
+samples at ss_cold) makes that configuration's sign-off run long. It now runs
+array_read about 100 times: the three corners and the 30 samples as drawn,
+the three corners for each fault entry of rbl_discharge, and the 30 samples
+for each fault entry of the mismatch row, where it ran 9 times before.
+``/usr/bin/time -v signoff run signoff/array_core.toml -j 2`` took 9,722 s
+of user time and 1 h 24 min, with a largest resident set of 2,216 MiB.
 
 The first read_write run took 13 minutes at tt. The transient step had been
 given as 20 ps, which ngspice also takes as the largest step, and the default

@@ -108,6 +108,78 @@ The slow corner holds with 23 ps to spare (28 ps before the sleep footer). The p
 
 The extracted wire capacitance of RBL0 is 17.8 fF, of which 6.1 fF is to VSS, 2.6 fF to RBL1 and 2.4 fF to the write bitlines of its own column.
 
+Read under mismatch
+-------------------
+
+The row rbl_discharge_mismatch of ``signoff/array_core.toml`` holds the same read under local mismatch. It runs array_read at ss_cold for 30 fixed-seed samples and bounds the mean plus three standard deviations of the figure at 1.0 ns. rbl_discharge stays beside it, with its bound of 0.8 ns on the nominal devices.
+
+The bound comes from the read access budget (Vanrow architecture, Budgets). A read is budgeted at 1.0 ns from CLK to the far-end RWL, 0.8 ns from RWL to the sense trip and 1.0 ns from the trip to DOUT, 2.8 ns in all against the stretch goal of 3.5 ns. The mismatch bound of a stage is its budget scaled by 3.5 / 2.8, so that the three stages at their mismatch bounds add up to the stretch goal. The random parts of separate stages add as a root sum of squares, which makes the linear sum conservative. At ss_cold the other two stages measure 1.11 ns and 0.62 ns (Design review, R1), and with a read stage of 1.0 ns the access would be 2.73 ns, still inside the 2.8 ns total. The row runs at ss_cold alone, where the budget is stated and where the nominal read is three times slower than at tt and four times slower than at ff_hot.
+
+The figures below are from ``signoff sim signoff/array_core.toml array_read --corner ss_cold --samples 30 -j 2`` on the extracted array (capacitance only), once as drawn and once on each of two copies with a planted fault applied (see Planted fault). The seeds are those of the sign-off run, so samples 1 to 5 repeat the five samples of the design review. The standard deviation is that of the samples (n - 1), as in the row.
+
+=====================  ========  ===========  ==============
+Figure at ss_cold      As drawn  RBL on met2  Unskewed sense
+=====================  ========  ===========  ==============
+nominal devices        0.777 ns  0.916 ns     0.991 ns
+mean of 30 samples     0.780 ns  0.919 ns     0.992 ns
+standard deviation     29.9 ps   35.7 ps      40.6 ps
+mean + 3 sigma         0.869 ns  1.026 ns     1.114 ns
+fastest sample         0.730 ns  0.861 ns     0.918 ns
+slowest sample         0.848 ns  1.001 ns     1.083 ns
+samples over 0.8 ns    5         30           30
+=====================  ========  ===========  ==============
+
+The array as drawn meets the row with 131 ps to spare. Five samples (4, 7, 15, 17 and 22) are slower than 0.8 ns, so the nominal row alone does not bound the read of every column. Both faults fail the mismatch row, and each has a named fault entry for it beside its entry for rbl_discharge (array_rbl_met2_strap_mismatch and sense_unskewed_mismatch). The met2 strap is caught by 26 ps only. It adds capacitance to RBL and slows every sample by about 18%, so its samples keep the order of those as drawn. The unskewed sense reorders them, because the inverter's own devices then take a larger part in the spread. ``signoff run signoff/array_core.toml -j 2`` gave the same figures for the row and for both faults, caught all four fault entries and ended in SIGNOFF PASS. The figure of every sample follows.
+
+======  =============  ================  ===================
+Sample  As drawn (ns)  RBL on met2 (ns)  Unskewed sense (ns)
+======  =============  ================  ===================
+1       0.749          0.884             0.965
+2       0.798          0.939             0.980
+3       0.773          0.914             0.995
+4       0.848          1.000             1.037
+5       0.761          0.899             0.938
+6       0.791          0.938             0.997
+7       0.829          0.978             1.043
+8       0.788          0.928             1.023
+9       0.730          0.861             0.918
+10      0.776          0.913             0.978
+11      0.790          0.932             0.984
+12      0.743          0.877             0.976
+13      0.779          0.917             0.986
+14      0.755          0.892             0.954
+15      0.811          0.954             1.063
+16      0.772          0.910             1.045
+17      0.827          0.975             1.070
+18      0.798          0.941             0.994
+19      0.765          0.902             0.999
+20      0.747          0.883             0.949
+21      0.774          0.910             1.003
+22      0.845          1.001             1.083
+23      0.738          0.865             0.941
+24      0.777          0.913             0.971
+25      0.782          0.922             0.979
+26      0.759          0.893             0.974
+27      0.757          0.892             0.944
+28      0.784          0.922             1.000
+29      0.785          0.927             1.006
+30      0.761          0.895             0.968
+======  =============  ================  ===================
+
+The spread comes from the read stack. The sample decks of the run as drawn were run again by ngspice alone, with the kit's init file and one thread, and with five more measurements of RBL0 and the sense output SO. Every sample repeated its figure exactly. The table gives each measurement over the 30 samples and its correlation with RWL0 to sense trip.
+
+==============================================  ========  ==================  ===========
+Measurement at ss_cold, as drawn                Mean      Standard deviation  Correlation
+==============================================  ========  ==================  ===========
+RBL0 down by 50 mV, from RWL0 at half supply    171 ps    11.1 ps             0.95
+RBL0 down by 150 mV, from RWL0 at half supply   245 ps    12.5 ps             0.94
+RBL0 when SO reaches a tenth of the supply      223 mV    11.6 mV             0.32
+RBL0 when SO reaches half the supply            109 mV    9.0 mV              0.29
+RWL0 at half supply, from the start of the run  2.416 ns  12.8 ps             0.12
+==============================================  ========  ==================  ===========
+
+The first 150 mV of the fall is set by the cell's read devices (MRA and MRD) alone, before the sense inverter moves, and it explains 89% of the variance of the figure. A linear fit on that time and on the level at which SO starts to rise explains 91%, and gives the read stack about 30 ps of the spread and the sense inverter about 5 ps. At ss_cold SO starts to rise only when RBL0 is near 0.22 V, on the steep end of the fall, so a shift of the trip point moves the trip time little. A change of sizing in the sense column would therefore barely narrow the spread, which wider read devices in the bit cell would.
+
 Macro with the extracted array
 ------------------------------
 
@@ -162,4 +234,4 @@ The estimate leaves out the wiring between blocks and the supply ring, which can
 Planted fault
 -------------
 
-``tests/faults/array_rbl_met2_strap.patch`` draws the met2 landing pad of the read bitline the full height of the bit cell, so every RBL also runs on met2 between the write bitlines. LVS still matches, because the nets are the same. The fault is the entry array_rbl_met2_strap of ``signoff/array_core.toml``, which rebuilds the layout with ``make layout`` and expects rbl_discharge to fail. In the run above, the faulted read took 0.304 ns at tt, 0.910 ns at ss_cold and 0.231 ns at ff_hot, so the row failed at ss_cold and the fault was caught.
+``tests/faults/array_rbl_met2_strap.patch`` draws the met2 landing pad of the read bitline the full height of the bit cell, so every RBL also runs on met2 between the write bitlines. LVS still matches, because the nets are the same. The fault is the entry array_rbl_met2_strap of ``signoff/array_core.toml``, which rebuilds the layout with ``make layout`` and expects rbl_discharge to fail. In the run above, the faulted read took 0.304 ns at tt, 0.910 ns at ss_cold and 0.231 ns at ff_hot, so the row failed at ss_cold and the fault was caught. Under mismatch the same fault gives a mean plus three sigma of 1.026 ns at ss_cold against the 1.0 ns bound of rbl_discharge_mismatch (Read under mismatch), and the entry array_rbl_met2_strap_mismatch expects that row to fail.
