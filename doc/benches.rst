@@ -84,12 +84,14 @@ of the total, over 3,400 MiB, and never more than the cores
 runs at once.
 
 The mismatch row of ``signoff/array_core.toml`` (rbl_discharge_mismatch, 30
-samples at ss_cold) makes that configuration's sign-off run long. It now runs
-array_read about 100 times: the three corners and the 30 samples as drawn,
-the three corners for each fault entry of rbl_discharge, and the 30 samples
-for each fault entry of the mismatch row, where it ran 9 times before.
-``/usr/bin/time -v signoff run signoff/array_core.toml -j 2`` took 9,722 s
-of user time and 1 h 24 min, with a largest resident set of 2,216 MiB.
+samples at ss_cold) lengthens that configuration's sign-off run to 39 runs of
+array_read: the three corners and the 30 samples as drawn, and the three
+corners for each fault entry of rbl_discharge. With the two faults also
+entered against the mismatch row it ran array_read about 100 times
+(``/usr/bin/time -v signoff run signoff/array_core.toml -j 2``: 9,722 s of
+user time, 1 h 24 min, largest resident set 2,216 MiB), so those two entries
+were dropped and the faults' figures under mismatch are kept in the layout
+notes.
 
 The first read_write run took 13 minutes at tt. The transient step had been
 given as 20 ps, which ngspice also takes as the largest step, and the default

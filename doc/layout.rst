@@ -129,7 +129,7 @@ slowest sample         0.848 ns  1.001 ns     1.083 ns
 samples over 0.8 ns    5         30           30
 =====================  ========  ===========  ==============
 
-The array as drawn meets the row with 131 ps to spare. Five samples (4, 7, 15, 17 and 22) are slower than 0.8 ns, so the nominal row alone does not bound the read of every column. Both faults fail the mismatch row, and each has a named fault entry for it beside its entry for rbl_discharge (array_rbl_met2_strap_mismatch and sense_unskewed_mismatch). The met2 strap is caught by 26 ps only. It adds capacitance to RBL and slows every sample by about 18%, so its samples keep the order of those as drawn. The unskewed sense reorders them, because the inverter's own devices then take a larger part in the spread. ``signoff run signoff/array_core.toml -j 2`` gave the same figures for the row and for both faults, caught all four fault entries and ended in SIGNOFF PASS. The figure of every sample follows.
+The array as drawn meets the row with 131 ps to spare. Five samples (4, 7, 15, 17 and 22) are slower than 0.8 ns, so the nominal row alone does not bound the read of every column. Both faults failed the mismatch row in these runs, on the sense column as it stood before its output stage moved to VDD (pull-up MPS at 1.5 um). They are not fault entries against it, because each would repeat the 30 samples in every sign-off run, about 50 minutes of CPU time; their entries hold them to rbl_discharge. The met2 strap was caught by 26 ps only. It adds capacitance to RBL and slows every sample by about 18%, so its samples keep the order of those as drawn. The unskewed sense reorders them, because the inverter's own devices then take a larger part in the spread. ``signoff run signoff/array_core.toml -j 2``, with the two faults then entered against the mismatch row as well, gave the same figures and ended in SIGNOFF PASS. The figure of every sample follows.
 
 ======  =============  ================  ===================
 Sample  As drawn (ns)  RBL on met2 (ns)  Unskewed sense (ns)
@@ -234,4 +234,4 @@ The estimate leaves out the wiring between blocks and the supply ring, which can
 Planted fault
 -------------
 
-``tests/faults/array_rbl_met2_strap.patch`` draws the met2 landing pad of the read bitline the full height of the bit cell, so every RBL also runs on met2 between the write bitlines. LVS still matches, because the nets are the same. The fault is the entry array_rbl_met2_strap of ``signoff/array_core.toml``, which rebuilds the layout with ``make layout`` and expects rbl_discharge to fail. In the run above, the faulted read took 0.304 ns at tt, 0.910 ns at ss_cold and 0.231 ns at ff_hot, so the row failed at ss_cold and the fault was caught. Under mismatch the same fault gives a mean plus three sigma of 1.026 ns at ss_cold against the 1.0 ns bound of rbl_discharge_mismatch (Read under mismatch), and the entry array_rbl_met2_strap_mismatch expects that row to fail.
+``tests/faults/array_rbl_met2_strap.patch`` draws the met2 landing pad of the read bitline the full height of the bit cell, so every RBL also runs on met2 between the write bitlines. LVS still matches, because the nets are the same. The fault is the entry array_rbl_met2_strap of ``signoff/array_core.toml``, which rebuilds the layout with ``make layout`` and expects rbl_discharge to fail. In the run above, the faulted read took 0.304 ns at tt, 0.910 ns at ss_cold and 0.231 ns at ff_hot, so the row failed at ss_cold and the fault was caught. Under mismatch the same fault gave a mean plus three sigma of 1.026 ns at ss_cold against the 1.0 ns bound of rbl_discharge_mismatch (Read under mismatch), with the earlier sense column.

@@ -147,10 +147,9 @@ the sense inverter's pull-up at 0.42 um in place of 1.5 um, so the inverter
 loses its skew and trips later on the falling read bitline. The array_core
 configuration's rbl_discharge row catches it (0.991 ns at ss_cold against at
 most 0.8 ns, in ``signoff sim signoff/array_core.toml array_read --corner
-ss_cold`` on a patched copy). Under 30 mismatch samples at ss_cold it gives a
+ss_cold`` on a patched copy). Under 30 mismatch samples at ss_cold it gave a
 mean plus three sigma of 1.114 ns against the 1.0 ns bound of
-rbl_discharge_mismatch, and the entry sense_unskewed_mismatch expects that row
-to fail (array layout notes, Read under mismatch). model_match was run once at
+rbl_discharge_mismatch (array layout notes, Read under mismatch). model_match was run once at
 ss_cold on a clean clone with the patch applied (``make build``, then
 ``signoff sim signoff/vanrow.toml model_match --corner ss_cold``). The model's
 figures move with the transistors' and the row stays met, because the model
