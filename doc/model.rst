@@ -199,29 +199,30 @@ Every parameter can be overridden per instance, for example with
 because benches set them by name. The defaults of the first six are the
 figures of the typical corner (tt, 1.8 V, 27 C) from ``signoff sim
 signoff/vanrow.toml model_match --corner tt``, on the extracted array and the
-schematic periphery. T_WAKE comes from the wake run of the same bench, which
-gave about 4.5 ns at tt and about 11 ns at ss_cold. Its default is the tt
-figure, rounded.
+schematic periphery, after the periphery was gated. T_WAKE comes from the
+wake run of the same bench (4.95 ns at tt in that run, about 11 ns at
+ss_cold in ``signoff sim signoff/vanrow.toml wake_reset --corner ss_cold``,
+which measures the same edge).
 
 ================  ====  =======  ===================================================
 Name              Unit  Default  Source
 ================  ====  =======  ===================================================
-T_CLK_RWL         ns    0.3653   model_match, decoder and timing blocks, CLK pin to
+T_CLK_RWL         ns    0.3707   model_match, decoder and timing blocks, CLK pin to
                                  far-end RWL
-T_RWL_TRIP        ns    0.2642   model_match, one column of the extracted array with
+T_RWL_TRIP        ns    0.2636   model_match, one column of the extracted array with
                                  its sense, RWL to sense trip
-T_TRIP_DOUT       ns    0.1871   model_match, the same column run, sense trip to
+T_TRIP_DOUT       ns    0.2029   model_match, the same column run, sense trip to
                                  DOUT
-TAU_SLEEP         ns    12150    model_match, sleep-entry settling of the regulator
+TAU_SLEEP         ns    12159    model_match, sleep-entry settling of the regulator
                                  with the array, 63% of the fall
-TAU_WAKE          ns    0.79     model_match, the same run, VDDA's return to VDD
+TAU_WAKE          ns    5.59     model_match, the same run, VDDA's return to VDD
                                  after RET falls
 VDDA_SLEEP        V     1.0058   model_match, sleep-entry settling of the regulator
                                  with the array, end value
 V_RETAIN          V     0.85     hold_snm at a cell supply of 0.85 V (the retention
                                  stretch row), the lowest supply at which retention
                                  is shown
-T_WAKE            ns    4.5      model_match, the periphery's wake from a collapsed
+T_WAKE            ns    4.95     model_match, the periphery's wake from a collapsed
                                  VDDP, RET falling to ISO falling
 T_SETUP_ADDR_DIN  ns    1.5      the datasheet's set-up of ADDR and DIN, held by the
                                  setup bench at ss_cold

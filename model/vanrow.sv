@@ -1,14 +1,14 @@
 `timescale 1ns / 1ps
 
 module vanrow #(
-    parameter real T_CLK_RWL        = 0.3653,  // ns, model_match decoder and timing run, tt
-    parameter real T_RWL_TRIP       = 0.2642,  // ns, model_match column run, extracted array and sense, tt
-    parameter real T_TRIP_DOUT      = 0.1871,  // ns, model_match column run, extracted array and sense, tt
-    parameter real TAU_SLEEP        = 12150.0, // ns, model_match sleep-entry settling, regulator and array, tt
-    parameter real TAU_WAKE         = 0.79,    // ns, model_match sleep run, VDDA back to VDD after RET falls, tt
+    parameter real T_CLK_RWL        = 0.3707,  // ns, model_match decoder and timing run, tt
+    parameter real T_RWL_TRIP       = 0.2636,  // ns, model_match column run, extracted array and sense, tt
+    parameter real T_TRIP_DOUT      = 0.2029,  // ns, model_match column run, extracted array and sense, tt
+    parameter real TAU_SLEEP        = 12159.0, // ns, model_match sleep-entry settling, regulator and array, tt
+    parameter real TAU_WAKE         = 5.59,    // ns, model_match sleep run, VDDA back to VDD after RET falls, tt
     parameter real VDDA_SLEEP       = 1.0058,  // V, model_match sleep-entry settling, regulator and array, tt
     parameter real V_RETAIN         = 0.85,    // V, hold_snm run at 0.85 V cell supply, the lowest shown to retain
-    parameter real T_WAKE           = 4.5,     // ns, model_match wake run, RET falling to ISO falling from a collapsed VDDP, tt
+    parameter real T_WAKE           = 4.95,    // ns, model_match wake run, RET falling to ISO falling from a collapsed VDDP, tt
     parameter real T_SETUP_ADDR_DIN = 1.5,     // ns, stated set-up, held by the setup bench at ss_cold
     parameter real T_SETUP_EN_WE    = 4.5,     // ns, stated set-up, held by the setup bench at ss_cold
     parameter real T_HOLD           = 1.0,     // ns, stated hold of every input, held by the hold bench at ff_hot

@@ -85,3 +85,32 @@ Fix
    The sleep_entry, retention and read_hold benches now step at most 100 ns. The same deck at
    ff_hot and 20 uA then read all 272 bits right and kept the held word, in 6.4 minutes of
    wall time against about 5.
+
+Wake peak above a read's
+------------------------
+
+What failed
+   With the regulator's recharge slowed, wake_reset at fs_hot still peaked at
+   1.85 mA in the periphery alone against 1.81 mA in its reads
+   (``signoff sim signoff/vanrow.toml wake_reset --corner fs_hot``). A
+   collapsed VDDP leaves all 16 read bitlines and 32 write bitlines near VSS,
+   and they were restored together when ISO fell.
+
+Cause and attempts
+   A read's peak comes at its rising edge, and the restore of its bitlines at
+   the falling edge is smaller, so a read of ones raised the reads' peak
+   little. Releasing the write drivers' headers a few nanoseconds after ISO
+   brought fs_hot to 0.91 of the read, and slowing PRE_N's fall (MNPD at 0.42
+   by 0.5 um) to 0.53. At tt the slowed restore then met the bench's first
+   clock edge after ISO fell, and the wake peaked at 1.19 times the read
+   (wake_reset at tt). Any clock edge can follow ISO's fall, so timing the
+   restore after ISO could not hold in general.
+
+Fix
+   RETA, a buffer of RET in the power switch, releases the precharge and the
+   write drivers' headers as soon as RET falls. The bitlines now charge with
+   VDDP through the weak header, before ISO lets the clock in. wake_reset then
+   peaked at 0.88 (tt), 0.74 (ss_cold), 0.61 (ff_hot) and 0.56 (fs_hot) of the
+   reads' peak (``signoff sim signoff/vanrow.toml wake_reset --corner
+   tt,ss_cold,fs_hot,ff_hot -j 4``). PRE_N's slower fall stays, since it
+   costs nothing in the low phase.

@@ -110,3 +110,28 @@ runs (``signoff sim signoff/vanrow.toml regulator --corner ff_hot,sf_cold
 gave VDDA from 0.9761 to 1.0298 V, a phase margin of at least 55.0 deg
 (sf_cold, 10 nA, sample 2) and a smallest split of 0.9762 V, so every cell
 kept its state and the three rows are met.
+
+VDDA's recharge at wake above a read's peak current
+---------------------------------------------------
+
+What failed: once the periphery was gated, the project rows on the wake's peak
+current (sleep_wake_peak and wake_reset_peak) compared the whole macro's peak
+at the wake with its peak in the reads that follow. A deck of the regulator
+and the extracted array alone, woken from sleep at 1 us (a scratch deck, not
+kept), gave a peak of 7.6 mA from VDDR at tt and 9.9 mA at ff_hot, against
+reads that peak at 3.7 and 5.3 mA in the macro benches.
+
+Cause: the gate pull-down (MPD, 1 um at minimum length) pulled the pass
+device's gate to VSS in about a nanosecond. The nulling resistor in series
+with the Miller capacitor (about 39 kohm and 3 pF) isolates the capacitor at
+that speed, so nothing slowed the gate, and the 160 um pass device recharged
+VDDA's 5 pF from 1.0 V to VDD in about 1.3 ns.
+
+Fix: MPD is 0.42 um wide and 1.5 um long. The same deck gives 1.1 mA at tt,
+0.24 mA at ss_cold and 1.2 mA at ff_hot, with VDDA back within 50 mV of VDD in
+8 ns at tt, 17 ns at ss_cold and 32 ns at fs_hot, still ahead of READY's four
+cycles and of the first access after a reset. A pull-down 1 um long left 2.0
+to 2.3 mA at tt and ff_hot, and one 2 um long kept VDDA low long enough to
+slow the first reads after a reset at ss_cold (to 6.4 ns in wake_reset). The
+OTA is off in active mode, so nothing fights the weaker pull-down once VDDA is
+back.
