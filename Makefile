@@ -11,7 +11,7 @@ CONTROLLER := $(BUILD)/controller
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 CELL_NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 STIMULUS := $(BUILD)/stim/read_write.inc $(BUILD)/stim/read_write_all.inc $(BUILD)/stim/sleep_entry.inc
-STIMULUS += $(BUILD)/stim/setup.inc $(BUILD)/stim/hold.inc $(BUILD)/stim/wake_reset.inc
+STIMULUS += $(BUILD)/stim/setup.inc $(BUILD)/stim/hold.inc $(BUILD)/stim/wake_reset.inc $(BUILD)/stim/sleep_pins_high.inc
 IC_FILES := $(BUILD)/ic/array_core.nodeset $(BUILD)/ic/array_lone.ic $(BUILD)/ic/core_checkerboard.ic $(BUILD)/ic/macro_checkerboard.ic $(BUILD)/ic/macro_leak.ic
 IC_FILES += $(BUILD)/ic/macro_inverse.ic $(BUILD)/ic/array_core.ic $(BUILD)/ic/core_sleep.ic
 
@@ -69,8 +69,10 @@ sweep-all-words: build
 	signoff sim signoff/vanrow.toml read_write_all --corner ss_cold,ff_hot,sf_cold,fs_hot -j $$jobs --out $(BUILD)/sweep/read_write_all
 
 # largest peak resident memory of one simulation, in MiB, from the bench notes
-# (a macro run with the extracted array peaks at 3,198 MiB), with a little margin
+# (a macro run with the extracted array peaks at 3,218 MiB), with a little margin;
+# array_core's configuration runs only array_read, which peaks at 2,216 MiB
 RUN_PEAK_MB := 3400
+PEAK_MB_array_core := 2400
 
 # each block's shortest bench at the crossings of the ranges, once, outside CI; the bit-cell
 # rows keep their mismatch samples, which their figures need, and the others run without
@@ -117,10 +119,9 @@ test: build
 	tclsh tests/run.tcl
 	$(MAKE) controller-test controller-gatesim
 	@echo "open items (signoff/pending), run and printed but not met or not built yet:"; sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
-	@for config in $(CONFIGS); do \
-	  jobs=$$(tclsh scripts/jobs.tcl $(RUN_PEAK_MB)) || exit 1; \
-	  echo "signoff run $$config -j $$jobs"; signoff run $$config -j $$jobs || exit 1; \
-	done
+	@$(foreach config,$(CONFIGS),\
+	  jobs=$$(tclsh scripts/jobs.tcl $(or $(PEAK_MB_$(basename $(notdir $(config)))),$(RUN_PEAK_MB))) || exit 1; \
+	  echo "signoff run $(config) -j $$jobs"; signoff run $(config) -j $$jobs || exit 1;)
 
 clean:
 	rm -rf $(BUILD)

@@ -38,7 +38,7 @@ xarray_core 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wbl0
 + rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 vdd vdda vdd 0 array_core
 
 .control
-save v(vdda) v(gate) v(out) i(vprobe) @m.xreg.xpass.xmp.msky130_fd_pr__pfet_01v8[id]
+save v(vref) v(vdda) v(gate) v(out) i(vprobe) @m.xreg.xpass.xmp.msky130_fd_pr__pfet_01v8[id]
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save v(xarray_core.xarray_xr{$row}c{$column}_q) v(xarray_core.xarray_xr{$row}c{$column}_qb)
@@ -53,6 +53,18 @@ tran 20n 20u 0 100n
 let last = length(v(vdda)) - 1
 let settled_vdda = v(vdda)[last]
 let settled_gate = v(gate)[last]
+* VDDA's swing over the last 5 us and its distance from VREF at the end; a
+* loop that oscillates has no settled point, and Newton then starts from the
+* deck's own start, VDDA and the gate at VREF, as a loop that settled never does
+meas tran vdda_late_min min v(vdda) from=15u to=20u
+meas tran vdda_late_max max v(vdda) from=15u to=20u
+let late_swing_mv = (vdda_late_max - vdda_late_min) * 1e3
+let late_error_mv = abs(v(vdda)[last] - v(vref)[last]) * 1e3
+print late_swing_mv late_error_mv
+if (late_swing_mv gt 5) or (late_error_mv gt 100)
+  let settled_vdda = v(vref)[last]
+  let settled_gate = v(vref)[last]
+end
 alterparam start_vdda = $&settled_vdda
 alterparam start_gate = $&settled_gate
 reset

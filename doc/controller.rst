@@ -97,7 +97,7 @@ RST_N rises at least one set-up time before it.
 
 A reset in sleep clears RET and raises READY at once, with no wake count. The
 gated periphery still needs the time T_WAKE for VDDP to return after RET
-falls (about 4.5 ns at tt and 11 ns at ss_cold), and the controller does not
+falls (10.0 ns at tt and 21.4 ns at ss_cold), and the controller does not
 wait for it. The datasheet therefore states, for a reset in sleep, an RST_N
 low width of at least 35 ns and a recovery of 4.5 ns before the next rising
 edge. The macro model checks both (model notes, Timing checks). In the

@@ -74,10 +74,19 @@ Inputs must be settled t_S before the rising edge and held t_H after it.
 
 SLEEP is sampled at each rising edge. The access presented at the edge that
 first samples SLEEP high completes, and READY falls at that edge. RET rises
-one edge later, after which the word lines stay low, the read bitlines float,
-the regulator takes the array supply VDDA down to 1.0 V and the clock may
-stop low. The first edge that samples SLEEP low starts the wake: VDDA returns
-to VDD, and READY rises four edges later. EN is ignored while READY is low.
+one edge later. From then on the word lines stay low, the read bitlines
+float, the regulator takes the array supply VDDA down to 1.0 V, the headers
+cut the periphery's supply VDDP from VDD and the clock may stop low. ISO holds
+the word lines, the sense enable and the latches' inputs while VDDP is down.
+DOUT keeps the word read last before the sleep, through the sleep and the
+wake, until the next read: its output latches and drivers stay on VDD.
+
+The first edge that samples SLEEP low starts the wake. RET falls, a weak
+header brings VDDP back, the main header follows once VDDP is near VDD, and
+ISO is released after it; VDDA returns to VDD, and READY rises four edges
+later. EN is ignored while READY is low, and an access presented then is
+refused with DOUT held. ADDR, DIN, EN and WE may stay at either level through
+the sleep.
 
 ::
 
@@ -87,10 +96,28 @@ to VDD, and READY rises four edges later. EN is ignored while READY is low.
     READY    """\_________________________________________________/""""""""""""
     RET      ____________/"""""""""""""""""""""""\_____________________________
     VDDA     """"""""""""""\___ 1.0 V ____________/""""""""""""""""""""""""""""
+    VDDP     """"""""""""""\___ decays ___________/""""""""""""""""""""""""""""
+    ISO      ____________/""""""""""""""""""""""""""""\________________________
+    DOUT     == last read ======================================================
                                                                    first access
 
 Reset leaves the macro active and idle with READY high, and never clears the
-array. DOUT is not reset and keeps the last word read.
+array. DOUT is not reset and keeps the last word read. A reset while the
+macro sleeps also ends the sleep at once: RET falls when RST_N falls, and the
+periphery then needs its wake time before an access. RST_N must then stay low
+for at least t_RSTL and rise at least t_REC before the edge of the first
+access, with the clock running or stopped.
+
+::
+
+                 sleeping           |<---- t_RSTL ---->|<-t_REC->|
+    RST_N    """"""""""""""""""""""""\__________________/""""""""""""""""""""
+    RET      """"""""""""""""""""""""\_______________________________________
+    VDDP     ___ decayed ____________/"""""""""""""""""""""""""""""""""""""""
+    ISO      """"""""""""""""""""""""""""""""""\_____________________________
+    CLK      ____________ stopped or running _______________________/"""\____
+    EN       _______________________________________________________/"""""\__
+                                                               first access
 
 Specification
 -------------

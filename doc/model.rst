@@ -200,9 +200,10 @@ because benches set them by name. The defaults of the first six are the
 figures of the typical corner (tt, 1.8 V, 27 C) from ``signoff sim
 signoff/vanrow.toml model_match --corner tt``, on the extracted array and the
 schematic periphery, after the periphery was gated. T_WAKE comes from the
-wake run of the same bench (4.95 ns at tt in that run, about 11 ns at
-ss_cold in ``signoff sim signoff/vanrow.toml wake_reset --corner ss_cold``,
-which measures the same edge).
+wake run of the same bench (10.04 ns at tt in that run, with ISO's release
+timed by the power switch's MNS2, and 21.4 ns at ss_cold in ``signoff sim
+signoff/vanrow.toml wake_reset --corner ss_cold``, which measures the same
+edge).
 
 ================  ====  =======  ===================================================
 Name              Unit  Default  Source
@@ -222,7 +223,7 @@ VDDA_SLEEP        V     1.0058   model_match, sleep-entry settling of the regula
 V_RETAIN          V     0.85     hold_snm at a cell supply of 0.85 V (the retention
                                  stretch row), the lowest supply at which retention
                                  is shown
-T_WAKE            ns    4.95     model_match, the periphery's wake from a collapsed
+T_WAKE            ns    10.04    model_match, the periphery's wake from a collapsed
                                  VDDP, RET falling to ISO falling
 T_SETUP_ADDR_DIN  ns    1.5      the datasheet's set-up of ADDR and DIN, held by the
                                  setup bench at ss_cold

@@ -38,6 +38,8 @@ When RET falls, RETD falls and the weak header (16 um) charges VDDP. The detecto
 
 ISO falls when ONF rises. ONF is an inverter of GM skewed towards a low trip, so it rises only when GM is close to VSS and the header is fully on. At ss_cold the header barely conducts with GM at 0.5 V. In the development bench VDDP was within 1.6 to 12.9 mV of VDD at every corner when ISO fell.
 
+ISO's release then waits on MNS2, 6 um long, which discharges the NAND's output slowly. Releasing ISO fires the periphery as a clock edge does while CLK is high, and with MNS2 at minimum length that burst came while the regulator was still recharging VDDA: at ss_cold the two added up to 1.08 of a read's peak current in sleep_entry (core failure notes). In a deck of the cell alone (a scratch deck: 100 pF and 20 kohm on VDDP, VDDP starting 150 mV below VDD), RET's fall to ISO's fall takes 8.8 ns at tt, 18.7 ns at ss_cold and 8.3 ns at ff_hot with MNS2 at 0.42 / 6 um, against 3.8, 8.2 and 3.5 ns at 1 / 0.15 um.
+
 A collapsed VDDP leaves every read and write bitline near VSS. RETA, a
 buffer of RET, releases the precharge row and the write drivers' headers as
 soon as RET falls, so the bitlines are restored while the weak header charges
@@ -86,8 +88,8 @@ VDDP and before ISO lets the clock back in.
      - 0.42 / 0.25, 1 / 0.15
      - ONF, high once GM is near VSS
    * - MPS1, MPS2, MNS1, MNS2
-     - 4 / 0.25, 1 / 0.25, 1 / 0.15, 1 / 0.15
-     - NAND of RETB and ONF, skewed for ISO's rise
+     - 4 / 0.25, 1 / 0.25, 1 / 0.15, 0.42 / 6
+     - NAND of RETB and ONF, skewed for ISO's rise; MNS2 long, so that ISO's release waits for VDDA's recharge to pass its peak
    * - MPB, MNB
      - 4 / 0.25, 6 / 0.15
      - buffer, skewed for ISO's rise

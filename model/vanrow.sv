@@ -8,7 +8,7 @@ module vanrow #(
     parameter real TAU_WAKE         = 5.59,    // ns, model_match sleep run, VDDA back to VDD after RET falls, tt
     parameter real VDDA_SLEEP       = 1.0058,  // V, model_match sleep-entry settling, regulator and array, tt
     parameter real V_RETAIN         = 0.85,    // V, hold_snm run at 0.85 V cell supply, the lowest shown to retain
-    parameter real T_WAKE           = 4.95,    // ns, model_match wake run, RET falling to ISO falling from a collapsed VDDP, tt
+    parameter real T_WAKE           = 10.04,   // ns, model_match wake run, RET falling to ISO falling from a collapsed VDDP, tt
     parameter real T_SETUP_ADDR_DIN = 1.5,     // ns, stated set-up, held by the setup bench at ss_cold
     parameter real T_SETUP_EN_WE    = 4.5,     // ns, stated set-up, held by the setup bench at ss_cold
     parameter real T_HOLD           = 1.0,     // ns, stated hold of every input, held by the hold bench at ff_hot

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # usage: jobs.tcl PEAK_MB [MEMINFO] [CORES]
-# prints how many simulations may run at once: a fifth of the memory stays free
+# prints how many simulations may run at once: a tenth of the memory stays free
 # and each run may hold PEAK_MB (in MiB: /proc/meminfo's kB over 1024), with never more runs than cores
 
 proc fail {message} {
@@ -29,7 +29,7 @@ foreach key {MemTotal MemAvailable} {
     }
 }
 
-set spare_mb [expr {($kb(MemAvailable) - $kb(MemTotal) / 5) / 1024}]
+set spare_mb [expr {($kb(MemAvailable) - $kb(MemTotal) / 10) / 1024}]
 set jobs [expr {$spare_mb / $peak_mb}]
 if {$jobs > $cores} { set jobs $cores }
 if {$jobs < 1} { set jobs 1 }

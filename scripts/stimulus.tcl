@@ -49,6 +49,12 @@ proc sequence {name} {
             }
             return $cycles
         }
+        sleep_pins_high {
+            # as sleep_entry up to the sleep, then ADDR, DIN, EN and WE held at VDD through the pause
+            set cycles [sequence sleep_entry]
+            set pause [lsearch -index 0 $cycles pause]
+            return [lreplace $cycles $pause $pause {pause 50000 high}]
+        }
         wake_reset {
             # the bench starts VDDP and VDDA at their sleep levels, so the first edge after reset is the first access
             set cycles [lrepeat $resets {reset}]
@@ -170,15 +176,20 @@ set writes {}
 set holds {}
 for {set k 0} {$k < $count} {incr k} {
     lassign [lindex $cycles $k] op word data group
+    # a pause marked high holds ADDR, DIN, EN and WE at VDD
+    set high [expr {$op eq "pause" && $data eq "high"}]
     set level(src_rst_n) [expr {$op ne "reset"}]
-    set level(src_en) [expr {$op in {read write sleep_read sleep_write last_read}}]
-    set level(src_we) [expr {$op in {write sleep_write}}]
+    set level(src_en) [expr {$high || $op in {read write sleep_read sleep_write last_read}}]
+    set level(src_we) [expr {$high || $op in {write sleep_write}}]
     set level(src_sleep) [expr {[string match sleep* $op] || $op in {pause last_read}}]
     if {$op in {read write sleep_read sleep_write last_read}} {
         for {set bit 0} {$bit < 4} {incr bit} { set level(src_a$bit) [expr {($word >> $bit) & 1}] }
     }
     if {$op in {write sleep_write}} {
         for {set bit 0} {$bit < 16} {incr bit} { set level(src_din$bit) [expr {($data >> $bit) & 1}] }
+    }
+    if {$high} {
+        foreach signal $signals { if {[string match src_a* $signal] || [string match src_din* $signal]} { set level($signal) 1 } }
     }
     foreach signal $signals {
         if {![info exists level($signal)]} { set level($signal) 0 }

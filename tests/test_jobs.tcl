@@ -6,9 +6,9 @@ proc jobs_of {args} {
     return [string trim $output]
 }
 
-# 23.0 GB available of 24.0 GB, 4.8 GB kept free
-check jobs_by_memory {expr {[jobs_of 3000 tests/cases/jobs/meminfo_large 8] == 5}}
-check jobs_by_memory_double_peak {expr {[jobs_of 6000 tests/cases/jobs/meminfo_large 8] == 2}}
+# 23.0 GB available of 24.0 GB, 2.4 GB kept free: 20,117 MiB to share
+check jobs_by_memory {expr {[jobs_of 3000 tests/cases/jobs/meminfo_large 8] == 6}}
+check jobs_by_memory_double_peak {expr {[jobs_of 6000 tests/cases/jobs/meminfo_large 8] == 3}}
 check jobs_by_cores {expr {[jobs_of 3000 tests/cases/jobs/meminfo_large 4] == 4}}
 check jobs_small_runs {expr {[jobs_of 100 tests/cases/jobs/meminfo_large 8] == 8}}
 check jobs_busy_machine {expr {[jobs_of 3000 tests/cases/jobs/meminfo_busy 8] == 1}}

@@ -266,3 +266,21 @@ check stimulus_refuses_bad_reset_count {
     }
     set refused
 }
+
+# sleep_pins_high: the pause that holds the clock low starts at 125 ns (the edge after SLEEP's cycle),
+# and ADDR, DIN, EN and WE rise 1 ns after it and fall only at the wake; sleep_entry keeps them low there
+check stimulus_sleep_pins_high {
+    lassign [stimulus sleep_pins_high] code output
+    lassign [stimulus sleep_entry] code_plain output_plain
+    set good [expr {$code == 0 && $code_plain == 0}]
+    foreach source {src_en src_we src_din3 src_a1} {
+        set edges [transitions sleep_pins_high $source]
+        set rise [lsearch -inline -index 0 -real -sorted -increasing -bisect $edges 1000]
+        set level [expr {[lindex $rise 1] == 1}]
+        set good [expr {$good && $level && [lindex $rise 0] > 120 && [lindex $rise 0] < 130}]
+        foreach edge [transitions sleep_entry $source] {
+            if {[lindex $edge 0] > 130 && [lindex $edge 0] < 50000} { set good 0 }
+        }
+    }
+    set good
+}

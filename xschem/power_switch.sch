@@ -197,8 +197,8 @@ C {devices/lab_pin.sym} 20 1170 0 1 {name=l81 lab=ISOP}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l82 lab=RETB}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l83 lab=X1}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l84 lab=VSS}
-T {ISO's fall in the wake is not timed} 60 1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MNS2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {ISO's fall in the wake is timed by MNS2} 60 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MNS2 W=0.42 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 420 1170 0 1 {name=l85 lab=X1}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l86 lab=ONF}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l88 lab=VSS}
-T {as MNS1} 460 1210 0 0 0.2 0.2 {}
+T {6 um long: ISO is released about 19 ns after RET falls at ss_cold, 9 at tt, once VDDA's recharge has passed its peak} 460 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MPB W=4 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

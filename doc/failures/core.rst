@@ -114,3 +114,36 @@ Fix
    reads' peak (``signoff sim signoff/vanrow.toml wake_reset --corner
    tt,ss_cold,fs_hot,ff_hot -j 4``). PRE_N's slower fall stays, since it
    costs nothing in the low phase.
+
+ISO's release on top of VDDA's recharge
+---------------------------------------
+
+What failed
+   In the CI run of ``signoff run signoff/vanrow.toml`` with RETA in place,
+   sleep_wake_peak was 1.0845 at ss_cold and 10 nA (0.556 to 1.0845 over the
+   ten runs), over its bound of 1. The same point alone (``signoff sim
+   signoff/vanrow.toml sleep_entry --corner ss_cold --at iload=10n``) gave a
+   wake peak of 0.793 mA against 0.731 mA in the reads.
+
+Cause
+   A copy of that run's deck that also wrote the supply currents, ISO and
+   CLK through the wake (a scratch deck) showed the peak 12.7 ns after the
+   wake edge: 0.545 mA into the core and 0.207 mA into the regulator. ISO fell
+   at 11.7 ns while CLK was high, and its release fires the periphery much as
+   a clock edge does (each later rising edge drew 0.46 mA from the core). At
+   ss_cold the regulator was then still near the peak of VDDA's recharge
+   (0.256 mA at 9.9 ns), since its gate pull-down is slow there by design
+   (regulator failure notes).
+
+Fix
+   ISO's release waits on MNS2 in the power switch, now 0.42 by 6 um: RET's
+   fall to ISO's fall is 18.7 ns at ss_cold and 8.8 ns at tt in a deck of the
+   cell alone, against 8.2 and 3.8 ns before. ISO is still released long
+   before READY (42.4 ns at ss_cold) and before the first access after a
+   reset (21.4 ns from a collapsed VDDP at ss_cold in wake_reset, where RET
+   is low from the start and the first read comes at 35 ns; a reset in sleep
+   takes RET down 1.8 ns after RST_N falls, and the first access comes at
+   least 39.5 ns after it). The same sleep_entry point then peaked at
+   0.772 of the reads' peak, and tt at 0.553 (``signoff sim
+   signoff/vanrow.toml sleep_entry --corner ss_cold,tt --at iload=10n -j
+   2``); wake_reset at ss_cold peaked at 0.723 with 0 errors in 272 bits.

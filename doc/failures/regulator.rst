@@ -135,3 +135,35 @@ to 2.3 mA at tt and ff_hot, and one 2 um long kept VDDA low long enough to
 slow the first reads after a reset at ss_cold (to 6.4 ns in wake_reset). The
 OTA is off in active mode, so nothing fights the weaker pull-down once VDDA is
 back.
+
+The bleeder fault oscillates
+----------------------------
+
+What failed: the planted fault regulator_bleeder_phase (the bleeder switch on
+RETB, so the bleeder is off in sleep) is entered against the phase-margin row.
+In the CI run of ``signoff run signoff/vanrow.toml`` after the periphery was
+gated, 3 of its 15 runs gave no value: ngspice found no operating point at
+ss_cold, sf_cold and fs_hot with 10 nA, and the fault check failed.
+
+Cause: with the bleeder off and 10 nA of load, the loop is unstable there. The
+bench's first transient ends with VDDA at 1.26 V at ss_cold, still drifting,
+and a 1 ms transient of the same deck (a scratch copy) showed a slow
+oscillation, VDDA between 1.02 and 1.27 V with the gate swinging between 0.83
+V and VDD. Newton from the transient's last point then diverges, and the
+pseudo-transient fallback of the operating point cannot settle an unstable
+loop.
+
+Fix, in part: the bench now measures VDDA's swing over the transient's last
+5 us and its distance from VREF at the end (late_swing_mv, late_error_mv). A
+loop that swings by more than 5 mV or ends more than 100 mV from VREF has no
+settled point, and Newton starts from the deck's own start (VDDA and the gate
+at VREF) in its place; a loop that settled never takes that path, so the
+drawn regulator's figures are unchanged (in ``signoff sim signoff/vanrow.toml
+regulator --samples 0 -j 3``, its 15 runs swing by at most 0.001 mV and end at
+most 10.5 mV from VREF). With it the fault converges at
+fs_hot (VDDA 1.071 V, 92.5 deg, a stable but poorly regulated loop) and still
+not at ss_cold or sf_cold. Newton from VDDA at 1.0 V and the gate at 1.15 V
+(a scratch deck) did converge at ss_cold, to a phase margin of -62.5 deg, so
+the fault's loop is unstable there, as the transient shows; no start that the
+bench could choose without knowing the answer was found. The fault stays
+entered and is listed in signoff/pending as not caught.
