@@ -25,45 +25,57 @@ the extracted subcircuit, with nets such as ``xarray_xr3c0_q``.
 Benches
 -------
 
-===============  ==============================================  =====================  ===============  ============
-Bench            Circuit and stimulus                            Runs                   CPU time a run   Peak memory
-                                                                                                         a run (MiB)
-===============  ==============================================  =====================  ===============  ============
-read_write       macro, words 0, 1, 14, 15: checkerboard,        5 corners              5.0 to 7.2 min   3,214
-                 inverse and a distinct value, 285 ns
-read_write_all   macro, all 16 words: checkerboard, inverse,     tt                     19.9 min         3,196
-                 then a distinct value in each, 1 us
-read_hold        macro, word 1 (ones) read at 100 MHz, then      ff_hot, fs_hot         1.7 to 2.0 min   3,194
-                 word 0 (zeros over 15 rows of ones, a one in
-                 bit 15) read through one 32 kHz cycle, 31.3 us
-setup            macro, words 5 and 10 written and read, inputs  ss_cold                2.5 min          3,194
-                 at the stated set-up
-hold             as setup, inputs at the stated hold             ff_hot                 4.2 min          3,195
-hold_snm         bit cell, DC butterfly                          5 corners x 2          under 1 s        28
-                                                                 supplies x 50 samples
-write_margin     bit cell, DC bitline sweep                      ss_cold x 50 samples   under 1 s        28
-regulator        regulator and array core in sleep, Tian         5 corners x 3 loads,   33 to 81 s       2,007
-                 injection at the pass-device gate               and 20 samples at 2
-                                                                 corners x 2 loads
-sleep_entry      core and controller: four words written, sleep  5 corners x 2 loads    4.9 to 7.5 min   3,218
-                 with four clock cycles under RET, then the
-                 clock stopped low, wake and all 16 words read,
-                 50.3 us
-retention        core and controller, the first 20 us of the     ff_hot                 2.7 min          3,196
-                 sleep_entry stimulus
-array_read       array_core alone with 16 sense columns: one     3 corners, and 30      1.2 min (tt),    2,216
-                 cell holding 1 read over fifteen holding 0      samples at ss_cold     1.6 min
-                                                                 (array_core            (ss_cold)
-                                                                 configuration)
-ctrl_flow        stock OpenROAD flow on the controller           once                   1.0 min on 2     not sampled
-                                                                                        cores
-model_match      block runs for the model's parameters, the      5 corners              6.9 to 10.7 min  3,215
-                 model in Icarus, and a 65 ns read of the
-                 macro on transistors
-ctrl_bench       controller RTL inside the model, in Icarus      once                   under 1 s        not sampled
-===============  ==============================================  =====================  ===============  ============
+====================  ==============================================  =====================  ===============  ============
+Bench                 Circuit and stimulus                            Runs                   CPU time a run   Peak memory
+                                                                                                              a run (MiB)
+====================  ==============================================  =====================  ===============  ============
+read_write            macro, words 0, 1, 14, 15: checkerboard,        5 corners              5.0 to 7.2 min   3,214
+                      inverse and a distinct value, 285 ns
+read_write_all        macro, all 16 words: checkerboard, inverse,     tt                     19.9 min         3,196
+                      then a distinct value in each, 1 us
+read_hold             macro, word 1 (ones) read at 100 MHz, then      ff_hot, fs_hot         1.7 to 2.0 min   3,194
+                      word 0 (zeros over 15 rows of ones, a one in
+                      bit 15) read through one 32 kHz cycle, 31.3 us
+setup                 macro, words 5 and 10 written and read, inputs  ss_cold                2.5 min          3,194
+                      at the stated set-up
+hold                  as setup, inputs at the stated hold             ff_hot, ss_cold        4.2 min,         3,195
+                                                                                             3.4 min (wall)
+hold_snm              bit cell, DC butterfly                          5 corners x 2          under 1 s        28
+                                                                      supplies x 50 samples
+write_margin          bit cell, DC bitline sweep                      ss_cold x 50 samples   under 1 s        28
+regulator             regulator and array core in sleep, Tian         5 corners x 3 loads,   33 to 81 s       2,007
+                      injection at the pass-device gate               and 20 samples at 2
+                                                                      corners x 2 loads
+sleep_entry           core and controller: four words written, sleep  5 corners x 2 loads    4.9 to 7.5 min   3,218
+                      with four clock cycles under RET, then the
+                      clock stopped low, wake and all 16 words read,
+                      50.3 us
+retention             core and controller, the first 20 us of the     ff_hot                 2.7 min          3,196
+                      sleep_entry stimulus
+retention_pins_high   as retention, with ADDR, DIN, EN and WE held    ff_hot                 5.4 min (wall)   not sampled
+                      at VDD through the sleep
+wake_reset            core and controller from a collapsed VDDP: a    ss_cold, tt, sf_cold   9.1 to 12.1 min  not sampled
+                      reset released 4.5 ns before the first read,                           (wall)
+                      all 16 words and a word of ones read, 265 ns
+sense_sleep           two sense columns and the power switch in       5 corners              about 1 s        107 (signoff
+                      sleep, RBL ramped from VSS to VDD                                                       sim, wall)
+array_read            array_core alone with 16 sense columns: one     3 corners, and 30      1.2 min (tt),    2,216
+                      cell holding 1 read over fifteen holding 0      samples at ss_cold     1.6 min
+                                                                      (array_core            (ss_cold)
+                                                                      configuration)
+ctrl_flow             stock OpenROAD flow on the controller           once                   1.0 min on 2     not sampled
+                                                                                             cores
+model_match           block runs for the model's parameters, the      5 corners              6.9 to 10.7 min  3,215
+                      model in Icarus, and a 65 ns read of the
+                      macro on transistors
+ctrl_bench            controller RTL inside the model, in Icarus      once                   under 1 s        not sampled
+====================  ==============================================  =====================  ===============  ============
 
-The CPU times and peaks are those of each ngspice process (one thread each),
+The times marked wall are the wall time of one run of ``signoff sim`` on this
+machine with two to five other runs beside it, from the run folder's creation
+to its log's last write (wake_reset: 12.1 min at ss_cold, 9.1 at tt and 11.8
+at sf_cold; the two other corners, run once outside CI, took 9.8 min at
+ff_hot and 5.5 at fs_hot). The other CPU times and peaks are those of each ngspice process (one thread each),
 sampled every 2 s from /proc (utime and stime, and VmHWM, the peak resident
 set) while ``signoff run signoff/vanrow.toml`` ran on this project's build
 machine, with the extracted array_core in the macro benches. read_write,

@@ -147,3 +147,41 @@ Fix
    0.772 of the reads' peak, and tt at 0.553 (``signoff sim
    signoff/vanrow.toml sleep_entry --corner ss_cold,tt --at iload=10n -j
    2``); wake_reset at ss_cold peaked at 0.723 with 0 errors in 272 bits.
+
+Read access with the output stage on VDD
+----------------------------------------
+
+What failed
+   With the periphery behind its headers and the sense output latch and
+   DOUT driver on VDD with 0.25 um PMOS, read_write at ss_cold gives
+   2.618 ns of access (rising DOUT 2.609 ns, falling 2.622 ns, read from the
+   run's DOUT waveforms), over the project row read_access_gated's 2.6 ns.
+   Before the periphery was gated it was 2.37 ns.
+
+Cause and attempts
+   Both edges pass the latch node X (fed from SO through MNI and MPI) and
+   the inverter XB (MPX, MNX) before the driver (MPO, MNO). Four sizings
+   were run in ``signoff sim signoff/vanrow.toml read_write --corner
+   ss_cold``, each on a copy of the project:
+
+   ====================================================  ==========  =========  =========
+   Sizing (W in um)                                      Access      Rising     Falling
+                                                         (ns)        DOUT (ns)  DOUT (ns)
+   ====================================================  ==========  =========  =========
+   as drawn: MPI 0.84, MNX 1, MPX 1.5, MPO 5, MNO 1      2.618       2.609      2.622
+   MPI 1.26, MNX 1.5, MPO 8                              2.874       2.480      2.887
+   MPX 3                                                 2.772       2.764      2.575
+   MPX 3, MNO 1.5                                        2.784       2.776      2.544
+   MPI 1.26, MNX 1.5, MPX 4, MPO 8                       2.790       2.665      2.801
+   ====================================================  ==========  =========  =========
+
+   A wider driver speeds DOUT's rise but loads XB, whose rise through the
+   0.25 um MPX then slows DOUT's fall. A wider MPX speeds the fall but
+   loads X, which SO charges through the pass gate, and slows the rise.
+   MPX and MPO must stay 0.25 um long because each may be off with VDD
+   across it through a sleep.
+
+Status
+   Not fixed. The row stands in signoff/pending with 2.618 ns. Meeting it
+   needs another output stage, for example a driver whose minimum-length
+   pull-up is cut in sleep by a series device, not a sizing of this one.

@@ -43,7 +43,7 @@ its schematics: the periphery, the regulator and the controller's final
 netlist from the stock flow at transistor level, with inputs through kit
 buffers and each DOUT loaded by a kit buffer input and 20 fF. The bit-cell
 rows use the extracted bit cell. Every row of the specification is met. The
-datasheet (`doc/datasheet.rst`) gives every row with its source and bench.
+datasheet gives every row with its source and bench.
 
 | Row | Limit | Figure | Worst corner | Bench |
 |---|---|---|---|---|
@@ -73,18 +73,22 @@ The array_core row comes from `signoff run signoff/array_core.toml`, which
 also runs Magic's full DRC rules and the kit's KLayout deck (no errors in the
 bit cell, the precharge cell or array_core) and Netgen LVS against the
 schematics (array_core: 2,064 devices and 84 ports match). The set-up and
-hold values were chosen from a sweep with margin (doc/benches.rst). The
-crossings of the ranges are in doc/crossings.rst: no row was missed there.
+hold values were chosen from a sweep with margin (Testbenches, Set-up and
+hold). The crossings of the ranges are in Crossings of the ranges: no row was
+missed there.
 
-Five faults are planted, each a patch that `signoff run` applies to a copy:
-the regulator's bleeder switch on the wrong polarity (caught by the phase
-margin row), the sense inverter drawn without its skew (caught by
-rbl_discharge, and moving the model's read access with the transistors'), the
-read bitline strapped on met2 in the layout (caught by rbl_discharge), the
-controller's wake count ending one cycle early (caught by ctrl_bench), and
-the bit cell's pull-ups widened in the schematic. The last is no longer
-caught, because write_margin runs on the drawn cell, and it stands in
-`signoff/pending` as a listed miss (doc/failures/bitcell.rst).
+Six faults are planted, each a patch that `signoff run` applies to a copy:
+the sense inverter drawn without its skew (caught by rbl_discharge, and
+moving the model's read access with the transistors'), the read bitline
+strapped on met2 in the layout (caught by rbl_discharge), the controller's
+wake count ending one cycle early (caught by ctrl_bench), the sense input
+stage's footer held on in sleep (caught by sense_sleep_current), the
+regulator's bleeder switch on the wrong polarity and the bit cell's pull-ups
+widened in the schematic. The last two are not caught and stand in
+`signoff/pending` as listed misses. The bleeder fault makes the regulator
+oscillate at the cold corners, where the phase-margin bench then finds no
+operating point (Regulator design failures), and write_margin runs on the
+drawn cell, which the pull-up patch does not change (Bit cell failures).
 
 ### Area
 
@@ -93,12 +97,12 @@ caught, because write_margin runs on the drawn cell, and it stands in
 | Bit cell | 18.30 | drawn (layout/array_core.tcl) |
 | Precharge cell | 8.32 | drawn |
 | array_core: 16 x 16 cells, precharge row and a ring of dummy cells | 5,729 | drawn |
-| Periphery, regulator and controller | 7,600 | estimated from device counts, the regulator's MIM capacitors and the controller's cells (doc/layout.rst) |
+| Periphery, regulator and controller | 7,600 | estimated from device counts, the regulator's MIM capacitors and the controller's cells (Array layout) |
 | Macro | about 13,300, or about 17,000 with wiring and the supply ring | estimate |
 
 The bit cell, the core, the regulator, the controller, the model, the model
 comparison and the layout each have a reference section under `doc/`, beside
-the datasheet (`doc/datasheet.rst`), the design review and the notes on
+the datasheet, the design review and the notes on
 design failures.
 
 ## Building and testing
@@ -117,7 +121,7 @@ runs the scripts.
 | `make plots` | the datasheet's curves from the bench output of the last `make test` (needs gnuplot, which it installs from Debian) |
 | `make layout` | draws the bit cell, the precharge cell and array_core with Magic from `layout/array_core.tcl`, into `build/layout/` |
 | `make layout-drc`, `make layout-lvs` | Magic and KLayout DRC and Netgen LVS of the drawn cells, through `signoff run signoff/array_core.toml` |
-| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst) |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (Crossings of the ranges) |
 | `make sweep-setup-hold` | the set-up and hold sweep from which the stated values were chosen, outside CI |
 | `make sweep-all-words` | read_write_all at the four corners other than tt, outside CI |
 
