@@ -140,8 +140,16 @@ DOUT drivers (MPX, MPO), the latch's input pass device (MPI), and the
 ISO-gated pull-up of the SAE gate in the timing block (MPSI). The always-on
 PMOS devices that conduct in sleep (the PRE_N pull-up MPPD, the SAE inverter's
 pull-up MPE and the latch's feedback MPF) have no supply across them and stay
-at minimum length. The NMOS devices keep their lengths, since they leak about
-0.2 nA/um at ff_hot.
+at minimum length. The NMOS devices keep their lengths. A deck of single
+devices at the kit's ff corner, 125 C, with 1.95 V from drain to source and
+the gate at the source (a scratch deck, drain current per um of width) gave
+0.20 nA/um for nfet_01v8 at 0.15 um and 17 pA/um at 0.25 um, against
+195 nA/um for pfet_01v8 at 0.15 um and 35 pA/um at 0.25 um. An NMOS at
+minimum length thus leaks about a thousandth of the PMOS, and the few
+always-on NMOS that are off in sleep (the DOUT drivers' MNO when DOUT holds
+1, the ISO driver's pull-down) add nA, not uA, to the 5 uA budget. The ISO
+driver's MNO, which has the supply across it through every sleep, is 0.25 um
+long all the same.
 
 The longer pull-ups slow the output stage, so MPX and MPO are wider than
 before (1.5 and 5 um), MNX is 1 um, and the skewed inverter's pull-up MPS is

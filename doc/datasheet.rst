@@ -16,12 +16,12 @@ Pins
 Pin         Direction  Function
 ==========  =========  ==========================================================
 CLK         input      clock, up to 100 MHz, 50% duty; may stop low in sleep
-RST_N       input      asynchronous reset, active low; leaves the macro active and idle
+RST_N       input      asynchronous reset, active low; leaves the macro active and idle; ends a sleep
 EN          input      access enable, set up before CLK rises
 WE          input      write select (1 write, 0 read), set up before CLK rises
 ADDR[3:0]   input      word address, set up before CLK rises
 DIN[15:0]   input      write data, set up before CLK rises
-DOUT[15:0]  output     read data, valid t_ACC after CLK rises, held until the next read
+DOUT[15:0]  output     read data, valid t_ACC after CLK rises, held until the next read, sleep included
 SLEEP       input      retention request, sampled at CLK rising
 READY       output     low in sleep and for four cycles after wake; EN is ignored while low
 VREF        input      1.0 V reference for the retention regulator
@@ -463,9 +463,9 @@ Timing
 Set-up and hold are given from the rising edge of CLK at the pins. The
 set-up and hold benches write words 5 and 10 and read them back with every
 input moving between accesses, and count errors in 64 bits. Each corner below
-read without error. ss_cold set-up and ff_hot hold are rows of the sign-off
-run. The other two were run for this datasheet alone (``signoff sim
-signoff/vanrow.toml setup --corner ff_hot`` and ``hold --corner ss_cold``).
+read without error. The set-up at ss_cold and the hold at ff_hot and
+ss_cold are rows of the sign-off run. The set-up at ff_hot was run for this
+datasheet alone (``signoff sim signoff/vanrow.toml setup --corner ff_hot``).
 
 ==========================================  ===========  ===========
 Parameter                                   ss_cold      ff_hot
@@ -473,7 +473,10 @@ Parameter                                   ss_cold      ff_hot
 t_S, ADDR and DIN set-up                    1.5 ns       1.5 ns
 t_S, EN, WE, SLEEP and RST_N set-up         4.5 ns       4.5 ns
 t_H, hold of every input                    1.0 ns       1.0 ns
-t_ACC, clock to data, DOUT into 20 fF and   2.37 ns      0.69 ns
+t_RSTL, RST_N low in sleep                  35 ns        35 ns
+t_REC, RST_N high before the first access   4.5 ns       4.5 ns
+after a reset in sleep
+t_ACC, clock to data, DOUT into 20 fF and   @@ACCSS@@ ns      @@ACCFF@@ ns
 a kit buffer input
 minimum clock period                        10 ns        10 ns
 ==========================================  ===========  ===========
@@ -488,8 +491,19 @@ the slow library (ctrl_flow). Set-up and hold come from a sweep with margin
 SLEEP and RST_N are timed at the same set-up and hold by the flow. The sleep
 benches change SLEEP 1 ns after the edge, so their set-up is 9 ns on
 transistors.
-The access at the other corners is 0.86 ns (tt), 2.05 ns (sf_cold) and
-1.56 ns (fs_hot).
+The access at the other corners is @@ACCTT@@ ns (tt), @@ACCSF@@ ns (sf_cold) and
+@@ACCFS@@ ns (fs_hot). At ss_cold it is 18 ps over the project's 2.6 ns bound
+for the gated periphery (Core failures, Read access with the output stage
+on VDD).
+
+A reset in sleep ends the sleep at once, and the controller raises READY
+without waiting for the periphery. t_RSTL covers the periphery's wake: RET
+falls 1.8 ns after RST_N at ss_cold, and ISO is released at most 21.4 ns
+after RET from a collapsed VDDP (wake_reset at ss_cold). wake_reset holds
+RST_N low for 30.5 ns from a collapsed VDDP with the clock running, releases
+it 4.5 ns before the first read, and reads all 16 words and a word of ones
+without error at ss_cold, tt and sf_cold. The model checks t_RSTL and t_REC,
+with the clock running and stopped, in the controller bench.
 
 Energy and current
 ------------------
@@ -508,14 +522,23 @@ sf_cold     2.11              2.37
 fs_hot      2.51              3.28
 ==========  ================  =================
 
-In sleep the array and the regulator draw their current from the regulator's
-supply and IREF (1.89 uA at ff_hot, the retention row). The periphery and the
-controller draw their own leakage from VDD with the clock stopped low. It is
-largest at ff_hot, where the retention run gives 30.8 uA and sleep_entry
-32.8 uA at a 20 uA load on the array supply (project row sleep_vdd_current,
-at most 34.9 uA). At the other corners sleep_entry gives 0.041 uA (tt),
-0.76 nA (ss_cold and sf_cold) and 6.9 uA (fs_hot). The macro's VDD pin
-carries both, since the regulator's supply is VDD on the macro.
+In sleep the headers cut the periphery's supply, and the whole macro draws
+@@MACRO@@ uA at ff_hot from its VDD pin and IREF (project row sleep_vdd_current,
+at most 5 uA), and @@PINS@@ uA with ADDR, DIN, EN and WE held at VDD through
+the sleep (sleep_pins_high_current). The retention runs below give the parts
+at every corner, 20 us into a sleep with the clock stopped low. The array and
+the regulator draw from the regulator's supply and IREF, the controller from
+its own supply, and the core's VDD carries the always-on strip (output
+latches, DOUT drivers, ISO and RET drivers, word-line clamps), the headers
+and what the gated periphery still leaks through them. The macro's VDD pin
+carries all of it.
+
+==========  =================  ==============  ==============  ==============
+Corner      Array and          Controller      Core VDD (uA)   Whole macro
+            regulator (uA)     (uA)                            (uA)
+==========  =================  ==============  ==============  ==============
+@@RETTABLE@@
+==========  =================  ==============  ==============  ==============
 
 Retention regulator
 -------------------
@@ -545,11 +568,19 @@ corner, with no load but the array. VDDA's lowest value in sleep is 0.9658 V
 (tt, 10 nA, sleep_entry), so it settles without falling below the row's
 0.93 V.
 
-On wake, RET falls at the first edge that samples SLEEP low and the pass
-device's gate is pulled to VSS. VDDA is back at VDD within about 1 ns
-(TAU_WAKE 0.71 to 1.50 ns, model_match), and READY rises 40.5 to 42.3 ns
-after the wake edge (sleep_entry), four cycles at 100 MHz. All 16 words read
-back without error after a 50 us sleep at every corner and both loads.
+On wake, RET falls at the first edge that samples SLEEP low. The pass
+device's gate is pulled to VSS through a long pull-down, so VDDA returns to
+VDD over several nanoseconds (TAU_WAKE @@TAUWLO@@ to @@TAUWHI@@ ns, model_match). The weak
+header brings VDDP back within 50 mV of VDD @@SETTLE@@ ns after the wake edge at
+the latest (sleep_vddp_settle, every corner and load), the main header
+follows, and ISO is released after it. The wake's peak current into the
+macro is at most @@PEAK@@ of the peak in the reads that follow at the same corner
+(sleep_wake_peak), and at most @@WRPEAK@@ of it after a reset from a collapsed VDDP
+(wake_reset). READY rises @@READYLO@@ to @@READYHI@@ ns after the wake edge (sleep_entry),
+four cycles at 100 MHz. All 16 words read back without error after a 50 us
+sleep at every corner and both loads, and DOUT keeps the word read at the
+edge that samples SLEEP through the sleep and the wake (sleep_dout_kept, 0
+bits changed).
 
 Cell margins
 ------------

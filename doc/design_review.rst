@@ -246,9 +246,11 @@ schematic, unless the entry says otherwise.
        beside CI let the kernel kill runs.
      - high
      - ``make test`` takes signoff's cores from the available memory less a
-       fifth of the total, over the largest run's peak (3,300 MB with the
-       extracted array), and never more than the cores. The bench notes
-       give each bench's peak memory.
+       tenth of the total, over the largest run's peak (3,400 MiB for the
+       macro's configuration, 2,400 MiB for array_core's, whose runs are
+       array_read alone), and never more than the cores. The bench notes
+       give each bench's peak memory. A fifth was kept free until the
+       periphery's benches lengthened the sign-off run past its time budget.
      - a macro run with the extracted array peaks at 3,199 MiB (bench
        notes). While ``signoff run signoff/vanrow.toml -j 4`` ran beside one more
        macro run, the available memory never fell below 7.26 of 23.54 GiB
@@ -294,3 +296,153 @@ schematic, unless the entry says otherwise.
      - low
      - The retention run prints it (i_vdd_ua); it gates nothing.
      - retention at ff_hot: I(VDD) 31.9 uA beside 1.89 uA for the array and the regulator, in ``signoff run signoff/vanrow.toml -j 4``
+
+Review of the deep-sleep plan
+-----------------------------
+
+The plan for gating the periphery in deep sleep was reviewed with the
+specification, the plan and the built macro, by hand and with decks of a few
+transistors. The values below are from the runs named in the last column,
+with the array_core extracted from its layout (capacitance only) and the
+periphery, its power switch, the regulator and the controller on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - Case
+     - Failing case in the plan
+     - Severity
+     - Fix
+     - Covered by, and today's value
+   * - R20
+     - With the headers and the always-on devices at minimum length, the
+       always-on strip alone leaks about 4.6 uA at ff_hot, and a header
+       small enough to leak little droops VDDP by 0.22 to 0.33 V in reads.
+     - high
+     - Every header and every always-on PMOS is at least 0.25 um long. The
+       main header is 540 um at 0.25 um (25 ohm at ss_cold). The whole
+       macro's sleep current is held to 5 uA and itemised in the core notes.
+     - sleep_vdd_current (retention at ff_hot): @@MACRO@@ uA for the whole
+       macro, of which @@RET@@ uA is the array and the regulator,
+       @@CTRL@@ uA the controller and @@CORE@@ uA the core's VDD (always-on
+       strip, headers and the gated periphery's leakage); the same with the
+       inputs held at VDD, sleep_pins_high_current, @@PINS@@ uA.
+       vddp_read_droop at ss_cold: @@DROOP@@ mV, with the read access at
+       @@ACC@@ ns, in ``signoff run signoff/vanrow.toml``
+   * - R21
+     - A decoupling capacitor on VDDP would need at least 30 pF, and a single
+       540 um header peaks at 83 mA at ff_hot when it turns on.
+     - high
+     - No decoupling capacitor. A weak header (16 um) turns on as RET falls,
+       and the main header follows once a detector on VDDP sees it near
+       VDD. ISO is released after the main header is on, and later still
+       once MNS2 has discharged the NAND of RETB and ONF, so that the
+       release does not meet the peak of VDDA's recharge (core failure
+       notes).
+     - sleep_entry at every corner and load: VDDP back within 50 mV of VDD
+       @@SETTLE@@ ns after the wake edge at the latest, and the wake's peak
+       current @@PEAK@@ of the reads' at the most (sleep_vddp_settle,
+       sleep_wake_peak); wake_reset from a collapsed VDDP at ss_cold, tt and
+       sf_cold: settled within @@WRSETTLE@@ ns, peak at most @@WRPEAK@@ of
+       the reads', same run
+   * - R22
+     - With the sense on VDDP, the always-on precharge PMOS would each leak
+       40 nA into VDDP at ff_hot, 0.64 uA for 16 columns.
+     - medium
+     - The precharge row's supply is VDDP, a connection of array_core's VDD
+       port that needs no redraw.
+     - part of the core's VDD current in the retention run above; sense_sleep
+       (one column and the power switch in sleep, RBL swept): at most
+       @@SENSE@@ nA over the five corners
+   * - R23
+     - A reset in sleep raised READY at once, and a 2 ns pulse released 4.5
+       ns before an edge with EN high read while VDDP was still low.
+     - medium
+     - A reset in sleep takes RET down, so the headers turn on. The datasheet
+       states an RST_N low width of 35 ns and a recovery of 4.5 ns for it,
+       which the model checks.
+     - wake_reset at ss_cold: RST_N released 4.5 ns before the first read,
+       all 16 words and a word of ones read with 0 errors in 272 bits, ISO
+       released 21.4 ns after RET fell, RET down 1.82 ns after RST_N fell;
+       ctrl_bench: the reset-in-sleep cases with CLK running and stopped
+       return data at the stated values and X inside them (0 failures in 339
+       checks), same run
+   * - R24
+     - An NMOS clamp on DOUT would drop the last word read, which the pin
+       table and the model promise to hold.
+     - medium
+     - The output latches and DOUT drivers stay on VDD, with their PMOS at
+       0.25 um, so DOUT keeps the last word read.
+     - sleep_dout_kept (sleep_entry, word 10 read at the edge that samples
+       SLEEP, DOUT checked through the sleep and the wake until the next
+       read): 0 bits changed at every corner and both loads, same run
+
+Review of the drawn array, the model and the datasheet
+------------------------------------------------------
+
+The landing that drew the array and added the model, the controller's bench
+and flow and the datasheet was read as netlists, decks and documents, with
+small runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - Case
+     - Failing case in the landing
+     - Severity
+     - Fix
+     - Covered by, and today's value
+   * - R25
+     - sleep_vdd_current ran only at ff_hot, where the read bitlines stay
+       far above the sense trip through a 50 us sleep, so no row saw a sense
+       column's crowbar current with RBL at the trip.
+     - medium
+     - sense_sleep: one sense column with the power switch in sleep, RBL
+       ramped from VSS to VDD, at every corner. Project row
+       sense_sleep_current, at most 50 nA, from the gated column's figures.
+     - sense_sleep: at most @@SENSE@@ nA, same run. With the input stage's
+       footer gate tied high (planted fault sense_footer_on) the row fails:
+       @@FOOTLO@@ to @@FOOTHI@@ nA over the five corners in the fault run
+   * - R26
+     - The model checked no set-up or hold, and read correctly where the
+       transistors fail.
+     - medium
+     - The model checks set-up and hold at the datasheet's values and puts X
+       on the word and on DOUT that a violation affects (model notes, Timing
+       checks).
+     - ctrl_bench: cases 0.1 ns inside each stated value expect X and cases
+       at the stated values expect data, 0 failures in 339 checks, same run
+   * - R27
+     - rbl_discharge was a nominal figure 23 ps under its bound, and one of
+       five mismatch samples at ss_cold was over it.
+     - medium
+     - rbl_discharge_mismatch in ``signoff/array_core.toml``: RWL to trip at
+       ss_cold, mean plus three sigma of 30 fixed-seed samples, at most 1.0
+       ns from the access budget. Both planted array faults were run
+       against it (layout notes).
+     - array_read at ss_cold: @@MM@@ ns, in ``signoff run
+       signoff/array_core.toml``
+   * - R28
+     - The model drove X on DOUT for an access refused while READY is low,
+       where the transistors hold DOUT.
+     - low
+     - The model holds DOUT on a refused access, and ctrl_bench expects the
+       held word.
+     - ctrl_bench, same run
+
+The lesser points of that review were taken as follows. The hold bench runs
+at ss_cold as well as at ff_hot (hold_errors and hold_bits, 0 errors in 64
+bits at ss_cold in ``signoff sim signoff/vanrow.toml hold --corner
+ss_cold``). RST_N's recovery has its transistor run in wake_reset, which
+releases RST_N 4.5 ns before the first read. SLEEP's stated set-up of 4.5 ns
+has no transistor run: the sleep benches change SLEEP 1 ns after the edge,
+9 ns ahead of the next. The retention run measures the controller's own
+supply (VDDC) beside the core's and the regulator's. PRE_N's wire load is
+counted once, in the extracted array_core. A .ic line that names a node the
+netlist lacks still draws only ngspice's warning, and no bench checks for it.
+The datasheet, the README and this review take their figures from the
+sign-off run that they name, and the failure notes keep those of the runs
+that they name.
