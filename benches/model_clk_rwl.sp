@@ -1,4 +1,4 @@
-Vanrow model parameters: CLK pin to read word line 15 through the timing block and the decoder, in the macro core
+Vanrow model parameters: CLK pin to read word line 15 and to SAE through the timing block and the decoder, in the macro core
 
 * supplies
 vdd vdd 0 {vdd}
@@ -35,8 +35,8 @@ xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
 .control
 set wr_singlescale
 set wr_vecnames
-save clk xcore.rwl15
+save clk xcore.rwl15 xcore.sae
 tran 0.02n 20n 0 0.02n
-wrdata model_clk_rwl.dat v(clk) v(xcore.rwl15)
+wrdata model_clk_rwl.dat v(clk) v(xcore.rwl15) v(xcore.sae)
 .endc
 .end

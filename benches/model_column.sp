@@ -1,18 +1,19 @@
-Vanrow model parameters: read word line to sense trip and trip to DOUT, one column of the extracted array
+Vanrow model parameters: read word line to sense trip and trip to DOUT rising, sense enable to DOUT falling, columns of the extracted array
 
 * supplies
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 vddio vddio 0 {vdd}
 
-* precharge released at 1 ns and the row driver clocked at 2 ns; SAE and RDEN are levels; all through kit buffers
+* precharge released at 1 ns, the row driver clocked and SAE raised at 2 ns; RDEN is a level; all through kit buffers
 vsrc_pre src_pre 0 pwl(0 0 0.95n 0 1.05n {vdd})
 vsrc_clkl src_clkl 0 pwl(0 0 1.95n 0 2.05n {vdd})
 vsrc_high src_high 0 {vdd}
 xbuf_pre src_pre 0 0 vddio vddio pre_n sky130_fd_sc_hd__buf_2
 xbuf_clkl src_clkl 0 0 vddio vddio clkl sky130_fd_sc_hd__buf_2
 xbuf_rden src_high 0 0 vddio vddio rden sky130_fd_sc_hd__buf_2
-xbuf_sae src_high 0 0 vddio vddio sae sky130_fd_sc_hd__buf_2
+xbuf_sae src_clkl 0 0 vddio vddio sae sky130_fd_sc_hd__buf_2
+cw_sae sae 0 15f
 
 * row 0 selected: both predecode lines low
 xrow0 0 0 rden 0 clkl 0 rwl0 wwl0 vdd vdd 0 row_driver
@@ -47,8 +48,8 @@ xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
 .control
 set wr_singlescale
 set wr_vecnames
-save pre_n rwl0 rbl0 xsense0.so dout0
+save pre_n rwl0 rbl0 xsense0.so dout0 sae rbl1 dout1
 tran 5p 6n
-wrdata model_column.dat v(pre_n) v(rwl0) v(rbl0) v(xsense0.so) v(dout0)
+wrdata model_column.dat v(pre_n) v(rwl0) v(rbl0) v(xsense0.so) v(dout0) v(sae) v(rbl1) v(dout1)
 .endc
 .end

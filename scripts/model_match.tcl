@@ -7,7 +7,7 @@ namespace eval model_match {
     variable period 10e-9
 
     # model parameters from the block runs, in the model's units
-    variable parameters {T_CLK_RWL T_RWL_TRIP T_TRIP_DOUT TAU_SLEEP TAU_WAKE VDDA_SLEEP T_WAKE}
+    variable parameters {T_CLK_RWL T_RWL_TRIP T_TRIP_DOUT T_CLK_SAE T_SAE_DOUT TAU_SLEEP TAU_WAKE VDDA_SLEEP T_WAKE}
 
     # the schematic array would stand in for the extracted one that the netlist brings
     variable schematic_array {array_core.sp array.sp}
@@ -165,10 +165,36 @@ proc model_match::settling {rows ret_column supply_column supply {window 5e-6} {
     dict create start $start sleep $sleep tau_sleep [expr {$fall - $ret_rise}] awake $awake tau_wake [expr {$rise - $ret_fall}]
 }
 
-# worst clock-to-data delay over every bit of every read; reads are {edge_s hex} pairs, rows
-# hold time, the clock and DOUT[15:0]; every bit must change on every listed read
-proc model_match::worst_access {rows reads level period} {
-    set worst ""
+# column run: rows hold time, PRE_N, RWL0, RBL0, SO of column 0, DOUT0, SAE, RBL1 and DOUT1;
+# DOUT0 rises on the trip of its bitline and DOUT1 falls on SAE, with its bitline held
+proc model_match::column_stages {rows supply} {
+    set half [expr {$supply / 2.0}]
+    set end [lindex $rows end 0]
+    set word_line [crossing $rows 2 $half 1 1.5e-9 4e-9]
+    if {$word_line eq ""} { error "no word line edge" }
+    if {[value_at $rows 1 $word_line] < 0.95 * $supply} { error "the precharge was still on when the word line rose" }
+    if {[value_at $rows 3 $word_line] < 0.95 * $supply} { error "the read bitline was not precharged" }
+
+    set trip [crossing $rows 4 $half 1 1.5e-9 $end]
+    set enable [crossing $rows 6 $half 1 1.5e-9 $end]
+    if {$trip eq "" || $enable eq ""} { error "no sense trip or no SAE edge" }
+    if {$enable > $trip} { error "SAE rose after the sense trip, so the latch was not open for it" }
+    if {[crossing $rows 7 $half -1 1.5e-9 $end] ne ""} { error "the bitline of column 1 discharged" }
+    if {[value_at $rows 8 $enable] < 0.95 * $supply} { error "DOUT1 did not hold a one before SAE" }
+    if {[value_at $rows 8 $end] > 0.05 * $supply} { error "DOUT1 does not settle at zero" }
+    if {[value_at $rows 5 $end] < 0.95 * $supply} { error "DOUT0 does not settle at one" }
+
+    dict create \
+        rwl_trip [stage $rows {2 1} {4 1} $half 1.5e-9 $end] \
+        trip_dout [stage $rows {4 1} {5 1} $half $word_line $end] \
+        sae_dout [stage $rows {6 1} {8 -1} $half 1.5e-9 $end]
+}
+
+# worst clock-to-data delay of the rising and of the falling bits over every read; reads are
+# {edge_s hex} pairs, rows hold time, the clock and DOUT[15:0]; every bit must change on every
+# listed read
+proc model_match::edge_access {rows reads level period} {
+    set worst [dict create rise "" fall ""]
     foreach read $reads {
         lassign $read edge data
         if {![regexp {^[0-9a-fA-F]{4}$} $data]} { error "bad expected word $data" }
@@ -189,11 +215,20 @@ proc model_match::worst_access {rows reads level period} {
             set at [crossing $rows $column $level [expr {$wanted ? 1 : -1}] $clock $sample]
             if {$at eq ""} { error "DOUT$bit changed before the clock edge at [format %.4g $edge] s" }
             set delay [expr {$at - $clock}]
-            if {$worst eq "" || $delay > $worst} { set worst $delay }
+            set direction [expr {$wanted ? "rise" : "fall"}]
+            if {[dict get $worst $direction] eq "" || $delay > [dict get $worst $direction]} {
+                dict set worst $direction $delay
+            }
         }
     }
-    if {$worst eq ""} { error "no reads" }
+    if {[dict get $worst rise] eq ""} { error "no bit rises in the reads" }
+    if {[dict get $worst fall] eq ""} { error "no bit falls in the reads" }
     return $worst
+}
+
+proc model_match::worst_access {rows reads level period} {
+    set worst [edge_access $rows $reads $level $period]
+    expr {max([dict get $worst rise], [dict get $worst fall])}
 }
 
 proc model_match::err_pct {model transistor} {
@@ -225,7 +260,8 @@ proc model_match::defparams {values supply} {
 
 # cell states of the column run: row 0 holds ones in the even columns, and every other row the
 # opposite value, so each even bitline discharges against fifteen cells holding zero beside
-# odd bitlines that hold, as in a read of 5555 in the macro
+# odd bitlines that hold, as in a read of 5555 in the macro; the output latches hold aaaa from
+# the read before, so the even DOUTs rise on the trip and the odd ones fall on SAE
 proc model_match::column_states {prefix} {
     set lines [list "* cell states of the column run in $prefix"]
     for {set row 0} {$row < 16} {incr row} {
@@ -237,6 +273,14 @@ proc model_match::column_states {prefix} {
         }
         lappend lines $line
     }
+    lappend lines "* output latches"
+    set line ".ic"
+    for {set column 0} {$column < 16} {incr column} {
+        set high [expr {$column % 2 == 1}]
+        append line " v(xsense$column.x)=[expr {$high ? "{vdd}" : 0}] v(xsense$column.xb)=[expr {$high ? 0 : "{vdd}"}]"
+        append line " v(dout$column)=[expr {$high ? "{vdd}" : 0}]"
+    }
+    lappend lines $line
     join $lines \n
 }
 
@@ -380,26 +424,23 @@ proc model_match::main {} {
     set half [expr {$supply / 2.0}]
     cd $env(SIGNOFF_DIR)
 
-    # CLK pin to read word line 15, second rising edge at 15 ns
+    # CLK pin to read word line 15 and to SAE, second rising edge at 15 ns
     deck model_clk_rwl {spice/vanrow_core.sp build/controller/controller.spice benches/drivers.sp} [states xcore.xarray_core checkerboard]
-    set rows [simulate model_clk_rwl {v(clk) v(xcore.rwl15)} 20e-9]
-    if {[catch {stage $rows {1 1} {2 1} $half 14.5e-9 20e-9} delay]} { fail "model_clk_rwl: $delay" }
-    dict set values T_CLK_RWL [expr {$delay * 1e9}]
-
-    # read word line to sense trip, and trip to DOUT; the bitline must be precharged and
-    # released before the word line rises
-    deck model_column {benches/drivers.sp} [column_states xarray_core]
-    set rows [simulate model_column {v(pre_n) v(rwl0) v(rbl0) v(xsense0.so) v(dout0)} 6e-9]
+    set rows [simulate model_clk_rwl {v(clk) v(xcore.rwl15) v(xcore.sae)} 20e-9]
     if {[catch {
-        set word_line [crossing $rows 2 $half 1 1.5e-9 4e-9]
-        if {$word_line eq ""} { error "no word line edge" }
-        if {[value_at $rows 1 $word_line] < 0.95 * $supply} { error "the precharge was still on when the word line rose" }
-        if {[value_at $rows 3 $word_line] < 0.95 * $supply} { error "the read bitline was not precharged" }
-        dict set values T_RWL_TRIP [expr {[stage $rows {2 1} {4 1} $half 1.5e-9 6e-9] * 1e9}]
-        dict set values T_TRIP_DOUT [expr {[stage $rows {4 1} {5 1} $half $word_line 6e-9] * 1e9}]
+        dict set values T_CLK_RWL [expr {[stage $rows {1 1} {2 1} $half 14.5e-9 20e-9] * 1e9}]
+        dict set values T_CLK_SAE [expr {[stage $rows {1 1} {3 1} $half 14.5e-9 20e-9] * 1e9}]
     } message]} {
-        fail "model_column: $message"
+        fail "model_clk_rwl: $message"
     }
+
+    # rising DOUT: read word line to sense trip, and trip to DOUT; falling DOUT: SAE to DOUT
+    deck model_column {benches/drivers.sp} [column_states xarray_core]
+    set rows [simulate model_column {v(pre_n) v(rwl0) v(rbl0) v(xsense0.so) v(dout0) v(sae) v(rbl1) v(dout1)} 6e-9]
+    if {[catch {column_stages $rows $supply} stages]} { fail "model_column: $stages" }
+    dict set values T_RWL_TRIP [expr {[dict get $stages rwl_trip] * 1e9}]
+    dict set values T_TRIP_DOUT [expr {[dict get $stages trip_dout] * 1e9}]
+    dict set values T_SAE_DOUT [expr {[dict get $stages sae_dout] * 1e9}]
 
     # sleep entry at 1 us and wake at 61 us
     deck model_sleep {spice/regulator.sp} [states xarray_core checkerboard]
@@ -423,6 +464,8 @@ proc model_match::main {} {
     puts [format "t_clk_rwl_ns = %.4f" [dict get $values T_CLK_RWL]]
     puts [format "t_rwl_trip_ns = %.4f" [dict get $values T_RWL_TRIP]]
     puts [format "t_trip_dout_ns = %.4f" [dict get $values T_TRIP_DOUT]]
+    puts [format "t_clk_sae_ns = %.4f" [dict get $values T_CLK_SAE]]
+    puts [format "t_sae_dout_ns = %.4f" [dict get $values T_SAE_DOUT]]
     puts [format "vdda_start_v = %.4f" [dict get $settled start]]
     puts [format "vdda_sleep_v = %.4f" [dict get $values VDDA_SLEEP]]
     puts [format "tau_sleep_ns = %.1f" [dict get $values TAU_SLEEP]]
@@ -439,11 +482,13 @@ proc model_match::main {} {
     if {[catch {
         if {[figure $output model_read_errors] != 0} { error "the model read wrong data" }
         if {[figure $output model_reads] != 2} { error "the model made [figure $output model_reads] timed reads of 2" }
-        set model [figure $output model_access_ns]
+        set model_rise [figure $output model_rise_ns]
+        set model_fall [figure $output model_fall_ns]
     } message]} {
         fail "model_read: $message, see model_read.log"
     }
-    puts [format "model_access_ns = %.4f" $model]
+    puts [format "model_rise_ns = %.4f" $model_rise]
+    puts [format "model_fall_ns = %.4f" $model_fall]
 
     # the whole macro on transistors: reads of words 14, 15 and 14 from the checkerboard,
     # the last two timed
@@ -451,12 +496,18 @@ proc model_match::main {} {
     set columns {v(clk)}
     for {set bit 0} {$bit < 16} {incr bit} { lappend columns v(dout$bit) }
     set rows [simulate model_macro_read $columns 65e-9]
-    if {[catch {worst_access $rows {{45e-9 5555} {55e-9 aaaa}} $half $period} worst]} {
+    if {[catch {edge_access $rows {{45e-9 5555} {55e-9 aaaa}} $half $period} worst]} {
         fail "model_macro_read: $worst"
     }
-    set transistor [expr {$worst * 1e9}]
-    puts [format "transistor_access_ns = %.4f" $transistor]
-    puts [format "err_pct = %.3f" [err_pct $model $transistor]]
+    set transistor_rise [expr {[dict get $worst rise] * 1e9}]
+    set transistor_fall [expr {[dict get $worst fall] * 1e9}]
+    set err_rise [err_pct $model_rise $transistor_rise]
+    set err_fall [err_pct $model_fall $transistor_fall]
+    puts [format "transistor_rise_ns = %.4f" $transistor_rise]
+    puts [format "transistor_fall_ns = %.4f" $transistor_fall]
+    puts [format "err_rise_pct = %.3f" $err_rise]
+    puts [format "err_fall_pct = %.3f" $err_fall]
+    puts [format "err_pct = %.3f" [expr {max($err_rise, $err_fall)}]]
 }
 
 if {[info script] eq $::argv0} {

@@ -4,6 +4,7 @@ set cases tests/cases/model_match
 set macro_columns {v(clk)}
 for {set bit 0} {$bit < 16} {incr bit} { lappend macro_columns v(dout$bit) }
 set macro_reads {{45e-9 5555} {55e-9 aaaa}}
+set column_columns {v(pre_n) v(rwl0) v(rbl0) v(xsense0.so) v(dout0) v(sae) v(rbl1) v(dout1)}
 
 proc refuses {script} {
     expr {[catch {uplevel 1 $script}] == 1}
@@ -81,6 +82,23 @@ check model_match_worst_last {
     near [model_match::worst_access $rows $macro_reads 0.9 10e-9] 1.9e-9 1e-12
 }
 
+# the same reads split by direction, and a slow fall of bit 1 (1.3 ns) in the first timed read
+check model_match_edge_first {
+    set rows [model_match::read_table $cases/macro_first.dat $macro_columns]
+    set worst [model_match::edge_access $rows $macro_reads 0.9 10e-9]
+    expr {[near [dict get $worst rise] 1.9e-9 1e-12] && [near [dict get $worst fall] 0.8e-9 1e-12]}
+}
+check model_match_edge_fall {
+    set rows [model_match::read_table $cases/macro_fall.dat $macro_columns]
+    set worst [model_match::edge_access $rows $macro_reads 0.9 10e-9]
+    expr {[near [dict get $worst rise] 0.8e-9 1e-12] && [near [dict get $worst fall] 1.3e-9 1e-12]
+          && [near [model_match::worst_access $rows $macro_reads 0.9 10e-9] 1.3e-9 1e-12]}
+}
+check model_match_edge_stuck_bit {
+    set rows [model_match::read_table $cases/macro_stuck.dat $macro_columns]
+    refuses { model_match::edge_access $rows $macro_reads 0.9 10e-9 }
+}
+
 # bit 7 keeps its value through the last read
 check model_match_worst_stuck_bit {
     set rows [model_match::read_table $cases/macro_stuck.dat $macro_columns]
@@ -99,6 +117,40 @@ check model_match_worst_glitch {
     refuses { model_match::worst_access $rows {{45e-9 5555} {55e-9 aaab}} 0.9 10e-9 }
 }
 
+# column run: word line at 2.2 ns, trip at 2.5 ns, DOUT0 up at 2.7 ns; SAE at 2.1 ns and DOUT1
+# down at 2.5 ns
+check model_match_column_known {
+    set rows [model_match::read_table $cases/column_known.dat $column_columns]
+    set found [model_match::column_stages $rows 1.8]
+    expr {[near [dict get $found rwl_trip] 0.3e-9 1e-12] && [near [dict get $found trip_dout] 0.2e-9 1e-12]
+          && [near [dict get $found sae_dout] 0.4e-9 1e-12]}
+}
+
+# DOUT1 rising in place of falling, never falling, SAE after the trip, and the bitline of
+# column 1 discharging
+check model_match_column_swapped {
+    set rows [model_match::read_table $cases/column_swapped.dat $column_columns]
+    refuses { model_match::column_stages $rows 1.8 }
+}
+check model_match_column_no_fall {
+    set rows [model_match::read_table $cases/column_no_fall.dat $column_columns]
+    refuses { model_match::column_stages $rows 1.8 }
+}
+check model_match_column_late_sae {
+    set rows [model_match::read_table $cases/column_late_sae.dat $column_columns]
+    refuses { model_match::column_stages $rows 1.8 }
+}
+check model_match_column_odd_bitline {
+    set rows [model_match::read_table $cases/column_odd_bitline.dat $column_columns]
+    refuses { model_match::column_stages $rows 1.8 }
+}
+check model_match_column_garbled {
+    refuses { model_match::read_table $cases/column_garbled.dat $column_columns }
+}
+check model_match_column_old_layout {
+    refuses { model_match::read_table $cases/column_known.dat {v(pre_n) v(rwl0) v(rbl0) v(xsense0.so) v(dout0)} }
+}
+
 # against the transistors, in both orders, and nothing to compare
 check model_match_err_pct {
     expr {[near [model_match::err_pct 1.1 1.0] 10.0 1e-9] && [near [model_match::err_pct 0.9 1.0] 10.0 1e-9]
@@ -113,6 +165,11 @@ check model_match_err_pct_refused {
 check model_match_figure {
     near [model_match::figure "model_read_errors = 0\nmodel_access_ns = 2.4310\n" model_access_ns] 2.431 1e-9
 }
+check model_match_figure_directions {
+    set output "model_access_ns = 2.4310\nmodel_rise_ns = 2.4310\nmodel_fall_ns = 2.0870\n"
+    expr {[near [model_match::figure $output model_rise_ns] 2.431 1e-9]
+          && [near [model_match::figure $output model_fall_ns] 2.087 1e-9]}
+}
 check model_match_figure_refused {
     expr {[refuses { model_match::figure "model_read_errors = 0\n" model_access_ns }]
           && [refuses { model_match::figure "model_access_ns = 1.0\nmodel_access_ns = 2.0\n" model_access_ns }]
@@ -120,19 +177,27 @@ check model_match_figure_refused {
 }
 
 check model_match_defparams {
-    set text [model_match::defparams {T_CLK_RWL 1.111 T_RWL_TRIP 0.699 T_TRIP_DOUT 0.622 TAU_SLEEP 12150
-                                      TAU_WAKE 0.79 VDDA_SLEEP 1.0058 T_WAKE 7.5} 1.35]
+    set text [model_match::defparams {T_CLK_RWL 1.111 T_RWL_TRIP 0.699 T_TRIP_DOUT 0.622 T_CLK_SAE 1.02
+                                      T_SAE_DOUT 0.81 TAU_SLEEP 12150 TAU_WAKE 0.79 VDDA_SLEEP 1.0058 T_WAKE 7.5} 1.35]
     expr {[string match "*defparam dut.T_RWL_TRIP = 0.699;*" $text] && [string match "*defparam dut.VDDA_SLEEP = 1.0058;*" $text]
-          && [string match "*defparam dut.T_WAKE = 7.5;*" $text]
-          && [string match "*defparam SUPPLY = 1.35;*" $text] && [llength [regexp -all -inline {defparam} $text]] == 8}
+          && [string match "*defparam dut.T_WAKE = 7.5;*" $text] && [string match "*defparam dut.T_CLK_SAE = 1.02;*" $text]
+          && [string match "*defparam dut.T_SAE_DOUT = 0.81;*" $text]
+          && [string match "*defparam SUPPLY = 1.35;*" $text] && [llength [regexp -all -inline {defparam} $text]] == 10}
 }
 check model_match_defparams_missing {
-    refuses { model_match::defparams {T_CLK_RWL 1.1 T_RWL_TRIP 0.7 T_TRIP_DOUT 0.6 TAU_SLEEP 12150 TAU_WAKE 0.79} 1.35 }
+    refuses { model_match::defparams {T_CLK_RWL 1.1 T_RWL_TRIP 0.7 T_TRIP_DOUT 0.6 T_CLK_SAE 1.0 T_SAE_DOUT 0.8
+                                      TAU_SLEEP 12150 TAU_WAKE 0.79} 1.35 }
 }
 
 check model_match_defparams_no_wake {
-    refuses { model_match::defparams {T_CLK_RWL 1.1 T_RWL_TRIP 0.7 T_TRIP_DOUT 0.6 TAU_SLEEP 12150 TAU_WAKE 0.79
-                                      VDDA_SLEEP 1.0058} 1.35 }
+    refuses { model_match::defparams {T_CLK_RWL 1.1 T_RWL_TRIP 0.7 T_TRIP_DOUT 0.6 T_CLK_SAE 1.0 T_SAE_DOUT 0.8
+                                      TAU_SLEEP 12150 TAU_WAKE 0.79 VDDA_SLEEP 1.0058} 1.35 }
+}
+
+# the falling path's two stages are as much required as the rising path's
+check model_match_defparams_no_fall {
+    refuses { model_match::defparams {T_CLK_RWL 1.1 T_RWL_TRIP 0.7 T_TRIP_DOUT 0.6 T_CLK_SAE 1.0
+                                      TAU_SLEEP 12150 TAU_WAKE 0.79 VDDA_SLEEP 1.0058 T_WAKE 7.5} 1.35 }
 }
 
 # nested levels inlined with the schematic array left out
