@@ -3,7 +3,9 @@
 module vanrow #(
     parameter real T_CLK_RWL        = 0.3707,  // ns, model_match decoder and timing run, tt
     parameter real T_RWL_TRIP       = 0.2636,  // ns, model_match column run, extracted array and sense, tt
-    parameter real T_TRIP_DOUT      = 0.2029,  // ns, model_match column run, extracted array and sense, tt
+    parameter real T_TRIP_DOUT      = 0.2029,  // ns, model_match column run, extracted array and sense, rising DOUT, tt
+    parameter real T_CLK_SAE        = 0.3,     // ns, model_match decoder and timing run, tt
+    parameter real T_SAE_DOUT       = 0.4,     // ns, model_match column run, extracted array and sense, falling DOUT, tt
     parameter real TAU_SLEEP        = 12159.0, // ns, model_match sleep-entry settling, regulator and array, tt
     parameter real TAU_WAKE         = 5.59,    // ns, model_match sleep run, VDDA back to VDD after RET falls, tt
     parameter real VDDA_SLEEP       = 1.0058,  // V, model_match sleep-entry settling, regulator and array, tt
@@ -32,7 +34,10 @@ module vanrow #(
     input  real         VSS
 );
 
-    localparam real T_ACCESS = T_CLK_RWL + T_RWL_TRIP + T_TRIP_DOUT;
+    // a one comes through the bitline trip, a zero from the latch opening on SAE
+    localparam real T_ACCESS_RISE = T_CLK_RWL + T_RWL_TRIP + T_TRIP_DOUT;
+    localparam real T_ACCESS_FALL = T_CLK_SAE + T_SAE_DOUT;
+    localparam real T_ACCESS_FIRST = T_ACCESS_RISE < T_ACCESS_FALL ? T_ACCESS_RISE : T_ACCESS_FALL;
 
     // the block runs that give VDDA_SLEEP are made at this reference, and the
     // regulator follows VREF at unity gain
@@ -170,16 +175,26 @@ module vanrow #(
     // a later read or a cut word line cancels a read still in flight
     int unsigned outputs = 0;
 
+    function automatic logic [15:0] bits_at(input logic [15:0] value, input logic level);
+        foreach (value[i])
+            bits_at[i] = value[i] === level;
+    endfunction
+
+    task automatic land(input int unsigned ticket, input logic [15:0] value, input logic [15:0] bits);
+        if (ticket == outputs)
+            DOUT = (DOUT & ~bits) | (value & bits);
+    endtask
+
+    // ones land at the rising access and zeros at the falling one; an unknown bit could
+    // take either edge, so it lands at the earlier
     task automatic drive_dout(input logic [15:0] value);
         int unsigned ticket;
         outputs++;
         ticket = outputs;
         fork
-            begin
-                #(T_ACCESS);
-                if (ticket == outputs)
-                    DOUT = value;
-            end
+            #(T_ACCESS_RISE) land(ticket, value, bits_at(value, 1'b1));
+            #(T_ACCESS_FALL) land(ticket, value, bits_at(value, 1'b0));
+            #(T_ACCESS_FIRST) land(ticket, value, ~bits_at(value, 1'b1) & ~bits_at(value, 1'b0));
         join_none
     endtask
 

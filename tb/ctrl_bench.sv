@@ -61,8 +61,16 @@ module ctrl_bench;
     realtime reset_fell = 0.0;
     logic [15:0] last_word = 16'bx;
 
-    function automatic real access_time();
-        return dut.T_CLK_RWL + dut.T_RWL_TRIP + dut.T_TRIP_DOUT;
+    // DOUT's last move in a read: ones after the rising access, zeros after the falling one
+    function automatic real access_time(input logic [15:0] held, input logic [15:0] wanted);
+        real rise, fall, last;
+        rise = dut.T_CLK_RWL + dut.T_RWL_TRIP + dut.T_TRIP_DOUT;
+        fall = dut.T_CLK_SAE + dut.T_SAE_DOUT;
+        last = 0.0;
+        foreach (wanted[i])
+            if (held[i] !== wanted[i] && (wanted[i] ? rise : fall) > last)
+                last = wanted[i] ? rise : fall;
+        return last;
     endfunction
 
     function automatic logic [15:0] distinct(input int index);
@@ -125,10 +133,10 @@ module ctrl_bench;
                 if (DOUT !== wanted)
                     fail($sformatf("read of word %0d gave %h, expected %h", address, DOUT, wanted));
                 else if (!$isunknown(wanted) && DOUT !== held
-                         && (dout_moved - rose - access_time() > 0.001
-                             || dout_moved - rose - access_time() < -0.001))
+                         && (dout_moved - rose - access_time(held, wanted) > 0.001
+                             || dout_moved - rose - access_time(held, wanted) < -0.001))
                     fail($sformatf("read of word %0d moved DOUT %0.3f ns after the edge, expected %0.3f ns",
-                                   address, dout_moved - rose, access_time()));
+                                   address, dout_moved - rose, access_time(held, wanted)));
             end
         join_none
     endtask

@@ -30,6 +30,8 @@ module model_read;
     int      errors = 0;
     int      reads = 0;
     realtime worst = -1.0;
+    realtime worst_rise = -1.0;
+    realtime worst_fall = -1.0;
 
     // inputs move 1 ns after the rising edge, for the next edge
     task automatic cycle(input logic rst_n, en, we, input logic [3:0] address, input logic [15:0] data);
@@ -43,10 +45,16 @@ module model_read;
         #HALF CLK = 1'b1;
     endtask
 
-    // from this edge until DOUT holds the word, within the cycle; every bit must change
+    // from this edge until DOUT holds the word, within the cycle, for the rising and the
+    // falling bits apart; every bit must change
     task automatic time_read(input logic [3:0] address, input logic [15:0] data);
-        realtime start;
+        realtime     start;
+        real         landed [16];
+        logic [15:0] held;
         start = $realtime;
+        held = DOUT;
+        foreach (landed[i])
+            landed[i] = -1.0;
         reads++;
         if (DOUT !== ~data) begin
             errors++;
@@ -54,9 +62,21 @@ module model_read;
         end
         fork : wait_for_data
             begin
-                wait (DOUT === data);
+                while (DOUT !== data) begin
+                    @(DOUT);
+                    foreach (landed[i])
+                        if (DOUT[i] === data[i] && held[i] !== data[i])
+                            landed[i] = $realtime - start;
+                    held = DOUT;
+                end
                 if ($realtime - start > worst)
                     worst = $realtime - start;
+                foreach (landed[i]) begin
+                    if (data[i] && landed[i] > worst_rise)
+                        worst_rise = landed[i];
+                    if (!data[i] && landed[i] > worst_fall)
+                        worst_fall = landed[i];
+                end
                 disable wait_for_data;
             end
             begin
@@ -92,6 +112,10 @@ module model_read;
         $display("model_reads = %0d", reads);
         if (worst >= 0.0)
             $display("model_access_ns = %.4f", worst);
+        if (worst_rise >= 0.0)
+            $display("model_rise_ns = %.4f", worst_rise);
+        if (worst_fall >= 0.0)
+            $display("model_fall_ns = %.4f", worst_fall);
         $finish;
     end
 
