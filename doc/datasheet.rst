@@ -557,11 +557,14 @@ Model
 
 ``model/vanrow.sv`` is a real-number, timed SystemVerilog model of the
 macro for chip simulation (model notes). It contains the controller's RTL,
-puts DOUT out T_CLK_RWL + T_RWL_TRIP + T_TRIP_DOUT after CLK rises, models
-VDDA through sleep as a first-order settling, and puts X on DOUT or in the
-array wherever the macro's data is not defined. Its parameters are set per
-corner from the model_match block runs below, and its access agrees with a
-read of the macro on transistors within 3.2% at every corner.
+puts a rising DOUT bit out T_CLK_RWL + T_RWL_TRIP + T_TRIP_DOUT and a falling
+one T_CLK_SAE + T_SAE_DOUT after CLK rises, models VDDA through sleep as a
+first-order settling, and puts X on DOUT or in the array wherever the macro's
+data is not defined. Its parameters are set per corner from the model_match
+block runs. The table below is from the runs made before the rising and
+falling access were split, when the model's single access agreed with a read
+of the macro on transistors within 3.2% at every corner. The split model's
+figures at tt and ss_cold are in the model comparison notes (Results).
 
 ==========  ======  ======  ======  ======  ======  ==========  ===========  ======
 Corner      CLK to  RWL to  trip    VDDA    TAU     Model       Transistor   Error

@@ -54,16 +54,29 @@ does:
 * WREN high: DIN is written into the addressed word at the edge,
 * both low: nothing changes.
 
-The access time is the sum of the three stages of the read path,
+A bit of DOUT reaches its new value by one of two paths in the sense column. A
+stored one discharges the read bitline, which trips the sense inverter, and
+the trip passes through the output latch, which is already open. A stored zero
+leaves the bitline precharged and the sense node low, and a bit that held a
+one falls as soon as SAE opens the latch onto that node. The model therefore
+gives every bit the access of its own edge:
 
 .. math::
 
-   t_{ACC} = T_{CLK\_RWL} + T_{RWL\_TRIP} + T_{TRIP\_DOUT}
+   t_{ACC,R} = T_{CLK\_RWL} + T_{RWL\_TRIP} + T_{TRIP\_DOUT}
 
-which is 0.700 ns with the default parameters. DOUT holds its value through
-write and idle cycles until the next read, and through sleep and wake, because
-the output latches stay on VDD. An access presented while READY is low is
-refused. The controller keeps RDEN and WREN low, so DOUT and the array hold.
+   t_{ACC,F} = T_{CLK\_SAE} + T_{SAE\_DOUT}
+
+A bit that becomes 1 takes its value t_ACC,R after the edge and a bit that
+becomes 0 takes it t_ACC,F after the edge. An unknown bit could come by
+either path, so it is put out at the earlier of the two, and this is the time
+meant wherever DOUT is said below to be X after the access time. With the
+default parameters t_ACC,R is 0.844 ns and t_ACC,F is 0.873 ns.
+
+DOUT holds its value through write and idle cycles until the next read, and
+through sleep and wake, because the output latches stay on VDD. An access
+presented while READY is low is refused. The controller keeps RDEN and WREN
+low, so DOUT and the array hold.
 
 Array supply
 ------------
@@ -173,7 +186,8 @@ The model puts X where the macro's output or content is not defined.
 =====================================================  ==========================
 Condition                                              Result
 =====================================================  ==========================
-read of a word that is unknown                         DOUT is X after t_ACC
+read of a word that is unknown                         DOUT is X after the
+                                                       access time
 RST_N falls or RET rises while CLK is high in a write  the word written is X
 RST_N falls or RET rises while CLK is high in a read   DOUT is X at once
 RDEN or WREN unknown at a rising edge, or both high    the addressed word and
@@ -181,7 +195,8 @@ RDEN or WREN unknown at a rising edge, or both high    the addressed word and
 address unknown at a write                             every word is X
 VDDA - VSS below V_RETAIN                              every word is X; a write
                                                        in that state stores X
-read less than T_WAKE after RET fell                   DOUT is X after t_ACC
+read less than T_WAKE after RET fell                   DOUT is X after the
+                                                       access time
 write less than T_WAKE after RET fell                  the word written is X
 set-up or hold violated, or a reset in sleep too       see Timing checks
 short or too close to the edge
@@ -196,23 +211,25 @@ Parameters
 
 Every parameter can be overridden per instance, for example with
 ``defparam dut.T_RWL_TRIP = 0.412;``. The names and units below are fixed,
-because benches set them by name. The defaults of the first six are the
+because benches set them by name. The defaults of the first eight are the
 figures of the typical corner (tt, 1.8 V, 27 C) from ``signoff sim
 signoff/vanrow.toml model_match --corner tt``, on the extracted array and the
-schematic periphery, after the periphery was gated. T_WAKE comes from the
-wake run of the same bench (4.95 ns at tt in that run, about 11 ns at
-ss_cold in ``signoff sim signoff/vanrow.toml wake_reset --corner ss_cold``,
-which measures the same edge).
+schematic periphery, after the rising and the falling access were split.
+T_WAKE comes from the wake run of the same bench (4.95 ns at tt in that run,
+about 11 ns at ss_cold in ``signoff sim signoff/vanrow.toml wake_reset
+--corner ss_cold``, which measures the same edge).
 
 ================  ====  =======  ===================================================
 Name              Unit  Default  Source
 ================  ====  =======  ===================================================
 T_CLK_RWL         ns    0.3707   model_match, decoder and timing blocks, CLK pin to
                                  far-end RWL
-T_RWL_TRIP        ns    0.2636   model_match, one column of the extracted array with
+T_RWL_TRIP        ns    0.2601   model_match, one column of the extracted array with
                                  its sense, RWL to sense trip
-T_TRIP_DOUT       ns    0.2029   model_match, the same column run, sense trip to
-                                 DOUT
+T_TRIP_DOUT       ns    0.2135   model_match, the same column run, sense trip to
+                                 a rising DOUT
+T_CLK_SAE         ns    0.4563   model_match, the run of T_CLK_RWL, CLK pin to SAE
+T_SAE_DOUT        ns    0.4170   model_match, the column run, SAE to a falling DOUT
 TAU_SLEEP         ns    12159    model_match, sleep-entry settling of the regulator
                                  with the array, 63% of the fall
 TAU_WAKE          ns    5.59     model_match, the same run, VDDA's return to VDD
@@ -274,13 +291,14 @@ reset_x      unknown or floating values on RDEN, WREN, RET and READY of  at most
 Inputs change 2 ns after each rising edge. The bench keeps a reference array
 and, for every read that it presents, appends the word and its expected value
 to a list. At every rising edge at which the controller's RDEN is high, the
-next entry is taken from the list and DOUT is compared with it 4.5 ns after the
-edge. Where DOUT changes, its last change must fall at t_ACC after the edge,
-within 1 ps. A read made with no entry waiting is a failure, and every entry
-left at the end is a failure, so a read that never happened is counted. In
-cycles with no read, DOUT is compared at the same point with the word that it
-must hold, or with X where an access was spoilt. Every comparison counts in
-checks, and every miss in failures.
+next entry is taken from the list and DOUT is compared with it 4.5 ns after
+the edge. Where DOUT changes, its last change must fall at the later access of
+the bits that change (t_ACC,R of a bit that becomes 1, t_ACC,F of one that
+becomes 0) after the edge, within 1 ps. A read made with no entry waiting is a
+failure, and every entry left at the end is a failure, so a read that never
+happened is counted. In cycles with no read, DOUT is compared at the same
+point with the word that it must hold, or with X where an access was spoilt.
+Every comparison counts in checks, and every miss in failures.
 
 The sequence is:
 

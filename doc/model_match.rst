@@ -4,11 +4,11 @@ Model comparison
 The macro model (``model/vanrow.sv``) takes its read timing and its array
 supply behaviour from block simulations at the corner where it is used, and
 its read access is then compared with a read of the whole macro on
-transistors. Both are made by the ``model_match`` command bench
-(``scripts/model_match.tcl``), which signoff runs once at each corner. Its
-figure ``err_pct`` is held to the specification's model read access row: the
-model's access may differ from that of the transistors by at most 15% at every
-corner.
+transistors, for the bits of DOUT that rise and for those that fall. Both
+are made by the ``model_match`` command bench (``scripts/model_match.tcl``),
+which signoff runs once at each corner. Its figure ``err_pct`` is held to the specification's model read access row: the
+model's access, rising or falling, may differ from that of the transistors by
+at most 15% at every corner.
 
 Every simulation of the bench takes the corner's header and netlist from
 signoff, so the array_core is the one extracted from its layout (capacitance
@@ -33,11 +33,15 @@ Run               Circuit                          Stimulus                     
 ================  ===============================  ===========================  =====================
 model_clk_rwl     vanrow_core, with the            CLK rising at 5 and 15 ns;   T_CLK_RWL: CLK to
                   controller held in reset         ADDR at word 15, RDEN high,  RWL15 at the edge at
-                  beside it                        WREN and RET low, as levels  15 ns
+                  beside it                        WREN and RET low, as levels  15 ns; T_CLK_SAE: CLK
+                                                                                to SAE at the same
+                                                                                edge
 model_column      array_core, the row driver of    precharge released at 1 ns,  T_RWL_TRIP: RWL0 to
-                  row 0 and 16 sense columns       row driver clocked at 2 ns,  the sense node SO of
-                                                   SAE and RDEN high            column 0; T_TRIP_DOUT:
-                                                                                SO to DOUT0
+                  row 0 and 16 sense columns       row driver clocked and SAE   the sense node SO of
+                                                   raised at 2 ns, RDEN high    column 0; T_TRIP_DOUT:
+                                                                                SO to DOUT0 rising;
+                                                                                T_SAE_DOUT: SAE to
+                                                                                DOUT1 falling
 model_sleep       regulator and array_core in      RET rising at 1 us and       VDDA_SLEEP, TAU_SLEEP,
                   sleep                            falling at 61 us             TAU_WAKE
 ================  ===============================  ===========================  =====================
@@ -56,8 +60,27 @@ In model_column the cells start with ones in the even columns of row 0 and the
 opposite value in every other row. The bitline of column 0 then discharges
 against fifteen cells holding zero while its neighbours hold, as in the
 macro's read of 5555 from word 15. The word line is driven by a row driver,
-so its edge is the macro's. The run is void when PRE_N or the bitline is below
-95% of VDD as the word line crosses 50%.
+so its edge is the macro's. The output latches start closed and holding aaaa,
+as after the macro's read of word 14, and SAE rises with the row driver's
+clock. The even DOUTs then rise on the trip of their bitlines, and the odd
+DOUTs, whose bitlines stay precharged, fall as soon as SAE opens the latch onto
+their low sense nodes (core notes, Read). SAE is driven by a kit buffer with
+the core's 15 fF wire load. The run is void when
+
+* PRE_N or the bitline of column 0 is below 95% of VDD as the word line
+  crosses 50%,
+* SAE crosses 50% after SO, so that the latch was not open for the trip,
+* the bitline of column 1 falls through 50%,
+* DOUT1 is below 95% of VDD as SAE crosses 50%,
+* at the end of the run DOUT0 is below 95% or DOUT1 above 5% of VDD.
+
+Note that the kit buffer's SAE is slower than the timing block's. At ss_cold
+it rose from 10% to 90% in 1.29 ns in the column run, against 0.85 ns in
+model_clk_rwl. SAE is still rising at the trip in both runs (its 90% point
+came 0.23 ns after the trip in the column run, and about 0.1 ns after the
+model's trip time in the core), so T_TRIP_DOUT includes the latch opening, as
+in the macro. T_SAE_DOUT is taken from SAE's 50% point on the slower edge,
+which makes the falling access long at ss_cold (see Results).
 
 model_sleep starts awake, with RET low, VDDA at VDD through the pass device
 and the cells at VDD in a checkerboard, and no load on VDDA but the array.
@@ -85,22 +108,28 @@ corner, and ``tb/model_read.sv`` includes that file. Icarus compiles
 ``rtl/controller.sv``, ``model/vanrow.sv`` and the testbench. The testbench
 resets the model, waits 40 cycles for the model's array supply to rise from
 zero, writes aaaa to word 14 and 5555 to word 15, and reads words 14, 15 and
-14 at 100 MHz. The last two reads change every bit of DOUT, and
-``model_access_ns`` is the longest time from CLK rising to DOUT holding the
-word. A wrong word or a missing read fails the run.
+14 at 100 MHz. The last two reads change every bit of DOUT, so every bit
+rises once and falls once. ``model_rise_ns`` is the longest time from CLK
+rising to a bit reaching 1 over the bits that rise, and ``model_fall_ns`` the
+same over the bits that fall. A wrong word or a missing read fails the run.
 
 The transistor read (``benches/model_macro_read.sp``) simulates the macro
 netlist ``vanrow`` with the controller's gate netlist, from the checkerboard
 in the array, for 65 ns: two reset cycles, an idle cycle and reads of words
-14, 15 and 14 at 35, 45 and 55 ns. ``transistor_access_ns`` is the longest
-time from CLK 50% to DOUT 50% over the 32 bit changes of the last two reads.
-Each bit must have the other value before its read, cross 50% after the clock
-and hold the word 9 ns after the edge, so a bit that never changed fails the
-run. The bench then prints
+14, 15 and 14 at 35, 45 and 55 ns. ``transistor_rise_ns`` is the longest
+time from CLK 50% to DOUT 50% over the 16 rising bit changes of the last two
+reads, and ``transistor_fall_ns`` the same over the 16 falling ones. Each bit
+must have the other value before its read, cross 50% in its own direction
+after the clock and hold the word 9 ns after the edge, so a bit that never
+changed fails the run, and so does a read in which no bit rises or none falls.
+The bench then prints
 
 .. math::
 
-   err\_pct = 100\, \frac{|model\_access\_ns - transistor\_access\_ns|}{transistor\_access\_ns}
+   err\_rise\_pct = 100\, \frac{|model\_rise\_ns - transistor\_rise\_ns|}{transistor\_rise\_ns}
+
+and ``err_fall_pct`` in the same way from the falling figures. ``err_pct``,
+the figure of the specification row, is the larger of the two.
 
 The bench exits non-zero when a tool or an input file is missing, ngspice
 exits with an error or prints one, a data file is short or not numeric, an
@@ -110,12 +139,48 @@ word or a figure is missing.
 Results
 -------
 
-The figures come from ``signoff sim signoff/vanrow.toml model_match --corner
-CORNER`` on this project's build machine, one run a corner, two corners at a
-time. The block runs and the transistor read use the extracted array_core with
-the schematic periphery and the controller's gate netlist from
-``build/controller/controller.spice``, and model_access_ns comes from the
-model in Icarus with those block figures.
+The bench with the rising and falling access apart was run at tt and at
+ss_cold with ``signoff sim signoff/vanrow.toml model_match --corner CORNER -j
+1``, one run at a time. The block runs and the transistor read use the
+extracted array_core with the schematic periphery and the controller's gate
+netlist from ``build/controller/controller.spice``. model_rise_ns and
+model_fall_ns come from the model in Icarus with those block figures.
+
+=====================  =======  =======
+Figure                 tt       ss_cold
+=====================  =======  =======
+T_CLK_RWL (ns)         0.3707   1.0493
+T_RWL_TRIP (ns)        0.2601   0.6964
+T_TRIP_DOUT (ns)       0.2135   0.8551
+T_CLK_SAE (ns)         0.4563   1.3474
+T_SAE_DOUT (ns)        0.4170   1.4315
+VDDA_SLEEP (V)         1.0058   1.0032
+TAU_SLEEP (us)         12.16    5.86
+TAU_WAKE (ns)          5.59     11.90
+T_WAKE (ns)            4.95     12.14
+model_rise_ns          0.8440   2.6010
+model_fall_ns          0.8730   2.7790
+transistor_rise_ns     0.8556   2.5943
+transistor_fall_ns     0.8576   2.6058
+err_rise_pct           1.35     0.26
+err_fall_pct           1.80     6.65
+err_pct                1.80     6.65
+=====================  =======  =======
+
+At tt both accesses of the model are within 2% of the transistors'. At
+ss_cold the rising access is within 0.3%, and the falling access is 6.6% long
+because T_SAE_DOUT is taken on the column run's slower SAE. On transistors the
+rising and the falling access differ by less than 1% at both corners. The
+check on the bitline of column 1 was added after the tt run had started, and
+the data of that run meets it (RBL1 no lower than 1.57 V). Each run took
+14 minutes (tt) and 19 minutes (ss_cold) of wall time, with other simulations
+on the machine.
+
+Before the split the bench compared one access, the model's sum of the three
+rising stages against the slowest bit of either direction, and it was run at
+every corner with ``signoff sim signoff/vanrow.toml model_match --corner
+CORNER``, two corners at a time. ff_hot, sf_cold and fs_hot have not been run
+since the split. The figures of those runs follow.
 
 =====================  =======  =======  =======  =======  =======
 Figure                 tt       ss_cold  ff_hot   sf_cold  fs_hot
@@ -149,8 +214,9 @@ configuration's rbl_discharge row catches it (0.991 ns at ss_cold against at
 most 0.8 ns, in ``signoff sim signoff/array_core.toml array_read --corner
 ss_cold`` on a patched copy). Under 30 mismatch samples at ss_cold it gave a
 mean plus three sigma of 1.114 ns against the 1.0 ns bound of
-rbl_discharge_mismatch (array layout notes, Read under mismatch). model_match was run once at
-ss_cold on a clean clone with the patch applied (``make build``, then
+rbl_discharge_mismatch (array layout notes, Read under mismatch). model_match
+was run once at ss_cold, before the rising and falling access were split, on a
+clean clone with the patch applied (``make build``, then
 ``signoff sim signoff/vanrow.toml model_match --corner ss_cold``). The model's
 figures move with the transistors' and the row stays met, because the model
 takes its stages from the same circuit.

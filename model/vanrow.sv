@@ -2,10 +2,10 @@
 
 module vanrow #(
     parameter real T_CLK_RWL        = 0.3707,  // ns, model_match decoder and timing run, tt
-    parameter real T_RWL_TRIP       = 0.2636,  // ns, model_match column run, extracted array and sense, tt
-    parameter real T_TRIP_DOUT      = 0.2029,  // ns, model_match column run, extracted array and sense, rising DOUT, tt
-    parameter real T_CLK_SAE        = 0.3,     // ns, model_match decoder and timing run, tt
-    parameter real T_SAE_DOUT       = 0.4,     // ns, model_match column run, extracted array and sense, falling DOUT, tt
+    parameter real T_RWL_TRIP       = 0.2601,  // ns, model_match column run, extracted array and sense, tt
+    parameter real T_TRIP_DOUT      = 0.2135,  // ns, model_match column run, sense trip to a rising DOUT, tt
+    parameter real T_CLK_SAE        = 0.4563,  // ns, model_match decoder and timing run, CLK to SAE, tt
+    parameter real T_SAE_DOUT       = 0.4170,  // ns, model_match column run, SAE to a falling DOUT, tt
     parameter real TAU_SLEEP        = 12159.0, // ns, model_match sleep-entry settling, regulator and array, tt
     parameter real TAU_WAKE         = 5.59,    // ns, model_match sleep run, VDDA back to VDD after RET falls, tt
     parameter real VDDA_SLEEP       = 1.0058,  // V, model_match sleep-entry settling, regulator and array, tt
