@@ -72,7 +72,7 @@ sweep-all-words: build
 # (a macro run with the extracted array peaks at 3,218 MiB), with a little margin;
 # array_core's configuration runs only array_read, which peaks at 2,216 MiB
 RUN_PEAK_MB := 3400
-PEAK_MB_array_core := 2400
+PEAK_MB_array_core := 2300
 
 # each block's shortest bench at the crossings of the ranges, once, outside CI; the bit-cell
 # rows keep their mismatch samples, which their figures need, and the others run without

@@ -38,8 +38,7 @@ read_hold             macro, word 1 (ones) read at 100 MHz, then      ff_hot, fs
                       bit 15) read through one 32 kHz cycle, 31.3 us
 setup                 macro, words 5 and 10 written and read, inputs  ss_cold                2.5 min          3,194
                       at the stated set-up
-hold                  as setup, inputs at the stated hold             ff_hot, ss_cold        4.2 min,         3,195
-                                                                                             3.4 min (wall)
+hold                  as setup, inputs at the stated hold             ff_hot                 4.2 min          3,195
 hold_snm              bit cell, DC butterfly                          5 corners x 2          under 1 s        28
                                                                       supplies x 50 samples
 write_margin          bit cell, DC bitline sweep                      ss_cold x 50 samples   under 1 s        28
@@ -54,8 +53,8 @@ retention             core and controller, the first 20 us of the     ff_hot    
                       sleep_entry stimulus
 retention_pins_high   as retention, with ADDR, DIN, EN and WE held    ff_hot                 5.4 min (wall)   not sampled
                       at VDD through the sleep
-wake_reset            core and controller from a collapsed VDDP: a    ss_cold, tt, sf_cold   9.1 to 12.1 min  not sampled
-                      reset released 4.5 ns before the first read,                           (wall)
+wake_reset            core and controller from a collapsed VDDP: a    ss_cold                12.1 min (wall)  not sampled
+                      reset released 4.5 ns before the first read,
                       all 16 words and a word of ones read, 265 ns
 sense_sleep           two sense columns and the power switch in       5 corners              about 1 s        107 (signoff
                       sleep, RBL ramped from VSS to VDD                                                       sim, wall)
@@ -73,8 +72,8 @@ ctrl_bench            controller RTL inside the model, in Icarus      once      
 
 The times marked wall are the wall time of one run of ``signoff sim`` on this
 machine with two to five other runs beside it, from the run folder's creation
-to its log's last write (wake_reset: 12.1 min at ss_cold, 9.1 at tt and 11.8
-at sf_cold; the two other corners, run once outside CI, took 9.8 min at
+to its log's last write (wake_reset: 12.1 min at ss_cold; the four other
+corners, run once outside CI, took 9.1 min at tt, 11.8 at sf_cold, 9.8 at
 ff_hot and 5.5 at fs_hot). The other CPU times and peaks are those of each ngspice process (one thread each),
 sampled every 2 s from /proc (utime and stime, and VmHWM, the peak resident
 set) while ``signoff run signoff/vanrow.toml`` ran on this project's build

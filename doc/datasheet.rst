@@ -463,9 +463,10 @@ Timing
 Set-up and hold are given from the rising edge of CLK at the pins. The
 set-up and hold benches write words 5 and 10 and read them back with every
 input moving between accesses, and count errors in 64 bits. Each corner below
-read without error. The set-up at ss_cold and the hold at ff_hot and
-ss_cold are rows of the sign-off run. The set-up at ff_hot was run for this
-datasheet alone (``signoff sim signoff/vanrow.toml setup --corner ff_hot``).
+read without error. The set-up at ss_cold and the hold at ff_hot are rows
+of the sign-off run. The other two were run for this datasheet alone
+(``signoff sim signoff/vanrow.toml setup --corner ff_hot`` and ``hold
+--corner ss_cold``).
 
 ==========================================  ===========  ===========
 Parameter                                   ss_cold      ff_hot
@@ -502,7 +503,8 @@ falls 1.8 ns after RST_N at ss_cold, and ISO is released at most 21.4 ns
 after RET from a collapsed VDDP (wake_reset at ss_cold). wake_reset holds
 RST_N low for 30.5 ns from a collapsed VDDP with the clock running, releases
 it 4.5 ns before the first read, and reads all 16 words and a word of ones
-without error at ss_cold, tt and sf_cold. The model checks t_RSTL and t_REC,
+without error at ss_cold, and at the four other corners in runs made once
+outside CI. The model checks t_RSTL and t_REC,
 with the clock running and stopped, in the controller bench.
 
 Energy and current

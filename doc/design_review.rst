@@ -30,8 +30,9 @@ First review
      - The word-line edge is made in the core from the CLK pin: a local
        clock buffer and the row driver's NAND3 of row select, the enable
        level and CLKL.
-     - read_write at ss_cold: t_access_ns 2.44 ns, with CLK to RWL
-       1.11 ns, RWL to trip 0.70 ns and trip to DOUT 0.62 ns, with the
+     - read_write at ss_cold: t_access_ns @@ACC@@ ns with the periphery
+       gated, in the sign-off run of R20; before the gating 2.44 ns, with CLK
+       to RWL 1.11 ns, RWL to trip 0.70 ns and trip to DOUT 0.62 ns, with the
        extracted array in ``signoff run signoff/vanrow.toml -j 4``
    * - R2
      - The address through kit latches and port buffers settled 2.3 ns
@@ -238,8 +239,9 @@ schematic, unless the entry says otherwise.
        pull-down with a footer, so a floating RBL draws no current (sense
        column sweep in the core notes).
      - sleep_entry, same run: lowest RBL at the end of sleep 1.3412 V
-       (sf_cold, 20 uA), I(VDD) in sleep 31.9 uA at ff_hot (project row
-       sleep_vdd_current, at most 34.9 uA); read_hold at ff_hot and
+       (sf_cold, 20 uA), I(VDD) in sleep 31.9 uA at ff_hot before the
+       periphery was gated (sleep_vdd_current now holds the whole macro to
+       5 uA, R20); read_hold at ff_hot and
        fs_hot: 0 errors, lowest RBL through the 15 us high phase 1.948 V at ff_hot and 1.335 V at fs_hot, in ``signoff run signoff/vanrow.toml -j 4``
    * - R16
      - Eight macro runs at once filled 22.6 of 23.4 GB, and one more process
@@ -247,7 +249,7 @@ schematic, unless the entry says otherwise.
      - high
      - ``make test`` takes signoff's cores from the available memory less a
        tenth of the total, over the largest run's peak (3,400 MiB for the
-       macro's configuration, 2,400 MiB for array_core's, whose runs are
+       macro's configuration, 2,300 MiB for array_core's, whose runs are
        array_read alone), and never more than the cores. The bench notes
        give each bench's peak memory. A fifth was kept free until the
        periphery's benches lengthened the sign-off run past its time budget.
@@ -294,8 +296,12 @@ schematic, unless the entry says otherwise.
      - In sleep the periphery draws tens of uA from VDD at ff_hot, and no
        row counted it.
      - low
-     - The retention run prints it (i_vdd_ua); it gates nothing.
-     - retention at ff_hot: I(VDD) 31.9 uA beside 1.89 uA for the array and the regulator, in ``signoff run signoff/vanrow.toml -j 4``
+     - The retention run printed it (i_vdd_ua), and the periphery is now
+       gated in sleep (R20 to R24).
+     - retention at ff_hot: I(VDD) 31.9 uA beside 1.89 uA for the array and
+       the regulator before the gating, in ``signoff run
+       signoff/vanrow.toml -j 4``; now @@CORE@@ uA, the whole macro
+       @@MACRO@@ uA (R20)
 
 Review of the deep-sleep plan
 -----------------------------
@@ -329,8 +335,8 @@ schematic.
        @@CTRL@@ uA the controller and @@CORE@@ uA the core's VDD (always-on
        strip, headers and the gated periphery's leakage); the same with the
        inputs held at VDD, sleep_pins_high_current, @@PINS@@ uA.
-       vddp_read_droop at ss_cold: @@DROOP@@ mV, with the read access at
-       @@ACC@@ ns, in ``signoff run signoff/vanrow.toml``
+       vddp_read_droop at every corner: at most @@DROOP@@ mV (@@DROOPC@@),
+       with the read access at ss_cold @@ACC@@ ns, in ``signoff run signoff/vanrow.toml -j 6`` (``make test``)
    * - R21
      - A decoupling capacitor on VDDP would need at least 30 pF, and a single
        540 um header peaks at 83 mA at ff_hot when it turns on.
@@ -344,9 +350,11 @@ schematic.
      - sleep_entry at every corner and load: VDDP back within 50 mV of VDD
        @@SETTLE@@ ns after the wake edge at the latest, and the wake's peak
        current @@PEAK@@ of the reads' at the most (sleep_vddp_settle,
-       sleep_wake_peak); wake_reset from a collapsed VDDP at ss_cold, tt and
-       sf_cold: settled within @@WRSETTLE@@ ns, peak at most @@WRPEAK@@ of
-       the reads', same run
+       sleep_wake_peak); wake_reset from a collapsed VDDP at ss_cold:
+       settled within @@WRSETTLE@@ ns, peak @@WRPEAK@@ of the reads', same
+       run, and 0.885 at sf_cold, the largest over the other four corners
+       (``signoff sim signoff/vanrow.toml wake_reset --corner tt,sf_cold``
+       and ``--corner ff_hot,fs_hot``, run once outside CI)
    * - R22
      - With the sense on VDDP, the always-on precharge PMOS would each leak
        40 nA into VDDP at ff_hot, 0.64 uA for 16 columns.
@@ -433,10 +441,10 @@ small runs.
        held word.
      - ctrl_bench, same run
 
-The lesser points of that review were taken as follows. The hold bench runs
-at ss_cold as well as at ff_hot (hold_errors and hold_bits, 0 errors in 64
-bits at ss_cold in ``signoff sim signoff/vanrow.toml hold --corner
-ss_cold``). RST_N's recovery has its transistor run in wake_reset, which
+The lesser points of that review were taken as follows. The hold bench was
+run at ss_cold, outside CI (0 errors in 64 bits in ``signoff sim
+signoff/vanrow.toml hold --corner ss_cold``); the row stays at ff_hot, where
+the hold is longest, to keep CI within its time. RST_N's recovery has its transistor run in wake_reset, which
 releases RST_N 4.5 ns before the first read. SLEEP's stated set-up of 4.5 ns
 has no transistor run: the sleep benches change SLEEP 1 ns after the edge,
 9 ns ahead of the next. The retention run measures the controller's own

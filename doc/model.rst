@@ -247,7 +247,7 @@ T_SETUP_ADDR_DIN  ns    1.5      the datasheet's set-up of ADDR and DIN, held by
 T_SETUP_EN_WE     ns    4.5      the datasheet's set-up of EN and WE, held by the
                                  setup bench at ss_cold
 T_HOLD            ns    1.0      the datasheet's hold of every input, held by the
-                                 hold bench at ff_hot and ss_cold
+                                 hold bench at ff_hot
 T_RESET_LOW       ns    35.0     the datasheet's RST_N low width for a reset in
                                  sleep, held by the wake_reset bench on transistors
 T_RECOVERY        ns    4.5      the datasheet's RST_N recovery for a reset in

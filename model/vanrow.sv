@@ -13,7 +13,7 @@ module vanrow #(
     parameter real T_WAKE           = 10.04,   // ns, model_match wake run, RET falling to ISO falling from a collapsed VDDP, tt
     parameter real T_SETUP_ADDR_DIN = 1.5,     // ns, stated set-up, held by the setup bench at ss_cold
     parameter real T_SETUP_EN_WE    = 4.5,     // ns, stated set-up, held by the setup bench at ss_cold
-    parameter real T_HOLD           = 1.0,     // ns, stated hold of every input, held by the hold bench at ff_hot and ss_cold
+    parameter real T_HOLD           = 1.0,     // ns, stated hold of every input, held by the hold bench at ff_hot
     parameter real T_RESET_LOW      = 35.0,    // ns, stated RST_N low width in sleep, held by the wake_reset bench on transistors
     parameter real T_RECOVERY       = 4.5      // ns, stated RST_N recovery after a reset in sleep, held by the wake_reset bench on transistors
 ) (

@@ -153,17 +153,15 @@ V and VDD. Newton from the transient's last point then diverges, and the
 pseudo-transient fallback of the operating point cannot settle an unstable
 loop.
 
-Fix, in part: the bench now measures VDDA's swing over the transient's last
-5 us and its distance from VREF at the end (late_swing_mv, late_error_mv). A
-loop that swings by more than 5 mV or ends more than 100 mV from VREF has no
-settled point, and Newton starts from the deck's own start (VDDA and the gate
-at VREF) in its place; a loop that settled never takes that path, so the
-drawn regulator's figures are unchanged (in ``signoff sim signoff/vanrow.toml
-regulator --samples 0 -j 3``, its 15 runs swing by at most 0.001 mV and end at
-most 10.5 mV from VREF). With it the fault converges at
-fs_hot (VDDA 1.071 V, 92.5 deg, a stable but poorly regulated loop) and still
-not at ss_cold or sf_cold. Newton from VDDA at 1.0 V and the gate at 1.15 V
-(a scratch deck) did converge at ss_cold, to a phase margin of -62.5 deg, so
-the fault's loop is unstable there, as the transient shows; no start that the
-bench could choose without knowing the answer was found. The fault stays
-entered and is listed in signoff/pending as not caught.
+Fix: the bench now measures VDDA's swing over the transient's last 5 us and
+its distance from VREF at the end (late_swing_mv, late_error_mv). A loop that
+swings by more than 5 mV or ends more than 100 mV from VREF has no settled
+point, and Newton starts from the deck's own start (VDDA and the gate at
+VREF) in its place. A loop that settled never takes that path, so the drawn
+regulator's figures are unchanged (in ``signoff sim signoff/vanrow.toml
+regulator --samples 0 -j 3``, its 15 runs swing by at most 0.001 mV and end
+at most 10.5 mV from VREF). In the fault run of the next CI run (``make
+test``), the fault's loop converged at tt and 10 nA from that start to a
+phase margin of -65.5 deg, and the fault is caught there. It still finds no
+operating point at ss_cold and sf_cold with 10 nA, and at ff_hot and 10 nA
+the loop gain never crosses unity, so those runs give no value.

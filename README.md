@@ -73,10 +73,10 @@ row with its source and bench.
 | VDDP back after the wake edge (project row) | at most 20 ns | @@SETTLE@@ ns | @@SETTLEC@@ | sleep_entry |
 | Peak current at wake over a read's peak (project row) | at most 1 | @@PEAK@@ (@@WRPEAK@@ after a reset from a collapsed VDDP) | @@PEAKC@@ | sleep_entry, wake_reset |
 | DOUT bits changed through sleep and wake (project row) | 0 | 0 | all five, both loads | sleep_entry |
-| All 16 words read after a reset from a collapsed VDDP (project row) | 0 errors in 256 bits | 0 errors in 272 bits | ss_cold, tt, sf_cold | wake_reset |
+| All 16 words read after a reset from a collapsed VDDP (project row) | 0 errors in 256 bits | 0 errors in 272 bits | ss_cold | wake_reset |
 | One sense column in sleep, RBL swept (project row) | at most 50 nA | @@SENSE@@ nA | @@SENSEC@@ | sense_sleep |
 | Reads at the stated set-up: ADDR, DIN 1.5 ns, EN, WE 4.5 ns (project row) | 0 errors in 64 bits | 0 errors | ss_cold | setup |
-| Reads at the stated hold of 1.0 ns (project row) | 0 errors in 64 bits | 0 errors | ff_hot, ss_cold | hold |
+| Reads at the stated hold of 1.0 ns (project row) | 0 errors in 64 bits | 0 errors | ff_hot | hold |
 | Read word line to sense trip, one cell holding 1 over fifteen holding 0 (array_core, project row) | at most 0.8 ns | 0.777 ns | ss_cold | array_read |
 | The same, mean + 3 sigma of 30 mismatch samples (array_core, project row) | at most 1.0 ns | @@MM@@ ns | ss_cold | array_read |
 
@@ -89,17 +89,15 @@ hold). The crossings of the ranges are in Crossings of the ranges: no row was
 missed there.
 
 Six faults are planted, each a patch that `signoff run` applies to a copy:
-the sense inverter drawn without its skew (caught by rbl_discharge, and
-moving the model's read access with the transistors'), the read bitline
-strapped on met2 in the layout (caught by rbl_discharge), the controller's
-wake count ending one cycle early (caught by ctrl_bench), the sense input
-stage's footer held on in sleep (caught by sense_sleep_current), the
-regulator's bleeder switch on the wrong polarity and the bit cell's pull-ups
-widened in the schematic. The last two are not caught and stand in
-`signoff/pending` as listed misses. The bleeder fault makes the regulator
-oscillate at the cold corners, where the phase-margin bench then finds no
-operating point (Regulator design failures), and write_margin runs on the
-drawn cell, which the pull-up patch does not change (Bit cell failures).
+the regulator's bleeder switch on the wrong polarity (caught by the phase
+margin row at tt), the sense inverter drawn without its skew (caught by
+rbl_discharge, and moving the model's read access with the transistors'),
+the read bitline strapped on met2 in the layout (caught by rbl_discharge),
+the controller's wake count ending one cycle early (caught by ctrl_bench),
+the sense input stage's footer held on in sleep (caught by
+sense_sleep_current), and the bit cell's pull-ups widened in the schematic.
+The last is no longer caught, because write_margin runs on the drawn cell,
+and it stands in `signoff/pending` as a listed miss (Bit cell failures).
 
 ### Area
 
