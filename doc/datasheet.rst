@@ -477,7 +477,7 @@ t_H, hold of every input                    1.0 ns       1.0 ns
 t_RSTL, RST_N low in sleep                  35 ns        35 ns
 t_REC, RST_N high before the first access   4.5 ns       4.5 ns
 after a reset in sleep
-t_ACC, clock to data, DOUT into 20 fF and   @@ACCSS@@ ns      @@ACCFF@@ ns
+t_ACC, clock to data, DOUT into 20 fF and   2.62 ns      0.71 ns
 a kit buffer input
 minimum clock period                        10 ns        10 ns
 ==========================================  ===========  ===========
@@ -492,8 +492,8 @@ the slow library (ctrl_flow). Set-up and hold come from a sweep with margin
 SLEEP and RST_N are timed at the same set-up and hold by the flow. The sleep
 benches change SLEEP 1 ns after the edge, so their set-up is 9 ns on
 transistors.
-The access at the other corners is @@ACCTT@@ ns (tt), @@ACCSF@@ ns (sf_cold) and
-@@ACCFS@@ ns (fs_hot). At ss_cold it is 18 ps over the project's 2.6 ns bound
+The access at the other corners is 0.88 ns (tt), 2.42 ns (sf_cold) and
+1.63 ns (fs_hot). At ss_cold it is 18 ps over the project's 2.6 ns bound
 for the gated periphery (Core failures, Read access with the output stage
 on VDD).
 
@@ -525,10 +525,12 @@ fs_hot      2.51              3.28
 ==========  ================  =================
 
 In sleep the headers cut the periphery's supply, and the whole macro draws
-@@MACRO@@ uA at ff_hot from its VDD pin and IREF (project row sleep_vdd_current,
-at most 5 uA), and @@PINS@@ uA with ADDR, DIN, EN and WE held at VDD through
+1.965 uA at ff_hot from its VDD pin and IREF (project row sleep_vdd_current,
+at most 5 uA), and 1.965 uA with ADDR, DIN, EN and WE held at VDD through
 the sleep (sleep_pins_high_current). The retention runs below give the parts
-at every corner, 20 us into a sleep with the clock stopped low. The array and
+at every corner, 20 us into a sleep with the clock stopped low: ff_hot from
+the sign-off run, the other corners from ``signoff sim signoff/vanrow.toml
+retention --corner tt,ss_cold,sf_cold,fs_hot``, outside CI. The array and
 the regulator draw from the regulator's supply and IREF, the controller from
 its own supply, and the core's VDD carries the always-on strip (output
 latches, DOUT drivers, ISO and RET drivers, word-line clamps), the headers
@@ -539,7 +541,11 @@ carries all of it.
 Corner      Array and          Controller      Core VDD (uA)   Whole macro
             regulator (uA)     (uA)                            (uA)
 ==========  =================  ==============  ==============  ==============
-@@RETTABLE@@
+tt          1.704              0.0004          0.0041          1.709
+ss_cold     1.694              0.0007          0.0008          1.695
+ff_hot      1.895              0.0397          0.0306          1.965
+sf_cold     1.404              0.0002          0.0008          1.405
+fs_hot      1.852              0.0186          0.0233          1.894
 ==========  =================  ==============  ==============  ==============
 
 Retention regulator
@@ -572,13 +578,13 @@ corner, with no load but the array. VDDA's lowest value in sleep is 0.9658 V
 
 On wake, RET falls at the first edge that samples SLEEP low. The pass
 device's gate is pulled to VSS through a long pull-down, so VDDA returns to
-VDD over several nanoseconds (TAU_WAKE @@TAUWLO@@ to @@TAUWHI@@ ns, model_match). The weak
-header brings VDDP back within 50 mV of VDD @@SETTLE@@ ns after the wake edge at
+VDD over several nanoseconds (TAU_WAKE 5.59 to 23.99 ns, model_match). The weak
+header brings VDDP back within 50 mV of VDD 7.5 ns after the wake edge at
 the latest (sleep_vddp_settle, every corner and load), the main header
 follows, and ISO is released after it. The wake's peak current into the
-macro is at most @@PEAK@@ of the peak in the reads that follow at the same corner
-(sleep_wake_peak), and at most @@WRPEAK@@ of it after a reset from a collapsed VDDP
-(wake_reset). READY rises @@READYLO@@ to @@READYHI@@ ns after the wake edge (sleep_entry),
+macro is at most 0.90 of the peak in the reads that follow at the same corner
+(sleep_wake_peak), and at most 0.88 of it after a reset from a collapsed VDDP
+(wake_reset). READY rises 40.5 to 42.4 ns after the wake edge (sleep_entry),
 four cycles at 100 MHz. All 16 words read back without error after a 50 us
 sleep at every corner and both loads, and DOUT keeps the word read at the
 edge that samples SLEEP through the sleep and the wake (sleep_dout_kept, 0

@@ -30,7 +30,7 @@ First review
      - The word-line edge is made in the core from the CLK pin: a local
        clock buffer and the row driver's NAND3 of row select, the enable
        level and CLKL.
-     - read_write at ss_cold: t_access_ns @@ACC@@ ns with the periphery
+     - read_write at ss_cold: t_access_ns 2.618 ns with the periphery
        gated, in the sign-off run of R20; before the gating 2.44 ns, with CLK
        to RWL 1.11 ns, RWL to trip 0.70 ns and trip to DOUT 0.62 ns, with the
        extracted array in ``signoff run signoff/vanrow.toml -j 4``
@@ -300,8 +300,8 @@ schematic, unless the entry says otherwise.
        gated in sleep (R20 to R24).
      - retention at ff_hot: I(VDD) 31.9 uA beside 1.89 uA for the array and
        the regulator before the gating, in ``signoff run
-       signoff/vanrow.toml -j 4``; now @@CORE@@ uA, the whole macro
-       @@MACRO@@ uA (R20)
+       signoff/vanrow.toml -j 4``; now 0.031 uA, the whole macro
+       1.965 uA (R20)
 
 Review of the deep-sleep plan
 -----------------------------
@@ -330,13 +330,13 @@ schematic.
      - Every header and every always-on PMOS is at least 0.25 um long. The
        main header is 540 um at 0.25 um (25 ohm at ss_cold). The whole
        macro's sleep current is held to 5 uA and itemised in the core notes.
-     - sleep_vdd_current (retention at ff_hot): @@MACRO@@ uA for the whole
-       macro, of which @@RET@@ uA is the array and the regulator,
-       @@CTRL@@ uA the controller and @@CORE@@ uA the core's VDD (always-on
+     - sleep_vdd_current (retention at ff_hot): 1.965 uA for the whole
+       macro, of which 1.895 uA is the array and the regulator,
+       0.040 uA the controller and 0.031 uA the core's VDD (always-on
        strip, headers and the gated periphery's leakage); the same with the
-       inputs held at VDD, sleep_pins_high_current, @@PINS@@ uA.
-       vddp_read_droop at every corner: at most @@DROOP@@ mV (@@DROOPC@@),
-       with the read access at ss_cold @@ACC@@ ns, in ``signoff run signoff/vanrow.toml -j 6`` (``make test``)
+       inputs held at VDD, sleep_pins_high_current, 1.965 uA.
+       vddp_read_droop at every corner: at most 27.2 mV (ff_hot),
+       with the read access at ss_cold 2.618 ns, in ``signoff run signoff/vanrow.toml -j 6`` (``make test``)
    * - R21
      - A decoupling capacitor on VDDP would need at least 30 pF, and a single
        540 um header peaks at 83 mA at ff_hot when it turns on.
@@ -348,10 +348,10 @@ schematic.
        release does not meet the peak of VDDA's recharge (core failure
        notes).
      - sleep_entry at every corner and load: VDDP back within 50 mV of VDD
-       @@SETTLE@@ ns after the wake edge at the latest, and the wake's peak
-       current @@PEAK@@ of the reads' at the most (sleep_vddp_settle,
+       7.5 ns after the wake edge at the latest, and the wake's peak
+       current 0.90 of the reads' at the most (sleep_vddp_settle,
        sleep_wake_peak); wake_reset from a collapsed VDDP at ss_cold:
-       settled within @@WRSETTLE@@ ns, peak @@WRPEAK@@ of the reads', same
+       settled within 7.5 ns, peak 0.88 of the reads', same
        run, and 0.885 at sf_cold, the largest over the other four corners
        (``signoff sim signoff/vanrow.toml wake_reset --corner tt,sf_cold``
        and ``--corner ff_hot,fs_hot``, run once outside CI)
@@ -363,7 +363,7 @@ schematic.
        port that needs no redraw.
      - part of the core's VDD current in the retention run above; sense_sleep
        (one column and the power switch in sleep, RBL swept): at most
-       @@SENSE@@ nA over the five corners
+       4.12 nA over the five corners
    * - R23
      - A reset in sleep raised READY at once, and a 2 ns pulse released 4.5
        ns before an edge with EN high read while VDDP was still low.
@@ -411,9 +411,9 @@ small runs.
      - sense_sleep: one sense column with the power switch in sleep, RBL
        ramped from VSS to VDD, at every corner. Project row
        sense_sleep_current, at most 50 nA, from the gated column's figures.
-     - sense_sleep: at most @@SENSE@@ nA, same run. With the input stage's
+     - sense_sleep: at most 4.12 nA, same run. With the input stage's
        footer gate tied high (planted fault sense_footer_on) the row fails:
-       @@FOOTLO@@ to @@FOOTHI@@ nA over the five corners in the fault run
+       75.6 to 632 nA over the five corners in the fault run
    * - R26
      - The model checked no set-up or hold, and read correctly where the
        transistors fail.
@@ -431,7 +431,7 @@ small runs.
        ss_cold, mean plus three sigma of 30 fixed-seed samples, at most 1.0
        ns from the access budget. Both planted array faults were run
        against it (layout notes).
-     - array_read at ss_cold: @@MM@@ ns, in ``signoff run
+     - array_read at ss_cold: 0.871 ns, in ``signoff run
        signoff/array_core.toml``
    * - R28
      - The model drove X on DOUT for an access refused while READY is low,

@@ -49,7 +49,7 @@ row with its source and bench.
 
 | Row | Limit | Figure | Worst corner | Bench |
 |---|---|---|---|---|
-| Read access, clock to data | at most 5 ns (stretch 3.5 ns) | @@ACCSS@@ ns | ss_cold | read_write |
+| Read access, clock to data | at most 5 ns (stretch 3.5 ns) | 2.62 ns | ss_cold | read_write |
 | Read energy per access | at most 8 pJ | 4.15 pJ | tt | read_write |
 | Words 0, 1, 14, 15: checkerboard, inverse and a distinct value | 0 errors in at least 128 bits | 0 errors in 192 bits | all five | read_write |
 | All 16 words: checkerboard, inverse and a distinct value | 0 errors in at least 512 bits | 0 errors in 768 bits | tt | read_write_all |
@@ -66,19 +66,19 @@ row with its source and bench.
 | Controller setup and hold slack, 100 MHz, 5% derate | at least 0 ns | 0.000 and 0.240 ns | slow and fast libraries | ctrl_flow |
 | Controller margin from the enable latches to RDEN and WREN (project row) | at least 0 ns | 1.077 ns | slow library | ctrl_flow |
 | All 16 words read after a 50 us sleep (project row) | 0 errors in 256 bits | 0 errors | all five, both loads | sleep_entry |
-| Whole macro in sleep, VDD pin and IREF, periphery gated (project row) | at most 5 uA | @@MACRO@@ uA (retention core @@RET@@ uA) | ff_hot | retention |
-| The same with ADDR, DIN, EN and WE held at VDD (project row) | at most 5 uA | @@PINS@@ uA | ff_hot | retention_pins_high |
-| VDDP's droop behind the headers in reads and writes (project row) | at most 50 mV | @@DROOP@@ mV | @@DROOPC@@ | read_write |
-| Read access with the periphery gated (project row, not met) | at most 2.6 ns | @@ACCSS@@ ns | ss_cold | read_write |
-| VDDP back after the wake edge (project row) | at most 20 ns | @@SETTLE@@ ns | @@SETTLEC@@ | sleep_entry |
-| Peak current at wake over a read's peak (project row) | at most 1 | @@PEAK@@ (@@WRPEAK@@ after a reset from a collapsed VDDP) | @@PEAKC@@ | sleep_entry, wake_reset |
+| Whole macro in sleep, VDD pin and IREF, periphery gated (project row) | at most 5 uA | 1.965 uA (retention core 1.895 uA) | ff_hot | retention |
+| The same with ADDR, DIN, EN and WE held at VDD (project row) | at most 5 uA | 1.965 uA | ff_hot | retention_pins_high |
+| VDDP's droop behind the headers in reads and writes (project row) | at most 50 mV | 27.2 mV | ff_hot | read_write |
+| Read access with the periphery gated (project row, not met) | at most 2.6 ns | 2.62 ns | ss_cold | read_write |
+| VDDP back after the wake edge (project row) | at most 20 ns | 7.5 ns | fs_hot iload=10n | sleep_entry |
+| Peak current at wake over a read's peak (project row) | at most 1 | 0.90 (0.88 after a reset from a collapsed VDDP) | sf_cold iload=20u | sleep_entry, wake_reset |
 | DOUT bits changed through sleep and wake (project row) | 0 | 0 | all five, both loads | sleep_entry |
 | All 16 words read after a reset from a collapsed VDDP (project row) | 0 errors in 256 bits | 0 errors in 272 bits | ss_cold | wake_reset |
-| One sense column in sleep, RBL swept (project row) | at most 50 nA | @@SENSE@@ nA | @@SENSEC@@ | sense_sleep |
+| One sense column in sleep, RBL swept (project row) | at most 50 nA | 4.12 nA | ff_hot | sense_sleep |
 | Reads at the stated set-up: ADDR, DIN 1.5 ns, EN, WE 4.5 ns (project row) | 0 errors in 64 bits | 0 errors | ss_cold | setup |
 | Reads at the stated hold of 1.0 ns (project row) | 0 errors in 64 bits | 0 errors | ff_hot | hold |
 | Read word line to sense trip, one cell holding 1 over fifteen holding 0 (array_core, project row) | at most 0.8 ns | 0.777 ns | ss_cold | array_read |
-| The same, mean + 3 sigma of 30 mismatch samples (array_core, project row) | at most 1.0 ns | @@MM@@ ns | ss_cold | array_read |
+| The same, mean + 3 sigma of 30 mismatch samples (array_core, project row) | at most 1.0 ns | 0.871 ns | ss_cold | array_read |
 
 The array_core row comes from `signoff run signoff/array_core.toml`, which
 also runs Magic's full DRC rules and the kit's KLayout deck (no errors in the
