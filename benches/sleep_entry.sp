@@ -114,6 +114,28 @@ let late = (t_ready lt wake) + (ready_ns gt 50)
 if late gt 0
   echo Error: READY did not rise within five cycles of the wake edge
 end
+
+* word lines from the wake edge until READY, while VDDP and ISO come back
+meas tran wake_replica_max_v max v(xcore.replica) from=$&wake to=$&t_ready
+let wake_wl_max_v = wake_replica_max_v
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let line_max = -1
+  meas tran line_max max v(xcore.rwl$row) from=$&wake to=$&t_ready
+  if line_max lt 0
+    echo Error: no read word line level for row $row in the wake
+  end
+  if line_max gt wake_wl_max_v
+    let wake_wl_max_v = line_max
+  end
+  let line_max = -1
+  meas tran line_max max v(xcore.wwl$row) from=$&wake to=$&t_ready
+  if line_max lt 0
+    echo Error: no write word line level for row $row in the wake
+  end
+  if line_max gt wake_wl_max_v
+    let wake_wl_max_v = line_max
+  end
+end
 * the periphery's supply: its level at the wake edge, its settling, and its lowest value from READY on
 let near_vdd = v(vdd)[0] - 0.05
 meas tran vddp_sleep_v find v(xcore.vddp) at=$&wake
@@ -141,5 +163,6 @@ meas tran wake_regulator_peak max regulator_current from=$&wake to=$&t_ready
 let wake_core_peak_ma = wake_core_peak*1e3
 let wake_regulator_peak_ma = wake_regulator_peak*1e3
 print vdda_v vdda_min_v vdda_max_v vdda_wake_max_v pre_n_min_v pre_n_share clkl_max_v rwl_max_v wwl_max_v rbl_min_v i_vdd_ua ready_ns
+print wake_wl_max_v
 print gate_sleep_v vddp_sleep_v vddp_settle_ns vddp_droop_mv wake_peak_ma read_peak_ma wake_peak_share wake_core_peak_ma wake_regulator_peak_ma
 .endc

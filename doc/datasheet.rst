@@ -126,7 +126,7 @@ Every row of the specification and of the project's own rows is held at the
 corners listed in ``signoff/vanrow.toml`` by ``signoff run``, which ``make
 test`` calls. The figures below come from one such run on this project's
 build machine (``make test``, which ran ``signoff run signoff/vanrow.toml -j
-5``), unless the row names another run. Source gives what was simulated:
+6``), unless the row names another run. Source gives what was simulated:
 *extracted* is the array_core extracted from its layout (capacitance only)
 with the periphery, regulator and controller netlist at transistor level from
 their schematics; *extracted cell* is the bit cell extracted from its layout;
@@ -134,7 +134,10 @@ their schematics; *extracted cell* is the bit cell extracted from its layout;
 flow's timing of the routed controller with the kit's Liberty.
 
 The table is the run's own specification table (``spec/table.md`` of that
-run), with the source and the bench added. Every row is met. The stretch rows
+run), with the source and the bench added. Every row of the specification is
+met. One project row is not: the read access with the periphery gated is
+2.618 ns at ss_cold against its 2.6 ns, and stands in ``signoff/pending``
+(Core failures, Read access with the output stage on VDD). The stretch rows
 are printed and gate nothing.
 
 .. list-table::

@@ -362,7 +362,8 @@ schematic.
      - The precharge row's supply is VDDP, a connection of array_core's VDD
        port that needs no redraw.
      - part of the core's VDD current in the retention run above; sense_sleep
-       (one column and the power switch in sleep, RBL swept): at most
+       (two sense columns, one holding 0 and one 1 on DOUT, and the power
+       switch in sleep, RBL swept): at most
        4.12 nA over the five corners
    * - R23
      - A reset in sleep raised READY at once, and a 2 ns pulse released 4.5
@@ -408,8 +409,9 @@ small runs.
        far above the sense trip through a 50 us sleep, so no row saw a sense
        column's crowbar current with RBL at the trip.
      - medium
-     - sense_sleep: one sense column with the power switch in sleep, RBL
-       ramped from VSS to VDD, at every corner. Project row
+     - sense_sleep: two sense columns (one holding 0 and one 1 on DOUT)
+       with the power switch in sleep, RBL ramped from VSS to VDD, at every
+       corner. Project row
        sense_sleep_current, at most 50 nA, from the gated column's figures.
      - sense_sleep: at most 4.12 nA, same run. With the input stage's
        footer gate tied high (planted fault sense_footer_on) the row fails:

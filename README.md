@@ -36,7 +36,7 @@ not for read stability. The macro reads in 5 ns at the slow corner, 1.35 V and
 ## Results
 
 The figures below come from one `make test` on the build machine, which
-ran `signoff run signoff/vanrow.toml -j 5` (logs in `build/signoff/vanrow/`),
+ran `signoff run signoff/vanrow.toml -j 6` (logs in `build/signoff/vanrow/`),
 unless the row names another run. The macro benches simulate the array_core
 extracted from its layout (capacitance only) and the rest of the macro from
 its schematics: the periphery, the regulator and the controller's final
@@ -74,7 +74,7 @@ row with its source and bench.
 | Peak current at wake over a read's peak (project row) | at most 1 | 0.90 (0.88 after a reset from a collapsed VDDP) | sf_cold iload=20u | sleep_entry, wake_reset |
 | DOUT bits changed through sleep and wake (project row) | 0 | 0 | all five, both loads | sleep_entry |
 | All 16 words read after a reset from a collapsed VDDP (project row) | 0 errors in 256 bits | 0 errors in 272 bits | ss_cold | wake_reset |
-| One sense column in sleep, RBL swept (project row) | at most 50 nA | 4.12 nA | ff_hot | sense_sleep |
+| Two sense columns and the power switch in sleep, RBL swept (project row) | at most 50 nA | 4.12 nA | ff_hot | sense_sleep |
 | Reads at the stated set-up: ADDR, DIN 1.5 ns, EN, WE 4.5 ns (project row) | 0 errors in 64 bits | 0 errors | ss_cold | setup |
 | Reads at the stated hold of 1.0 ns (project row) | 0 errors in 64 bits | 0 errors | ff_hot | hold |
 | Read word line to sense trip, one cell holding 1 over fifteen holding 0 (array_core, project row) | at most 0.8 ns | 0.777 ns | ss_cold | array_read |
