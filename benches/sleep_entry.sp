@@ -115,9 +115,9 @@ if late gt 0
   echo Error: READY did not rise within five cycles of the wake edge
 end
 
-* word lines from the wake edge until READY, while VDDP and ISO come back
-meas tran wake_replica_max_v max v(xcore.replica) from=$&wake to=$&t_ready
-let wake_wl_max_v = wake_replica_max_v
+* the array's word lines from the wake edge until READY, while VDDP and ISO come back; the
+* replica row fires at every clock edge once RET is low, so it is left out here
+let wake_wl_max_v = 0
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let line_max = -1
   meas tran line_max max v(xcore.rwl$row) from=$&wake to=$&t_ready

@@ -138,7 +138,11 @@ run), with the source and the bench added. Every row of the specification is
 met. One project row is not: the read access with the periphery gated is
 2.618 ns at ss_cold against its 2.6 ns, and stands in ``signoff/pending``
 (Core failures, Read access with the output stage on VDD). The stretch rows
-are printed and gate nothing.
+are printed and gate nothing. The row on the array's word lines during the
+wake was corrected after the run, because its first form also counted the
+replica row, which fires at every clock edge once RET is low (1.36 to 1.95 V
+in the run); its figure is from ``signoff sim signoff/vanrow.toml
+sleep_entry --corner ff_hot --at iload=20u``.
 
 .. list-table::
    :header-rows: 1
@@ -153,21 +157,21 @@ are printed and gate nothing.
      - Bench
    * - Clock-to-data read access
      - at most 5
-     - 2.368
+     - 2.6177
      - ns
      - ss_cold
      - extracted
      - read_write
    * - Clock-to-data read access, stretch goal
      - at most 3.5
-     - 2.368
+     - 2.6177
      - ns
      - ss_cold
      - extracted
      - read_write
    * - Read energy per access
      - at most 8
-     - 4.152
+     - 4.3922
      - pJ
      - tt
      - extracted
@@ -202,7 +206,7 @@ are printed and gate nothing.
      - read_write_all
    * - Hold noise margin at 0.93 V cell supply, mean - 3 sigma
      - at least 100
-     - 192.0
+     - 191.99
      - mV
      - sf_cold vdd=0.93, 3sigma of 50 samples
      - extracted cell
@@ -216,51 +220,51 @@ are printed and gate nothing.
      - hold_snm
    * - Write margin, bit-line sweep, mean - 3 sigma
      - at least 150
-     - 292.3
+     - 292.32
      - mV
      - ss_cold, 3sigma of 50 samples
      - extracted cell
      - write_margin
    * - Sleep current of the array and the regulator
      - at most 20
-     - 1.894
+     - 1.895
      - uA
      - ff_hot
      - extracted
      - retention
    * - Retention regulator output
      - at least 0.93, at most 1.07
-     - 1.01
+     - 1.0105
      - V
-     - ff_hot 10n
+     - ff_hot iload=10n
      - extracted
      - regulator
    * - Retention regulator phase margin, Tian injection at the pass-device gate
      - at least 45
-     - 59.48
+     - 59.489
      - deg
-     - sf_cold 10n
+     - sf_cold iload=10n
      - extracted
      - regulator
    * - Array supply at the end of the sleep-entry run
      - at least 0.93, at most 1.07
-     - 1.011
+     - 1.0105
      - V
-     - ff_hot 10n
+     - ff_hot iload=10n
      - extracted
      - sleep_entry
    * - Lowest array supply after sleep entry
      - at least 0.93
-     - 0.9658
+     - 0.96487
      - V
-     - tt 10n
+     - tt iload=10n
      - extracted
      - sleep_entry
    * - Model read access against the transistors, absolute difference
      - at most 15
-     - 3.142
+     - 6.632
      - %
-     - ff_hot
+     - ss_cold
      - model against extracted
      - model_match
    * - Controller bench around the model: failed checks
@@ -272,7 +276,7 @@ are printed and gate nothing.
      - ctrl_bench
    * - Controller bench around the model: read checks made
      - at least 32
-     - 216
+     - 339
      - 
      - tt
      - model
@@ -305,6 +309,41 @@ are printed and gate nothing.
      - tt
      - flow
      - ctrl_flow
+   * - Bit errors reading all 16 words from the first edge after a reset from a collapsed VDDP
+     - at most 0
+     - 0
+     - bits
+     - ss_cold
+     - extracted
+     - wake_reset
+   * - Bits read after the reset from a collapsed VDDP
+     - at least 256
+     - 272
+     - bits
+     - ss_cold
+     - extracted
+     - wake_reset
+   * - VDDP from 0 V to within 50 mV of VDD after RET falls
+     - at most 20
+     - 7.4817
+     - ns
+     - ss_cold
+     - extracted
+     - wake_reset
+   * - Largest fall of VDDP below VDD through the reads after the reset
+     - at most 50
+     - 15.227
+     - mV
+     - ss_cold
+     - extracted
+     - wake_reset
+   * - Peak current into the macro while VDDP and VDDA come back, as a share of its peak in the reads
+     - at most 1
+     - 0.7231
+     - 
+     - ss_cold
+     - extracted
+     - wake_reset
    * - Zeros read through a 15 us clock high phase with 15 leaking cells on each bitline
      - at most 0
      - 0
@@ -314,58 +353,58 @@ are printed and gate nothing.
      - read_hold
    * - SAE falls ahead of the read word line
      - at least 0
-     - 0.0726
+     - 0.0564
      - ns
      - ff_hot
      - extracted
      - read_write
    * - The read word line falls ahead of the precharge
      - at least 0
-     - 0.24
+     - 0.6146
      - ns
      - ff_hot
      - extracted
      - read_write
    * - The write word line falls ahead of WDEN
      - at least 0
-     - 0.2986
+     - 0.3004
      - ns
      - ff_hot
      - extracted
      - read_write
    * - The write word line falls ahead of the latches reopening
      - at least 0
-     - 0.1793
+     - 0.1795
      - ns
      - ff_hot
      - extracted
      - read_write
    * - Lowest PRE_N in sleep, as a share of VDD
      - at least 0.9
-     - 1
+     - 0.99615
      - 
-     - ff_hot 10n
+     - tt iload=10n
      - extracted
      - sleep_entry
    * - Highest read word line in sleep, the replica row's included
      - at most 0.1
-     - 0.001541
+     - 0.00067035
      - V
-     - ff_hot 10n
+     - ff_hot iload=20u
      - extracted
      - sleep_entry
    * - Highest write word line in sleep
      - at most 0.1
-     - 0.001552
+     - 0.00069505
      - V
-     - ff_hot 10n
+     - ff_hot iload=20u
      - extracted
      - sleep_entry
    * - Bits of word 6 read after wake changed by writes of inverted data presented under RET
      - at most 0
      - 0
      - bits
-     - tt 10n
+     - tt iload=10n
      - extracted
      - sleep_entry
    * - Bit errors with ADDR and DIN changing 1.5 ns and EN and WE 4.5 ns before the rising edge
@@ -400,56 +439,63 @@ are printed and gate nothing.
      - at most 0
      - 0
      - bits
-     - tt 10n
+     - tt iload=10n
      - extracted
      - sleep_entry
    * - Bits read after sleep and wake
      - at least 256
-     - 256
+     - 272
      - bits
-     - tt 10n
+     - tt iload=10n
      - extracted
      - sleep_entry
-   * - Core VDD current in sleep with the clock stopped, at most the figure before the bitlines were left floating
-     - at most 34.9
-     - 32.84
+   * - Whole macro in sleep with the clock stopped: core, regulator and controller on the VDD pin, and IREF
+     - at most 5
+     - 1.9654
      - uA
-     - ff_hot 20u
+     - ff_hot
      - extracted
-     - sleep_entry
+     - retention
+   * - Whole macro in sleep with the clock stopped and ADDR, DIN, EN and WE held at VDD
+     - at most 5
+     - 1.9646
+     - uA
+     - ff_hot
+     - extracted
+     - retention_pins_high
    * - Array supply over the last microsecond of the retention run
      - at least 0.93, at most 1.07
-     - 1.011
+     - 1.0109
      - V
      - ff_hot
      - extracted
      - retention
    * - Smallest abs(V(Q) - V(QB)) over the array in the regulator bench
      - at least 0.8
-     - 0.9922
+     - 0.99216
      - V
-     - sf_cold 20u
+     - sf_cold iload=20u
      - extracted
      - regulator
    * - Retention regulator output, every mismatch sample
      - at least 0.93, at most 1.07
-     - 1.03
+     - 1.0297
      - V
-     - ff_hot 10n sample 18
+     - ff_hot iload=10n sample 18
      - extracted
      - regulator
    * - Retention regulator phase margin, every mismatch sample
      - at least 45
-     - 55.02
+     - 55.022
      - deg
-     - sf_cold 10n sample 2
+     - sf_cold iload=10n sample 2
      - extracted
      - regulator
    * - Smallest abs(V(Q) - V(QB)) over the array, every mismatch sample
      - at least 0.8
-     - 0.9762
+     - 0.97618
      - V
-     - sf_cold 20u sample 2
+     - sf_cold iload=20u sample 2
      - extracted
      - regulator
    * - Controller margin from the enable latches to RDEN and WREN at the stated EN and WE set-up, slow and fast libraries, 5% derate
@@ -459,6 +505,62 @@ are printed and gate nothing.
      - tt
      - flow
      - ctrl_flow
+   * - Largest fall of VDDP below VDD through the reads and writes
+     - at most 50
+     - 27.247
+     - mV
+     - ff_hot
+     - extracted
+     - read_write
+   * - Read access, clock to data, with the periphery behind its headers
+     - at most 2.6
+     - 2.6177
+     - ns
+     - ss_cold
+     - extracted
+     - read_write
+   * - DOUT bits that differ from the word read at the edge that samples SLEEP, through the sleep and the wake
+     - at most 0
+     - 0
+     - bits
+     - tt iload=10n
+     - extracted
+     - sleep_entry
+   * - VDDP back within 50 mV of VDD after the wake edge
+     - at most 20
+     - 7.49
+     - ns
+     - fs_hot iload=10n
+     - extracted
+     - sleep_entry
+   * - Largest fall of VDDP below VDD from READY on
+     - at most 50
+     - 25.491
+     - mV
+     - ff_hot iload=10n
+     - extracted
+     - sleep_entry
+   * - Highest read or write word line of the array from the wake edge until READY rises
+     - at most 0.1
+     - 0.0116
+     - V
+     - ff_hot iload=20u (separate run, see above)
+     - extracted
+     - sleep_entry
+   * - Peak current into the macro at the wake, as a share of its peak in the reads that follow
+     - at most 1
+     - 0.89902
+     - 
+     - sf_cold iload=20u
+     - extracted
+     - sleep_entry
+   * - Largest VDD current of two sense columns, one holding 0 and one 1 on DOUT, and their power switch in sleep, read bitline swept from VSS to VDD
+     - at most 50
+     - 4.1207
+     - nA
+     - ff_hot
+     - extracted
+     - sense_sleep
 
 Timing
 ------
@@ -502,8 +604,9 @@ on VDD).
 
 A reset in sleep ends the sleep at once, and the controller raises READY
 without waiting for the periphery. t_RSTL covers the periphery's wake: RET
-falls 1.8 ns after RST_N at ss_cold, and ISO is released at most 21.4 ns
-after RET from a collapsed VDDP (wake_reset at ss_cold). wake_reset holds
+falls 1.8 ns after RST_N at ss_cold, and ISO is released at most 22.8 ns
+after RET from a collapsed VDDP (T_WAKE from model_match's wake run at
+ss_cold; 21.4 ns in wake_reset). wake_reset holds
 RST_N low for 30.5 ns from a collapsed VDDP with the clock running, releases
 it 4.5 ns before the first read, and reads all 16 words and a word of ones
 without error at ss_cold, and at the four other corners in runs made once
@@ -520,11 +623,11 @@ the 12 writes of read_write. The read energy row is held at tt.
 ==========  ================  =================
 Corner      Read energy (pJ)  Write energy (pJ)
 ==========  ================  =================
-tt          4.15              4.98
-ss_cold     2.16              2.37
-ff_hot      6.08              7.09
-sf_cold     2.11              2.37
-fs_hot      2.51              3.28
+tt          4.39              5.08
+ss_cold     2.30              2.46
+ff_hot      6.38              7.14
+sf_cold     2.22              2.40
+fs_hot      2.61              3.34
 ==========  ================  =================
 
 In sleep the headers cut the periphery's supply, and the whole macro draws
@@ -575,7 +678,7 @@ fs_hot      1.0065         0.9952         66.4             8.00
 At sleep entry VDDA stays near VDD for a few microseconds while the OTA
 lifts the pass device's gate, then falls through the bleeder. TAU_SLEEP is
 the time from RET rising to 63% of the fall, from the model_match run at each
-corner, with no load but the array. VDDA's lowest value in sleep is 0.9658 V
+corner, with no load but the array. VDDA's lowest value in sleep is 0.965 V
 (tt, 10 nA, sleep_entry), so it settles without falling below the row's
 0.93 V.
 
@@ -586,12 +689,17 @@ header brings VDDP back within 50 mV of VDD 7.5 ns after the wake edge at
 the latest (sleep_vddp_settle, every corner and load), the main header
 follows, and ISO is released after it. The wake's peak current into the
 macro is at most 0.90 of the peak in the reads that follow at the same corner
-(sleep_wake_peak), and at most 0.88 of it after a reset from a collapsed VDDP
-(wake_reset). READY rises 40.5 to 42.4 ns after the wake edge (sleep_entry),
+(sleep_wake_peak), and 0.72 of it after a reset from a collapsed VDDP at
+ss_cold (wake_reset; 0.885 at sf_cold, the largest of the other corners, in a
+run made once outside CI). READY rises 40.5 to 42.4 ns after the wake edge (sleep_entry),
 four cycles at 100 MHz. All 16 words read back without error after a 50 us
 sleep at every corner and both loads, and DOUT keeps the word read at the
 edge that samples SLEEP through the sleep and the wake (sleep_dout_kept, 0
-bits changed).
+bits changed). No word line of the array rises above 11.6 mV from the
+wake edge until READY at ff_hot and 20 uA (sleep_wake_wordline_low, in
+``signoff sim signoff/vanrow.toml sleep_entry --corner ff_hot --at
+iload=20u``; the replica row fires at every edge once RET is low, by
+design).
 
 Cell margins
 ------------
@@ -630,29 +738,32 @@ puts a rising DOUT bit out T_CLK_RWL + T_RWL_TRIP + T_TRIP_DOUT and a falling
 one T_CLK_SAE + T_SAE_DOUT after CLK rises, models VDDA through sleep as a
 first-order settling, and puts X on DOUT or in the array wherever the macro's
 data is not defined. Its parameters are set per corner from the model_match
-block runs. The table below is from the runs made before the rising and
-falling access were split, when the model's single access agreed with a read
-of the macro on transistors within 3.2% at every corner. The split model's
-figures at tt and ss_cold are in the model comparison notes (Results).
+block runs below, and the model's rising and falling access each agree with
+the same edge of a read of the macro on transistors within 6.6% at every
+corner (the error column is the larger of the two). T_WAKE is RET's fall to
+ISO's fall from a collapsed VDDP.
 
-==========  ======  ======  ======  ======  ======  ==========  ===========  ======
-Corner      CLK to  RWL to  trip    VDDA    TAU     Model       Transistor   Error
-            RWL     trip    to      sleep   SLEEP   access      access       (%)
-            (ns)    (ns)    DOUT    (V)     (us)    (ns)        (ns)
+==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+Corner      CLK to  RWL to  trip    CLK to  SAE to  T_WAKE  Model   Model   Trans.  Trans.  Error
+            RWL     trip    to      SAE     DOUT    (ns)    rise    fall    rise    fall    (%)
+            (ns)    (ns)    DOUT    (ns)    (ns)            (ns)    (ns)    (ns)    (ns)
                             (ns)
-==========  ======  ======  ======  ======  ======  ==========  ===========  ======
-tt          0.365   0.264   0.187   1.0058  12.2    0.817       0.831        1.69
-ss_cold     1.025   0.718   0.582   1.0032  5.86    2.325       2.343        0.77
-ff_hot      0.305   0.201   0.141   1.0106  13.8    0.647       0.668        3.14
-sf_cold     0.934   0.547   0.493   1.0040  5.97    1.974       2.035        3.02
-fs_hot      0.639   0.523   0.348   1.0065  8.00    1.510       1.523        0.82
-==========  ======  ======  ======  ======  ======  ==========  ===========  ======
+==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+tt          0.371   0.260   0.213   0.456   0.417   10.04   0.844   0.873   0.856   0.858   1.80
+ss_cold     1.049   0.696   0.855   1.347   1.431   22.80   2.601   2.779   2.594   2.606   6.63
+ff_hot      0.308   0.196   0.164   0.380   0.325   9.60    0.668   0.705   0.680   0.693   1.80
+sf_cold     0.960   0.515   0.925   1.303   1.160   21.53   2.400   2.463   2.400   2.363   4.24
+fs_hot      0.647   0.520   0.406   0.757   0.840   19.73   1.574   1.598   1.589   1.576   1.39
+==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
 The transistor access here is that of model_match's own 65 ns read with a
-20 ps step, which differs from read_write's figure (2.37 ns at ss_cold, 0.1 ns
-step) by 17 to 40 ps. ctrl_bench runs the controller's RTL inside the model
-through reads, writes, sleep and wake, reset and a March C- (216 read checks,
-no failure, no unknown output after reset).
+20 ps step, which differs from read_write's figure (0.1 ns step) by a few
+tens of picoseconds. The falling access is the one that follows SAE. The
+column run drives SAE through a kit buffer, whose edge is slower than the
+timing block's at ss_cold, so the model's falling access there is the
+longest of its errors. ctrl_bench runs the controller's RTL inside the model
+through reads, writes, sleep and wake, reset (in sleep too) and a March C-
+(339 read checks, no failure, no unknown output after reset).
 
 Area
 ----
@@ -695,8 +806,9 @@ from the bench output of the sign-off run above.
 
 .. figure:: sleep_vdda.png
 
-   VDDA, RET and READY through sleep entry, the 50 us sleep and the wake at
-   tt and 10 nA, sleep_entry.
+   VDDA, VDDP, RET and READY through sleep entry, the 50 us sleep and the
+   wake at ff_hot and 10 nA, sleep_entry. VDDP decays through the sleep
+   behind the headers and returns at the wake.
 
 .. figure:: array_core.png
 

@@ -253,10 +253,12 @@ schematic, unless the entry says otherwise.
        array_read alone), and never more than the cores. The bench notes
        give each bench's peak memory. A fifth was kept free until the
        periphery's benches lengthened the sign-off run past its time budget.
-     - a macro run with the extracted array peaks at 3,199 MiB (bench
-       notes). While ``signoff run signoff/vanrow.toml -j 4`` ran beside one more
-       macro run, the available memory never fell below 7.26 of 23.54 GiB
-       (31%), sampled every 2 s
+     - a macro run with the extracted array peaks at 3,218 MiB (bench
+       notes). In the CI run of ``.ci/run`` on a clean clone (``signoff run
+       signoff/array_core.toml -j 8`` and ``signoff/vanrow.toml -j 6``), with
+       nothing else running, the available memory never fell below
+       3.60 GiB of 23.5, sampled every 20 s, and the run took
+       80 min (1:19:59 of wall time, ``/usr/bin/time -v``)
    * - R17
      - The regulator had no mismatch run.
      - medium
@@ -349,9 +351,13 @@ schematic.
        notes).
      - sleep_entry at every corner and load: VDDP back within 50 mV of VDD
        7.5 ns after the wake edge at the latest, and the wake's peak
-       current 0.90 of the reads' at the most (sleep_vddp_settle,
-       sleep_wake_peak); wake_reset from a collapsed VDDP at ss_cold:
-       settled within 7.5 ns, peak 0.88 of the reads', same
+       current 0.90 of the reads' at the most, and no word line above
+       11.6 mV between the wake edge and READY at ff_hot and 20 uA
+       (sleep_vddp_settle, sleep_wake_peak, sleep_wake_wordline_low; the
+       last in ``signoff sim signoff/vanrow.toml sleep_entry --corner
+       ff_hot --at iload=20u``, after its first form, which also counted the
+       replica row, read 1.36 to 1.95 V in the CI run); wake_reset from a collapsed VDDP at ss_cold:
+       settled within 7.5 ns, peak 0.72 of the reads', same
        run, and 0.885 at sf_cold, the largest over the other four corners
        (``signoff sim signoff/vanrow.toml wake_reset --corner tt,sf_cold``
        and ``--corner ff_hot,fs_hot``, run once outside CI)

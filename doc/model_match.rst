@@ -139,80 +139,54 @@ word or a figure is missing.
 Results
 -------
 
-The bench with the rising and falling access apart was run at tt and at
-ss_cold with ``signoff sim signoff/vanrow.toml model_match --corner CORNER -j
-1``, one run at a time. The block runs and the transistor read use the
+The figures below are those of the sign-off run of the project's results (Vanrow, Results)
+(``signoff run signoff/vanrow.toml -j 6`` from ``make test``), one run of the
+bench at each corner. The block runs and the transistor read use the
 extracted array_core with the schematic periphery and the controller's gate
-netlist from ``build/controller/controller.spice``. model_rise_ns and
-model_fall_ns come from the model in Icarus with those block figures.
-
-=====================  =======  =======
-Figure                 tt       ss_cold
-=====================  =======  =======
-T_CLK_RWL (ns)         0.3707   1.0493
-T_RWL_TRIP (ns)        0.2601   0.6964
-T_TRIP_DOUT (ns)       0.2135   0.8551
-T_CLK_SAE (ns)         0.4563   1.3474
-T_SAE_DOUT (ns)        0.4170   1.4315
-VDDA_SLEEP (V)         1.0058   1.0032
-TAU_SLEEP (us)         12.16    5.86
-TAU_WAKE (ns)          5.59     11.90
-T_WAKE (ns)            4.95     12.14
-model_rise_ns          0.8440   2.6010
-model_fall_ns          0.8730   2.7790
-transistor_rise_ns     0.8556   2.5943
-transistor_fall_ns     0.8576   2.6058
-err_rise_pct           1.35     0.26
-err_fall_pct           1.80     6.65
-err_pct                1.80     6.65
-=====================  =======  =======
-
-At tt both accesses of the model are within 2% of the transistors'. At
-ss_cold the rising access is within 0.3%, and the falling access is 6.6% long
-because T_SAE_DOUT is taken on the column run's slower SAE. On transistors the
-rising and the falling access differ by less than 1% at both corners. The
-check on the bitline of column 1 was added after the tt run had started, and
-the data of that run meets it (RBL1 no lower than 1.57 V). Each run took
-14 minutes (tt) and 19 minutes (ss_cold) of wall time, with other simulations
-on the machine.
-
-Before the split the bench compared one access, the model's sum of the three
-rising stages against the slowest bit of either direction, and it was run at
-every corner with ``signoff sim signoff/vanrow.toml model_match --corner
-CORNER``, two corners at a time. ff_hot, sf_cold and fs_hot have not been run
-since the split. The figures of those runs follow.
+netlist. model_rise_ns and model_fall_ns come from the model in Icarus with
+those block figures.
 
 =====================  =======  =======  =======  =======  =======
 Figure                 tt       ss_cold  ff_hot   sf_cold  fs_hot
 =====================  =======  =======  =======  =======  =======
-T_CLK_RWL (ns)         0.3653   1.0249   0.3046   0.9343   0.6390
-T_RWL_TRIP (ns)        0.2642   0.7184   0.2011   0.5467   0.5227
-T_TRIP_DOUT (ns)       0.1871   0.5816   0.1414   0.4927   0.3483
-VDDA_SLEEP (V)         1.0058   1.0032   1.0106   1.0040   1.0065
-TAU_SLEEP (us)         12.15    5.86     13.80    5.97     8.00
-TAU_WAKE (ns)          0.79     1.50     0.71     1.33     1.43
-model_access_ns        0.8170   2.3250   0.6470   1.9740   1.5100
-transistor_access_ns   0.8311   2.3431   0.6680   2.0354   1.5225
-err_pct                1.69     0.77     3.14     3.02     0.82
-CPU time (min)         7.3      9.5      10.1     10.7     6.9
-Peak memory (MiB)      3,214    3,214    3,215    3,215    3,214
+T_CLK_RWL (ns)         0.3707   1.0492   0.3085   0.9599   0.6474
+T_RWL_TRIP (ns)        0.2601   0.6964   0.1959   0.5152   0.5202
+T_TRIP_DOUT (ns)       0.2135   0.8551   0.1636   0.9252   0.4061
+T_CLK_SAE (ns)         0.4563   1.3473   0.3802   1.3032   0.7575
+T_SAE_DOUT (ns)        0.4170   1.4315   0.3251   1.1596   0.8402
+VDDA_SLEEP (V)         1.0058   1.0032   1.0105   1.0040   1.0065
+TAU_SLEEP (us)         12.16    5.86     13.78    5.98     7.99
+TAU_WAKE (ns)          5.59     11.90    6.39     11.27    23.99
+T_WAKE (ns)            10.04    22.80    9.60     21.53    19.73
+model_rise_ns          0.8440   2.6010   0.6680   2.4000   1.5740
+model_fall_ns          0.8730   2.7790   0.7050   2.4630   1.5980
+transistor_rise_ns     0.8556   2.5943   0.6796   2.3999   1.5890
+transistor_fall_ns     0.8576   2.6061   0.6925   2.3628   1.5762
+err_rise_pct           1.35     0.26     1.71     0.00     0.94
+err_fall_pct           1.80     6.63     1.80     4.24     1.39
+err_pct                1.80     6.63     1.80     4.24     1.39
 =====================  =======  =======  =======  =======  =======
 
-The CPU time is the user time and the peak memory the largest resident set of
-``/usr/bin/time -v`` around the command. The largest run is the transistor
-read. The TAU_WAKE figures rest on few time points of a rise of about 1 ns and
-are rough, which matters little because the model uses TAU_WAKE only to
+Both accesses of the model are within 2% of the transistors' at tt, ff_hot and
+fs_hot. The falling access is longest at ss_cold (6.6%) and sf_cold (4.2%),
+because T_SAE_DOUT is taken on the column run's slower SAE. On transistors
+the rising and the falling access differ by less than 2% at every corner.
+The rows before the split, with one access for both edges, gave errors of
+0.8 to 3.1% (``signoff sim signoff/vanrow.toml model_match``, every corner,
+before the periphery was gated). The TAU_WAKE figures rest on few time points
+and are rough, which matters little because the model uses TAU_WAKE only to
 return VDDA to VDD.
 
 Planted sense fault
 -------------------
 
 The planted fault sense_unskewed (``tests/faults/sense_unskewed.patch``) draws
-the sense inverter's pull-up at 0.42 um in place of 1.5 um, so the inverter
+the sense inverter's pull-up at 0.42 um in place of 2 um, so the inverter
 loses its skew and trips later on the falling read bitline. The array_core
 configuration's rbl_discharge row catches it (0.991 ns at ss_cold against at
 most 0.8 ns, in ``signoff sim signoff/array_core.toml array_read --corner
-ss_cold`` on a patched copy). Under 30 mismatch samples at ss_cold it gave a
+ss_cold`` on a patched copy, run when the drawn pull-up was 1.5 um; the
+sign-off run's fault check applies the patch to today's 2 um). Under 30 mismatch samples at ss_cold it gave a
 mean plus three sigma of 1.114 ns against the 1.0 ns bound of
 rbl_discharge_mismatch (array layout notes, Read under mismatch). model_match
 was run once at ss_cold, before the rising and falling access were split, on a

@@ -128,21 +128,11 @@ check model_match_column_known {
 
 # DOUT1 rising in place of falling, never falling, SAE after the trip, and the bitline of
 # column 1 discharging
-check model_match_column_swapped {
-    set rows [model_match::read_table $cases/column_swapped.dat $column_columns]
-    refuses { model_match::column_stages $rows 1.8 }
-}
-check model_match_column_no_fall {
-    set rows [model_match::read_table $cases/column_no_fall.dat $column_columns]
-    refuses { model_match::column_stages $rows 1.8 }
-}
-check model_match_column_late_sae {
-    set rows [model_match::read_table $cases/column_late_sae.dat $column_columns]
-    refuses { model_match::column_stages $rows 1.8 }
-}
-check model_match_column_odd_bitline {
-    set rows [model_match::read_table $cases/column_odd_bitline.dat $column_columns]
-    refuses { model_match::column_stages $rows 1.8 }
+foreach name {swapped no_fall late_sae odd_bitline} {
+    check model_match_column_$name [string map [list @name@ $name] {
+        set rows [model_match::read_table $cases/column_@name@.dat $column_columns]
+        refuses { model_match::column_stages $rows 1.8 }
+    }]
 }
 check model_match_column_garbled {
     refuses { model_match::read_table $cases/column_garbled.dat $column_columns }

@@ -185,3 +185,23 @@ Status
    Not fixed. The row stands in signoff/pending with 2.618 ns. Meeting it
    needs another output stage, for example a driver whose minimum-length
    pull-up is cut in sleep by a series device, not a sizing of this one.
+
+The replica row counted as a word line in the wake
+--------------------------------------------------
+
+What failed
+   The first form of sleep_wake_wordline_low took the highest of the read,
+   write and replica word lines from the wake edge until READY, and read
+   1.36 to 1.95 V at every corner and load in the CI run of ``make test``.
+
+Cause
+   The replica row's word line is driven at every rising clock edge once RET
+   is low, to time PRE_N, LATCH_N and WDEN, whether or not an access is
+   presented. It reaches no cell. In sleep it is held by RET's gating of the
+   local clock, which is why the sleep rows count it.
+
+Fix
+   The row now takes the array's read and write word lines only. At ff_hot
+   and 20 uA (``signoff sim signoff/vanrow.toml sleep_entry --corner ff_hot
+   --at iload=20u``) the highest is 11.6 mV, and every other row of that run
+   is met.

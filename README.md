@@ -44,13 +44,17 @@ netlist from the stock flow at transistor level, with inputs through kit
 buffers and each DOUT loaded by a kit buffer input and 20 fF. The bit-cell
 rows use the extracted bit cell. Every row of the specification is met. One
 project row is not, the read access with the periphery gated, which is 18 ps
-over its 2.6 ns and stands in `signoff/pending`. The datasheet gives every
-row with its source and bench.
+over its 2.6 ns and stands in `signoff/pending`. The row on the array's word
+lines during the wake was corrected after that run: its first form also
+counted the replica row, which fires at every clock edge once RET is low, and
+read 1.36 to 1.95 V there. Without the replica it was run once, at ff_hot and
+20 uA (`signoff sim signoff/vanrow.toml sleep_entry --corner ff_hot --at
+iload=20u`). The datasheet gives every row with its source and bench.
 
 | Row | Limit | Figure | Worst corner | Bench |
 |---|---|---|---|---|
 | Read access, clock to data | at most 5 ns (stretch 3.5 ns) | 2.62 ns | ss_cold | read_write |
-| Read energy per access | at most 8 pJ | 4.15 pJ | tt | read_write |
+| Read energy per access | at most 8 pJ | 4.39 pJ | tt | read_write |
 | Words 0, 1, 14, 15: checkerboard, inverse and a distinct value | 0 errors in at least 128 bits | 0 errors in 192 bits | all five | read_write |
 | All 16 words: checkerboard, inverse and a distinct value | 0 errors in at least 512 bits | 0 errors in 768 bits | tt | read_write_all |
 | Hold noise margin at 0.93 V, mean - 3 sigma of 50 (extracted cell) | at least 100 mV | 192 mV | sf_cold | hold_snm |
@@ -60,9 +64,9 @@ row with its source and bench.
 | Regulator output, 10 nA to 20 uA | 0.93 to 1.07 V | 0.9916 to 1.0105 V | sf_cold, ff_hot | regulator |
 | Regulator output, 20 mismatch samples | 0.93 to 1.07 V | 0.9761 to 1.0298 V | sf_cold, ff_hot | regulator |
 | Regulator phase margin, Tian injection | at least 45 deg | 59.5 deg (55.0 deg over 20 mismatch samples) | sf_cold, 10 nA | regulator |
-| Lowest array supply after sleep entry | at least 0.93 V | 0.966 V | tt, 10 nA | sleep_entry |
-| Model read access against the transistors | within 15% | 3.1% | ff_hot | model_match |
-| Controller bench around the model | 0 failures, at least 32 read checks, no unknown output after reset | 0 failures in 216 checks, none unknown | | ctrl_bench |
+| Lowest array supply after sleep entry | at least 0.93 V | 0.965 V | tt, 10 nA | sleep_entry |
+| Model read access against the transistors, rising and falling DOUT apart | within 15% | 6.6% | ss_cold | model_match |
+| Controller bench around the model | 0 failures, at least 32 read checks, no unknown output after reset | 0 failures in 339 checks, none unknown | | ctrl_bench |
 | Controller setup and hold slack, 100 MHz, 5% derate | at least 0 ns | 0.000 and 0.240 ns | slow and fast libraries | ctrl_flow |
 | Controller margin from the enable latches to RDEN and WREN (project row) | at least 0 ns | 1.077 ns | slow library | ctrl_flow |
 | All 16 words read after a 50 us sleep (project row) | 0 errors in 256 bits | 0 errors | all five, both loads | sleep_entry |
@@ -71,8 +75,9 @@ row with its source and bench.
 | VDDP's droop behind the headers in reads and writes (project row) | at most 50 mV | 27.2 mV | ff_hot | read_write |
 | Read access with the periphery gated (project row, not met) | at most 2.6 ns | 2.62 ns | ss_cold | read_write |
 | VDDP back after the wake edge (project row) | at most 20 ns | 7.5 ns | fs_hot iload=10n | sleep_entry |
-| Peak current at wake over a read's peak (project row) | at most 1 | 0.90 (0.88 after a reset from a collapsed VDDP) | sf_cold iload=20u | sleep_entry, wake_reset |
+| Peak current at wake over a read's peak (project row) | at most 1 | 0.90 (0.72 after a reset from a collapsed VDDP at ss_cold) | sf_cold iload=20u | sleep_entry, wake_reset |
 | DOUT bits changed through sleep and wake (project row) | 0 | 0 | all five, both loads | sleep_entry |
+| Highest array word line from the wake edge until READY (project row; see below) | at most 0.1 V | 11.6 mV | ff_hot, 20 uA | sleep_entry |
 | All 16 words read after a reset from a collapsed VDDP (project row) | 0 errors in 256 bits | 0 errors in 272 bits | ss_cold | wake_reset |
 | Two sense columns and the power switch in sleep, RBL swept (project row) | at most 50 nA | 4.12 nA | ff_hot | sense_sleep |
 | Reads at the stated set-up: ADDR, DIN 1.5 ns, EN, WE 4.5 ns (project row) | 0 errors in 64 bits | 0 errors | ss_cold | setup |
