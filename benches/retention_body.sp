@@ -33,6 +33,7 @@ xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
 
 .control
 save vdd vddr vddc xcore.vdda xcore.vddp vddr#branch vdd#branch vddc#branch viref_meter#branch
++ en we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 * at most 100 ns a step: with 500 ns steps Newton flipped every cell and latch at once as VDDA fell
 tran 50n 20u 0 100n
 meas tran vdda_v avg v(xcore.vdda) from=19u to=20u
@@ -46,5 +47,27 @@ let i_vdd_ua = -i_vdd*1e6
 
 * the whole macro: its VDD pin (core, regulator and controller) and the bias current
 let i_macro_ua = (-i_vdd - i_vddr - i_vddc + i_iref)*1e6
-print vdda_v i_ret_ua i_vdd_ua i_macro_ua vddp_v
+
+* the input pins' lowest and highest levels over the same microsecond
+let pins_min_v = 10
+let pins_max_v = -10
+foreach pin en we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
+  let level = -100
+  meas tran level min v($pin) from=19u to=20u
+  if level lt -10
+    echo Error: no level for pin $pin
+  end
+  if level lt pins_min_v
+    let pins_min_v = level
+  end
+  let level = -100
+  meas tran level max v($pin) from=19u to=20u
+  if level lt -10
+    echo Error: no level for pin $pin
+  end
+  if level gt pins_max_v
+    let pins_max_v = level
+  end
+end
+print vdda_v i_ret_ua i_vdd_ua i_macro_ua vddp_v pins_min_v pins_max_v
 .endc

@@ -71,7 +71,7 @@ iload=20u`). The datasheet gives every row with its source and bench.
 | Controller margin from the enable latches to RDEN and WREN (project row) | at least 0 ns | 1.077 ns | slow library | ctrl_flow |
 | All 16 words read after a 50 us sleep (project row) | 0 errors in 256 bits | 0 errors | all five, both loads | sleep_entry |
 | Whole macro in sleep, VDD pin and IREF, periphery gated (project row) | at most 5 uA | 1.965 uA (retention core 1.895 uA) | ff_hot | retention |
-| The same with ADDR, DIN, EN and WE held at VDD (project row) | at most 5 uA | 1.965 uA | ff_hot | retention_pins_high |
+| The same with ADDR, DIN, EN and WE held at VDD, each checked at 1.95 V (project rows) | at most 5 uA | 1.965 uA | ff_hot | retention_pins_high |
 | VDDP's droop behind the headers in reads and writes (project row) | at most 50 mV | 27.2 mV | ff_hot | read_write |
 | Read access with the periphery gated (project row, not met) | at most 2.6 ns | 2.62 ns | ss_cold | read_write |
 | VDDP back after the wake edge (project row) | at most 20 ns | 7.5 ns | fs_hot iload=10n | sleep_entry |
