@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 380 -300 0 0 {name=l102 lab=ENB}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l103 lab=VH}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l104 lab=VDD}
 T {wide, drops under 10 mV at 0.4 uA} 460 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MEP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MEP W=0.42 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 420 -130 0 1 {name=l105 lab=VDD}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l106 lab=EN}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l107 lab=ENB}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l108 lab=VDD}
-T {minimum inverter} 460 -90 0 0 0.2 0.2 {}
+T {PMOS 0.25 um: off in sleep with VDDR across it} 460 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=MEN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -69,8 +69,8 @@ C {devices/lab_pin.sym} 80 250 0 0 {name=l27 lab=IREF}
 C {devices/lab_pin.sym} 120 280 0 1 {name=l28 lab=VSS}
 C {devices/lab_pin.sym} 120 250 0 1 {name=l29 lab=VSS}
 T {RET inverter} -420 320 0 0 0.3 0.3 {}
-T {minimum size, it drives one gate} -420 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 400 0 0 {name=MIP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {0.25 um: off in sleep with VDDR across it, and it drives one gate} -420 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 400 0 0 {name=MIP W=1 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
