@@ -178,6 +178,47 @@ leaves later accesses to the window alone.
 A reset while RET is low is not checked against these values, and neither is
 SLEEP's set-up.
 
+Every violation prints one line to the simulation log, for example::
+
+   vanrow: set-up violation on ADDR[2] at 125.400 ns in top.sram: changed 1.400 ns before CLK rose, 1.500 ns required
+
+The line gives the rule, the pin, the simulation time and the instance, and
+ends with the interval found and the stated value. A bus is named by its bit
+(``ADDR[2]``) where one bit moved and by its port (``DIN``) where several did.
+Every line starts with ``vanrow:``, so ``grep '^vanrow:'`` finds them all.
+
+===========  ================  ==========  ===============  ====================================
+Rule         Parameter         Pins        Printed at       End of the line
+===========  ================  ==========  ===============  ====================================
+set-up       T_SETUP_ADDR_DIN  ADDR, DIN   rising edge      changed 1.400 ns before CLK rose,
+                                                            1.500 ns required
+set-up       T_SETUP_EN_WE     EN, WE      rising edge      changed 4.400 ns before CLK rose,
+                                                            4.500 ns required
+hold         T_HOLD            ADDR, DIN,  the input's      changed 0.900 ns after CLK rose,
+                               EN, WE      move             1.000 ns required
+reset width  T_RESET_LOW       RST_N       release of       low for 2.000 ns in sleep,
+                                           RST_N            35.000 ns required
+recovery     T_RECOVERY        RST_N       first rising     released 4.400 ns before CLK rose,
+                                           edge after the   4.500 ns required
+                                           release
+===========  ================  ==========  ===============  ====================================
+
+Set-up and hold lines are printed under exactly the conditions that put X in
+the table above, so ADDR and DIN print nothing at an edge whose access does
+not use them, and EN and WE nothing while READY or RST_N is low. At an edge,
+each late port gives one line, with the interval of its last move. A hold line
+is printed at each move inside T_HOLD, so an input that moves twice there
+prints two. The reset width is judged at the release and the recovery at the
+first edge after it, and both can be printed for one pulse. Later edges inside
+the window of a short pulse give X without a further line. The wake check
+prints nothing, because the controller keeps READY low past T_WAKE after a
+wake, and a reset in sleep that reaches it has already broken its width or
+recovery. The only exception is an access within T_WAKE of the first reset at
+power-up, which gives X without a line.
+
+The model counts its lines in ``violations`` and keeps the last one in
+``last_violation``, which a bench can read by hierarchical reference.
+
 Unknown values
 --------------
 
@@ -281,7 +322,7 @@ script tests.
 Figure       Meaning                                                     Limit
 ===========  ==========================================================  =========
 failures     failed checks of every kind, including expected reads that  at most 0
-             were never made
+             were never made and wrong violation lines
 checks       comparisons of DOUT with an expected word, at reads and at  at least 32
              cycles in which DOUT must hold
 reset_x      unknown or floating values on RDEN, WREN, RET and READY of  at most 0
@@ -326,7 +367,8 @@ The sequence is:
   on a write, EN's on a read and WE's where a read turns into a write or back.
   Each case inside a limit must give X where Timing checks puts it, and each
   case at a limit must give the data. The words are read back after each
-  group, all 16 where a violated address lost them;
+  group, all 16 where a violated address lost them. Two idle cycles, with
+  ADDR and then DIN moved 0.1 ns inside their set-up, must print no line;
 * reset in sleep, with the clock running and with it stopped low, and an
   access presented at the first edge after release. RST_N is held low for the
   stated 35 ns and released 4.5 ns before the edge, and the read must return
@@ -346,10 +388,22 @@ A second instance of the model, with V_RETAIN set to 1.05 V, runs on the same
 inputs. It must return the same data as the first before sleep and X for every
 word after wake, which exercises the retention rule.
 
+The violation lines of both instances are checked by their counts and last
+lines after every set-up, hold, width and recovery case. A case inside a limit
+must have added exactly one line to each instance, starting with its rule and
+pin (for example ``vanrow: hold violation on EN at``), and a case at a limit
+none. Further checks before the first case, between the groups and after
+March C- find a line printed anywhere else. Each wrong count and each wrong
+line counts in failures. The cases inside a limit name ADDR[0] (the address
+moves between 2 and 3, 4 and 5, 6 and 7 or 8 and 9), DIN (several bits move),
+EN, WE and RST_N. The short pulses give one reset width line each, and the
+read at the last edge of the window adds none.
+
 ``tclsh scripts/ctrl_bench.tcl`` printed 0 failures, 339 checks and
-reset_x 0. The planted fault ``tests/faults/logic_wake_early.patch`` ends the
-controller's wake count one state early, so READY rises at the third edge
-after wake. Applied to a copy of the RTL, the bench reported four failures:
-the READY check at the third edge, and the write presented at the fourth
-edge, which is accepted and is found by two later reads of that word and by
-the second instance.
+reset_x 0, and each instance printed 15 violation lines. The planted fault
+``tests/faults/logic_wake_early.patch`` ends the controller's wake count one
+state early, so READY rises at the third edge after wake. Applied to a copy
+of the RTL, the bench reported four failures: the READY check at the third
+edge, and the write presented at the fourth edge, which is accepted and is
+found by two later reads of that word and by the second instance. The fault
+changed none of the violation lines.

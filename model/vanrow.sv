@@ -125,11 +125,56 @@ module vanrow #(
         return $realtime - since < span - ROUNDING;
     endfunction
 
+    // one line for each violation, counted and kept for the benches
+    string       instance_path;
+    int unsigned violations = 0;
+    string       last_violation = "";
+
+    initial instance_path = $sformatf("%m");
+
+    task automatic tell(input string rule, input string pin, input string detail);
+        last_violation = $sformatf("vanrow: %s violation on %s at %0.3f ns in %s: %s",
+                                   rule, pin, $realtime, instance_path, detail);
+        violations++;
+        $display("%s", last_violation);
+    endtask
+
+    task automatic tell_setup(input string pin, input real ahead, input real limit);
+        tell("set-up", pin, $sformatf("changed %0.3f ns before CLK rose, %0.3f ns required", ahead, limit));
+    endtask
+
+    task automatic tell_hold(input string pin, input real after);
+        tell("hold", pin, $sformatf("changed %0.3f ns after CLK rose, %0.3f ns required", after, T_HOLD));
+    endtask
+
+    // a bus is named by its bit where one bit moved, and by its port where several did
+    function automatic string pin_name(input string bus, input logic [15:0] moved);
+        int count;
+        int last;
+        count = 0;
+        last  = 0;
+        foreach (moved[i]) begin
+            if (moved[i] === 1'b1) begin
+                count++;
+                last = i;
+            end
+        end
+        if (count == 1)
+            return $sformatf("%s[%0d]", bus, last);
+        return bus;
+    endfunction
+
     // last move of each input, for the set-up and hold checks
     realtime addr_moved;
     realtime din_moved;
     realtime en_moved;
     realtime we_moved;
+
+    // and of each bus bit, to name the bits that moved
+    realtime     addr_bit_moved [4];
+    realtime     din_bit_moved [16];
+    logic [3:0]  addr_was;
+    logic [15:0] din_was;
 
     // the gated periphery serves no access until VDDP is back
     realtime ret_fell;
@@ -160,6 +205,9 @@ module vanrow #(
             recovering  = 1'b1;
             reset_short = too_soon(reset_fell, T_RESET_LOW);
             reset_rose  = $realtime;
+            if (reset_short)
+                tell("reset width", "RST_N", $sformatf("low for %0.3f ns in sleep, %0.3f ns required",
+                                                       $realtime - reset_fell, T_RESET_LOW));
         end
     end
 
@@ -226,6 +274,9 @@ module vanrow #(
         logic [3:0]  at;
         logic [15:0] value;
         logic        late;
+        logic        en_late, we_late;
+        logic [3:0]  addr_late;
+        logic [15:0] din_late;
 
         read  = RDEN & !RET;
         write = WREN & !RET;
@@ -240,14 +291,18 @@ module vanrow #(
         if (recovering && RST_N === 1'b1) begin
             if (reset_short || too_soon(reset_rose, T_RECOVERY))
                 late = 1'b1;
+            if (too_soon(reset_rose, T_RECOVERY))
+                tell("recovery", "RST_N", $sformatf("released %0.3f ns before CLK rose, %0.3f ns required",
+                                                    $realtime - reset_rose, T_RECOVERY));
             recovering = 1'b0;
         end
 
         // set-up checks, with EN counted while READY is high and WE while EN is too
         en_sampled = READY !== 1'b0 && RST_N !== 1'b0;
         we_sampled = en_sampled && EN !== 1'b0;
-        if ((en_sampled && too_soon(en_moved, T_SETUP_EN_WE))
-                || (we_sampled && too_soon(we_moved, T_SETUP_EN_WE))) begin
+        en_late    = en_sampled && too_soon(en_moved, T_SETUP_EN_WE);
+        we_late    = we_sampled && too_soon(we_moved, T_SETUP_EN_WE);
+        if (en_late || we_late) begin
             read  = 1'bx;
             write = 1'bx;
         end
@@ -259,6 +314,21 @@ module vanrow #(
         reading = read !== 1'b0;
         writing = write !== 1'b0;
         written = at;
+
+        // set-up lines, ADDR and DIN only where the access uses them
+        foreach (addr_late[i])
+            addr_late[i] = too_soon(addr_bit_moved[i], T_SETUP_ADDR_DIN);
+        foreach (din_late[i])
+            din_late[i] = too_soon(din_bit_moved[i], T_SETUP_ADDR_DIN);
+        if (en_late)
+            tell_setup("EN", $realtime - en_moved, T_SETUP_EN_WE);
+        if (we_late)
+            tell_setup("WE", $realtime - we_moved, T_SETUP_EN_WE);
+        if ((reading || writing) && too_soon(addr_moved, T_SETUP_ADDR_DIN))
+            tell_setup(pin_name("ADDR", 16'(addr_late)), $realtime - addr_moved, T_SETUP_ADDR_DIN);
+        if (writing && too_soon(din_moved, T_SETUP_ADDR_DIN))
+            tell_setup(pin_name("DIN", din_late), $realtime - din_moved, T_SETUP_ADDR_DIN);
+
         if (read === 1'b1 && write === 1'b0) begin
             drive_dout(late ? 16'bx : word(at));
         end else if (read === 1'b0 && write === 1'b1) begin
@@ -276,19 +346,37 @@ module vanrow #(
 
     // hold checks: an input that moves too soon after the edge spoils the access taken there
     always @(ADDR) begin
+        logic [3:0] moved;
+        foreach (moved[i]) begin
+            moved[i] = ADDR[i] !== addr_was[i];
+            if (moved[i])
+                addr_bit_moved[i] = $realtime;
+        end
+        addr_was   = ADDR;
         addr_moved = $realtime;
         if (too_soon(rose, T_HOLD)) begin
             if (reading)
                 spoil_dout();
             if (writing)
                 lose_data();
+            if (reading || writing)
+                tell_hold(pin_name("ADDR", 16'(moved)), $realtime - rose);
         end
     end
 
     always @(DIN) begin
+        logic [15:0] moved;
+        foreach (moved[i]) begin
+            moved[i] = DIN[i] !== din_was[i];
+            if (moved[i])
+                din_bit_moved[i] = $realtime;
+        end
+        din_was   = DIN;
         din_moved = $realtime;
-        if (too_soon(rose, T_HOLD) && writing)
+        if (too_soon(rose, T_HOLD) && writing) begin
             store(written, 16'bx);
+            tell_hold(pin_name("DIN", moved), $realtime - rose);
+        end
     end
 
     // with EN or WE late the access may or may not have happened
@@ -297,6 +385,7 @@ module vanrow #(
         if (too_soon(rose, T_HOLD) && en_sampled) begin
             store(written, 16'bx);
             spoil_dout();
+            tell_hold("EN", $realtime - rose);
         end
     end
 
@@ -305,6 +394,7 @@ module vanrow #(
         if (too_soon(rose, T_HOLD) && we_sampled) begin
             store(written, 16'bx);
             spoil_dout();
+            tell_hold("WE", $realtime - rose);
         end
     end
 

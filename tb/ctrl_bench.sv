@@ -286,6 +286,39 @@ module ctrl_bench;
         last_word = 16'bx;
     endtask
 
+    // violation lines of both models since the last look, by their counts and last lines
+    int unsigned dut_lines = 0;
+    int unsigned lossy_lines = 0;
+
+    function automatic bit names(input string line, input string rule, input string pin);
+        string start;
+        start = {"vanrow: ", rule, " violation on ", pin, " at "};
+        return line.len() > start.len() && line.substr(0, start.len() - 1) == start;
+    endfunction
+
+    task automatic heard(input string model, input int lines, input string line, input int wanted,
+                         input string rule, input string pin, input string what);
+        if (lines != wanted)
+            fail($sformatf("%s: violation lines from %s %0d, expected %0d (last: %s)", what, model, lines, wanted, line));
+        else if (wanted == 1 && !names(line, rule, pin))
+            fail($sformatf("%s: %s printed \"%s\", expected a %s violation on %s", what, model, line, rule, pin));
+    endtask
+
+    task automatic expect_lines(input int wanted, input string rule, input string pin, input string what);
+        heard("dut", dut.violations - dut_lines, dut.last_violation, wanted, rule, pin, what);
+        heard("lossy", lossy.violations - lossy_lines, lossy.last_violation, wanted, rule, pin, what);
+        dut_lines = dut.violations;
+        lossy_lines = lossy.violations;
+    endtask
+
+    task automatic violation(input string rule, input string pin, input string what);
+        expect_lines(1, rule, pin, what);
+    endtask
+
+    task automatic no_violation(input string what);
+        expect_lines(0, "", "", what);
+    endtask
+
     // every word read as unknown, then written again
     task automatic refill();
         foreach (reference[i])
@@ -518,67 +551,92 @@ module ctrl_bench;
         expect_outputs(4'b1001, "read after reset with CLK low");
 
         // ADDR at its set-up and 0.1 ns inside it, on reads and writes
+        no_violation("accesses, sleep, wake and resets while awake");
         present(1'b1, 1'b0, 4'd2, 16'h0000);
         expected.push_back({4'd3, reference[3]});
         cycle_moving(ADDR_PIN, 16'd3, -SETUP_ADDR_DIN);
+        no_violation("read with ADDR at its set-up");
         present(1'b1, 1'b0, 4'd2, 16'h0000);
         expected.push_back({4'd3, 16'bx});
         cycle_moving(ADDR_PIN, 16'd3, -(SETUP_ADDR_DIN - INSIDE));
+        violation("set-up", "ADDR[0]", "read with ADDR inside its set-up");
         present(1'b1, 1'b1, 4'd4, 16'h3C3C);
         cycle_moving(ADDR_PIN, 16'd5, -SETUP_ADDR_DIN);
+        no_violation("write with ADDR at its set-up");
         reference[5] = 16'h3C3C;
         read(4'd4);
         read(4'd5);
         present(1'b1, 1'b1, 4'd4, 16'hC3C3);
         cycle_moving(ADDR_PIN, 16'd5, -(SETUP_ADDR_DIN - INSIDE));
+        violation("set-up", "ADDR[0]", "write with ADDR inside its set-up");
+        present(1'b0, 1'b0, 4'd2, 16'h0000);
+        cycle_moving(ADDR_PIN, 16'd3, -(SETUP_ADDR_DIN - INSIDE));
+        present(1'b0, 1'b0, 4'd2, 16'h0000);
+        cycle_moving(DIN_PIN, 16'hFFFF, -(SETUP_ADDR_DIN - INSIDE));
+        no_violation("idle cycles with ADDR and DIN inside their set-up");
         refill();
 
         // ADDR at its hold and 0.1 ns inside it
+        no_violation("words written again");
         present(1'b1, 1'b0, 4'd6, 16'h0000);
         expected.push_back({4'd6, reference[6]});
         cycle_moving(ADDR_PIN, 16'd7, HOLD);
+        no_violation("read with ADDR at its hold");
         present(1'b1, 1'b0, 4'd6, 16'h0000);
         expected.push_back({4'd6, 16'bx});
         cycle_moving(ADDR_PIN, 16'd7, HOLD - INSIDE);
+        violation("hold", "ADDR[0]", "read with ADDR inside its hold");
         present(1'b1, 1'b1, 4'd8, 16'h0F0F);
         cycle_moving(ADDR_PIN, 16'd9, HOLD);
+        no_violation("write with ADDR at its hold");
         reference[8] = 16'h0F0F;
         read(4'd8);
         read(4'd9);
         present(1'b1, 1'b1, 4'd8, 16'hF0F0);
         cycle_moving(ADDR_PIN, 16'd9, HOLD - INSIDE);
+        violation("hold", "ADDR[0]", "write with ADDR inside its hold");
         refill();
 
         // DIN at its set-up and hold, and 0.1 ns inside them
+        no_violation("words written again");
         present(1'b1, 1'b1, 4'd10, 16'h0000);
         cycle_moving(DIN_PIN, 16'hA5A5, -SETUP_ADDR_DIN);
+        no_violation("write with DIN at its set-up");
         reference[10] = 16'hA5A5;
         present(1'b1, 1'b1, 4'd11, 16'h0000);
         cycle_moving(DIN_PIN, 16'h5A5A, -(SETUP_ADDR_DIN - INSIDE));
+        violation("set-up", "DIN", "write with DIN inside its set-up");
         reference[11] = 16'bx;
         present(1'b1, 1'b1, 4'd12, 16'h1234);
         cycle_moving(DIN_PIN, 16'hEDCB, HOLD);
+        no_violation("write with DIN at its hold");
         reference[12] = 16'h1234;
         present(1'b1, 1'b1, 4'd13, 16'h4321);
         cycle_moving(DIN_PIN, 16'hBCDE, HOLD - INSIDE);
+        violation("hold", "DIN", "write with DIN inside its hold");
         reference[13] = 16'bx;
         for (int i = 10; i < 14; i++)
             read(4'(i));
 
         // EN at its set-up and hold, and 0.1 ns inside them
+        no_violation("words read back");
         present(1'b0, 1'b0, 4'd14, 16'h0000);
         expected.push_back({4'd14, reference[14]});
         cycle_moving(EN_PIN, 16'd1, -SETUP_EN_WE);
+        no_violation("read with EN at its set-up");
         present(1'b0, 1'b0, 4'd15, 16'h0000);
         expected.push_back({4'd15, 16'bx});
         cycle_moving(EN_PIN, 16'd1, -(SETUP_EN_WE - INSIDE));
+        violation("set-up", "EN", "read with EN inside its set-up");
         reference[15] = 16'bx;
         present(1'b1, 1'b0, 4'd0, 16'h0000);
         expected.push_back({4'd0, reference[0]});
         cycle_moving(EN_PIN, 16'd0, HOLD);
+        no_violation("read with EN at its hold");
         present(1'b1, 1'b0, 4'd1, 16'h0000);
         expected.push_back({4'd1, 16'bx});
         cycle_moving(EN_PIN, 16'd0, HOLD - INSIDE);
+        violation("hold", "EN", "read with EN inside its hold");
         reference[1] = 16'bx;
         read(4'd14);
         read(4'd15);
@@ -587,40 +645,51 @@ module ctrl_bench;
 
         // WE at its set-up and hold, and 0.1 ns inside them
         read(4'd2);
+        no_violation("words read back");
         present(1'b1, 1'b0, 4'd3, 16'h6666);
         cycle_moving(WE_PIN, 16'd1, -SETUP_EN_WE);
+        no_violation("write with WE at its set-up");
         reference[3] = 16'h6666;
         dout_later(last_word, "write with WE at its set-up");
         present(1'b1, 1'b0, 4'd4, 16'h9999);
         cycle_moving(WE_PIN, 16'd1, -(SETUP_EN_WE - INSIDE));
+        violation("set-up", "WE", "write with WE inside its set-up");
         spoilt(4'd4, "WE inside its set-up");
         read(4'd2);
         present(1'b1, 1'b1, 4'd5, 16'h7777);
         cycle_moving(WE_PIN, 16'd0, HOLD);
+        no_violation("write with WE at its hold");
         reference[5] = 16'h7777;
         dout_later(last_word, "write with WE at its hold");
         present(1'b1, 1'b1, 4'd6, 16'h8888);
         cycle_moving(WE_PIN, 16'd0, HOLD - INSIDE);
+        violation("hold", "WE", "write with WE inside its hold");
         spoilt(4'd6, "WE inside its hold");
         for (int i = 3; i < 7; i++)
             read(4'(i));
         for (int i = 0; i < 16; i++)
             write(4'(i), distinct(i));
+        no_violation("words read back and written again");
 
         // reset in sleep at the stated width and recovery, with the clock running and stopped low
         read_after_reset(4'd3, reference[3], RESET_WIDTH, RECOVERY, 1'b0, "reset of the stated width");
+        no_violation("reset of the stated width");
         read_after_reset(4'd8, reference[8], RESET_WIDTH, RECOVERY, 1'b1, "reset of the stated width, clock stopped");
+        no_violation("reset of the stated width, clock stopped");
 
-        // a short reset in sleep gives X up to the end of the stated window
+        // a short reset in sleep gives X up to the end of the stated window, and one line
         read_after_reset(4'd4, 16'bx, SHORT_RESET, RECOVERY, 1'b0, "short reset");
+        violation("reset width", "RST_N", "short reset");
         read_window_end(4'd4);
         read(4'd4);
         read_after_reset(4'd9, 16'bx, SHORT_RESET, RECOVERY, 1'b1, "short reset, clock stopped");
+        violation("reset width", "RST_N", "short reset, clock stopped");
         idle_past_window();
         read(4'd9);
         enter_sleep("sleep before a short reset and a write");
         present(1'b1, 1'b1, 4'd7, ~distinct(7));
         reset_running(SHORT_RESET, RECOVERY);
+        violation("reset width", "RST_N", "short reset and a write");
         reference[7] = 16'bx;
         idle_past_window();
         read(4'd7);
@@ -629,10 +698,15 @@ module ctrl_bench;
 
         // low width and recovery at their stated values and 0.1 ns inside them, with the other
         // 0.1 ns long so that the edge never falls inside the window
+        no_violation("words read after a short reset");
         read_after_reset(4'd10, reference[10], RESET_WIDTH, RECOVERY + INSIDE, 1'b0, "reset at the stated width");
+        no_violation("reset at the stated width");
         read_after_reset(4'd11, 16'bx, RESET_WIDTH - INSIDE, RECOVERY + INSIDE, 1'b0, "reset inside the stated width");
+        violation("reset width", "RST_N", "reset inside the stated width");
         read_after_reset(4'd12, reference[12], RESET_WIDTH + INSIDE, RECOVERY, 1'b0, "reset at the stated recovery");
+        no_violation("reset at the stated recovery");
         read_after_reset(4'd13, 16'bx, RESET_WIDTH + INSIDE, RECOVERY - INSIDE, 1'b0, "reset inside the stated recovery");
+        violation("recovery", "RST_N", "reset inside the stated recovery");
         for (int i = 10; i < 14; i++)
             read(4'(i));
 
@@ -641,6 +715,7 @@ module ctrl_bench;
         march(16'h5555);
         idle(1'b0, 4'd0, 16'h0000);
         idle(1'b0, 4'd0, 16'h0000);
+        no_violation("March C-");
 
         if (expected.size() != 0) begin
             failures += expected.size();
