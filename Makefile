@@ -15,7 +15,7 @@ STIMULUS += $(BUILD)/stim/setup.inc $(BUILD)/stim/hold.inc $(BUILD)/stim/wake_re
 IC_FILES := $(BUILD)/ic/array_core.nodeset $(BUILD)/ic/array_lone.ic $(BUILD)/ic/core_checkerboard.ic $(BUILD)/ic/macro_checkerboard.ic $(BUILD)/ic/macro_leak.ic
 IC_FILES += $(BUILD)/ic/macro_inverse.ic $(BUILD)/ic/array_core.ic $(BUILD)/ic/core_sleep.ic
 
-.PHONY: all build netlists layout layout-drc layout-lvs layout-picture plots controller controller-test controller-gatesim controller-flow read-tt sweep-all-words sweep-setup-hold crossings test clean
+.PHONY: all build netlists layout layout-drc layout-lvs layout-picture plots controller controller-test controller-gatesim controller-flow read-tt sweep-all-words sweep-setup-hold crossings datasheet-runs test clean
 
 all: build read-tt
 
@@ -85,6 +85,13 @@ crossings: build
 	jobs=$$(tclsh scripts/jobs.tcl $(RUN_PEAK_MB)) || exit 1; \
 	signoff sim benches/crossings.toml regulator read_write sleep_entry \
 	  --corner $(CROSSINGS) --samples 0 -j $$jobs --out $(BUILD)/crossings/blocks
+
+# figures that the datasheet gives and no row holds: the idle current with the clock stopped
+# outside sleep, and the power switch's headers alone, outside CI
+datasheet-runs: build
+	jobs=$$(tclsh scripts/jobs.tcl $(RUN_PEAK_MB)) || exit 1; \
+	signoff sim benches/datasheet.toml idle --corner tt,ff_hot -j $$jobs --out $(BUILD)/datasheet/idle
+	signoff sim benches/datasheet.toml header --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --out $(BUILD)/datasheet/header
 
 # set-up at ss_cold and hold at ff_hot, one input group at a time, too long for CI; each point is
 # name:bench:ADDR and DIN change:RST_N, EN and WE change, in ns after the rising edge of a 10 ns cycle

@@ -33,6 +33,7 @@ xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
 
 .control
 save vdd vddr vddc xcore.vdda xcore.vddp vddr#branch vdd#branch vddc#branch viref_meter#branch
++ ret xcore.pre_n dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + en we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 * at most 100 ns a step: with 500 ns steps Newton flipped every cell and latch at once as VDDA fell
 tran 50n 20u 0 100n

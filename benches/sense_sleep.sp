@@ -33,7 +33,7 @@ cload1 dout1 0 20f
 .ic v(xsense0.x)=0 v(dout0)=0 v(xsense1.x)={vdd} v(dout1)={vdd}
 
 .control
-save vdd vddp iso rbl dout0 dout1 vdd#branch
+save vdd vddp iso rbl dout0 dout1 xpower.x1 vdd#branch
 let step_max = hold_time/50
 let stop_time = 8*hold_time
 tran $&step_max $&stop_time 0 $&step_max
@@ -74,6 +74,8 @@ while level le 8
   let level = level + 1
 end
 
+* the node between the switch's two off NMOS (MNS1, MNS2) floats in sleep and no gate sees it
+meas tran switch_x1_v avg v(xpower.x1) from=$&window_start to=$&window_end
 meas tran iso_min min v(iso)
 meas tran dout0_max max v(dout0)
 meas tran dout1_min min v(dout1)
@@ -83,6 +85,6 @@ end
 if (dout0_max gt 0.1*vdd_level) + (dout1_min lt 0.9*vdd_level) gt 0
   echo Error: an output latch lost its word in the sweep
 end
-print sense_sleep_na sense_sleep_floor_na vddp_high_v vddp_low_v
+print sense_sleep_na sense_sleep_floor_na vddp_high_v vddp_low_v switch_x1_v
 .endc
 .end

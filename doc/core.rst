@@ -65,6 +65,10 @@ is switched off. The periphery runs from VDDP, a rail that the power switch
 connects to VDD through PMOS headers while RET is low. Only the sources of the
 gated PMOS devices are on VDDP. Their n-wells stay on VDD, so no junction is
 forward biased when VDDP collapses, and an off device sees reverse body bias.
+The precharge row is the exception. Its cell has one VDD port, which ties
+MPRE's source and its n-well tap together, and array_core's VDD port is
+connected to VDDP, so the precharge row's n-well is on VDDP. Its wells and
+sources fall together, so no junction is forward biased there either.
 
 ==========  ======  =====================================================
 Domain      Supply  Contents
@@ -134,22 +138,52 @@ Leakage in sleep
 
 A pfet_01v8 at the kit's minimum length that is off with the full supply
 across it leaks about 126 nA/um at ff_hot, and one at 0.25 um about 7.9 pA/um.
-Every always-on PMOS that is off in sleep is therefore at 0.25 um or longer:
-the headers and the whole power switch, the pull-ups of the output latches and
-DOUT drivers (MPX, MPO), the latch's input pass device (MPI), and the
-ISO-gated pull-up of the SAE gate in the timing block (MPSI). The always-on
-PMOS devices that conduct in sleep (the PRE_N pull-up MPPD, the SAE inverter's
-pull-up MPE and the latch's feedback MPF) have no supply across them and stay
-at minimum length. The NMOS devices keep their lengths. A deck of single
-devices at the kit's ff corner, 125 C, with 1.95 V from drain to source and
-the gate at the source (a scratch deck, drain current per um of width) gave
-0.20 nA/um for nfet_01v8 at 0.15 um and 17 pA/um at 0.25 um, against
-195 nA/um for pfet_01v8 at 0.15 um and 35 pA/um at 0.25 um. An NMOS at
-minimum length thus leaks about a thousandth of the PMOS, and the few
-always-on NMOS that are off in sleep (the DOUT drivers' MNO when DOUT holds
-1, the ISO driver's pull-down) add nA, not uA, to the 5 uA budget. The ISO
-driver's MNO, which has the supply across it through every sleep, is 0.25 um
-long all the same.
+Every always-on PMOS that is off in sleep with the supply across it is
+therefore at 0.25 um or longer. The table lists each of them in the
+regulator and the always-on strip, from the netlists of their schematics.
+The controller is built from kit cells, whose PMOS are all
+pfet_01v8_hvt.
+
+==============  ==========  ==========  ======================================
+Block           Device      W / L (um)  Off in sleep because
+==============  ==========  ==========  ======================================
+pass_stage      MIP         1 / 0.25    RET high (RET inverter, on VDDR)
+ota             MEP         0.42 / 0.25 EN high (enable inverter, on VDDR)
+power_switch    MPI         1 / 0.25    RET high (RET inverter)
+power_switch    MPW         16 / 0.25   weak header, RETD high
+power_switch    MPM         540 / 0.25  main header, GM high
+power_switch    MPA         1 / 0.25    DETN high, ON low
+power_switch    MPF         0.42 / 0.25 GM high, ONF low
+power_switch    MPB         4 / 0.25    ISOP high, ISOB low
+timing          MPSI        8 / 0.25    ISO high (SAE gate, in series with
+                                        MPSD)
+sense           MPR         0.42 / 0.5  ISO high (ISO inverter)
+sense           MPX         1.5 / 0.25  off in every column whose latch node
+                                        X is high
+sense           MPO         5 / 0.25    off where DOUT holds 0
+sense           MPI         0.84 / 0.25 SAEB high, with SO on the collapsed
+                                        VDDP
+==============  ==========  ==========  ======================================
+
+The always-on PMOS devices that conduct in sleep have no supply across them
+and stay at minimum length: the PRE_N pull-up MPPD, the SAE inverter's
+pull-up MPE and the latch's feedback MPF in each sense column, and in the
+OTA the supply switch MH, which is on while the regulator runs. The pass
+device MP (160 / 0.18 um) conducts in sleep by design. The regulator's RET
+and enable inverters, MIP and MEP, were at 0.15 um until they were found
+drawing about 0.2 uA at ff_hot; at 0.25 um the retention current there fell
+from 1.895 to 1.685 uA (retention, ``signoff sim signoff/vanrow.toml
+retention --corner ff_hot``).
+
+The NMOS devices keep their lengths. A deck of single devices at the kit's
+ff corner, 125 C, with 1.95 V from drain to source and the gate at the source
+(a scratch deck, drain current per um of width) gave 0.20 nA/um for
+nfet_01v8 at 0.15 um and 17 pA/um at 0.25 um, against 195 nA/um for
+pfet_01v8 at 0.15 um and 35 pA/um at 0.25 um. An NMOS at minimum length thus
+leaks about a thousandth of the PMOS, and the few always-on NMOS that are off
+in sleep (the DOUT drivers' MNO when DOUT holds 1, the ISO driver's
+pull-down) add nA, not uA, to the 5 uA budget. The ISO driver's MNO, which
+has the supply across it through every sleep, is 0.25 um long all the same.
 
 The longer pull-ups slow the output stage, so MPX and MPO are wider than
 before (1.5 and 5 um), MNX is 1 um, and the skewed inverter's pull-up MPS is

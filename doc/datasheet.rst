@@ -77,7 +77,9 @@ first samples SLEEP high completes, and READY falls at that edge. RET rises
 one edge later. From then on the word lines stay low, the read bitlines
 float, the regulator takes the array supply VDDA down to 1.0 V, the headers
 cut the periphery's supply VDDP from VDD and the clock may stop low. ISO holds
-the word lines, the sense enable and the latches' inputs while VDDP is down.
+the word lines low through their clamps, and holds the local clock, the sense
+enable and WDEN low, while VDDP is down. The address and data latches need no
+holding, because the pins reach only transistor gates inside them.
 DOUT keeps the word read last before the sleep, through the sleep and the
 wake, until the next read: its output latches and drivers stay on VDD.
 
@@ -653,6 +655,29 @@ ff_hot      1.895              0.0397          0.0306          1.965
 sf_cold     1.404              0.0002          0.0008          1.405
 fs_hot      1.852              0.0186          0.0233          1.894
 ==========  =================  ==============  ==============  ==============
+
+With the clock stopped low outside sleep (RET low, precharge on, the last word
+read on DOUT) the periphery stays on VDDP behind headers that are on, so its
+leakage is drawn in full, and the PRE_N driver's pull-up (3 / 0.15 um, off
+while precharge is on) leaks with it. The idle bench reads word 5, stops the
+clock low and averages the current over the 20th microsecond
+(``signoff sim benches/datasheet.toml idle --corner tt,ff_hot``, run by
+``make datasheet-runs``, outside CI):
+
+==========  ==================  ==============  ==============  ==============
+Corner      Array through the   Controller      Core VDD (uA)   Whole macro
+            pass device, and                                    (uA)
+            IREF (uA)
+==========  ==================  ==============  ==============  ==============
+tt          0.114               0.0003          0.044           0.159
+ff_hot      0.278               0.040           34.4            34.7
+==========  ==================  ==============  ==============  ==============
+
+At ff_hot the macro therefore draws about 20 times less in sleep than idle
+with the clock stopped, for a wake of about 40 ns (READY after four edges).
+At tt the order is reversed. The periphery leaks little there, and idle
+draws 0.16 uA against about 1.7 uA in sleep, most of which is the
+regulator's bias and bleeder. Sleep pays where the die is hot or fast.
 
 Retention regulator
 -------------------

@@ -30,7 +30,7 @@ RBL is on met3 so that it keeps away from the write bitlines on met2. A via stac
 Precharge cell
 --------------
 
-The precharge cell is 3.2 um wide and 2.6 um tall. It holds MPRE (pfet_01v8, 1/0.15) from VDD to RBL with its gate on PRE_N. VDD runs on met1 along the bottom edge over the n-well tap, PRE_N on met1 across the cell, and VSS on met1 along the top edge, where it joins the VSS rail of the bit cell row above. RBL leaves the drain on met3 at the same place as in the bit cell.
+The precharge cell is 3.2 um wide and 2.6 um tall. It holds MPRE (pfet_01v8, 1/0.15) from VDD to RBL with its gate on PRE_N. VDD runs on met1 along the bottom edge over the n-well tap, PRE_N on met1 across the cell, and VSS on met1 along the top edge, where it joins the VSS rail of the bit cell row above. RBL leaves the drain on met3 at the same place as in the bit cell. The cell's VDD port is array_core's VDD, which the macro connects to the switched rail VDDP, so the precharge row's n-well is on VDDP, not on VDD as the other gated PMOS devices' wells are.
 
 Dummy cell
 ----------

@@ -32,13 +32,13 @@ Operation
 
 When RET rises, RETB falls and ISO rises through three more stages, within 1 ns at ss_cold. RETB also clears the latch of the detector, so the main header's gate (GM) rises and the header turns off, and RETD turns the weak header off. VDDP then decays through the periphery's leakage, slowly at the cold corners.
 
-In sleep every node of the cell sits at a rail. The only devices whose gates see VDDP at an intermediate level are in the detector, and its pull-down path is cut by MNR, which RETB holds off. MNR is at the top of the stack, so the node below it is held at VSS whenever VDDP is high and never drifts up through the VDDP-gated device. The cell then draws only leakage from VDD at any level of VDDP, at most 5.2 nA (fs_hot, VDDP collapsed) in the development bench that was used while sizing (its failure notes describe it).
+In sleep every node of the cell that drives a gate sits at a rail. X1, between the NAND's two NMOS (MNS1 and MNS2), is the one node that floats in sleep, because both devices are off. No gate sees it, and it settles near VSS through MNS2's leakage (8 uV at ss_cold to 98 mV at ff_hot in sense_sleep, ``signoff sim signoff/vanrow.toml sense_sleep --corner tt,ss_cold,ff_hot,sf_cold,fs_hot``). Once VDDP has collapsed, N1 below MNR floats as well, since MNV and MNH are then off, and it too reaches no gate. The only devices whose gates see VDDP at an intermediate level are in the detector, and its pull-down path is cut by MNR, which RETB holds off. MNR is at the top of the stack, so the node below it is held at VSS whenever VDDP is high and never drifts up through the VDDP-gated device. The cell then draws only leakage from VDD. With two sense columns beside it, at every read bitline level from VSS to VDD, the settled current is at most 3.13 nA (ff_hot) in the same sense_sleep run.
 
-When RET falls, RETD falls and the weak header (16 um) charges VDDP. The detector's output DETN is a complex gate in which a strong PMOS pair (MPV, MPH) works against a weak, long NMOS (MNV), both gated by VDDP. In a slow ramp of VDDP in a deck of the cell alone, run while sizing, DETN fell with VDDP at 50 to 59% of VDD over the five corners (a 200 ns ramp). MNV's small current delays the fall, so in the wake VDDP was at 83 to 99.5% of VDD when the main header's gate crossed half of VDD in that development bench. ON then rises, MNH holds DETN low and MPH opens the pull-up, so the latch holds the header on until RET rises again. A droop of VDDP in a read cannot turn it off. A 1 um NMOS (MNG) pulls GM down over a few nanoseconds, so the header turns on gradually and its inrush stays small. No clock edge takes part, so a wake after a reset in sleep or with the clock stopped completes alone.
+When RET falls, RETD falls and the weak header (16 um) charges VDDP. The detector's output DETN is a complex gate in which a strong PMOS pair (MPV, MPH) works against a weak, long NMOS (MNV), both gated by VDDP. DETN falls only once VDDP is well above half of VDD, and MNV's small current delays the fall further, so the main header turns on with VDDP close to VDD. ON then rises, MNH holds DETN low and MPH opens the pull-up, so the latch holds the header on until RET rises again. A droop of VDDP in a read cannot turn it off. A 1 um NMOS (MNG) pulls GM down over a few nanoseconds, so the header turns on gradually and its inrush stays small. No clock edge takes part, so a wake after a reset in sleep or with the clock stopped completes alone.
 
-ISO falls when ONF rises. ONF is an inverter of GM skewed towards a low trip, so it rises only when GM is close to VSS and the header is fully on. At ss_cold the header barely conducts with GM at 0.5 V. In the development bench VDDP was within 1.6 to 12.9 mV of VDD at every corner when ISO fell.
+ISO falls when ONF rises. ONF is an inverter of GM skewed towards a low trip, so it rises only when GM is close to VSS and the header is fully on. At ss_cold the header barely conducts with GM at 0.5 V. The macro benches check the order: wake_reset voids its run where ISO falls before VDDP is within 50 mV of VDD.
 
-ISO's release then waits on MNS2, 6 um long, which discharges the NAND's output slowly. Releasing ISO fires the periphery as a clock edge does while CLK is high, and with MNS2 at minimum length that burst came while the regulator was still recharging VDDA: at ss_cold the two added up to 1.08 of a read's peak current in sleep_entry (core failure notes). In a deck of the cell alone (a scratch deck: 100 pF and 20 kohm on VDDP, VDDP starting 150 mV below VDD), RET's fall to ISO's fall takes 8.8 ns at tt, 18.7 ns at ss_cold and 8.3 ns at ff_hot with MNS2 at 0.42 / 6 um, against 3.8, 8.2 and 3.5 ns at 1 / 0.15 um.
+ISO's release then waits on MNS2, 6 um long, which discharges the NAND's output slowly. Releasing ISO fires the periphery as a clock edge does while CLK is high, and with MNS2 at minimum length that burst came while the regulator was still recharging VDDA: at ss_cold the two added up to 1.08 of a read's peak current in sleep_entry (core failure notes). RET's fall to ISO's fall from a collapsed VDDP is printed by wake_reset at every corner (iso_release_ns) and is the model's T_WAKE (model_match).
 
 A collapsed VDDP leaves every read and write bitline near VSS. RETA, a
 buffer of RET, releases the precharge row and the write drivers' headers as
@@ -83,7 +83,7 @@ VDDP and before ISO lets the clock back in.
      - main header's gate driver, with MNG setting the turn-on over a few ns
    * - MPM
      - 540 / 0.25, 54 fingers
-     - main header, 25.1 ohm at ss_cold, 10.6 ohm at tt and 9.5 ohm at ff_hot with 50 mV across it, and a gate of about 0.8 pF
+     - main header; with the weak header beside it, 24.5 ohm at ss_cold, 27.3 ohm at sf_cold, 10.3 ohm at tt and 9.2 ohm at ff_hot with 50 mV across them (header bench)
    * - MPF, MNF
      - 0.42 / 0.25, 1 / 0.15
      - ONF, high once GM is near VSS
@@ -106,7 +106,7 @@ Results
 
 The switch is measured in the macro benches, on the schematic with the array_core extracted: read_write holds VDDP's droop in reads, sleep_entry the settling after a wake from the VDDP that a 50 us sleep leaves and the wake's peak current, wake_reset the same from a collapsed VDDP after a reset, retention the whole macro's current in sleep, and sense_sleep the current of the switch with two sense columns while a read bitline sweeps the rails. The figures are in the datasheet, and the rows are in the configuration of the macro.
 
-The on resistance and gate capacitance of MPM, its off current and the detector's trip are from decks of the cell alone with the kit's models at the project's corner settings, run while sizing and not kept in the project.
+The headers' on resistance and the cell's off current come from ``benches/header.sp``, the cell alone with RET from a kit buffer, VDDP held 50 mV under VDD and then at VSS (``signoff sim benches/datasheet.toml header --corner tt,ss_cold,ff_hot,sf_cold,fs_hot``, also run by ``make datasheet-runs``). With VDDP at VSS and RET high the cell draws 0.35 to 0.43 nA at the cold corners and tt, 5.3 nA at ff_hot and 5.5 nA at fs_hot.
 
 Not run
 -------

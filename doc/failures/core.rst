@@ -205,3 +205,32 @@ Fix
    and 20 uA (``signoff sim signoff/vanrow.toml sleep_entry --corner ff_hot
    --at iload=20u``) the highest is 11.6 mV, and every other row of that run
    is met.
+
+Footer fault under a settled current
+------------------------------------
+
+What failed
+   The planted fault sense_footer_on (the sense input stage's footer with its
+   gate tied high, so that it stays on in sleep) was caught by
+   sense_sleep_current while that row took the peak VDD current of a 10 us
+   ramp of the read bitline. Once the row took the current settled at each
+   of eight bitline levels, the fault gave at most 6.10 nA (ff_hot), against
+   3.13 nA as drawn and the row's 50 nA, and was no longer caught
+   (``signoff sim signoff/vanrow.toml sense_sleep --corner
+   tt,ss_cold,ff_hot,sf_cold,fs_hot`` on a patched copy; 5.60 nA at fs_hot,
+   under 0.36 nA at the other corners).
+
+Cause
+   The crowbar that the footer lets through runs from VDDP to VSS, and in
+   sleep VDDP is fed only by the headers' off current. The crowbar pulls VDDP
+   down (to 0.22 V at ff_hot and 0.54 V at ss_cold) until it draws no more
+   than the headers leak, so the supply current barely rises. The peak of the
+   ramp had counted the charge that VDDP gave up as it fell, about 0.25 pF
+   times its fall rate, which scales with the ramp's speed and is not
+   leakage.
+
+Status
+   Not fixed, because the gated circuit is not at fault: the headers bound
+   the slip's cost in sleep. The fault stays in the configuration and in
+   signoff/pending as a listed miss. A slip in an always-on device is caught
+   by the whole-macro sleep current instead (power_switch_header_short).
