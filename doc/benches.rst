@@ -57,7 +57,8 @@ wake_reset            core and controller from a collapsed VDDP: a    ss_cold   
                       reset released 4.5 ns before the first read,
                       all 16 words and a word of ones read, 265 ns
 sense_sleep           two sense columns and the power switch in       5 corners              about 1 s        107 (signoff
-                      sleep, RBL ramped from VSS to VDD                                                       sim, wall)
+                      sleep, RBL held at eight levels from VSS to                                             sim, wall)
+                      VDD, 100 us each
 array_read            array_core alone with 16 sense columns: one     3 corners, and 30      1.2 min (tt),    2,216
                       cell holding 1 read over fifteen holding 0      samples at ss_cold     1.6 min
                                                                       (array_core            (ss_cold)
@@ -247,6 +248,40 @@ ff_hot      1.536          1.546          0.99999      1.9362       40.39
 sf_cold     0.288          0.289          1.00000      1.3412       41.88
 fs_hot      0.504          0.507          0.99999      1.3485       40.88
 ==========  =============  =============  ===========  ===========  ==========
+
+Sense columns in sleep
+----------------------
+
+sense_sleep holds two sense columns (one with 0 and one with 1 on DOUT) and
+their own power switch in sleep, with RET high and SAE low from kit buffers.
+Their read bitline floats in the macro, so the bench holds it at eight levels
+in turn (0, 0.2, 0.4, 0.5, 0.6, 0.7, 0.8 and 1.0 of VDD), each for 100 us
+with 100 ns steps between them, and averages the VDD current over the last
+fifth of each level. The row takes the largest of the eight. A ramp would
+count the charge that VDDP gives up as it sags, which scales with the ramp's
+speed, so each level is held until VDDP no longer moves. The hold is a
+parameter of the deck (``hold``), and with ten times longer levels the figure
+barely moves:
+
+==========  ==================  ===================  ====================
+Corner      100 us levels (nA)  1000 us levels (nA)  VDDP lowest, 100 us
+                                                     levels (V)
+==========  ==================  ===================  ====================
+tt          0.0607              0.0605               1.398
+ss_cold     0.0400              0.0399               1.046
+ff_hot      3.126               3.126                1.938
+sf_cold     0.0404              0.0402               1.045
+fs_hot      1.628               1.628                1.347
+==========  ==================  ===================  ====================
+
+The figures are from ``signoff sim signoff/vanrow.toml sense_sleep --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot``, with ``--at hold=1000u`` for the second
+column (schematic). The deck voids the run where a level gives no average,
+where ISO falls below 90% of VDD, or where either output latch loses its
+word. With the input stage's footer held on (the planted fault
+sense_footer_on, on a patched copy) the largest settled current is 6.10 nA
+at ff_hot, because the crowbar pulls VDDP down until it draws no more than
+the headers leak (Core failures, Footer fault under a settled current).
 
 Measurements
 ------------

@@ -633,12 +633,14 @@ fs_hot      2.61              3.34
 ==========  ================  =================
 
 In sleep the headers cut the periphery's supply, and the whole macro draws
-1.965 uA at ff_hot from its VDD pin and IREF (project row sleep_vdd_current,
-at most 5 uA), and 1.965 uA with ADDR, DIN, EN and WE held at VDD through
-the sleep (sleep_pins_high_current). The retention runs below give the parts
-at every corner, 20 us into a sleep with the clock stopped low: ff_hot from
-the sign-off run, the other corners from ``signoff sim signoff/vanrow.toml
-retention --corner tt,ss_cold,sf_cold,fs_hot``, outside CI. The array and
+1.756 uA at ff_hot from its VDD pin and IREF (project row sleep_vdd_current,
+at most 5 uA), and 1.755 uA with ADDR, DIN, EN and WE held at VDD through
+the sleep (sleep_pins_high_current, ``signoff sim signoff/vanrow.toml
+retention_pins_high --corner ff_hot``). The retention runs below give the
+parts at every corner, 20 us into a sleep with the clock stopped low, from
+``signoff sim signoff/vanrow.toml retention --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot`` (schematic periphery, extracted array);
+the sign-off run holds the ff_hot figure. The array and
 the regulator draw from the regulator's supply and IREF, the controller from
 its own supply, and the core's VDD carries the always-on strip (output
 latches, DOUT drivers, ISO and RET drivers, word-line clamps), the headers
@@ -651,9 +653,9 @@ Corner      Array and          Controller      Core VDD (uA)   Whole macro
 ==========  =================  ==============  ==============  ==============
 tt          1.704              0.0004          0.0041          1.709
 ss_cold     1.694              0.0007          0.0008          1.695
-ff_hot      1.895              0.0397          0.0306          1.965
+ff_hot      1.685              0.0397          0.0306          1.756
 sf_cold     1.404              0.0002          0.0008          1.405
-fs_hot      1.852              0.0186          0.0233          1.894
+fs_hot      1.788              0.0186          0.0233          1.830
 ==========  =================  ==============  ==============  ==============
 
 With the clock stopped low outside sleep (RET low, precharge on, the last word

@@ -60,7 +60,7 @@ iload=20u`). The datasheet gives every row with its source and bench.
 | Hold noise margin at 0.93 V, mean - 3 sigma of 50 (extracted cell) | at least 100 mV | 192 mV | sf_cold | hold_snm |
 | Hold noise margin at 0.85 V (stretch, extracted cell) | above 0 mV | 162 mV | sf_cold | hold_snm |
 | Write margin, mean - 3 sigma of 50 (extracted cell) | at least 150 mV | 292 mV | ss_cold | write_margin |
-| Retention current, array and regulator | at most 20 uA | 1.89 uA | ff_hot | retention |
+| Retention current, array and regulator | at most 20 uA | 1.69 uA | ff_hot | retention |
 | Regulator output, 10 nA to 20 uA | 0.93 to 1.07 V | 0.9916 to 1.0105 V | sf_cold, ff_hot | regulator |
 | Regulator output, 20 mismatch samples | 0.93 to 1.07 V | 0.9761 to 1.0298 V | sf_cold, ff_hot | regulator |
 | Regulator phase margin, Tian injection | at least 45 deg | 59.5 deg (55.0 deg over 20 mismatch samples) | sf_cold, 10 nA | regulator |
@@ -70,8 +70,8 @@ iload=20u`). The datasheet gives every row with its source and bench.
 | Controller setup and hold slack, 100 MHz, 5% derate | at least 0 ns | 0.000 and 0.240 ns | slow and fast libraries | ctrl_flow |
 | Controller margin from the enable latches to RDEN and WREN (project row) | at least 0 ns | 1.077 ns | slow library | ctrl_flow |
 | All 16 words read after a 50 us sleep (project row) | 0 errors in 256 bits | 0 errors | all five, both loads | sleep_entry |
-| Whole macro in sleep, VDD pin and IREF, periphery gated (project row) | at most 5 uA | 1.965 uA (retention core 1.895 uA) | ff_hot | retention |
-| The same with ADDR, DIN, EN and WE held at VDD, each checked at 1.95 V (project rows) | at most 5 uA | 1.965 uA | ff_hot | retention_pins_high |
+| Whole macro in sleep, VDD pin and IREF, periphery gated (project row) | at most 5 uA | 1.756 uA (retention core 1.685 uA) | ff_hot | retention |
+| The same with ADDR, DIN, EN and WE held at VDD, each checked at 1.95 V (project rows) | at most 5 uA | 1.755 uA | ff_hot | retention_pins_high |
 | VDDP's droop behind the headers in reads and writes (project row) | at most 50 mV | 27.2 mV | ff_hot | read_write |
 | Read access with the periphery gated (project row, not met) | at most 2.6 ns | 2.62 ns | ss_cold | read_write |
 | VDDP back after the wake edge (project row) | at most 20 ns | 7.5 ns | fs_hot iload=10n | sleep_entry |
@@ -79,7 +79,7 @@ iload=20u`). The datasheet gives every row with its source and bench.
 | DOUT bits changed through sleep and wake (project row) | 0 | 0 | all five, both loads | sleep_entry |
 | Highest array word line from the wake edge until READY (project row; see below) | at most 0.1 V | 11.6 mV | ff_hot, 20 uA | sleep_entry |
 | All 16 words read after a reset from a collapsed VDDP (project row) | 0 errors in 256 bits | 0 errors in 272 bits | ss_cold | wake_reset |
-| Two sense columns and the power switch in sleep, RBL swept (project row) | at most 50 nA | 4.12 nA | ff_hot | sense_sleep |
+| Two sense columns and the power switch in sleep, settled at eight RBL levels (project row) | at most 50 nA | 3.13 nA | ff_hot | sense_sleep |
 | Reads at the stated set-up: ADDR, DIN 1.5 ns, EN, WE 4.5 ns (project row) | 0 errors in 64 bits | 0 errors | ss_cold | setup |
 | Reads at the stated hold of 1.0 ns (project row) | 0 errors in 64 bits | 0 errors | ff_hot | hold |
 | Read word line to sense trip, one cell holding 1 over fifteen holding 0 (array_core, project row) | at most 0.8 ns | 0.777 ns | ss_cold | array_read |
