@@ -13,7 +13,7 @@ CELL_NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 STIMULUS := $(BUILD)/stim/read_write.inc $(BUILD)/stim/read_write_all.inc $(BUILD)/stim/sleep_entry.inc
 STIMULUS += $(BUILD)/stim/setup.inc $(BUILD)/stim/hold.inc $(BUILD)/stim/wake_reset.inc $(BUILD)/stim/sleep_pins_high.inc
 IC_FILES := $(BUILD)/ic/array_core.nodeset $(BUILD)/ic/array_lone.ic $(BUILD)/ic/core_checkerboard.ic $(BUILD)/ic/macro_checkerboard.ic $(BUILD)/ic/macro_leak.ic
-IC_FILES += $(BUILD)/ic/macro_inverse.ic $(BUILD)/ic/array_core.ic $(BUILD)/ic/core_sleep.ic
+IC_FILES += $(BUILD)/ic/macro_inverse.ic $(BUILD)/ic/array_core.ic
 
 .PHONY: all build netlists layout layout-drc layout-lvs layout-picture plots controller controller-test controller-gatesim controller-flow read-tt sweep-all-words sweep-setup-hold crossings test clean
 
@@ -149,11 +149,6 @@ $(BUILD)/ic/array_lone.ic: scripts/array.tcl
 $(BUILD)/ic/core_checkerboard.ic: scripts/array.tcl
 	@mkdir -p $(dir $@)
 	tclsh $< ic xcore.xarray_core checkerboard vdd > $@
-
-# the checkerboard at the regulated level, as a long sleep leaves it
-$(BUILD)/ic/core_sleep.ic: scripts/array.tcl
-	@mkdir -p $(dir $@)
-	tclsh $< ic xcore.xarray_core checkerboard vref > $@
 
 $(BUILD)/ic/macro_%.ic: scripts/array.tcl
 	@mkdir -p $(dir $@)

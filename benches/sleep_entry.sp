@@ -145,6 +145,7 @@ if vddp_sleep_v lt near_vdd
   let vddp_settle_ns = (t_vddp_back - wake)*1e9
 else
   let vddp_settle_ns = 0
+  echo Note: VDDP was at $&vddp_sleep_v V at the wake edge and within 50 mV of VDD so the settle of 0 ns measures no wake
 end
 meas tran vddp_min min v(xcore.vddp) from=$&t_ready to=50.345u
 let vddp_droop_mv = (v(vdd)[0] - vddp_min)*1000

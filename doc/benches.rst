@@ -53,9 +53,12 @@ retention             core and controller, the first 20 us of the     ff_hot    
                       sleep_entry stimulus
 retention_pins_high   as retention, with ADDR, DIN, EN and WE held    ff_hot                 5.4 min (wall)   not sampled
                       at VDD through the sleep
-wake_reset            core and controller from a collapsed VDDP: a    ss_cold                12.1 min (wall)  not sampled
-                      reset released 4.5 ns before the first read,
-                      all 16 words and a word of ones read, 265 ns
+wake_reset            core and controller: a word of ones written,    5 corners              8.6 to 18.0 min  3,308
+                      sleep, VDDP pulled down and released, resets
+                      in sleep with SLEEP low and the clock running
+                      (all 16 words read), with SLEEP high and the
+                      clock stopped, and with SLEEP low and the
+                      clock stopped (one word read), 28.8 us
 sense_sleep           two sense columns and the power switch in       5 corners              about 1 s        107 (signoff
                       sleep, RBL ramped from VSS to VDD                                                       sim, wall)
 array_read            array_core alone with 16 sense columns: one     3 corners, and 30      1.2 min (tt),    2,216
@@ -72,9 +75,9 @@ ctrl_bench            controller RTL inside the model, in Icarus      once      
 
 The times marked wall are the wall time of one run of ``signoff sim`` on this
 machine with two to five other runs beside it, from the run folder's creation
-to its log's last write (wake_reset: 12.1 min at ss_cold; the four other
-corners, run once outside CI, took 9.1 min at tt, 11.8 at sf_cold, 9.8 at
-ff_hot and 5.5 at fs_hot). The other CPU times and peaks are those of each ngspice process (one thread each),
+to its log's last write. wake_reset's CPU times and peak were sampled in the
+same way in its five-corner run (Sleep and wake), two runs at a time with two
+to four other macro runs on the machine. The other CPU times and peaks are those of each ngspice process (one thread each),
 sampled every 2 s from /proc (utime and stime, and VmHWM, the peak resident
 set) while ``signoff run signoff/vanrow.toml`` ran on this project's build
 machine, with the extracted array_core in the macro benches. read_write,
@@ -201,7 +204,9 @@ lowest read bitline at 50.1 us and I(VDD) averaged over 45 to 50 us. The
 array supply is averaged over 49 to 50 us (vdda_v) and its lowest value is
 taken over the whole sleep (vdda_min_v), both before the wake. VDDA's highest
 value after the wake (vdda_wake_max_v) and the delay from the wake edge to
-READY (ready_ns) are printed beside them. The deck voids the run where RET
+READY (ready_ns) are printed beside them. Where VDDP is still within 50 mV
+of VDD at the wake edge, the settle is printed as 0 ns and the log says so in
+a line that begins with Note, since no wake was measured. The deck voids the run where RET
 does not rise at 85 ns and stay high until the wake, or where READY does not
 rise within five cycles of it.
 
@@ -247,6 +252,95 @@ ff_hot      1.536          1.546          0.99999      1.9362       40.39
 sf_cold     0.288          0.289          1.00000      1.3412       41.88
 fs_hot      0.504          0.507          0.99999      1.3485       40.88
 ==========  =============  =============  ===========  ===========  ==========
+
+Resets in sleep
+~~~~~~~~~~~~~~~
+
+wake_reset runs three resets in sleep at every corner, each from the state
+that the macro's own sleep leaves. The array starts from the checkerboard of
+the .ic lines at VDD, as in sleep_entry, and word 0 is written with ones at
+15 ns. SLEEP is sampled at 25 ns, RET rises at 35 ns and the clock stops low
+at 50 ns. At the cold corners the periphery's leakage takes milliseconds to
+collapse VDDP, so a bench NMOS (nfet_01v8, 1 by 0.15 um, from VDDP to VSS,
+its gate driven through a kit buffer on the bench supply) pulls VDDP down
+from 0.5 to 1.5 us. VDDP then floats, and drifts back up towards the level
+at which the headers' leakage meets the periphery's. The regulator settles
+from its own sleep entry. In sleep_entry at ff_hot, where it settles
+slowest, VDDA stays within 0.2 mV of its final value from 20 us after RET
+rises (``signoff sim signoff/vanrow.toml sleep_entry --corner ff_hot --at
+iload=10n``), so the first reset comes at 26.0455 us.
+
+The first reset has SLEEP low and the clock running. RST_N and SLEEP fall
+together, and the clock restarts 9.5 ns later. RST_N rises 35 ns (t_RSTL)
+after its fall and 4.5 ns (t_REC) before the first read, which reads the word
+of ones, so the reads' peak is that of a read that discharges every read
+bitline. Words 1 to 15 follow, the last at an edge that samples SLEEP high
+again, and RET rises at the next edge (26.245 us). The clock stops, and the
+NMOS pulls VDDP down again from 26.5 to 27.5 us. The second reset has SLEEP
+high and the clock stopped: RST_N is low from 28.7155 to 28.7505 us, and the
+clock restarts 4.5 ns after its release with SLEEP still high. The
+controller samples SLEEP at that edge and raises RET again at the next, so
+the wake that the reset started is cut short. The clock then stops, and a
+third reset (RST_N low from 28.7855 to 28.8205 us, SLEEP low at its release)
+wakes the macro for a read of word 10 at 28.825 us, in the group abort. DOUT
+must keep word 15 from the edge after its read up to that read
+(kept_errors).
+
+The deck voids the run where an edge that a measure needs is missing or out
+of place, where RET does not hold through either sleep, where VDDA at the
+first reset is outside 0.93 to 1.07 V or moves by more than 3 mV over the
+5 us before it, or where VDDP is not below a fifth of VDD at either of the
+first two resets. It also voids the run where ISO falls before VDDP is back
+within 50 mV of VDD or is not released before the first read, where the
+controller does not raise RET at the second edge after the restart, where
+ISO does not rise again with RET, and where ISO is not released between the
+third reset and the read. The word-line rows take the array's 16 read and 16
+write word lines, not the replica row, which fires at every edge once RET is
+low. The first row runs from RST_N's fall to the first read edge, the second
+from the second reset's fall to the read after the third. The wake's peak
+current is taken from the first reset to the first read edge, and the
+second reset's from its fall to the third reset, each over the peak of the
+16 reads. The run writes RST_N, RET, ISO, VDDP, VDDA, the pass device's gate
+and the supply current to ``wake_supplies.dat``.
+
+The figures below are from ``signoff sim signoff/vanrow.toml wake_reset
+--corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2``, with the extracted
+array_core (capacitance only) and the periphery on the schematic. Every run
+read 272 bits without error, and DOUT kept word 15 through the second and
+third resets. The datasheet gives the wake's timing, word lines and peaks
+(Timing). The table below gives the state at the first reset, the parts of
+the wake's peak, and the CPU time of each run (utime and stime of the
+ngspice process, sampled every 2 s from /proc, with two to four other macro
+runs on the machine).
+
+==========  =========  =========  ===========  =========  =========  ==========  =========  ========  ==========
+Corner      VDDA at    Gate at    Read bit-    RST_N to   Wake peak  Core, reg-  Read peak  Time      CPU time
+            reset (V)  reset (V)  lines at     RET (ns)   (mA)       ulator in   (mA)       points    (min)
+                                  reset (V)                          wake (mA)
+==========  =========  =========  ===========  =========  =========  ==========  =========  ========  ==========
+tt          1.0058     1.282      0.410-0.418  0.76       2.227      2.250,      3.852      2,610     8.6
+                                                                     1.448
+ss_cold     1.0033     0.567      0.620-0.625  1.71       0.791      0.454,      0.747      2,491     18.0
+                                                                     0.255
+ff_hot      1.0106     1.769      -0.002       0.55       2.780      2.682,      5.321      2,562     10.5
+                                                                     1.275
+sf_cold     1.0041     0.550      0.615-0.620  3.13       0.658      0.467,      1.034      2,478     17.9
+                                                                     0.237
+fs_hot      1.0065     1.129      0.026-0.036  1.34       0.881      0.781,      1.774      2,434     9.1
+                                                                     0.110
+==========  =========  =========  ===========  =========  =========  ==========  =========  ========  ==========
+
+VDDA moved by at most 0.017 mV over the 5 us before the first reset (ff_hot).
+The read bitlines follow the bench's collapse of VDDP at the hot corners
+only. At the cold corners they stood near 0.62 V at the reset, and no run
+shows where a sleep of milliseconds leaves them. The core and
+regulator peaks need not coincide with the wake's peak. At ss_cold the
+wake's peak is 1.060 of the reads' and fails wake_reset_peak (Core
+failures, Wake peak above a read's after a reset in sleep at ss_cold).
+
+Of the 2,491 time points at ss_cold, 319 fall in the first pause and 88 in
+the second, and the 28 clock cycles take the rest. At ss_cold and sf_cold a
+time point costs about twice its CPU time at tt.
 
 Measurements
 ------------

@@ -104,9 +104,20 @@ the sleep.
 Reset leaves the macro active and idle with READY high, and never clears the
 array. DOUT is not reset and keeps the last word read. A reset while the
 macro sleeps also ends the sleep at once: RET falls when RST_N falls, and the
-periphery then needs its wake time before an access. RST_N must then stay low
+power switch brings VDDP back and releases ISO without a clock edge. The
+periphery then needs its wake time before an access, so RST_N must stay low
 for at least t_RSTL and rise at least t_REC before the edge of the first
 access, with the clock running or stopped.
+
+SLEEP is sampled again from the first edge after RST_N rises. With SLEEP low
+there, the macro stays awake and that edge may carry an access. With SLEEP
+still high, the first edge drops READY and the second raises RET again, so
+the macro goes back to sleep two edges after the release and the wake that
+the reset started is cut short. The array and DOUT keep their data through
+it, and the next wake, by an edge that samples SLEEP low or by another
+reset, is an ordinary one. The controller acts in the same way whether the
+clock runs or stops through the reset, since it ignores every edge while
+RST_N is low.
 
 ::
 
@@ -142,7 +153,11 @@ are printed and gate nothing. The row on the array's word lines during the
 wake was corrected after the run, because its first form also counted the
 replica row, which fires at every clock edge once RET is low (1.36 to 1.95 V
 in the run); its figure is from ``signoff sim signoff/vanrow.toml
-sleep_entry --corner ff_hot --at iload=20u``.
+sleep_entry --corner ff_hot --at iload=20u``. The wake_reset rows below are
+those of the run, when the bench started from .ic lines at ss_cold alone.
+The bench now starts from its own sleep entry at every corner, with new
+rows on the word lines and on a reset with SLEEP high, and wake_reset_peak
+is not met at ss_cold (Timing).
 
 .. list-table::
    :header-rows: 1
@@ -603,15 +618,63 @@ for the gated periphery (Core failures, Read access with the output stage
 on VDD).
 
 A reset in sleep ends the sleep at once, and the controller raises READY
-without waiting for the periphery. t_RSTL covers the periphery's wake: RET
-falls 1.8 ns after RST_N at ss_cold, and ISO is released at most 22.8 ns
-after RET from a collapsed VDDP (T_WAKE from model_match's wake run at
-ss_cold; 21.4 ns in wake_reset). wake_reset holds
-RST_N low for 30.5 ns from a collapsed VDDP with the clock running, releases
-it 4.5 ns before the first read, and reads all 16 words and a word of ones
-without error at ss_cold, and at the four other corners in runs made once
-outside CI. The model checks t_RSTL and t_REC,
-with the clock running and stopped, in the controller bench.
+without waiting for the periphery. t_RSTL covers the periphery's wake: ISO
+is released at most 22.8 ns after RET from a collapsed VDDP (T_WAKE from
+model_match's wake run at ss_cold). The model checks t_RSTL and t_REC, with
+the clock running and stopped, in the controller bench.
+
+wake_reset runs resets in sleep on transistors at every corner, each from
+the state that the macro's own sleep entry leaves, with VDDP collapsed by a
+bench device in place of a long sleep's leakage and then left to float
+(bench notes, Resets in sleep). Its first reset has SLEEP low and the
+clock running. RST_N is low for exactly t_RSTL and rises t_REC before the
+first read, and all 16 words read without error from that edge, the word of
+ones first. The figures below are from ``signoff sim signoff/vanrow.toml
+wake_reset --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2``, with the
+extracted array_core and the periphery on the schematic. Times are from
+RET's fall, which follows RST_N's by 0.55 to 3.13 ns.
+
+==========  =========  =========  ===========  =========  ==========  ==========  =========
+Corner      VDDP at    VDDA at    VDDP within  ISO        Highest     VDDP droop  Wake peak
+            reset (V)  reset (V)  50 mV of     released   array word  in reads    over read
+                                  VDD (ns)     (ns)       line (mV)   (mV)        peak
+==========  =========  =========  ===========  =========  ==========  ==========  =========
+tt          0.219      1.0058     3.32         9.85       6.0         16.5        0.578
+ss_cold     0.191      1.0033     8.67         22.65      2.8         15.0        1.060
+ff_hot      0.156      1.0106     2.97         9.46       11.8        25.9        0.522
+sf_cold     0.187      1.0041     7.72         21.04      2.4         17.1        0.636
+fs_hot      0.163      1.0065     6.39         19.27      7.4         12.9        0.497
+==========  =========  =========  ===========  =========  ==========  ==========  =========
+
+At ss_cold the wake's peak is over the reads' peak, and the project row
+wake_reset_peak is not met (Core failures, Wake peak above a read's after a
+reset in sleep at ss_cold).
+
+The second reset has SLEEP high and the clock stopped. RST_N is low for
+t_RSTL and the clock restarts t_REC after its release. ISO is released while
+RST_N is still low, and the controller raises RET again at the second edge,
+47.6 to 49.3 ns after it fell, so the headers turn off and ISO rises again
+within 1.03 ns at every corner. No array word line rises above 14.5 mV
+from that reset to the next read, and DOUT keeps the last word read. A third
+reset, with the clock stopped and SLEEP low at its release, then wakes the
+macro from the VDDP that the cut-short wake left, and word 10 reads without
+error t_REC after it. The peak current from the second reset to the third
+is at most 0.880 of the reads' peak. At tt, ss_cold and sf_cold the
+headers turn off with VDDP up to 63 mV above VDD, where it floats until the
+third reset.
+
+==========  =========  ===========  =========  ========  ==========  ==========  =========  =========  ==========
+Corner      VDDP at    VDDP within  ISO        RET low   ISO high    Highest     Peak over  VDDP at    ISO
+            reset (V)  50 mV of     released   (ns)      again       array word  read peak  third      released
+                       VDD (ns)     (ns)                 after RET   line (mV)              reset (V)  after third
+                                                         (ns)                                          reset (ns)
+==========  =========  ===========  =========  ========  ==========  ==========  =========  =========  ==========
+tt          0.061      3.37         9.47       49.12     0.39        6.1         0.821      1.863      9.06
+ss_cold     0.050      8.41         22.54      48.75     1.03        1.8         0.880      1.401      20.24
+ff_hot      0.057      2.89         9.13       49.27     0.31        14.5        0.866      1.779      8.12
+sf_cold     0.049      7.92         21.47      47.64     0.91        2.3         0.742      1.399      18.80
+fs_hot      0.041      6.19         18.67      49.00     0.73        8.0         0.818      1.338      16.24
+==========  =========  ===========  =========  ========  ==========  ==========  =========  =========  ==========
 
 Energy and current
 ------------------
@@ -689,9 +752,9 @@ header brings VDDP back within 50 mV of VDD 7.5 ns after the wake edge at
 the latest (sleep_vddp_settle, every corner and load), the main header
 follows, and ISO is released after it. The wake's peak current into the
 macro is at most 0.90 of the peak in the reads that follow at the same corner
-(sleep_wake_peak), and 0.72 of it after a reset from a collapsed VDDP at
-ss_cold (wake_reset; 0.885 at sf_cold, the largest of the other corners, in a
-run made once outside CI). READY rises 40.5 to 42.4 ns after the wake edge (sleep_entry),
+(sleep_wake_peak). After a reset in sleep from a collapsed VDDP it is
+0.497 to 0.636 of the reads' peak at the other four corners and 1.060 at ss_cold,
+over the bound of wake_reset_peak (Timing). READY rises 40.5 to 42.4 ns after the wake edge (sleep_entry),
 four cycles at 100 MHz. All 16 words read back without error after a 50 us
 sleep at every corner and both loads, and DOUT keeps the word read at the
 edge that samples SLEEP through the sleep and the wake (sleep_dout_kept, 0

@@ -217,8 +217,8 @@ signoff/vanrow.toml model_match --corner tt``, on the extracted array and the
 schematic periphery, after the periphery was gated and the rising and the
 falling access were split. T_WAKE comes from the wake run of the same bench
 (10.04 ns at tt in that run, with ISO's release timed by the power switch's
-MNS2, and 21.4 ns at ss_cold in ``signoff sim signoff/vanrow.toml wake_reset
---corner ss_cold``, which measures the same edge).
+MNS2, and 22.65 ns at ss_cold in ``signoff sim signoff/vanrow.toml wake_reset
+--corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2``, which measures the same edge).
 
 ================  ====  =======  ===================================================
 Name              Unit  Default  Source
@@ -258,8 +258,9 @@ The fall of VDDA after RET rises is a delay of about 4 us, while the OTA lifts
 the pass device's gate, followed by a nearly linear ramp, so the first-order
 settling matches it at its 63% point and at its end only.
 
-The wake_reset bench starts from a collapsed VDDP with RST_N low, releases it
-30.5 ns into the run and makes the first read 4.5 ns later.
+The wake_reset bench holds RST_N low for 35 ns in sleep from a collapsed VDDP
+and makes the first read 4.5 ns after its release, with the clock running,
+and repeats the reset with SLEEP high and with the clock stopped.
 
 V_RETAIN is the lowest supply at which the hold margin has been shown to be
 positive, not a measured data-loss voltage. With the defaults VDDA never falls

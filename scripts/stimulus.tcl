@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: stimulus.tcl SEQUENCE OUTPUT_PREFIX ?-data NS? ?-control NS? ?-resets N?
+# usage: stimulus.tcl SEQUENCE OUTPUT_PREFIX ?-data NS? ?-control NS? ?-reset-low NS?
 # writes OUTPUT_PREFIX.inc (PWL sources) and OUTPUT_PREFIX.expect (reads and their data)
 
 set period 10.0
@@ -10,7 +10,9 @@ set edge 0.1
 # ns after a rising edge at which ADDR and DIN (data) and RST_N, EN and WE (control) move to the next cycle's value
 set change(data) $hold
 set change(control) $hold
-set resets 3
+
+# t_RSTL: RST_N low through a reset in sleep
+set reset_low 35.0
 
 proc checkerboard {word} {
     expr {$word % 2 ? 0x5555 : 0xaaaa}
@@ -27,7 +29,6 @@ proc sleep_word {word} {
 }
 
 proc sequence {name} {
-    global resets
     set cycles {{reset} {reset} {idle}}
     switch -- $name {
         sleep_entry {
@@ -56,11 +57,18 @@ proc sequence {name} {
             return [lreplace $cycles $pause $pause {pause 50000 high}]
         }
         wake_reset {
-            # the bench starts VDDP and VDDA at their sleep levels, so the first edge after reset is the first access
-            set cycles [lrepeat $resets {reset}]
-            for {set word 0} {$word < 16} {incr word} { lappend cycles [list read $word [checkerboard $word]] }
-            lappend cycles {write 3 0xffff} {read 3 0xffff}
-            lappend cycles {sleep} {sleep} {reset} {idle} {idle}
+            # the word of ones is read first after the reset, so the reads' peak is the heaviest read's
+            set cycles {{reset} {write 0 0xffff} {sleep} {sleep} {sleep}}
+
+            # a reset with the clock running: RST_N falls in the pause, and SLEEP falls with it
+            lappend cycles {pause 26000 reset} {reset} {reset} {reset} {read 0 0xffff}
+            for {set word 1} {$word < 15} {incr word} { lappend cycles [list read $word [checkerboard $word]] }
+
+            # sleep again at the last read, then a reset with SLEEP high and the clock stopped, after which
+            # the controller returns to sleep, and a reset with the clock stopped and SLEEP low at its release;
+            # DOUT keeps word 15 until the read after that
+            lappend cycles [list last_read 15 [checkerboard 15]] {sleep} {pause 2500 reset} {sleep} {sleep}
+            lappend cycles {pause 50 reset} [list read 10 [checkerboard 10] abort]
             return $cycles
         }
         setup_hold {
@@ -106,23 +114,19 @@ proc pwl {name points} {
 }
 
 proc usage {} {
-    puts stderr "usage: stimulus.tcl SEQUENCE OUTPUT_PREFIX ?-data NS? ?-control NS? ?-resets N?"
+    puts stderr "usage: stimulus.tcl SEQUENCE OUTPUT_PREFIX ?-data NS? ?-control NS? ?-reset-low NS?"
     exit 1
 }
 
 if {[llength $argv] < 2 || [llength $argv] % 2} usage
 lassign $argv name prefix
 foreach {option value} [lrange $argv 2 end] {
-    if {$option eq "-resets"} {
-        if {$name ne "wake_reset"} {
-            puts stderr "stimulus.tcl: -resets applies to wake_reset alone"
+    if {$option eq "-reset-low"} {
+        if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)$} $value] || $value <= 0 || $value > 10000} {
+            puts stderr "stimulus.tcl: -reset-low $value is not a time in ns"
             exit 1
         }
-        if {![regexp {^[0-9]{1,3}$} $value] || [scan $value %d] < 1 || [scan $value %d] > 100} {
-            puts stderr "stimulus.tcl: -resets $value is not a count of 1 to 100 cycles"
-            exit 1
-        }
-        set resets [scan $value %d]
+        set reset_low [expr {double($value)}]
         continue
     }
     if {$option ni {-data -control}} usage
@@ -144,10 +148,11 @@ set edges {}
 set time $start
 foreach cycle $cycles {
     lappend edges $time
-    lassign $cycle op length
+    lassign $cycle op length mark
     if {$op eq "pause" && (![string is double -strict $length] || $length < $period)} {
         error "pause of $length ns is shorter than a period"
     }
+    if {$op eq "pause" && $mark ni {"" high reset}} { error "unknown pause mark $mark" }
     set time [expr {$time + ($op eq "pause" ? $length : $period)}]
 }
 
@@ -195,6 +200,19 @@ for {set k 0} {$k < $count} {incr k} {
         if {![info exists level($signal)]} { set level($signal) 0 }
         lappend wave($signal) [expr {$k == 0 ? 0.0 : [lindex $edges $k] - $period + $after($signal)}] $level($signal)
     }
+
+    # a pause marked reset ends in a reset in sleep: RST_N falls t_RSTL ahead of its release, which
+    # the first cycle after the pause that is not a reset gives, and the fall must lie within the pause
+    if {$op eq "pause" && $data eq "reset"} {
+        set next [lsearch -start [expr {$k + 1}] -not -index 0 -exact $cycles reset]
+        if {$next < 0} { error "no release of the reset in the pause at [lindex $edges $k] ns" }
+        set fall [expr {[lindex $edges $next] - $period + $after(src_rst_n) - $reset_low}]
+        if {$fall <= [lindex $edges $k] - $period + $after(src_rst_n) + $edge
+            || $fall >= [lindex $edges [expr {$k + 1}]] - $edge} {
+            error "a reset of $reset_low ns does not start within the pause at [lindex $edges $k] ns"
+        }
+        lappend wave(src_rst_n) $fall 0
+    }
     if {$op eq "read"} {
         lappend reads [list [lindex $edges $k] $word $data $group]
     }
@@ -214,7 +232,7 @@ for {set k 0} {$k < $count} {incr k} {
 
 set stop $time
 set out [open $prefix.inc w]
-puts $out "* generated by scripts/stimulus.tcl $name -data $change(data) -control $change(control)[expr {$name eq "wake_reset" ? " -resets $resets" : ""}]"
+puts $out "* generated by scripts/stimulus.tcl $name -data $change(data) -control $change(control) -reset-low $reset_low"
 puts $out [pwl src_clk $clock]
 foreach signal $signals { puts $out [pwl $signal $wave($signal)] }
 puts $out ".param t_stop=[format %.1fn $stop]"

@@ -217,52 +217,61 @@ check stimulus_reset_release {
     expr {$found eq {0 {{20.5 1}} 0 {{16.0 1}}}}
 }
 
-# three reset cycles, 16 reads from 35 ns, a write and a read of ones, two sleep cycles, a reset pulse and two
-# idle cycles
+# the word of ones written at 15 ns; after the first pause word 0 read first, then the checkerboard, the last
+# read with SLEEP high; word 10 read in its own group after the last reset, and word 15 held until then
 check stimulus_wake_reset_reads {
-    lassign [stimulus wake_reset] code output
-    set reads [expected_reads wake_reset]
-    set wanted {}
-    for {set word 0} {$word < 16} {incr word} {
-        lappend wanted [list [format %.3f [expr {35 + 10 * $word}]] $word [expr {$word % 2 ? "5555" : "aaaa"}]]
+    lassign [stimulus wake_reset -control 5.5] code output
+    set channel [open $stimulus/wake_reset.expect]
+    set lines [lmap line [split [read $channel] \n] {expr {[string match #* $line] || $line eq "" ? [continue] : $line}}]
+    close $channel
+    set wanted {{period 10.0} {stop 28835.0} {read 26085.000 0 ffff}}
+    for {set word 1} {$word < 15} {incr word} {
+        lappend wanted [format "read %.3f %d %s" [expr {26085 + 10 * $word}] $word [expr {$word % 2 ? "5555" : "aaaa"}]]
     }
-    lappend wanted {205.000 3 ffff}
+    lappend wanted {read 26235.000 15 5555 kept} {read 28825.000 10 aaaa abort}
+    lappend wanted {write 15.000 0 ffff} {hold 26245.000 28825.000 5555 kept}
     set channel [open $stimulus/wake_reset.inc]
     set text [read $channel]
     close $channel
-    expr {$code == 0 && $reads eq $wanted && [regexp -line {^\.param t_stop=265\.0n$} $text]
-          && [transitions wake_reset src_sleep] eq {{206.0 1} {226.0 -1}}
-          && [transitions wake_reset src_en] eq {{26.0 1} {206.0 -1}}
-          && [transitions wake_reset src_we] eq {{186.0 1} {196.0 -1}}}
+    expr {$code == 0 && $lines eq $wanted && [regexp -line {^\.param t_stop=28835\.0n$} $text]
+          && [transitions wake_reset src_we] eq {{10.5 1} {20.5 -1}}
+          && [transitions wake_reset src_en] eq {{10.5 1} {20.5 -1} {26080.5 1} {26240.5 -1} {28820.5 1}}}
 }
 
-# RST_N, EN and WE released 4.5 ns before the first read; SLEEP stays at 1 ns after the edge
-check stimulus_wake_reset_release {
+# RST_N low for t_RSTL (35 ns) and released t_REC (4.5 ns) ahead of the first read, with SLEEP falling
+# just after it and the clock back 9.5 ns after it; then low again with SLEEP high and the clock stopped,
+# which restarts 4.5 ns after the release and stops after two edges; then low again with the clock stopped
+check stimulus_wake_reset_resets {
     lassign [stimulus wake_reset -control 5.5] code output
-    expr {$code == 0 && [transitions wake_reset src_rst_n] eq {{30.5 1} {230.5 -1} {240.5 1}}
-          && [transitions wake_reset src_en] eq {{30.5 1} {210.5 -1}}
-          && [transitions wake_reset src_sleep] eq {{206.0 1} {226.0 -1}}
-          && [lindex [transitions wake_reset src_a0] 0] eq {36.0 1}
-          && [lindex [expected_reads wake_reset] 0 0] eq "35.000"}
+    set rises [lmap edge [transitions wake_reset src_clk] {expr {[lindex $edge 1] == 1 ? [lindex $edge 0] : [continue]}}]
+    set gaps {}
+    foreach previous [lrange $rises 0 end-1] next [lrange $rises 1 end] {
+        if {$next - $previous > 10.5} { lappend gaps [list $previous $next] }
+    }
+    expr {$code == 0 && [transitions wake_reset src_rst_n]
+              eq {{10.5 1} {26045.5 -1} {26080.5 1} {28715.5 -1} {28750.5 1} {28785.5 -1} {28820.5 1}}
+          && [transitions wake_reset src_sleep] eq {{16.0 1} {26046.0 -1} {26226.0 1} {28816.0 -1}}
+          && $gaps eq {{45.0 26055.0} {26245.0 28755.0} {28765.0 28825.0}}}
 }
 
-# one reset cycle: the first read at 15 ns
-check stimulus_wake_reset_count {
-    lassign [stimulus wake_reset -resets 1] code output
-    set reads [expected_reads wake_reset]
-    expr {$code == 0 && [llength $reads] == 17 && [lindex $reads 0] eq {15.000 0 aaaa} && [lindex $reads 15] eq {165.000 15 5555}
-          && [lindex $reads end] eq {185.000 3 ffff} && [transitions wake_reset src_rst_n] eq {{6.0 1} {206.0 -1} {216.0 1}}}
+# the reset's width follows -reset-low, and its release stays where the next cycle puts it
+check stimulus_reset_low {
+    lassign [stimulus wake_reset -control 5.5 -reset-low 30] code output
+    set good [expr {$code == 0 && [transitions wake_reset src_rst_n]
+                    eq {{10.5 1} {26050.5 -1} {26080.5 1} {28720.5 -1} {28750.5 1} {28790.5 -1} {28820.5 1}}}]
+    lassign [stimulus wake_reset -control 1.0 -reset-low 40] code output
+    expr {$good && $code == 0 && [transitions wake_reset src_rst_n]
+          eq {{6.0 1} {26036.0 -1} {26076.0 1} {28706.0 -1} {28746.0 1} {28776.0 -1} {28816.0 1}}}
 }
 
-check stimulus_refuses_bad_reset_count {
+# a reset that would start before the pause or after the clock is back is refused, as is a garbled width
+check stimulus_refuses_reset_outside_pause {
     set refused 1
-    foreach arguments {{wake_reset -resets 0} {wake_reset -resets 101} {wake_reset -resets 2.5} {wake_reset -resets abc}
-                       {wake_reset -resets -1} {wake_reset -resets} {setup_hold -resets 3}} {
-        set sequence [lindex $arguments 0]
-        file delete -force $stimulus/$sequence.inc $stimulus/$sequence.expect
-        lassign [stimulus {*}$arguments] code output
+    foreach arguments {{-reset-low 51} {-reset-low 2600} {-reset-low 1} {-reset-low 0} {-reset-low -35} {-reset-low abc} {-reset-low 35ns} {-reset-low}} {
+        file delete -force $stimulus/wake_reset.inc $stimulus/wake_reset.expect
+        lassign [stimulus wake_reset -control 5.5 {*}$arguments] code output
         set refused [expr {$refused && $code != 0
-                           && ![file exists $stimulus/$sequence.inc] && ![file exists $stimulus/$sequence.expect]}]
+                           && ![file exists $stimulus/wake_reset.inc] && ![file exists $stimulus/wake_reset.expect]}]
     }
     set refused
 }

@@ -205,3 +205,53 @@ Fix
    and 20 uA (``signoff sim signoff/vanrow.toml sleep_entry --corner ff_hot
    --at iload=20u``) the highest is 11.6 mV, and every other row of that run
    is met.
+
+VDDP above a tenth of VDD at a reset in sleep
+---------------------------------------------
+
+What failed
+   The first run of wake_reset with a bench NMOS in place of the
+   leakage that collapses VDDP voided itself at tt, because VDDP was
+   0.231 V (12.8% of VDD) at the reset and the deck then took a
+   collapsed VDDP as below a tenth of VDD (``signoff sim
+   signoff/vanrow.toml wake_reset --corner tt``, with the NMOS on from
+   0.5 to 1.5 us and the reset at 30.0455 us). The second collapse of
+   the same run, released 1.2 us ahead of its reset, left 0.061 V.
+
+Cause
+   Once the NMOS lets go, VDDP floats. The off headers leak into it
+   from VDD, while the gated periphery's leakage out of it falls
+   steeply with VDDP, so VDDP settles where the two meet. A long
+   sleep brings VDDP down to the same level from above, so a tenth of
+   VDD is lower than the macro itself reaches at tt.
+
+Fix
+   None in the design. The deck takes VDDP as collapsed below a fifth of
+   VDD, and still releases the NMOS 24.5 us ahead of the first reset,
+   so that the wake starts from the level that the macro leaves.
+
+Wake peak above a read's after a reset in sleep at ss_cold
+----------------------------------------------------------
+
+What failed
+   Once wake_reset started from its own sleep entry, the wake after a
+   reset in sleep peaked at 0.791 mA at ss_cold against 0.747 mA in the
+   reads that follow, 1.060 of the reads' peak, over the bound of
+   wake_reset_peak (``signoff sim signoff/vanrow.toml wake_reset --corner
+   tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2``). The same row had read 0.72
+   at ss_cold when the bench started VDDP at 0 V and the pass device's
+   gate at VDD - 0.5 V by .ic lines.
+
+Cause
+   The regulator's own sleep leaves the pass device's gate at 0.567 V at
+   ss_cold, not 0.85 V, so the pass device is already well on when RET
+   falls and VDDA's recharge is at its steepest (0.255 mA into the
+   regulator at 7.8 ns after RET) while the main header turns on and
+   takes VDDP's last 60 mV. The peak comes 8.5 ns after RET falls,
+   1.1 ns after the first clock edge of the reset, with ISO still high.
+
+Status
+   Not fixed. The row stands in signoff/pending. A fix must keep VDDA's
+   recharge and the main header's turn-on apart at ss_cold, for example a
+   slower start of the gate pull-down or a later main header, and the
+   same bench then judges it.
