@@ -29,7 +29,9 @@ xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
 set wr_singlescale
 set wr_vecnames
 save vdd clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd#branch
-+ xmacro.xcore.vddp xmacro.xcore.rwl15 xmacro.xcore.wwl0 xmacro.xcore.sae xmacro.xcore.pre_n xmacro.xcore.latch_n xmacro.xcore.wden xmacro.xcore.replica xmacro.xcore.xcolumns.xsense0.so
++ xmacro.xcore.vddp xmacro.xcore.wwl0 xmacro.xcore.sae xmacro.xcore.pre_n xmacro.xcore.latch_n xmacro.xcore.wden xmacro.xcore.replica xmacro.xcore.xcolumns.xsense0.so xmacro.rden
++ xmacro.xcore.rwl0 xmacro.xcore.rwl1 xmacro.xcore.rwl2 xmacro.xcore.rwl3 xmacro.xcore.rwl4 xmacro.xcore.rwl5 xmacro.xcore.rwl6 xmacro.xcore.rwl7
++ xmacro.xcore.rwl8 xmacro.xcore.rwl9 xmacro.xcore.rwl10 xmacro.xcore.rwl11 xmacro.xcore.rwl12 xmacro.xcore.rwl13 xmacro.xcore.rwl14 xmacro.xcore.rwl15
 tran 0.1n 285n
 let half = v(vdd)[0]/2
 let supply_power = v(vdd)*(-i(vdd))
@@ -60,8 +62,44 @@ end
 let t_clk_rwl_ns = t_clk_rwl*1e9
 let t_rwl_trip_ns = t_rwl_trip*1e9
 let t_trip_dout_ns = t_trip_dout*1e9
+* precharge off ahead of the word line on every read: the highest read word line at 10% against
+* PRE_N at 90%, both rising within the high phase of the read's own cycle
+let low = 0.1*v(vdd)[0]
+let high = 0.9*v(vdd)[0]
+let rwl_top = v(xmacro.xcore.rwl0)
+foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let rwl_next = v(xmacro.xcore.rwl$row)
+  let rwl_top = rwl_top + (rwl_next gt rwl_top)*(rwl_next - rwl_top)
+end
+let t_end = time[length(time)-1]
+let sep_precharge_rwl = 1
+let precharge_reads = 0
+let misses = 0
+let edge = 5e-9
+while edge lt t_end - 5e-9
+  let probe = edge + 1e-9
+  meas tran rden_at find v(xmacro.rden) at=$&probe
+  if rden_at gt half
+    let until = edge + 5e-9
+    * a failed measure keeps the value set here, which lies outside the cycle
+    let pre_off = 0
+    meas tran pre_off when v(xmacro.xcore.pre_n)=$&high rise=1 td=$&edge
+    let rwl_on = 0
+    meas tran rwl_on when rwl_top=$&low rise=1 td=$&edge
+    let misses = misses + (pre_off lt edge) + (pre_off gt until) + (rwl_on lt edge) + (rwl_on gt until)
+    if rwl_on - pre_off lt sep_precharge_rwl
+      let sep_precharge_rwl = rwl_on - pre_off
+    end
+    let precharge_reads = precharge_reads + 1
+  end
+  let edge = edge + 10e-9
+end
+if (misses gt 0) or (precharge_reads lt 1)
+  echo Error: a read had no precharge release or no word line edge within its cycle
+end
+let sep_precharge_rwl_ns = sep_precharge_rwl*1e9
 * the periphery's switched supply through every access, behind the headers
 meas tran vddp_min min v(xmacro.xcore.vddp) from=5n to=285n
 let vddp_droop_mv = (v(vdd)[0] - vddp_min)*1000
-print t_clk_rwl_ns t_rwl_trip_ns t_trip_dout_ns sep_sae_rwl_ns sep_rwl_precharge_ns sep_wwl_wden_ns sep_wwl_latch_ns vddp_droop_mv
+print t_clk_rwl_ns t_rwl_trip_ns t_trip_dout_ns sep_precharge_rwl_ns precharge_reads sep_sae_rwl_ns sep_rwl_precharge_ns sep_wwl_wden_ns sep_wwl_latch_ns vddp_droop_mv
 .endc

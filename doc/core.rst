@@ -20,16 +20,30 @@ latches of the timing block are transparent, so the decode settles before the
 rising edge. The timing block buffers CLK into the local clock CLKL, which is
 held low while ISO is high.
 
-On a read, CLKL rising closes the latches and, through a complex gate,
-raises PRE_N to release the precharge. The selected row driver raises RWL as
-the NAND3 of row select, RDEN and CLKL. A cell that holds Q = 1 discharges
-its read bitline through its two-device read stack. The skewed inverter of
-the sense column trips at a small fall of RBL, and SAE (CLKL and the latched
-read enable) holds the output latch transparent, so the data flows to DOUT.
+On a read, the precharge is released a stage ahead of the word line. CK1,
+the NAND of CLK and ISOB that drives CLKL, falls one stage after CLK and
+raises PRE_N through a PMOS pair on VDD (MPPC on CK1, MPPR on the latched
+read enable). CLKL rising then closes the latches and, through a complex
+gate, holds PRE_N high until the replica falls. The selected row driver
+raises RWL as the NAND3 of row select, RDEN and CLKL, two stages after CK1.
+PRE_N's weak pull-down is cut while CK1 is low on a read, so it does not fight
+the pair. A cell that holds Q = 1 discharges its read bitline through its
+two-device read stack. The skewed inverter of the sense column trips at a
+small fall of RBL, and SAE (CLKL and the latched read enable) holds the output
+latch transparent, so the data flows to DOUT.
 
 A cell that holds Q = 0 leaves RBL high. A weak keeper in each sense column,
 driven by the skewed inverter, holds RBL against the leakage of the other 15
 cells through a long clock high phase (a 32 kHz clock gives 15 us).
+
+Precharge release
+-----------------
+
+PRE_N must reach 90% of VDD before the selected RWL reaches 10%, so that no
+precharge device fights a read stack as RBL starts to fall. The project row
+read_precharge_before_wordline takes that margin on every read of read_write,
+at every corner. Before the pair, PRE_N rose from CLKL through the complex
+gate and MPPD, in parallel with the word line, and the order was reversed.
 
 Falling edge
 ------------
@@ -138,9 +152,10 @@ Every always-on PMOS that is off in sleep is therefore at 0.25 um or longer:
 the headers and the whole power switch, the pull-ups of the output latches and
 DOUT drivers (MPX, MPO), the latch's input pass device (MPI), and the
 ISO-gated pull-up of the SAE gate in the timing block (MPSI). The always-on
-PMOS devices that conduct in sleep (the PRE_N pull-up MPPD, the SAE inverter's
-pull-up MPE and the latch's feedback MPF) have no supply across them and stay
-at minimum length. The NMOS devices keep their lengths. A deck of single
+PMOS devices that conduct in sleep (the PRE_N pull-ups MPPD, MPPC and MPPR,
+the SAE inverter's pull-up MPE and the latch's feedback MPF) have no supply
+across them and stay at minimum length. MPPC and MPPR are off with the supply
+across them only while the precharge is on, which never happens in sleep. The NMOS devices keep their lengths. A deck of single
 devices at the kit's ff corner, 125 C, with 1.95 V from drain to source and
 the gate at the source (a scratch deck, drain current per um of width) gave
 0.20 nA/um for nfet_01v8 at 0.15 um and 17 pA/um at 0.25 um, against
@@ -168,7 +183,8 @@ Net       Load                                                                 D
 ========  ===================================================================  ===============================
 CLKL      34 NAND3 inputs, 21 latch gates, wire                                8 / 4
 RWL, WWL  16 read or 32 write access gates, 10 fF                              3 / 1.5
-PRE_N     16 precharge gates, the extracted row, 5 fF                          3 / 1.5
+PRE_N     16 precharge gates, the extracted row, 5 fF                          3, and 12 and 6 in series /
+                                                                               0.42 (0.5 um)
 SAE       16 sense latches, 15 fF                                              4 and 8 (0.25 um) in series / 2
 ISO       34 clamps, timing, 16 sense columns, 16 write-driver headers, 30 fF  64 (0.25 um) / 4 (0.25 um)
 WDEN      32 pull-down gates, 15 fF                                            3 / 1.5

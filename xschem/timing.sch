@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=ISOB}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=CK1}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=VDD}
 T {as MPC1} 1260 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNC1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNC1 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -49,8 +49,8 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=CK1}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=CLK}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=C1}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l20 lab=VSS}
-T {series pair at twice the pull-up} 60 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MNC2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {series pair, 3 um, as CK1 also drives the early PRE_N pull-up} 60 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MNC2 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -328,7 +328,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 1770 0 1 {name=l157 lab=PRE_N}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l158 lab=PREB}
-C {devices/lab_pin.sym} 1220 1830 0 1 {name=l159 lab=VSS}
+C {devices/lab_pin.sym} 1220 1830 0 1 {name=l159 lab=PD}
 C {devices/lab_pin.sym} 1220 1800 0 1 {name=l160 lab=VSS}
 T {weak and long: PRE_N falls over about a nanosecond, which spreads the restore of 16 bitlines; the low phase leaves time} 1260 1810 0 0 0.2 0.2 {}
 T {sense enable, falls with CLKL} -60 1920 0 0 0.25 0.25 {}
@@ -606,6 +606,43 @@ C {devices/lab_pin.sym} 380 3200 0 0 {name=l278 lab=ISO}
 C {devices/lab_pin.sym} 420 3230 0 1 {name=l279 lab=VSS}
 C {devices/lab_pin.sym} 420 3200 0 1 {name=l280 lab=VSS}
 T {minimum, SAE is already low when ISO rises} 460 3210 0 0 0.2 0.2 {}
+T {PRE_N off a stage ahead of the word line: CK1 turns the precharge off on a read before CLKL raises RWL} -60 3320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3400 0 0 {name=MPPR W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 3370 0 1 {name=l281 lab=VDD}
+C {devices/lab_pin.sym} -20 3400 0 0 {name=l282 lab=RDLB}
+C {devices/lab_pin.sym} 20 3430 0 1 {name=l283 lab=PR}
+C {devices/lab_pin.sym} 20 3400 0 1 {name=l284 lab=VDD}
+T {read enable leg on VDD, on in sleep with PRE_N high; static through the access, so wide} 60 3410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3400 0 0 {name=MPPC W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 3370 0 1 {name=l285 lab=PR}
+C {devices/lab_pin.sym} 380 3400 0 0 {name=l286 lab=CK1}
+C {devices/lab_pin.sym} 420 3430 0 1 {name=l287 lab=PRE_N}
+C {devices/lab_pin.sym} 420 3400 0 1 {name=l288 lab=VDD}
+T {with MPPR, pulls PRE_N up as CK1 falls; on VDD like MPPD} 460 3410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3400 0 0 {name=MNPG W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 3370 0 1 {name=l289 lab=PD}
+C {devices/lab_pin.sym} 780 3400 0 0 {name=l290 lab=CK1}
+C {devices/lab_pin.sym} 820 3430 0 1 {name=l291 lab=VSS}
+C {devices/lab_pin.sym} 820 3400 0 1 {name=l292 lab=VSS}
+T {cuts MNPD while CK1 is low on a read, so it does not fight MPPC; wide beside MNPD} 860 3410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3400 0 0 {name=MNPR W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 3370 0 1 {name=l293 lab=PD}
+C {devices/lab_pin.sym} 1180 3400 0 0 {name=l294 lab=RDLB}
+C {devices/lab_pin.sym} 1220 3430 0 1 {name=l295 lab=VSS}
+C {devices/lab_pin.sym} 1220 3400 0 1 {name=l296 lab=VSS}
+T {as MNPG, on RDLB: outside reads MNPD holds PRE_N low through a long high phase} 1260 3410 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=CLK}
 C {devices/ipin.sym} -400 30 0 0 {name=p2 lab=RDEN}
 C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=WREN}
