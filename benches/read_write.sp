@@ -1,4 +1,4 @@
-Vanrow read and write of words 0, 1, 14 and 15: checkerboard, inverse and a distinct value in each word
+Vanrow read and write of words 0, 1, 14 and 15: checkerboard, inverse and a distinct value in each word, and word 13's distinct value
 .include ../spice/vanrow.sp
 .include drivers.sp
 .include ../build/stim/read_write.inc
@@ -32,7 +32,7 @@ save vdd clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 
 + xmacro.xcore.vddp xmacro.xcore.wwl0 xmacro.xcore.sae xmacro.xcore.pre_n xmacro.xcore.latch_n xmacro.xcore.wden xmacro.xcore.replica xmacro.xcore.xcolumns.xsense0.so xmacro.rden
 + xmacro.xcore.rwl0 xmacro.xcore.rwl1 xmacro.xcore.rwl2 xmacro.xcore.rwl3 xmacro.xcore.rwl4 xmacro.xcore.rwl5 xmacro.xcore.rwl6 xmacro.xcore.rwl7
 + xmacro.xcore.rwl8 xmacro.xcore.rwl9 xmacro.xcore.rwl10 xmacro.xcore.rwl11 xmacro.xcore.rwl12 xmacro.xcore.rwl13 xmacro.xcore.rwl14 xmacro.xcore.rwl15
-tran 0.1n 285n
+tran 0.1n 305n
 let half = v(vdd)[0]/2
 let supply_power = v(vdd)*(-i(vdd))
 wrdata read_write.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) supply_power
@@ -41,6 +41,9 @@ wrdata read_write.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout
 meas tran t_clk_rwl trig v(clk) val=$&half rise=1 td=104.5n targ v(xmacro.xcore.rwl15) val=$&half rise=1 td=104.5n
 meas tran t_rwl_trip trig v(xmacro.xcore.rwl15) val=$&half rise=1 td=104.5n targ v(xmacro.xcore.xcolumns.xsense0.so) val=$&half rise=1 td=104.5n
 meas tran t_trip_dout trig v(xmacro.xcore.xcolumns.xsense0.so) val=$&half rise=1 td=104.5n targ v(dout0) val=$&half rise=1 td=104.5n
+* bit 1 falls at the same read, on SAE opening the latch to a bitline that holds
+meas tran t_clk_sae trig v(clk) val=$&half rise=1 td=104.5n targ v(xmacro.xcore.sae) val=$&half rise=1 td=104.5n
+meas tran t_sae_dout trig v(xmacro.xcore.sae) val=$&half rise=1 td=104.5n targ v(dout1) val=$&half fall=1 td=104.5n
 meas tran t_sae_fall when v(xmacro.xcore.sae)=$&half fall=1 td=109n
 meas tran t_rwl_fall when v(xmacro.xcore.rwl15)=$&half fall=1 td=109n
 meas tran t_pre_on when v(xmacro.xcore.pre_n)=$&half fall=1 td=109n
@@ -54,6 +57,7 @@ let sep_wwl_wden_ns = (t_wden_fall - t_wwl_fall)*1e9
 let sep_wwl_latch_ns = (t_latch_open - t_wwl_fall)*1e9
 * an edge found in a later cycle would give a plausible but false figure, so void the run
 let late = (t_clk_rwl gt 4e-9) + (t_rwl_trip gt 4e-9) + (t_trip_dout gt 4e-9)
+let late = late + (t_clk_sae gt 4e-9) + (t_sae_dout gt 4e-9)
 let late = late + (t_sae_fall gt 114e-9) + (t_rwl_fall gt 114e-9) + (t_pre_on gt 114e-9)
 let late = late + (t_wwl_fall gt 124e-9) + (t_wden_fall gt 124e-9) + (t_latch_open gt 124e-9)
 if late gt 0
@@ -62,6 +66,8 @@ end
 let t_clk_rwl_ns = t_clk_rwl*1e9
 let t_rwl_trip_ns = t_rwl_trip*1e9
 let t_trip_dout_ns = t_trip_dout*1e9
+let t_clk_sae_ns = t_clk_sae*1e9
+let t_sae_dout_ns = t_sae_dout*1e9
 * precharge off ahead of the word line on every read: the highest read word line at 10% against
 * PRE_N at 90%, both rising within the high phase of the read's own cycle
 let low = 0.1*v(vdd)[0]
@@ -99,7 +105,7 @@ if (misses gt 0) or (precharge_reads lt 1)
 end
 let sep_precharge_rwl_ns = sep_precharge_rwl*1e9
 * the periphery's switched supply through every access, behind the headers
-meas tran vddp_min min v(xmacro.xcore.vddp) from=5n to=285n
+meas tran vddp_min min v(xmacro.xcore.vddp) from=5n to=305n
 let vddp_droop_mv = (v(vdd)[0] - vddp_min)*1000
-print t_clk_rwl_ns t_rwl_trip_ns t_trip_dout_ns sep_precharge_rwl_ns precharge_reads sep_sae_rwl_ns sep_rwl_precharge_ns sep_wwl_wden_ns sep_wwl_latch_ns vddp_droop_mv
+print t_clk_rwl_ns t_rwl_trip_ns t_trip_dout_ns t_clk_sae_ns t_sae_dout_ns sep_precharge_rwl_ns precharge_reads sep_sae_rwl_ns sep_rwl_precharge_ns sep_wwl_wden_ns sep_wwl_latch_ns vddp_droop_mv
 .endc

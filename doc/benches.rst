@@ -30,7 +30,8 @@ Bench                 Circuit and stimulus                            Runs      
                                                                                                               a run (MiB)
 ====================  ==============================================  =====================  ===============  ============
 read_write            macro, words 0, 1, 14, 15: checkerboard,        5 corners              5.0 to 7.2 min   3,214
-                      inverse and a distinct value, 285 ns
+                      inverse and a distinct value, and word 13's
+                      distinct value before word 14's, 305 ns
 read_write_all        macro, all 16 words: checkerboard, inverse,     tt                     19.9 min         3,196
                       then a distinct value in each, 1 us
 read_hold             macro, word 1 (ones) read at 100 MHz, then      ff_hot, fs_hot         1.7 to 2.0 min   3,194
@@ -273,7 +274,26 @@ and the controller, so its e_read_pj is not the figure of the read energy row. T
 supply of their own, which is not counted.
 
 The read benches also print the stages of one read (CLK to RWL, RWL to the
-sense trip, trip to DOUT) and the falling-edge separations. Each of these
-edges must fall within its own cycle, and the deck voids the run with an
-error where one does not, because an edge found in a later cycle would give a
-plausible but false figure.
+sense trip, trip to DOUT for a rising bit, and CLK to SAE, SAE to DOUT for a
+falling bit) and the falling-edge separations. Each of these edges must fall
+within its own cycle, and the deck voids the run with an error where one does
+not, because an edge found in a later cycle would give a plausible but false
+figure. The extraction is capacitance only, so a word line is one node, and
+its near and far ends rise together in these runs.
+
+read_write also takes, at every edge where RDEN is high, the highest of the
+16 read word lines at 10% of VDD less PRE_N at 90%, both rising within the
+high phase of that cycle, and prints the smallest (sep_precharge_rwl_ns) and
+the number of reads taken (precharge_reads). A read without either edge in its
+high phase, or a run without a read, voids the run.
+
+The sequence of read_write includes the slowest read of read_write_all at
+ss_cold: word 14's distinct value (e1e1) read after word 13's (d2d2), 2.6185 ns
+against 2.6177 ns for the slowest read of read_write before it was added
+(``signoff sim signoff/vanrow.toml read_write_all --corner ss_cold -j 1``,
+schematic periphery, extracted array, before the local clock driver was
+widened). The slowest bit of every read rises, and the 32 reads of the
+checkerboard and its inverse lie within 3.3 ps of it. With the wider driver
+the same run gave 2.4588 ns for word 6's distinct value, against 2.4587 ns
+for read_write's slowest read. Reads that lie within a picosecond of each
+other change places with any change, so the bench keeps the read found first.

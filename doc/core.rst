@@ -45,6 +45,33 @@ read_precharge_before_wordline takes that margin on every read of read_write,
 at every corner. Before the pair, PRE_N rose from CLKL through the complex
 gate and MPPD, in parallel with the word line, and the order was reversed.
 
+The figures below come from read_write (``signoff sim signoff/vanrow.toml
+read_write --corner CORNER``, schematic periphery, extracted array). The
+figure before the pair at ss_cold is from the waveforms of the last CI run
+(CLK at half supply at 105.242 ns, RWL15 at 10% at 106.145 ns, PRE_N at 90%
+at 106.621 ns). At tt it comes from a scratch deck of the timing block, a row
+driver and two sense columns of schematic cells.
+
+=======  =============================  =========================
+Corner   RWL at 10% less PRE_N at 90%,  After, smallest over
+         before (ns)                    13 reads (ns)
+=======  =============================  =========================
+ss_cold  -0.476                         0.156
+tt       -0.175 (scratch deck)          0.039
+=======  =============================  =========================
+
+The overlap cost no access that the runs resolve. With the pair alone (CK1's
+pull-down at 3 um and the pull-down cut not yet in place), read_write at
+ss_cold gave 0.708 ns from RWL15 to the trip against 0.709 ns before, and the
+access grew by 7 ps, to 2.625 ns, from CK1's added load. That run drew
+2.350 pJ a read against 2.295 pJ before, as MNPD fought the pair until PREB
+fell, so MNPG and MNPR now cut MNPD while CK1 is low on a read. At tt the
+scratch deck gave 0.5 ps less from RWL to the trip without the overlap and
+19 fJ more in a clock cycle, the charge of MPPC's gate. The precharge
+devices are 1 um against a two-device read stack that conducts only near the
+top of RWL's swing, so the overlap cost neither access nor energy. The pair
+costs a little energy for the order that the row asks.
+
 Falling edge
 ------------
 
@@ -171,6 +198,46 @@ before (1.5 and 5 um), MNX is 1 um, and the skewed inverter's pull-up MPS is
 2 um, which also speeds SO into the latch. The read bitline's load is no
 larger than before, so the array_core row on RWL to trip holds.
 
+Read access with the periphery gated
+------------------------------------
+
+With the output stage on VDD and its 0.25 um pull-ups, read_write at ss_cold
+gave 2.618 ns, over the project row read_access_gated's 2.6 ns (Core
+failures, Read access with the output stage on VDD). Its split showed CLK to
+the word line as the larger part and the cheaper to shorten, since CLKL's
+8 um pull-up drove about 170 fF. MPCL is now 12 um and CK1's series pull-down 4 um, which moves
+every word line and SAE earlier. The output stage is as it was.
+
+The split is printed by read_write for the read of word 15 at 105 ns (bit 0
+rises on its trip, bit 1 falls on SAE). The runs are ``signoff sim
+signoff/vanrow.toml read_write --corner CORNER`` on the schematic periphery
+with the extracted array, before the pair and the wider driver and after
+both. The read energy is the mean over the bench's reads. The run after has
+one more read (word 14's distinct value after word 13's), which draws less
+than the mean, so the change on the twelve reads that both runs share is
+given beside it. On those reads the energy at tt rose by 0.024 pJ, the
+gate charge of the wider CLKL driver and of MPPC, and the bench's mean holds
+at 4.39 pJ only because the added read draws less.
+
+===============================  ==============  =============  ===========  ========
+Figure                           ss_cold before  ss_cold after  tt before    tt after
+===============================  ==============  =============  ===========  ========
+Access, worst read (ns)          2.618           2.459          0.885        0.833
+CLK to RWL15 (ns)                1.059           0.910          0.385        0.326
+RWL15 to trip (ns)               0.709           0.717          0.259        0.271
+Trip to DOUT0 (ns)               0.842           0.828          0.233        0.226
+CLK to SAE (ns)                  not printed     1.195          not printed  0.404
+SAE to DOUT1 falling (ns)        not printed     1.272          not printed  0.401
+Read energy (pJ)                 2.295           2.278          4.392        4.393
+Change on the shared reads (pJ)                  -0.004                      +0.024
+===============================  ==============  =============  ===========  ========
+
+read_write_all at ss_cold (``signoff sim signoff/vanrow.toml read_write_all
+--corner ss_cold -j 1``), whose 48 reads cover all 16 words, gave 2.459 ns
+after the change, with 0 errors in 768 bits. Its slowest read, word 6's
+distinct value with bit 0 rising, is 0.1 ps behind read_write's, so the row
+read_access_gated is met with 91 ps in hand.
+
 Sizes
 -----
 
@@ -181,7 +248,7 @@ blocks and are marked as such).
 ========  ===================================================================  ===============================
 Net       Load                                                                 Driver (P/N um)
 ========  ===================================================================  ===============================
-CLKL      34 NAND3 inputs, 21 latch gates, wire                                8 / 4
+CLKL      34 NAND3 inputs, 21 latch gates, wire                                12 / 4
 RWL, WWL  16 read or 32 write access gates, 10 fF                              3 / 1.5
 PRE_N     16 precharge gates, the extracted row, 5 fF                          3, and 12 and 6 in series /
                                                                                0.42 (0.5 um)

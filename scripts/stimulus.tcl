@@ -69,7 +69,12 @@ proc sequence {name} {
             lappend cycles {idle} {read 5 0x5555} {write 10 0x5555} {read 10 0x5555} {idle}
             return $cycles
         }
-        read_write { set words {0 1 14 15} }
+        read_write {
+            set words {0 1 14 15}
+
+            # word 14's distinct value read after word 13's was the slowest read of read_write_all at ss_cold
+            set distinct {0 1 13 14 15}
+        }
         read_write_all {
             set words {}
             for {set word 0} {$word < 16} {incr word} { lappend words $word }
@@ -84,8 +89,9 @@ proc sequence {name} {
             lappend cycles [list read $word [expr {[checkerboard $word] ^ ($invert ? 0xffff : 0)}]]
         }
     }
-    foreach word $words { lappend cycles [list write $word [unique_word $word]] }
-    foreach word $words { lappend cycles [list read $word [unique_word $word]] }
+    if {![info exists distinct]} { set distinct $words }
+    foreach word $distinct { lappend cycles [list write $word [unique_word $word]] }
+    foreach word $distinct { lappend cycles [list read $word [unique_word $word]] }
     lappend cycles {idle}
     return $cycles
 }

@@ -40,14 +40,14 @@ proc transitions {sequence source} {
 check stimulus_read_write_reads {
     lassign [stimulus read_write] code output
     set reads [expected_reads read_write]
-    expr {$code == 0 && [lmap read $reads {lindex $read 1}] eq {0 1 14 15 0 1 14 15 0 1 14 15}
-          && [lmap read $reads {lindex $read 2}] eq {aaaa 5555 aaaa 5555 5555 aaaa 5555 aaaa 0f0f 1e1e e1e1 f0f0}}
+    expr {$code == 0 && [lmap read $reads {lindex $read 1}] eq {0 1 14 15 0 1 14 15 0 1 13 14 15}
+          && [lmap read $reads {lindex $read 2}] eq {aaaa 5555 aaaa 5555 5555 aaaa 5555 aaaa 0f0f 1e1e d2d2 e1e1 f0f0}}
 }
 
 # rising at 5 ns + k x 10 ns, falling half a period later, and every read on a rising edge
 check stimulus_clock_edges {
     set edges [transitions read_write src_clk]
-    set good [expr {[llength $edges] == 56}]
+    set good [expr {[llength $edges] == 60}]
     set k 0
     foreach {rise fall} $edges {
         set good [expr {$good && [near [lindex $rise 0] [expr {5 + 10 * $k}] 1e-6] && [lindex $rise 1] == 1

@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=ISOB}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=CK1}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=VDD}
 T {as MPC1} 1260 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNC1 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNC1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -49,8 +49,8 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=CK1}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=CLK}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=C1}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l20 lab=VSS}
-T {series pair, 3 um, as CK1 also drives the early PRE_N pull-up} 60 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MNC2 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {series pair, 4 um: CK1 drives the wider CLKL pull-up and the early PRE_N pull-up} 60 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MNC2 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 380 200 0 0 {name=l22 lab=ISOB}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l24 lab=VSS}
 T {as MNC1} 460 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MPCL W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MPCL W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 820 170 0 1 {name=l25 lab=VDDP}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l26 lab=CK1}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l27 lab=CLKL}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l28 lab=VDD}
-T {about 170 fF: 34 nand3 inputs, 20 latches and wire} 860 210 0 0 0.2 0.2 {}
+T {about 170 fF: 34 nand3 inputs, 20 latches and wire; 12 um for the read access at ss_cold} 860 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MNCL W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 1220 170 0 1 {name=l29 lab=CLKL}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l30 lab=CK1}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l32 lab=VSS}
-T {half the pull-up} 1260 210 0 0 0.2 0.2 {}
+T {the fall only has to lead the replica, so a third of the pull-up} 1260 210 0 0 0.2 0.2 {}
 T {enable latches, open while CLKL and LATCH_N are low} -60 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPG1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

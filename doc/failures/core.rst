@@ -181,10 +181,18 @@ Cause and attempts
    MPX and MPO must stay 0.25 um long because each may be off with VDD
    across it through a sleep.
 
-Status
-   Not fixed. The row stands in signoff/pending with 2.618 ns. Meeting it
-   needs another output stage, for example a driver whose minimum-length
-   pull-up is cut in sleep by a series device, not a sizing of this one.
+Fix
+   The split of the same read gave 1.059 ns from CLK to the word line,
+   0.709 ns from the word line to the trip and 0.842 ns from the trip to
+   DOUT. CLKL alone took about 0.53 ns from CLK in a scratch deck of the
+   timing block, a row driver and two columns at ss_cold, since its 8 um
+   pull-up drove about 170 fF, so the time was taken there and the output
+   stage was left as drawn. MPCL is now 12 um and CK1's series pull-down
+   4 um. read_write at ss_cold (``signoff sim signoff/vanrow.toml read_write
+   --corner ss_cold``, schematic periphery, extracted array) then gave
+   2.459 ns, with 0.910, 0.717 and 0.828 ns in the three stages, and the
+   row's slowest word and pattern, found with read_write_all, is now among
+   its reads.
 
 The replica row counted as a word line in the wake
 --------------------------------------------------
