@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=ISOB}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=CK1}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=VDD}
 T {as MPC1} 1260 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNC1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNC1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -49,8 +49,8 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=CK1}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=CLK}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=C1}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l20 lab=VSS}
-T {series pair at twice the pull-up} 60 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MNC2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {series pair, 4 um: CK1 drives the wider CLKL pull-up and the early PRE_N pull-up} 60 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MNC2 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 380 200 0 0 {name=l22 lab=ISOB}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l24 lab=VSS}
 T {as MNC1} 460 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MPCL W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MPCL W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 820 170 0 1 {name=l25 lab=VDDP}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l26 lab=CK1}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l27 lab=CLKL}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l28 lab=VDD}
-T {about 170 fF: 34 nand3 inputs, 20 latches and wire} 860 210 0 0 0.2 0.2 {}
+T {about 170 fF: 34 nand3 inputs, 20 latches and wire; 12 um for the read access at ss_cold} 860 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MNCL W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 1220 170 0 1 {name=l29 lab=CLKL}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l30 lab=CK1}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l32 lab=VSS}
-T {half the pull-up} 1260 210 0 0 0.2 0.2 {}
+T {the fall only has to lead the replica, so a third of the pull-up} 1260 210 0 0 0.2 0.2 {}
 T {enable latches, open while CLKL and LATCH_N are low} -60 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPG1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -328,7 +328,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 1770 0 1 {name=l157 lab=PRE_N}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l158 lab=PREB}
-C {devices/lab_pin.sym} 1220 1830 0 1 {name=l159 lab=VSS}
+C {devices/lab_pin.sym} 1220 1830 0 1 {name=l159 lab=PD}
 C {devices/lab_pin.sym} 1220 1800 0 1 {name=l160 lab=VSS}
 T {weak and long: PRE_N falls over about a nanosecond, which spreads the restore of 16 bitlines; the low phase leaves time} 1260 1810 0 0 0.2 0.2 {}
 T {sense enable, falls with CLKL} -60 1920 0 0 0.25 0.25 {}
@@ -606,6 +606,43 @@ C {devices/lab_pin.sym} 380 3200 0 0 {name=l278 lab=ISO}
 C {devices/lab_pin.sym} 420 3230 0 1 {name=l279 lab=VSS}
 C {devices/lab_pin.sym} 420 3200 0 1 {name=l280 lab=VSS}
 T {minimum, SAE is already low when ISO rises} 460 3210 0 0 0.2 0.2 {}
+T {PRE_N off a stage ahead of the word line: CK1 turns the precharge off on a read before CLKL raises RWL} -60 3320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3400 0 0 {name=MPPR W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 3370 0 1 {name=l281 lab=VDD}
+C {devices/lab_pin.sym} -20 3400 0 0 {name=l282 lab=RDLB}
+C {devices/lab_pin.sym} 20 3430 0 1 {name=l283 lab=PR}
+C {devices/lab_pin.sym} 20 3400 0 1 {name=l284 lab=VDD}
+T {read enable leg on VDD, on in sleep with PRE_N high; static through the access, so wide} 60 3410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3400 0 0 {name=MPPC W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 3370 0 1 {name=l285 lab=PR}
+C {devices/lab_pin.sym} 380 3400 0 0 {name=l286 lab=CK1}
+C {devices/lab_pin.sym} 420 3430 0 1 {name=l287 lab=PRE_N}
+C {devices/lab_pin.sym} 420 3400 0 1 {name=l288 lab=VDD}
+T {with MPPR, pulls PRE_N up as CK1 falls; on VDD like MPPD} 460 3410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3400 0 0 {name=MNPG W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 3370 0 1 {name=l289 lab=PD}
+C {devices/lab_pin.sym} 780 3400 0 0 {name=l290 lab=CK1}
+C {devices/lab_pin.sym} 820 3430 0 1 {name=l291 lab=VSS}
+C {devices/lab_pin.sym} 820 3400 0 1 {name=l292 lab=VSS}
+T {cuts MNPD while CK1 is low on a read, so it does not fight MPPC; wide beside MNPD} 860 3410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3400 0 0 {name=MNPR W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 3370 0 1 {name=l293 lab=PD}
+C {devices/lab_pin.sym} 1180 3400 0 0 {name=l294 lab=RDLB}
+C {devices/lab_pin.sym} 1220 3430 0 1 {name=l295 lab=VSS}
+C {devices/lab_pin.sym} 1220 3400 0 1 {name=l296 lab=VSS}
+T {as MNPG, on RDLB: outside reads MNPD holds PRE_N low through a long high phase} 1260 3410 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=CLK}
 C {devices/ipin.sym} -400 30 0 0 {name=p2 lab=RDEN}
 C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=WREN}
