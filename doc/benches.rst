@@ -212,9 +212,10 @@ a line that begins with Note, since no wake was measured. The deck voids the run
 does not rise at 85 ns and stay high until the wake, or where READY does not
 rise within five cycles of it.
 
-The largest step is 500 ns, which the solver only reaches while the clock is
-stopped. At tt, 130 of about 2,450 time points fall in the 50 us pause, so a
-shorter sleep would save little. The time goes into the 34 clock cycles,
+The largest step is 100 ns, which the solver only reaches while the clock is
+stopped (with 500 ns steps Newton once flipped every cell as VDDA fell). The
+pause takes about 500 of the run's time points, so a shorter sleep would
+save little. The time goes into the 34 clock cycles,
 which the four writes, the four cycles under RET, the wait for READY and the
 16 reads need.
 
@@ -255,40 +256,6 @@ sf_cold     0.288          0.289          1.00000      1.3412       41.88
 fs_hot      0.504          0.507          0.99999      1.3485       40.88
 ==========  =============  =============  ===========  ===========  ==========
 
-Sense columns in sleep
-----------------------
-
-sense_sleep holds two sense columns (one with 0 and one with 1 on DOUT) and
-their own power switch in sleep, with RET high and SAE low from kit buffers.
-Their read bitline floats in the macro, so the bench holds it at eight levels
-in turn (0, 0.2, 0.4, 0.5, 0.6, 0.7, 0.8 and 1.0 of VDD), each for 100 us
-with 100 ns steps between them, and averages the VDD current over the last
-fifth of each level. The row takes the largest of the eight. A ramp would
-count the charge that VDDP gives up as it sags, which scales with the ramp's
-speed, so each level is held until VDDP no longer moves. The hold is a
-parameter of the deck (``hold``), and with ten times longer levels the figure
-barely moves:
-
-==========  ==================  ===================  =============
-Corner      100 us levels (nA)  1000 us levels (nA)  VDDP lowest, 100 us
-                                                     levels (V)
-==========  ==================  ===================  ====================
-tt          0.0607              0.0605               1.398
-ss_cold     0.0400              0.0399               1.046
-ff_hot      3.126               3.126                1.938
-sf_cold     0.0404              0.0402               1.045
-fs_hot      1.628               1.628                1.347
-==========  ==================  ===================  ====================
-
-The figures are from ``signoff sim signoff/vanrow.toml sense_sleep --corner
-tt,ss_cold,ff_hot,sf_cold,fs_hot``, with ``--at hold=1000u`` for the second
-column (schematic). The deck voids the run where a level gives no average,
-where ISO falls below 90% of VDD, or where either output latch loses its
-word. With the input stage's footer held on (the planted fault
-sense_footer_on, on a patched copy) the largest settled current is 6.10 nA
-at ff_hot, because the crowbar pulls VDDP down until it draws no more than
-the headers leak (Core failures, Footer fault under a settled current).
-=======
 Resets in sleep
 ~~~~~~~~~~~~~~~
 
@@ -377,6 +344,40 @@ failures, Wake peak above a read's after a reset in sleep at ss_cold).
 Of the 2,491 time points at ss_cold, 319 fall in the first pause and 88 in
 the second, and the 28 clock cycles take the rest. At ss_cold and sf_cold a
 time point costs about twice its CPU time at tt.
+
+Sense columns in sleep
+----------------------
+
+sense_sleep holds two sense columns (one with 0 and one with 1 on DOUT) and
+their own power switch in sleep, with RET high and SAE low from kit buffers.
+Their read bitline floats in the macro, so the bench holds it at eight levels
+in turn (0, 0.2, 0.4, 0.5, 0.6, 0.7, 0.8 and 1.0 of VDD), each for 100 us
+with 100 ns steps between them, and averages the VDD current over the last
+fifth of each level. The row takes the largest of the eight. A ramp would
+count the charge that VDDP gives up as it sags, which scales with the ramp's
+speed, so each level is held until VDDP no longer moves. The hold is a
+parameter of the deck (``hold``), and with ten times longer levels the figure
+barely moves:
+
+==========  ==================  ===================  =============
+Corner      100 us levels (nA)  1000 us levels (nA)  VDDP lowest, 100 us
+                                                     levels (V)
+==========  ==================  ===================  ====================
+tt          0.0607              0.0605               1.398
+ss_cold     0.0400              0.0399               1.046
+ff_hot      3.126               3.126                1.938
+sf_cold     0.0404              0.0402               1.045
+fs_hot      1.628               1.628                1.347
+==========  ==================  ===================  ====================
+
+The figures are from ``signoff sim signoff/vanrow.toml sense_sleep --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot``, with ``--at hold=1000u`` for the second
+column (schematic). The deck voids the run where a level gives no average,
+where ISO falls below 90% of VDD, or where either output latch loses its
+word. With the input stage's footer held on (the planted fault
+sense_footer_on, on a patched copy) the largest settled current is 6.10 nA
+at ff_hot, because the crowbar pulls VDDP down until it draws no more than
+the headers leak (Core failures, Footer fault under a settled current).
 
 Measurements
 ------------

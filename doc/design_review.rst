@@ -462,3 +462,112 @@ netlist lacks still draws only ngspice's warning, and no bench checks for it.
 The datasheet, the README and this review take their figures from the
 sign-off run that they name, and the failure notes keep those of the runs
 that they name.
+
+Review of the gated periphery
+-----------------------------
+
+The landing that put the periphery on VDDP behind long-channel headers was
+read as netlists, decks and documents, with decks of one block run. No
+electrical fault was found in the gated circuit. The cases below are rows
+that passed for the wrong reason or started from a state that the chip
+never holds, and one always-on device. R34 comes from the review of the
+floorplan for the drawn periphery and was taken here, before the strips are
+drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - Case
+     - Failing case in the landing
+     - Severity
+     - Fix
+     - Covered by, and today's value
+   * - R29
+     - sense_sleep_current took the peak VDD current over a 10 us ramp of
+       the read bitline. That peak was the charge that VDDP gave up as it
+       collapsed, not leakage, so the planted footer fault was caught by
+       the ramp's speed, and the whole-macro 5 uA row had no planted fault.
+     - medium
+     - sense_sleep holds the read bitline at eight levels from VSS to VDD,
+       100 us each, and averages the last fifth of each. A new planted
+       fault, power_switch_header_short (the main header at 0.15 um), is
+       aimed at sleep_vdd_current. The footer fault is no longer caught,
+       because the headers bound the crowbar, and it stands in
+       signoff/pending as a listed miss (Core failures, Footer fault under
+       a settled current).
+     - sense_sleep: at most 3.13 nA (ff_hot), and 3.13 nA with levels ten
+       times longer (bench notes, Sense columns in sleep); the footer fault
+       6.10 nA; the header fault 5.30 uA against sleep_vdd_current's 5 uA
+       (retention at ff_hot on a patched copy, ``signoff sim
+       signoff/vanrow.toml retention --corner ff_hot``)
+   * - R30
+     - The wake from a collapsed VDDP ran at ss_cold alone, and a 50 us
+       sleep leaves VDDP near VDD at the cold corners, so sleep_entry's
+       settle and wake-peak rows there judged a light wake, and its settle
+       read 0 wherever VDDP had not fallen 50 mV.
+     - medium
+     - wake_reset runs at every corner in CI, with its rows on VDDP's
+       settling, the wake's peak over the reads', the highest word line
+       until the first read and the read errors. sleep_entry prints a note
+       in its log where its sleep left VDDP within 50 mV of VDD.
+     - wake_reset at every corner: see R31
+   * - R31
+     - wake_reset started the regulator's gate at VDD - 0.5 V and VDDP at 0
+       V by .ic lines, with the controller in reset from the start, so its
+       wake peak (0.72 at ss_cold) came from an invented state; the regulator's
+       own sleep leaves the gate at 0.567 V there.
+     - medium
+     - wake_reset enters sleep through the controller, a bench NMOS pulls
+       VDDP down in place of the leakage and is released, and the regulator
+       settles from its own sleep entry (the run is voided unless VDDA has
+       settled). RST_N is held low for the stated 35 ns with the clock
+       running and released 4.5 ns before a read of the word of ones and
+       the 15 other words; then a reset with SLEEP high and the clock
+       stopped, and one with the clock stopped and SLEEP low. From that
+       state the wake peaked at 1.060 of the reads' peak at ss_cold; the
+       gate pull-down MPD was lengthened to 3 um (Core failures, Wake peak
+       above a read's after a reset in sleep at ss_cold).
+     - wake_reset at ss_cold: 0.793 of the reads' peak with MPD at 3 um, 0
+       errors in 272 bits, VDDP settled in 8.56 ns (``signoff sim
+       signoff/vanrow.toml wake_reset --corner ss_cold``, on a copy before
+       the local clock was widened); the other corners in the bench notes
+   * - R32
+     - The regulator's RET inverter (MIP, 1 / 0.15 um on VDDR) is off in
+       sleep with the supply across it and leaked 195 nA at ff_hot; the
+       OTA's enable inverter (MEP, 0.42 / 0.15 um) was the same slip.
+     - low
+     - MIP and MEP at 0.25 um. Every PMOS of the regulator and the
+       always-on strip that is off in sleep with the supply across it is
+       listed with its length in the core notes (Leakage in sleep).
+     - retention at ff_hot: 1.685 uA for the array and the regulator
+       (1.895 uA before), 1.756 uA for the whole macro (``signoff sim
+       signoff/vanrow.toml retention --corner ff_hot``)
+   * - R34
+     - At ss_cold the selected RWL reached 10% at 106.145 ns and PRE_N 90%
+       only at 106.621 ns, so the precharge fought the read stack; the
+       separation rows checked falling edges only.
+     - high
+     - PRE_N's rise comes from CK1, a stage ahead of CLKL, through a PMOS
+       pair on VDD (MPPC, MPPR), and the PRE_N pull-down is cut on a read
+       while CK1 is low. read_write holds the selected RWL at 10% less
+       PRE_N at 90% on every read, at least 0, at every corner
+       (read_precharge_before_wordline).
+     - read_write: 0.156 ns at ss_cold, 0.039 ns at tt (the bench's own
+       runs, ``signoff sim signoff/vanrow.toml read_write --corner
+       ss_cold`` and ``--corner tt``); the other corners in the sign-off
+       run
+
+The lesser points of that review were taken as follows. The precharge row's
+n-well is on VDDP, since the precharge cell ties its well tap to its VDD
+port, and the core and layout notes say so. The core notes' sizes table was
+checked against the netlists. The power switch notes give only figures that
+a bench in the project reruns (the macro benches, sense_sleep, and the
+header bench of ``benches/datasheet.toml``). X1 in the power switch floats
+in sleep, between two off NMOS, and settles near VSS; no gate sees it. The
+datasheet says what ISO holds. A reset in sleep with SLEEP still high is run
+in wake_reset and stated in the datasheet. The macro's idle current with the
+clock stopped outside sleep, which includes the PRE_N driver's leakage, is
+in the datasheet from the idle bench. The model now prints a line naming the
+rule, the pin and the time of each violation, and ctrl_bench checks those
+lines.

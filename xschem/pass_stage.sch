@@ -87,8 +87,8 @@ C {devices/lab_pin.sym} -220 520 0 0 {name=l35 lab=RET}
 C {devices/lab_pin.sym} -180 550 0 1 {name=l36 lab=VSS}
 C {devices/lab_pin.sym} -180 520 0 1 {name=l37 lab=VSS}
 T {gate pull-down: pass device fully on while RET is low} 0 340 0 0 0.3 0.3 {}
-T {weak and 1.5 um long: VDDA recharges over 8 to 30 ns at wake, so its current stays under a read's; the OTA is off and nothing fights it} 0 365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 450 0 0 {name=MPD W=0.42 L=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {weak and 3 um long: the Miller capacitor holds the gate, so this sets VDDA's recharge; at 1.5 um it peaked with the headers' inrush after a reset in sleep. The OTA is off and nothing fights it} 0 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 450 0 0 {name=MPD W=0.42 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -287,8 +287,29 @@ Cause
    takes VDDP's last 60 mV. The peak comes 8.5 ns after RET falls,
    1.1 ns after the first clock edge of the reset, with ISO still high.
 
-Status
-   Not fixed. The row stands in signoff/pending. A fix must keep VDDA's
-   recharge and the main header's turn-on apart at ss_cold, for example a
-   slower start of the gate pull-down or a later main header, and the
-   same bench then judges it.
+Attempts
+   Two changes were run at ss_cold, each on a copy of the project before
+   the local clock driver was widened (``signoff sim signoff/vanrow.toml
+   wake_reset --corner ss_cold``):
+
+   ===============================================  =========  ==========  =========  ===========
+   Change                                           Wake peak  Regulator   Read peak  Share
+                                                    (mA)       part (mA)   (mA)
+   ===============================================  =========  ==========  =========  ===========
+   as drawn                                         0.791      0.255       0.747      1.060
+   gate pull-down MPD 0.42 / 3 um (was 1.5 um)      0.605      0.063       0.763      0.793
+   main header's gate driver MNG 0.5 um (was 1 um)  0.605      0.255       1.157      0.523
+   both                                             0.580      0.064       1.162      0.499
+   ===============================================  =========  ==========  =========  ===========
+
+   The Miller capacitor holds the pass device's gate as VDDA rises, so the
+   pull-down's current sets VDDA's slew, and at 3 um the regulator's share
+   of the peak fell to a quarter. The slower main header lowered the share
+   only by raising the reads' own peak, because the header was not fully
+   on when the reads began, and ISO's release moved from 22.5 to 28.1 ns.
+
+Fix
+   MPD is 3 um long. VDDA is then at 1.167 V, not 1.339 V, at the first
+   read after the reset at ss_cold, and those reads took at most 2.73 ns
+   against 2.67 ns, with 0 errors. The row is met at every corner (bench
+   notes, Sleep and wake).

@@ -93,16 +93,20 @@ hold values were chosen from a sweep with margin (Testbenches, Set-up and
 hold). The crossings of the ranges are in Crossings of the ranges: no row was
 missed there.
 
-Six faults are planted, each a patch that `signoff run` applies to a copy:
+Seven faults are planted, each a patch that `signoff run` applies to a copy:
 the regulator's bleeder switch on the wrong polarity (caught by the phase
-margin row at tt), the sense inverter drawn without its skew (caught by
-rbl_discharge, and moving the model's read access with the transistors'),
-the read bitline strapped on met2 in the layout (caught by rbl_discharge),
-the controller's wake count ending one cycle early (caught by ctrl_bench),
-the sense input stage's footer held on in sleep (caught by
-sense_sleep_current), and the bit cell's pull-ups widened in the schematic.
-The last is no longer caught, because write_margin runs on the drawn cell,
-and it stands in `signoff/pending` as a listed miss (Bit cell failures).
+margin at tt, regulator_phase_margin_typical), the sense inverter drawn
+without its skew (caught by rbl_discharge, and moving the model's read access
+with the transistors'), the read bitline strapped on met2 in the layout
+(caught by rbl_discharge), the controller's wake count ending one cycle early
+(caught by ctrl_bench), the power switch's main header drawn at the kit's
+minimum length (caught by sleep_vdd_current at 5.30 uA), the sense input
+stage's footer held on in sleep, and the bit cell's pull-ups widened in the
+schematic. The last two are no longer caught and stand in `signoff/pending`
+as listed misses: write_margin runs on the drawn cell, which the schematic
+patch does not change (Bit cell failures), and with the read bitline held
+until VDDP settles the footer's crowbar is bounded by the headers' off
+current (Core failures, Footer fault under a settled current).
 
 ### Area
 
@@ -138,6 +142,7 @@ runs the scripts.
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (Crossings of the ranges) |
 | `make sweep-setup-hold` | the set-up and hold sweep from which the stated values were chosen, outside CI |
 | `make sweep-all-words` | read_write_all at the four corners other than tt, outside CI |
+| `make datasheet-runs` | the idle current with the clock stopped outside sleep (tt, ff_hot) and the power switch's headers alone (every corner), from `benches/datasheet.toml`, outside CI |
 
 `make test` is the test command, and CI (`.ci/run`) calls it. Only a last line
 of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
