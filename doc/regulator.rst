@@ -52,8 +52,8 @@ The pass device is sized at ss_cold, where the OTA output reaches its lowest lev
      - W 2 um, L 0.15 um
      - supply header of the mirror, off while EN is low
    * - MEP, MEN
-     - W 0.42 um, L 0.15 um
-     - inverter for the header
+     - W 0.42 um, L 0.25 um; W 0.42 um, L 0.15 um
+     - inverter for the header; MEP is off in sleep with the supply across it, so it is 0.25 um long
    * - M6
      - W 4 um (four fingers), L 4 um
      - tail source, 0.4 uA from IBN
@@ -75,9 +75,12 @@ The pass device is sized at ss_cold, where the OTA output reaches its lowest lev
    * - MB, MBE
      - W 10 um (ten fingers), L 4 um; W 1 um, L 0.15 um
      - bleeder source, 1 uA, and its RET switch
-   * - MIP, MIN, MPD
-     - minimum length
-     - RET inverter and gate pull-down
+   * - MIP, MIN
+     - W 1 um, L 0.25 um; W 0.5 um, L 0.15 um
+     - RET inverter on VDDR; MIP is off in sleep with VDDR across it, so it is 0.25 um long
+   * - MPD
+     - W 0.42 um, L 3 um
+     - gate pull-down while RET is low. The Miller capacitor holds the gate as VDDA rises, so this device's current sets VDDA's recharge at wake; at 1.5 um that recharge peaked with the headers' inrush after a reset in sleep at ss_cold (core failure notes)
 
 The bias mirrors are built from fingers of the diode's own 1 um width. With single wide devices the narrow-width threshold shift of the 1 um diode made the bleeder 1.5 uA at tt. The MIM capacitors take about 4,000 um2.
 
