@@ -146,20 +146,23 @@ their schematics; *extracted cell* is the bit cell extracted from its layout;
 *model* is the real-number model in Icarus; *flow* is the stock OpenROAD
 flow's timing of the routed controller with the kit's Liberty.
 
-The table is the run's own specification table (``spec/table.md`` of that
-run), with the source and the bench added. Every row of the specification is
-met. One project row is not: the read access with the periphery gated is
-2.618 ns at ss_cold against its 2.6 ns, and stands in ``signoff/pending``
-(Core failures, Read access with the output stage on VDD). The stretch rows
-are printed and gate nothing. The row on the array's word lines during the
-wake was corrected after the run, because its first form also counted the
+The table is the specification table (``spec/table.md``) of the sign-off
+run of the previous release of this design, at commit 2347237, with the
+source and the bench added. Since then the regulator's RET and enable
+inverters and its gate pull-down were lengthened, the local clock driver was
+widened, the precharge is released from CK1 ahead of the word line, and
+sense_sleep and wake_reset were rebuilt, so the rows below that these touch
+have moved. The figures that replace them are in the sections that follow,
+each with its run: the read access, energy and separations (Timing, Energy
+and current), the sleep current and the sense columns in sleep (Energy and
+current), and the resets in sleep (Timing). Every row of the specification
+is met in those runs, and so is the read access with the periphery gated,
+which that run gave as 2.618 ns against its 2.6 ns. The stretch rows are
+printed and gate nothing. The row on the array's word lines during the wake
+was corrected after that run, because its first form also counted the
 replica row, which fires at every clock edge once RET is low (1.36 to 1.95 V
 in the run); its figure is from ``signoff sim signoff/vanrow.toml
-sleep_entry --corner ff_hot --at iload=20u``. The wake_reset rows below are
-those of the run, when the bench started from .ic lines at ss_cold alone.
-The bench now starts from its own sleep entry at every corner, with new
-rows on the word lines and on a reset with SLEEP high, and wake_reset_peak
-is not met at ss_cold (Timing).
+sleep_entry --corner ff_hot --at iload=20u``.
 
 .. list-table::
    :header-rows: 1
@@ -599,7 +602,7 @@ t_H, hold of every input                    1.0 ns       1.0 ns
 t_RSTL, RST_N low in sleep                  35 ns        35 ns
 t_REC, RST_N high before the first access   4.5 ns       4.5 ns
 after a reset in sleep
-t_ACC, clock to data, DOUT into 20 fF and   2.62 ns      0.71 ns
+t_ACC, clock to data, DOUT into 20 fF and   2.46 ns      0.65 ns
 a kit buffer input
 minimum clock period                        10 ns        10 ns
 ==========================================  ===========  ===========
@@ -614,10 +617,14 @@ the slow library (ctrl_flow). Set-up and hold come from a sweep with margin
 SLEEP and RST_N are timed at the same set-up and hold by the flow. The sleep
 benches change SLEEP 1 ns after the edge, so their set-up is 9 ns on
 transistors.
-The access at the other corners is 0.88 ns (tt), 2.42 ns (sf_cold) and
-1.63 ns (fs_hot). At ss_cold it is 18 ps over the project's 2.6 ns bound
-for the gated periphery (Core failures, Read access with the output stage
-on VDD).
+The access at the other corners is 0.83 ns (tt), 2.28 ns (sf_cold) and
+1.54 ns (fs_hot), inside the project's 2.6 ns bound for the gated
+periphery. These access figures come from read_write in a clean-clone run
+of ``.ci/run`` at commit 74c70da (``make test``, ``signoff run
+signoff/vanrow.toml -j 6``). On a read the precharge is released through
+PRE_N before the selected word line reaches 10% of VDD, by 25 ps at ff_hot,
+39 ps at tt, 71 ps at sf_cold, 109 ps at fs_hot and 156 ps at ss_cold in the
+same run (read_precharge_before_wordline).
 
 A reset in sleep ends the sleep at once, and the controller raises READY
 without waiting for the periphery. t_RSTL covers the periphery's wake: ISO
@@ -648,9 +655,17 @@ sf_cold     0.187      1.0041     7.72         21.04      2.4         17.1      
 fs_hot      0.163      1.0065     6.39         19.27      7.4         12.9        0.497
 ==========  =========  =========  ===========  =========  ==========  ==========  =========
 
-At ss_cold the wake's peak is over the reads' peak, and the project row
-wake_reset_peak is not met (Core failures, Wake peak above a read's after a
-reset in sleep at ss_cold).
+The table was run with the regulator's gate pull-down MPD at 1.5 um, and
+at ss_cold the wake's peak was then over the reads' peak (Core failures,
+Wake peak above a read's after a reset in sleep at ss_cold). With MPD at 3
+um, as drawn, the same bench at ss_cold gave 0.793 of the reads' peak, 0
+errors in 272 bits, VDDP within 50 mV of VDD 8.56 ns and ISO released
+22.54 ns after RET fell (``signoff sim signoff/vanrow.toml wake_reset
+--corner ss_cold``, on a copy before the local clock driver was widened).
+VDDA then recharges more slowly: at the first read after the reset it is
+1.167 V at ss_cold, against 1.339 V with MPD at 1.5 um, and those reads
+took at most 2.73 ns, within the specification's 5 ns read access
+but above the 2.46 ns of reads in steady operation.
 
 The second reset has SLEEP high and the clock stopped. RST_N is low for
 t_RSTL and the clock restarts t_REC after its release. ISO is released while
@@ -682,17 +697,18 @@ Energy and current
 ------------------
 
 Read and write energy are the energy drawn from the VDD pin (core,
-regulator and controller) over a 10 ns cycle, averaged over the 12 reads and
-the 12 writes of read_write. The read energy row is held at tt.
+regulator and controller) over a 10 ns cycle, averaged over the 13 reads and
+the 13 writes of read_write, in the clean-clone run at 74c70da. The read
+energy row is held at tt.
 
 ==========  ================  =================
 Corner      Read energy (pJ)  Write energy (pJ)
 ==========  ================  =================
-tt          4.39              5.08
-ss_cold     2.30              2.46
-ff_hot      6.38              7.14
-sf_cold     2.22              2.40
-fs_hot      2.61              3.34
+tt          4.38              4.94
+ss_cold     2.28              2.47
+ff_hot      6.31              6.96
+sf_cold     2.20              2.39
+fs_hot      2.63              3.25
 ==========  ================  =================
 
 In sleep the headers cut the periphery's supply, and the whole macro draws

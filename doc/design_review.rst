@@ -332,13 +332,15 @@ schematic.
      - Every header and every always-on PMOS is at least 0.25 um long. The
        main header is 540 um at 0.25 um (25 ohm at ss_cold). The whole
        macro's sleep current is held to 5 uA and itemised in the core notes.
-     - sleep_vdd_current (retention at ff_hot): 1.965 uA for the whole
-       macro, of which 1.895 uA is the array and the regulator,
+     - sleep_vdd_current (retention at ff_hot): 1.756 uA for the whole
+       macro, of which 1.685 uA is the array and the regulator,
        0.040 uA the controller and 0.031 uA the core's VDD (always-on
-       strip, headers and the gated periphery's leakage); the same with the
-       inputs held at VDD, sleep_pins_high_current, 1.965 uA.
-       vddp_read_droop at every corner: at most 27.2 mV (ff_hot),
-       with the read access at ss_cold 2.618 ns, in ``signoff run signoff/vanrow.toml -j 6`` (``make test``)
+       strip, headers and the gated periphery's leakage); vddp_read_droop
+       at every corner: at most 28.4 mV (ff_hot), with the read access at
+       ss_cold 2.459 ns; both in the clean-clone run of ``.ci/run`` at
+       74c70da. The same with the inputs held at VDD,
+       sleep_pins_high_current, 1.755 uA (``signoff sim
+       signoff/vanrow.toml retention_pins_high --corner ff_hot``)
    * - R21
      - A decoupling capacitor on VDDP would need at least 30 pF, and a single
        540 um header peaks at 83 mA at ff_hot when it turns on.
@@ -356,11 +358,9 @@ schematic.
        (sleep_vddp_settle, sleep_wake_peak, sleep_wake_wordline_low; the
        last in ``signoff sim signoff/vanrow.toml sleep_entry --corner
        ff_hot --at iload=20u``, after its first form, which also counted the
-       replica row, read 1.36 to 1.95 V in the CI run); wake_reset from a collapsed VDDP at ss_cold:
-       settled within 7.5 ns, peak 0.72 of the reads', same
-       run, and 0.885 at sf_cold, the largest over the other four corners
-       (``signoff sim signoff/vanrow.toml wake_reset --corner tt,sf_cold``
-       and ``--corner ff_hot,fs_hot``, run once outside CI)
+       replica row, read 1.36 to 1.95 V in the CI run), all in the sign-off
+       run of commit 2347237; wake_reset from a collapsed VDDP now runs at
+       every corner from the macro's own sleep (R31)
    * - R22
      - With the sense on VDDP, the always-on precharge PMOS would each leak
        40 nA into VDDP at ff_hot, 0.64 uA for 16 columns.
@@ -369,8 +369,8 @@ schematic.
        port that needs no redraw.
      - part of the core's VDD current in the retention run above; sense_sleep
        (two sense columns, one holding 0 and one 1 on DOUT, and the power
-       switch in sleep, RBL swept): at most
-       4.12 nA over the five corners
+       switch in sleep, RBL held at eight levels): at most 3.13 nA over
+       the five corners (R29)
    * - R23
      - A reset in sleep raised READY at once, and a 2 ns pulse released 4.5
        ns before an edge with EN high read while VDDP was still low.
@@ -378,12 +378,14 @@ schematic.
      - A reset in sleep takes RET down, so the headers turn on. The datasheet
        states an RST_N low width of 35 ns and a recovery of 4.5 ns for it,
        which the model checks.
-     - wake_reset at ss_cold: RST_N released 4.5 ns before the first read,
-       all 16 words and a word of ones read with 0 errors in 272 bits, ISO
-       released 21.4 ns after RET fell, RET down 1.82 ns after RST_N fell;
-       ctrl_bench: the reset-in-sleep cases with CLK running and stopped
-       return data at the stated values and X inside them (0 failures in 339
-       checks), same run
+     - wake_reset at every corner from the macro's own sleep (R31): RST_N
+       low for 35 ns and released 4.5 ns before the first read, the word of
+       ones and the 15 other words read with 0 errors in 272 bits, ISO
+       released 22.54 ns after RET fell and RET down 1.71 ns after RST_N
+       fell at ss_cold (Timing in the datasheet, with the runs); ctrl_bench:
+       the reset-in-sleep cases with CLK running and stopped return data at
+       the stated values and X inside them, and each violation prints its
+       line (0 failures in 339 checks)
    * - R24
      - An NMOS clamp on DOUT would drop the last word read, which the pin
        table and the model promise to hold.
