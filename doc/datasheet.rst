@@ -743,7 +743,11 @@ leakage is drawn in full, and the PRE_N driver's pull-up (3 / 0.15 um, off
 while precharge is on) leaks with it. The idle bench reads word 5, stops the
 clock low and averages the current over the 20th microsecond
 (``signoff sim benches/datasheet.toml idle --corner tt,ff_hot``, run by
-``make datasheet-runs``, outside CI):
+``make datasheet-runs``, outside CI). The run was made before the local
+clock driver was widened (its PMOS from 8 to 12 um, on VDDP) and the
+precharge pair MPPC and MPPR was added on VDD, and it has not been repeated
+since. The wider driver adds 4 um of minimum-length PMOS, which by the
+leakage figures of the core notes adds about 0.5 uA at ff_hot:
 
 ==========  ==================  ==============  ==============  ==============
 Corner      Array through the   Controller      Core VDD (uA)   Whole macro
