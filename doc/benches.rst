@@ -109,6 +109,25 @@ user time, 1 h 24 min, largest resident set 2,216 MiB), so those two entries
 were dropped and the faults' figures under mismatch are kept in the layout
 notes.
 
+Time on the present build machine
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A clean-clone run of ``.ci/run`` at commit 74c70da on this 8-core machine
+took 25 minutes to build, run the script and controller tests and sign off
+array_core (its 39 runs of array_read, eight at a time, took 1,165 s, and
+its two faults 241 s). With ``signoff run signoff/vanrow.toml -j 6`` every
+macro run then took about twice the time that the table above gives:
+read_write 12.5 to 13.3 minutes at tt, ff_hot and fs_hot, 18.8 at ss_cold
+and 22.3 at sf_cold, sleep_entry 13.5 to 14.5 minutes, retention 7.5
+minutes, a regulator run about 70 s, and read_write_all 39.4 minutes, close
+to its 40-minute time-out, so the configuration now sets ``patience = 3``. The lowest available memory
+was 3.8 of 23.5 GiB. At that rate the vanrow configuration alone takes
+about two hours, because the time goes into the heavy macro runs
+(sleep_entry's ten, wake_reset's five, model_match's five and read_write's
+five) and the 98 regulator runs, and CI as a whole does not fit in 90
+minutes. The figures are from the run folders' file times and the run's
+own log.
+
 The first read_write run took 13 minutes at tt. The transient step had been
 given as 20 ps, which ngspice also takes as the largest step, and the default
 sparse solver was in use. A 0.1 ns step and KLU brought it to under 4
