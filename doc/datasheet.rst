@@ -155,9 +155,9 @@ sense_sleep and wake_reset were rebuilt, so the rows below that these touch
 have moved. The figures that replace them are in the sections that follow,
 each with its run: the read access, energy and separations (Timing, Energy
 and current), the sleep current and the sense columns in sleep (Energy and
-current), and the resets in sleep (Timing). Every row of the specification
-is met in those runs, and so is the read access with the periphery gated,
-which that run gave as 2.618 ns against its 2.6 ns. The stretch rows are
+current), and the resets in sleep (Timing). Every row that those runs
+hold is met, the read access with the periphery gated among them, which the
+table's run gave as 2.618 ns against its 2.6 ns. The stretch rows are
 printed and gate nothing. The row on the array's word lines during the wake
 was corrected after that run, because its first form also counted the
 replica row, which fires at every clock edge once RET is low (1.36 to 1.95 V

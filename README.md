@@ -46,8 +46,10 @@ macro benches simulate the array_core extracted from its layout
 periphery, the regulator and the controller's final netlist from the stock
 flow at transistor level, with inputs through kit buffers and each DOUT
 loaded by a kit buffer input and 20 fF. The bit-cell rows use the extracted
-bit cell. Every row of the specification is met, and so is every project
-row in those runs. The datasheet gives every row with its source and bench.
+bit cell. Every row that those runs hold is met; the clean-clone run had
+not reached wake_reset, model_match, setup, hold, read_hold or the faults
+when this page was written. The datasheet gives every row with its source
+and bench.
 
 | Row | Limit | Figure | Worst corner | Bench |
 |---|---|---|---|---|
