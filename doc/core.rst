@@ -185,7 +185,48 @@ regulator and the always-on strip, from the netlists of their schematics.
 The controller is built from kit cells, whose PMOS are all
 pfet_01v8_hvt.
 
-==============  ==========  ==========  ===============================
+==============  ==========  ==========  ======================================
+Block           Device      W / L (um)  Off in sleep because
+==============  ==========  ==========  ======================================
+pass_stage      MIP         1 / 0.25    RET high (RET inverter, on VDDR)
+ota             MEP         0.42 / 0.25 EN high (enable inverter, on VDDR)
+power_switch    MPI         1 / 0.25    RET high (RET inverter)
+power_switch    MPW         16 / 0.25   weak header, RETD high
+power_switch    MPM         540 / 0.25  main header, GM high
+power_switch    MPA         1 / 0.25    DETN high, ON low
+power_switch    MPF         0.42 / 0.25 GM high, ONF low
+power_switch    MPB         4 / 0.25    ISOP high, ISOB low
+timing          MPSI        8 / 0.25    ISO high (SAE gate, in series with
+                                        MPSD)
+sense           MPR         0.42 / 0.5  ISO high (ISO inverter)
+sense           MPX         1.5 / 0.25  off in every column whose latch node
+                                        X is high
+sense           MPO         5 / 0.25    off where DOUT holds 0
+sense           MPI         0.84 / 0.25 SAEB high, with SO on the collapsed
+                                        VDDP
+==============  ==========  ==========  ======================================
+
+The always-on PMOS devices that conduct in sleep have no supply across them
+and stay at minimum length: the PRE_N pull-ups MPPD, MPPC and MPPR, the SAE
+inverter's pull-up MPE and the latch's feedback MPF in each sense column, and in the
+OTA the supply switch MH, which is on while the regulator runs. MPPC and MPPR have the supply across
+them only while precharge is on, which never happens in sleep. The pass
+device MP (160 / 0.18 um) conducts in sleep by design. The regulator's RET
+and enable inverters, MIP and MEP, were at 0.15 um until they were found
+drawing about 0.2 uA at ff_hot; at 0.25 um the retention current there fell
+from 1.895 to 1.685 uA (retention, ``signoff sim signoff/vanrow.toml
+retention --corner ff_hot``).
+
+The NMOS devices keep their lengths. A deck of single devices at the kit's
+ff corner, 125 C, with 1.95 V from drain to source and the gate at the source
+(a scratch deck, drain current per um of width) gave 0.20 nA/um for
+nfet_01v8 at 0.15 um and 17 pA/um at 0.25 um, against 195 nA/um for
+pfet_01v8 at 0.15 um and 35 pA/um at 0.25 um. An NMOS at minimum length thus
+leaks about a thousandth of the PMOS, and the few always-on NMOS that are off
+in sleep (the DOUT drivers' MNO when DOUT holds 1, the ISO driver's
+pull-down) add nA, not uA, to the 5 uA budget. The ISO driver's MNO, which
+has the supply across it through every sleep, is 0.25 um long all the same.
+
 The longer pull-ups slow the output stage, so MPX and MPO are wider than
 before (1.5 and 5 um), MNX is 1 um, and the skewed inverter's pull-up MPS is
 2 um, which also speeds SO into the latch. The read bitline's load is no
