@@ -378,16 +378,16 @@ speed, so each level is held until VDDP no longer moves. The hold is a
 parameter of the deck (``hold``), and with ten times longer levels the figure
 barely moves:
 
-==========  ==================  ===================  =============
+==========  ==================  ===================  ===================
 Corner      100 us levels (nA)  1000 us levels (nA)  VDDP lowest, 100 us
                                                      levels (V)
-==========  ==================  ===================  ====================
+==========  ==================  ===================  ===================
 tt          0.0607              0.0605               1.398
 ss_cold     0.0400              0.0399               1.046
 ff_hot      3.126               3.126                1.938
 sf_cold     0.0404              0.0402               1.045
 fs_hot      1.628               1.628                1.347
-==========  ==================  ===================  ====================
+==========  ==================  ===================  ===================
 
 The figures are from ``signoff sim signoff/vanrow.toml sense_sleep --corner
 tt,ss_cold,ff_hot,sf_cold,fs_hot``, with ``--at hold=1000u`` for the second

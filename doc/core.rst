@@ -185,26 +185,23 @@ regulator and the always-on strip, from the netlists of their schematics.
 The controller is built from kit cells, whose PMOS are all
 pfet_01v8_hvt.
 
-==============  ==========  ==========  ======================================
-Block           Device      W / L (um)  Off in sleep because
-==============  ==========  ==========  ======================================
-pass_stage      MIP         1 / 0.25    RET high (RET inverter, on VDDR)
-ota             MEP         0.42 / 0.25 EN high (enable inverter, on VDDR)
-power_switch    MPI         1 / 0.25    RET high (RET inverter)
-power_switch    MPW         16 / 0.25   weak header, RETD high
-power_switch    MPM         540 / 0.25  main header, GM high
-power_switch    MPA         1 / 0.25    DETN high, ON low
-power_switch    MPF         0.42 / 0.25 GM high, ONF low
-power_switch    MPB         4 / 0.25    ISOP high, ISOB low
-timing          MPSI        8 / 0.25    ISO high (SAE gate, in series with
-                                        MPSD)
-sense           MPR         0.42 / 0.5  ISO high (ISO inverter)
-sense           MPX         1.5 / 0.25  off in every column whose latch node
-                                        X is high
-sense           MPO         5 / 0.25    off where DOUT holds 0
-sense           MPI         0.84 / 0.25 SAEB high, with SO on the collapsed
-                                        VDDP
-==============  ==========  ==========  ======================================
+==============  ==========  ============  ================================================
+Block           Device      W / L (um)    Off in sleep because
+==============  ==========  ============  ================================================
+pass_stage      MIP         1 / 0.25      RET high (RET inverter, on VDDR)
+ota             MEP         0.42 / 0.25   EN high (enable inverter, on VDDR)
+power_switch    MPI         1 / 0.25      RET high (RET inverter)
+power_switch    MPW         16 / 0.25     weak header, RETD high
+power_switch    MPM         540 / 0.25    main header, GM high
+power_switch    MPA         1 / 0.25      DETN high, ON low
+power_switch    MPF         0.42 / 0.25   GM high, ONF low
+power_switch    MPB         4 / 0.25      ISOP high, ISOB low
+timing          MPSI        8 / 0.25      ISO high (SAE gate, in series with MPSD)
+sense           MPR         0.42 / 0.5    ISO high (ISO inverter)
+sense           MPX         1.5 / 0.25    off in every column whose latch node X is high
+sense           MPO         5 / 0.25      off where DOUT holds 0
+sense           MPI         0.84 / 0.25   SAEB high, with SO on the collapsed VDDP
+==============  ==========  ============  ================================================
 
 The always-on PMOS devices that conduct in sleep have no supply across them
 and stay at minimum length: the PRE_N pull-ups MPPD, MPPC and MPPR, the SAE
