@@ -793,23 +793,23 @@ corner, with no load but the array. VDDA's lowest value in sleep is 0.965 V
 0.93 V.
 
 On wake, RET falls at the first edge that samples SLEEP low. The pass
-device's gate is pulled to VSS through a long pull-down, so VDDA returns to
-VDD over several nanoseconds (TAU_WAKE 5.59 to 23.99 ns, model_match). The weak
-header brings VDDP back within 50 mV of VDD 7.5 ns after the wake edge at
-the latest (sleep_vddp_settle, every corner and load), the main header
-follows, and ISO is released after it. The wake's peak current into the
-macro is at most 0.90 of the peak in the reads that follow at the same corner
-(sleep_wake_peak). After a reset in sleep from a collapsed VDDP it is
-0.497 to 0.636 of the reads' peak at the other four corners and 1.060 at ss_cold,
-over the bound of wake_reset_peak (Timing). READY rises 40.5 to 42.4 ns after the wake edge (sleep_entry),
-four cycles at 100 MHz. All 16 words read back without error after a 50 us
-sleep at every corner and both loads, and DOUT keeps the word read at the
-edge that samples SLEEP through the sleep and the wake (sleep_dout_kept, 0
-bits changed). No word line of the array rises above 11.6 mV from the
-wake edge until READY at ff_hot and 20 uA (sleep_wake_wordline_low, in
-``signoff sim signoff/vanrow.toml sleep_entry --corner ff_hot --at
-iload=20u``; the replica row fires at every edge once RET is low, by
-design).
+device's gate is pulled to VSS through a long pull-down (3 um), so VDDA
+returns to VDD over tens of nanoseconds. The weak header brings VDDP back
+within 50 mV of VDD 7.66 ns after the wake edge at the latest (fs_hot), the
+main header follows, and ISO is released after it. The wake's peak current
+into the macro is at most 0.850 of the peak in the reads that follow at the
+same corner (ss_cold and sf_cold, 10 nA). READY rises 40.5 to 42.3 ns after
+the wake edge, four cycles at 100 MHz. All 16 words read back without error
+after a 50 us sleep, and DOUT keeps the word read at the edge that samples
+SLEEP through the sleep and the wake (0 bits changed). No word line of the
+array rises above 12.1 mV from the wake edge until READY (ff_hot); the
+replica row fires at every edge once RET is low, by design. These figures
+are from sleep_entry in the clean-clone run at 74c70da, at every corner and
+load but sf_cold with 20 uA, whose run had not finished when the run was
+stopped. The same run's sleeps left VDDP at 1.19 V (sf_cold) to 1.47 V
+(tt) at the cold corners and tt, and at about 0.19 V at the hot corners, so
+every one of its wakes was measured. The wake after a reset in sleep from a
+collapsed VDDP is in the Timing section.
 
 Cell margins
 ------------
