@@ -326,7 +326,10 @@ second reset's from its fall to the third reset, each over the peak of the
 and the supply current to ``wake_supplies.dat``.
 
 The figures below are from ``signoff sim signoff/vanrow.toml wake_reset
---corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2``, with the extracted
+--corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2``, run with the regulator's
+gate pull-down at 1.5 um and before the local clock driver was widened; the
+datasheet's Timing gives the same bench on the design as it stands. They
+are with the extracted
 array_core (capacitance only) and the periphery on the schematic. Every run
 read 272 bits without error, and DOUT kept word 15 through the second and
 third resets. The datasheet gives the wake's timing, word lines and peaks
@@ -357,8 +360,9 @@ The read bitlines follow the bench's collapse of VDDP at the hot corners
 only. At the cold corners they stood near 0.62 V at the reset, and no run
 shows where a sleep of milliseconds leaves them. The core and
 regulator peaks need not coincide with the wake's peak. At ss_cold the
-wake's peak is 1.060 of the reads' and fails wake_reset_peak (Core
-failures, Wake peak above a read's after a reset in sleep at ss_cold).
+wake's peak was 1.060 of the reads', over wake_reset_peak, until the gate
+pull-down was lengthened (Core failures, Wake peak above a read's after a
+reset in sleep at ss_cold).
 
 Of the 2,491 time points at ss_cold, 319 fall in the first pause and 88 in
 the second, and the 28 clock cycles take the rest. At ss_cold and sf_cold a

@@ -639,45 +639,41 @@ bench device in place of a long sleep's leakage and then left to float
 clock running. RST_N is low for exactly t_RSTL and rises t_REC before the
 first read, and all 16 words read without error from that edge, the word of
 ones first. The figures below are from ``signoff sim signoff/vanrow.toml
-wake_reset --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2``, with the
-extracted array_core and the periphery on the schematic. Times are from
-RET's fall, which follows RST_N's by 0.55 to 3.13 ns.
+wake_reset --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 5``, on the design
+as it stands, with the extracted array_core and the periphery on the
+schematic. Every corner read 272 bits without error. Times are from RET's
+fall, which follows RST_N's by 0.55 to 3.13 ns.
 
 ==========  =========  =========  ===========  =========  ==========  ==========  =========
 Corner      VDDP at    VDDA at    VDDP within  ISO        Highest     VDDP droop  Wake peak
             reset (V)  reset (V)  50 mV of     released   array word  in reads    over read
                                   VDD (ns)     (ns)       line (mV)   (mV)        peak
 ==========  =========  =========  ===========  =========  ==========  ==========  =========
-tt          0.219      1.0058     3.32         9.85       6.0         16.5        0.578
-ss_cold     0.191      1.0033     8.67         22.65      2.8         15.0        1.060
-ff_hot      0.156      1.0106     2.97         9.46       11.8        25.9        0.522
-sf_cold     0.187      1.0041     7.72         21.04      2.4         17.1        0.636
-fs_hot      0.163      1.0065     6.39         19.27      7.4         12.9        0.497
+tt          0.226      1.0058     3.35         9.86       6.8         22.0        0.463
+ss_cold     0.195      1.0033     8.42         22.54      2.7         16.4        0.634
+ff_hot      0.150      1.0106     3.05         9.47       10.3        26.2        0.691
+sf_cold     0.192      1.0041     7.67         20.90      2.2         16.6        0.845
+fs_hot      0.154      1.0065     6.49         19.20      7.1         14.1        0.358
 ==========  =========  =========  ===========  =========  ==========  ==========  =========
 
-The table was run with the regulator's gate pull-down MPD at 1.5 um, and
-at ss_cold the wake's peak was then over the reads' peak (Core failures,
-Wake peak above a read's after a reset in sleep at ss_cold). With MPD at 3
-um, as drawn, the same bench at ss_cold gave 0.793 of the reads' peak, 0
-errors in 272 bits, VDDP within 50 mV of VDD 8.56 ns and ISO released
-22.54 ns after RET fell (``signoff sim signoff/vanrow.toml wake_reset
---corner ss_cold``, on a copy before the local clock driver was widened).
-VDDA then recharges more slowly: at the first read after the reset it is
-1.167 V at ss_cold, against 1.339 V with MPD at 1.5 um, and those reads
-took at most 2.73 ns, within the specification's 5 ns read access
-but above the 2.46 ns of reads in steady operation.
+With the regulator's gate pull-down MPD at 1.5 um the wake's peak was 1.060
+of the reads' peak at ss_cold (Core failures, Wake peak above a read's after
+a reset in sleep at ss_cold). At 3 um VDDA recharges more slowly: at the first
+read after the reset it is 1.167 V at ss_cold, and the reads after the
+reset took at most 2.63 ns there, within the specification's 5 ns read
+access but above the 2.46 ns of reads in steady operation.
 
 The second reset has SLEEP high and the clock stopped. RST_N is low for
 t_RSTL and the clock restarts t_REC after its release. ISO is released while
 RST_N is still low, and the controller raises RET again at the second edge,
-47.6 to 49.3 ns after it fell, so the headers turn off and ISO rises again
-within 1.03 ns at every corner. No array word line rises above 14.5 mV
+47.7 to 49.3 ns after it fell, so the headers turn off and ISO rises again
+within 1.02 ns at every corner. No array word line rises above 14.4 mV
 from that reset to the next read, and DOUT keeps the last word read. A third
 reset, with the clock stopped and SLEEP low at its release, then wakes the
 macro from the VDDP that the cut-short wake left, and word 10 reads without
 error t_REC after it. The peak current from the second reset to the third
-is at most 0.880 of the reads' peak. At tt, ss_cold and sf_cold the
-headers turn off with VDDP up to 63 mV above VDD, where it floats until the
+is at most 0.827 of the reads' peak (sf_cold). At tt, ss_cold and sf_cold the
+headers turn off with VDDP up to 57 mV above VDD, where it floats until the
 third reset.
 
 ==========  =========  ===========  =========  ========  ==========  ==========  =========  =========  ==========
@@ -686,11 +682,11 @@ Corner      VDDP at    VDDP within  ISO        RET low   ISO high    Highest    
                        VDD (ns)     (ns)                 after RET   line (mV)              reset (V)  after third
                                                          (ns)                                          reset (ns)
 ==========  =========  ===========  =========  ========  ==========  ==========  =========  =========  ==========
-tt          0.061      3.37         9.47       49.12     0.39        6.1         0.821      1.863      9.06
-ss_cold     0.050      8.41         22.54      48.75     1.03        1.8         0.880      1.401      20.24
-ff_hot      0.057      2.89         9.13       49.27     0.31        14.5        0.866      1.779      8.12
-sf_cold     0.049      7.92         21.47      47.64     0.91        2.3         0.742      1.399      18.80
-fs_hot      0.041      6.19         18.67      49.00     0.73        8.0         0.818      1.338      16.24
+tt          0.062      3.35         9.88       49.15     0.37        5.8         0.545      1.857      9.02
+ss_cold     0.050      8.39         21.42      48.89     1.02        2.0         0.628      1.402      20.16
+ff_hot      0.060      2.92         9.21       49.28     0.31        14.4        0.733      1.778      8.69
+sf_cold     0.050      7.89         21.31      47.68     0.93        2.5         0.827      1.399      18.70
+fs_hot      0.039      6.39         18.51      49.03     0.70        8.0         0.470      1.338      17.85
 ==========  =========  ===========  =========  ========  ==========  ==========  =========  =========  ==========
 
 Energy and current

@@ -513,7 +513,9 @@ drawn.
        settling, the wake's peak over the reads', the highest word line
        until the first read and the read errors. sleep_entry prints a note
        in its log where its sleep left VDDP within 50 mV of VDD.
-     - wake_reset at every corner: see R31
+     - wake_reset at every corner: see R31. sleep_entry in the clean-clone
+       run at 74c70da printed no such note: its sleeps left VDDP at 1.19 to
+       1.47 V at the cold corners and tt, and near 0.19 V hot
    * - R31
      - wake_reset started the regulator's gate at VDD - 0.5 V and VDDP at 0
        V by .ic lines, with the controller in reset from the start, so its
@@ -530,10 +532,13 @@ drawn.
        state the wake peaked at 1.060 of the reads' peak at ss_cold; the
        gate pull-down MPD was lengthened to 3 um (Core failures, Wake peak
        above a read's after a reset in sleep at ss_cold).
-     - wake_reset at ss_cold: 0.793 of the reads' peak with MPD at 3 um, 0
-       errors in 272 bits, VDDP settled in 8.56 ns (``signoff sim
-       signoff/vanrow.toml wake_reset --corner ss_cold``, on a copy before
-       the local clock was widened); the other corners in the bench notes
+     - wake_reset at every corner (``signoff sim signoff/vanrow.toml
+       wake_reset --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 5``): 0
+       errors in 272 bits, the wake's peak at most 0.845 of the reads'
+       (sf_cold), VDDP back within 8.42 ns (ss_cold), no array word line
+       above 10.3 mV, and after the reset with SLEEP high at most 14.4 mV
+       and 0.827 of the reads' peak; the datasheet's Timing gives each
+       corner
    * - R32
      - The regulator's RET inverter (MIP, 1 / 0.15 um on VDDR) is off in
        sleep with the supply across it and leaked 195 nA at ff_hot; the

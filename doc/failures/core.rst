@@ -311,5 +311,8 @@ Attempts
 Fix
    MPD is 3 um long. VDDA is then at 1.167 V, not 1.339 V, at the first
    read after the reset at ss_cold, and those reads took at most 2.73 ns
-   against 2.67 ns, with 0 errors. The row is met at every corner (bench
-   notes, Sleep and wake).
+   against 2.67 ns, with 0 errors. With the local clock driver widened as
+   well, the row is met at every corner, 0.358 to 0.845 of the reads' peak
+   (``signoff sim signoff/vanrow.toml wake_reset --corner
+   tt,ss_cold,ff_hot,sf_cold,fs_hot -j 5``; the datasheet's Timing gives
+   each corner).

@@ -50,7 +50,9 @@ bit cell. Every row that those runs hold is met. The clean-clone run was
 stopped at 00:45 to free the machine, 88 minutes in, after the figures
 above; it had not reached wake_reset, model_match, the regulator's mismatch
 samples, setup, hold, read_hold or the faults, and of sleep_entry's ten runs
-(rows marked ‡) the one at sf_cold and 20 uA had not finished. The datasheet gives every row with its source
+(rows marked ‡) the one at sf_cold and 20 uA had not finished. The wake_reset
+rows are from `signoff sim signoff/vanrow.toml wake_reset --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot -j 5` on the same commit's design. The datasheet gives every row with its source
 and bench.
 
 | Row | Limit | Figure | Worst corner | Bench |
@@ -82,7 +84,9 @@ and bench.
 | DOUT bits changed through sleep and wake (project row) | 0 | 0 ‡ | all five, both loads | sleep_entry |
 | Highest array word line from the wake edge until READY (project row) | at most 0.1 V | 12.1 mV ‡ | ff_hot | sleep_entry |
 | All 16 words read after a reset in sleep from a collapsed VDDP, and a word after resets with SLEEP high and the clock stopped (project rows) | 0 errors in 256 bits | 0 errors in 272 bits | all five | wake_reset |
-| Peak current after a reset in sleep over the reads' peak (project row) | at most 1 | 0.793 | ss_cold | wake_reset |
+| Peak current after a reset in sleep over the reads' peak (project row) | at most 1 | 0.845 | sf_cold | wake_reset |
+| VDDP back within 50 mV of VDD after a reset in sleep (project row) | at most 20 ns | 8.42 ns | ss_cold | wake_reset |
+| Highest array word line after a reset in sleep, and after one with SLEEP high (project rows) | at most 0.1 V | 10.3 and 14.4 mV | ff_hot | wake_reset |
 | Two sense columns and the power switch in sleep, settled at eight RBL levels (project row) | at most 50 nA | 3.13 nA | ff_hot | sense_sleep |
 | Reads at the stated set-up: ADDR, DIN 1.5 ns, EN, WE 4.5 ns (project row) † | 0 errors in 64 bits | 0 errors | ss_cold | setup |
 | Reads at the stated hold of 1.0 ns (project row) † | 0 errors in 64 bits | 0 errors | ff_hot | hold |
