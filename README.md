@@ -52,7 +52,9 @@ above; it had not reached wake_reset, model_match, the regulator's mismatch
 samples, setup, hold, read_hold or the faults, and of sleep_entry's ten runs
 (rows marked ‡) the one at sf_cold and 20 uA had not finished. The wake_reset
 rows are from `signoff sim signoff/vanrow.toml wake_reset --corner
-tt,ss_cold,ff_hot,sf_cold,fs_hot -j 5` on the same commit's design. The datasheet gives every row with its source
+tt,ss_cold,ff_hot,sf_cold,fs_hot -j 5` on the same commit's design, and
+those marked § from `signoff sim signoff/vanrow.toml setup --corner ss_cold`
+and `hold --corner ff_hot`. The datasheet gives every row with its source
 and bench.
 
 | Row | Limit | Figure | Worst corner | Bench |
@@ -88,8 +90,8 @@ and bench.
 | VDDP back within 50 mV of VDD after a reset in sleep (project row) | at most 20 ns | 8.42 ns | ss_cold | wake_reset |
 | Highest array word line after a reset in sleep, and after one with SLEEP high (project rows) | at most 0.1 V | 10.3 and 14.4 mV | ff_hot | wake_reset |
 | Two sense columns and the power switch in sleep, settled at eight RBL levels (project row) | at most 50 nA | 3.13 nA | ff_hot | sense_sleep |
-| Reads at the stated set-up: ADDR, DIN 1.5 ns, EN, WE 4.5 ns (project row) † | 0 errors in 64 bits | 0 errors | ss_cold | setup |
-| Reads at the stated hold of 1.0 ns (project row) † | 0 errors in 64 bits | 0 errors | ff_hot | hold |
+| Reads at the stated set-up: ADDR, DIN 1.5 ns, EN, WE 4.5 ns (project row) | 0 errors in 64 bits | 0 errors § | ss_cold | setup |
+| Reads at the stated hold of 1.0 ns (project row) | 0 errors in 64 bits | 0 errors § | ff_hot | hold |
 | Read word line to sense trip, one cell holding 1 over fifteen holding 0 (array_core, project row) | at most 0.8 ns | 0.777 ns | ss_cold | array_read |
 | The same, mean + 3 sigma of 30 mismatch samples (array_core, project row) | at most 1.0 ns | 0.871 ns | ss_cold | array_read |
 
