@@ -6,9 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
 
 # a macro run holds about 3.2 GB of model cards, one set for each kit transistor, and reads them in
-# scattered order at every time point; malloc's transparent huge pages, which the kernel gives where
-# a program asks for them, took a read_write run at tt from about 7.5 to 6.2 minutes with six runs at
-# once on the build machine (bench notes, Time on the present build machine)
+# scattered order at every time point; with malloc's transparent huge pages, which the kernel gives
+# where a program asks for them, six runs at once on the build machine took a third to a half of the
+# time they took without (bench notes, Time on the present build machine)
 export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
 
 KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd

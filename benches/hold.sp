@@ -29,8 +29,8 @@ xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
 set wr_singlescale
 set wr_vecnames
 save vdd clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd#branch
-* largest step 0.5 ns, as in read_write, whose run at tt it sped up by 30% and moved no delay by 1 ps
-tran 0.1n 125n 0 0.5n
+* largest step 0.1 ns, as read_write (bench notes, Time steps)
+tran 0.1n 125n
 let supply_power = v(vdd)*(-i(vdd))
 wrdata hold.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) supply_power
 .endc

@@ -32,9 +32,9 @@ save vdd clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 
 + xmacro.xcore.vddp xmacro.xcore.wwl0 xmacro.xcore.sae xmacro.xcore.pre_n xmacro.xcore.latch_n xmacro.xcore.wden xmacro.xcore.replica xmacro.xcore.xcolumns.xsense0.so xmacro.rden
 + xmacro.xcore.rwl0 xmacro.xcore.rwl1 xmacro.xcore.rwl2 xmacro.xcore.rwl3 xmacro.xcore.rwl4 xmacro.xcore.rwl5 xmacro.xcore.rwl6 xmacro.xcore.rwl7
 + xmacro.xcore.rwl8 xmacro.xcore.rwl9 xmacro.xcore.rwl10 xmacro.xcore.rwl11 xmacro.xcore.rwl12 xmacro.xcore.rwl13 xmacro.xcore.rwl14 xmacro.xcore.rwl15
-* print step 0.1 ns, largest step 0.5 ns: against the 0.1 ns largest step that the print step gives by
-* default, the run at tt took 30% less time and moved no delay by more than 1 ps and the energies by 0.2%
-tran 0.1n 305n 0 0.5n
+* the largest step stays at the 0.1 ns print step: 0.5 ns gave the same figures at tt but an access
+* 50 ps longer at ss_cold (bench notes, Time steps)
+tran 0.1n 305n
 let half = v(vdd)[0]/2
 let supply_power = v(vdd)*(-i(vdd))
 wrdata read_write.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) supply_power

@@ -120,18 +120,128 @@ macro run then took about twice the time that the table above gives:
 read_write 12.5 to 13.3 minutes at tt, ff_hot and fs_hot, 18.8 at ss_cold
 and 22.3 at sf_cold, sleep_entry 13.5 to 14.5 minutes, retention 7.5
 minutes, a regulator run about 70 s, and read_write_all 39.4 minutes, close
-to its 40-minute time-out, so the configuration now sets ``patience = 3``. The lowest available memory
-was 3.8 of 23.5 GiB. At that rate the vanrow configuration alone takes
-about two hours, because the time goes into the heavy macro runs
-(sleep_entry's ten, wake_reset's five, model_match's five and read_write's
-five) and the 98 regulator runs, and CI as a whole does not fit in 90
-minutes. The figures are from the run folders' file times and the run's
-own log.
+to its 40-minute time-out, so the configuration sets ``patience = 3``. The
+lowest available memory was 3.8 of 23.5 GiB. The run was stopped 88 minutes
+in, and the project's CI on the same design did not finish within its two
+hours.
+The figures are from the run folders' file times and the run's own log.
+
+A macro run holds about 3.2 GB of the kit's model cards and reads them in
+scattered order. To judge by what huge pages saved (they change nothing but
+the size of the pages), six such runs at once spent much of their time on
+address translation rather than on arithmetic.
+Since 29da8c5 the Makefile asks malloc for transparent huge pages, and
+array_read and model_column take a 20 ps largest step (Time steps below).
+The clean-clone run of ``.ci/run`` at 29da8c5 (``git clone``, then
+``HOME=$(mktemp -d) CI=true bash .ci/run``, started at 05:13 and ended at
+06:05) took 51.5 minutes and ended with exit code 0: 238 script tests, the
+controller's RTL and gate-level benches, SIGNOFF PASS for array_core
+(spec 208 s, faults 55 s) and SIGNOFF OPEN for vanrow, with 64 of 64 spec
+items met in 2,636 s and the faults in 137 s, open only on the two listed
+misses. The lowest available memory, sampled every 2 s, was 3.55 GiB. That
+run also gave read_write, read_write_all, setup and hold a 0.5 ns largest
+step, which moved the access at ss_cold and was taken back (Time steps); with
+their 0.1 ns step those five runs take about 40% longer, a few minutes of
+the whole. The CPU time of every ngspice process was sampled from /proc
+every 5 s in that run:
+
+====================  ====  ==================  ===========
+Bench                 Runs  CPU time a run      Peak (MiB)
+====================  ====  ==================  ===========
+array_read            39    0.4 to 2.3 min      2,218
+read_write (0.5 ns)   5     4.6 to 6.6 min      3,306
+read_write_all        1     15.8 min            3,307
+(0.5 ns)
+sleep_entry           10    5.4 to 9.5 min      3,311
+wake_reset            5     5.1 to 6.6 min      3,315
+model_match           5     about 9.5 min,      3,306
+                            five decks each
+regulator             98    19 to 46 s          2,012
+retention             2     2.2 min             3,309
+retention_pins_high   1     2.3 min             3,308
+read_hold             2     2.0 and 4.5 min     3,307
+setup (0.5 ns)        1     4.0 min             3,306
+hold (0.5 ns)         1     2.1 min             3,305
+====================  ====  ==================  ===========
 
 The first read_write run took 13 minutes at tt. The transient step had been
 given as 20 ps, which ngspice also takes as the largest step, and the default
 sparse solver was in use. A 0.1 ns step and KLU brought it to under 4
 minutes on the schematic array.
+
+Time steps
+~~~~~~~~~~
+
+A transient's print step is also its largest step unless a fourth value
+gives one apart. The benches give it apart where runs showed that it moves
+the figures by no more than their last digit. Each comparison ran copies of a
+run folder of ``signoff sim`` (netlist, extracted array and deck unchanged
+but for the one line) by hand with ngspice on this machine, with one to
+three other runs beside them:
+
+* read_write (0.1 ns print step), from the tt folder of
+  ``signoff sim signoff/vanrow.toml read_write --corner tt``:
+
+  ============  ========  ===========  ============  ============  ===========
+  Largest step  Run time  Access (ns)  Read energy   Write energy  Time points
+                (min)                  (pJ)          (pJ)
+  ============  ========  ===========  ============  ============  ===========
+  0.1 ns        8.1       0.8332       4.3798        4.9429        4,102
+  0.2 ns        6.2       0.8331       4.3821        4.9358        3,037
+  0.5 ns        5.7       0.8331       4.3837        4.9354        2,483
+  ============  ========  ===========  ============  ============  ===========
+
+  CLK to RWL, RWL to trip and trip to DOUT moved by less than 0.05 ps, and
+  the precharge and write separations by at most 1 ps. With 0.1 ns, 2,181
+  of the 4,102 time points were at the largest step. The clean-clone run of
+  ``.ci/run`` at commit 29da8c5 then ran read_write, read_write_all, setup
+  and hold with the 0.5 ns step at every corner. At ss_cold the access came
+  out at 2.509 ns, 50 ps longer than the 2.459 ns of the run at 74c70da with
+  0.1 ns, and the precharge release led the word line by 14 ps at sf_cold,
+  against 25 ps at the least before. The step matters at the slow corners,
+  where tt did not show it, so these four benches keep the 0.1 ns largest
+  step, and their figures in the datasheet are from the run at 74c70da.
+* array_read (5 ps print step), from the nominal ss_cold folder of
+  ``signoff sim signoff/array_core.toml array_read``: a 20 ps largest step
+  took 51 s against 94 s and moved RWL to trip from 0.77786 to 0.77792 ns.
+  In the run at 29da8c5 the mismatch row gave 0.8710772 ns, as before to the
+  last digit printed, and ``signoff sim`` at tt gave 0.252 ns against
+  0.254 ns. array_read and model_column now take 20 ps; model_column's
+  figures at ss_cold in that run (RWL to trip 0.696 ns, trip to DOUT
+  0.855 ns, SAE to DOUT 1.432 ns) are those of the earlier runs to the
+  third digit.
+* model_match's macro read keeps 20 ps, since a largest step of 0.1 ns moved
+  its rising access by 35 ps (model_match notes).
+* Gear's second-order rule in place of the trapezoidal one made the read_write
+  run slower (8.6 minutes) and moved RWL to trip by 10 ps, and ngspice's
+  device bypass (``bypass=1``) saved no time on it (8.2 minutes), so
+  neither is used.
+
+The Makefile sets ``GLIBC_TUNABLES=glibc.malloc.hugetlb=1`` unless the
+caller has set that variable, so that malloc asks the kernel for transparent
+huge pages, which this machine gives on request (``madvise``). A macro run
+holds about 3.2 GB of model cards, a set for each kit transistor, and reads
+them in scattered order at every time point. Six copies of the read_write
+tt folder (0.5 ns largest step) run at once, three of them with the
+variable, took 6 min 11 s each with it and 7 min 16 s to about 7 min 45 s
+without; the largest resident set was 3,386 MB against 3,380 MB. The
+regulator runs of ``signoff sim`` held 2.0 GB in huge pages with the
+variable set, which shows that signoff passes it on. With every run on huge
+pages the gain was larger. In the run at 29da8c5, six runs at once, a
+sleep_entry run took 5.4 to 9.5 minutes, retention 2.2 minutes and a
+regulator run 19 to 46 s, against 13.5 to 14.5 minutes, 7.5 minutes and
+about 70 s in the run at 74c70da (benches unchanged between the two), and
+wake_reset's five runs took 5.1 to 6.6 minutes.
+
+A macro run's operating point can take minutes. In wake_reset at tt direct
+Newton failed and ngspice fell back to gmin stepping: the operating point
+and the first nanosecond took 168 s, against 37 s for read_write's. A
+.nodeset of VDDA at VDD and the pass device's gate at VSS (the awake
+regulator's state) brought it to 27 s at tt but not at ss_cold, where gmin
+stepping took over again, and it left the output latches in the other
+state; ngspice's transient operating point (``optran``) took 11 s but ended
+far from a DC state (VDDA at 1.18 V, IREF's node near VSS). Neither is used,
+and these runs keep the few minutes.
 
 Longer runs
 -----------

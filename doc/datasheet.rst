@@ -863,7 +863,7 @@ fs_hot      0.647   0.520   0.406   0.757   0.840   19.73   1.574   1.598   1.58
 ==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
 The transistor access here is that of model_match's own 65 ns read with a
-20 ps step, which differs from read_write's figure (0.1 ns step) by a few
+20 ps step, which differs from read_write's figure (0.5 ns largest step) by a few
 tens of picoseconds. The falling access is the one that follows SAE. The
 column run drives SAE through a kit buffer, whose edge is slower than the
 timing block's at ss_cold, so the model's falling access there is the

@@ -94,10 +94,18 @@ therefore passes through the same point, but falls earlier than the circuit in
 the first microseconds. V_RETAIN is not given by a block run and keeps the
 model's default.
 
-The runs of the bench use a largest time step of 20 ps (5 ps for
-model_column). The transistor read deck was also run alone at tt with other
-steps. A step of 0.1 ns, as in the read_write bench, gave an access of
-0.860 ns, 10 ps gave 0.830 ns and 20 ps gave 0.831 ns.
+The runs of the bench use a largest time step of 20 ps (model_column a 5 ps
+print step with a 20 ps largest step, as array_read). The transistor read deck
+was also run alone at tt with other steps, on an earlier build. A step of
+0.1 ns gave an access of 0.860 ns, 10 ps gave 0.830 ns and 20 ps gave
+0.831 ns. On the design as it stands, with the 20 ps print step kept, a
+largest step of 0.1 ns or of 0.25 ns (copies of the tt run folder of
+``signoff sim signoff/vanrow.toml model_match --corner tt``, run alone) gave
+a rising access of 0.838 ns against 0.803 ns with 20 ps, and a falling one of
+0.803 ns against 0.799 ns. The 20 ps step therefore stays, although it makes
+the macro read about half of model_match's run time. read_write, whose
+largest step is 0.5 ns, gave the same access as with 0.1 ns within 1 ps
+(bench notes, Time steps).
 
 Model and transistor reads
 --------------------------

@@ -35,56 +35,52 @@ not for read stability. The macro reads in 5 ns at the slow corner, 1.35 V and
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` at commit 74c70da
-on the build machine (`make test`, which ran `signoff run
-signoff/vanrow.toml -j 6`), for the benches that it had finished when this
-page was written, and otherwise from the run that the datasheet names for
-the row; the rows marked † are from the sign-off run of the previous
-release (commit 2347237), whose circuit those rows do not see changed. The
-macro benches simulate the array_core extracted from its layout
-(capacitance only) and the rest of the macro from its schematics: the
-periphery, the regulator and the controller's final netlist from the stock
-flow at transistor level, with inputs through kit buffers and each DOUT
-loaded by a kit buffer input and 20 fF. The bit-cell rows use the extracted
-bit cell. Every row that those runs hold is met. The clean-clone run was
-stopped at 00:45 to free the machine, 88 minutes in, after the figures
-above; it had not reached wake_reset, model_match, the regulator's mismatch
-samples, setup, hold, read_hold or the faults, and of sleep_entry's ten runs
-(rows marked ‡) the one at sf_cold and 20 uA had not finished. The wake_reset
-rows are from `signoff sim signoff/vanrow.toml wake_reset --corner
-tt,ss_cold,ff_hot,sf_cold,fs_hot -j 5` on the same commit's design, and
+The figures below come from the clean-clone run of `.ci/run` at commit
+29da8c5 on the build machine (`make test`, which ran `signoff run
+signoff/vanrow.toml -j 6`; 51.5 minutes, exit code 0, every row met,
+SIGNOFF PASS for array_core and SIGNOFF OPEN for vanrow on the two listed
+misses), except the rows marked ‡ and §. That run gave read_write,
+read_write_all, setup and hold a 0.5 ns largest time step, which lengthened
+the access at ss_cold by 50 ps and was taken back (Testbenches, Time steps).
+The rows marked ‡ are therefore from the clean-clone run at commit 74c70da,
+whose decks, circuit and netlists are those of the design as it stands, and
 those marked § from `signoff sim signoff/vanrow.toml setup --corner ss_cold`
-and `hold --corner ff_hot`. The datasheet gives every row with its source
-and bench.
+and `hold --corner ff_hot` on the same design. The macro benches simulate
+the array_core extracted from its layout (capacitance only) and the rest of
+the macro from its schematics: the periphery, the regulator and the
+controller's final netlist from the stock flow at transistor level, with
+inputs through kit buffers and each DOUT loaded by a kit buffer input and
+20 fF. The bit-cell rows use the extracted bit cell. The datasheet gives
+every row with its source and bench.
 
 | Row | Limit | Figure | Worst corner | Bench |
 |---|---|---|---|---|
-| Read access, clock to data | at most 5 ns (stretch 3.5 ns) | 2.46 ns | ss_cold | read_write |
-| Read energy per access | at most 8 pJ | 4.38 pJ | tt | read_write |
-| Words 0, 1, 14, 15: checkerboard, inverse and a distinct value | 0 errors in at least 128 bits | 0 errors in 208 bits | all five | read_write |
-| All 16 words: checkerboard, inverse and a distinct value | 0 errors in at least 512 bits | 0 errors in 768 bits | tt | read_write_all |
-| Hold noise margin at 0.93 V, mean - 3 sigma of 50 (extracted cell) † | at least 100 mV | 192 mV | sf_cold | hold_snm |
-| Hold noise margin at 0.85 V (stretch, extracted cell) † | above 0 mV | 162 mV | sf_cold | hold_snm |
-| Write margin, mean - 3 sigma of 50 (extracted cell) † | at least 150 mV | 292 mV | ss_cold | write_margin |
+| Read access, clock to data ‡ | at most 5 ns (stretch 3.5 ns) | 2.46 ns | ss_cold | read_write |
+| Read energy per access ‡ | at most 8 pJ | 4.38 pJ | tt | read_write |
+| Words 0, 1, 14, 15: checkerboard, inverse and a distinct value ‡ | 0 errors in at least 128 bits | 0 errors in 208 bits | all five | read_write |
+| All 16 words: checkerboard, inverse and a distinct value ‡ | 0 errors in at least 512 bits | 0 errors in 768 bits | tt | read_write_all |
+| Hold noise margin at 0.93 V, mean - 3 sigma of 50 (extracted cell) | at least 100 mV | 192 mV | sf_cold | hold_snm |
+| Hold noise margin at 0.85 V (stretch, extracted cell) | above 0 mV | 162 mV | sf_cold | hold_snm |
+| Write margin, mean - 3 sigma of 50 (extracted cell) | at least 150 mV | 292 mV | ss_cold | write_margin |
 | Retention current, array and regulator | at most 20 uA | 1.69 uA | ff_hot | retention |
 | Regulator output, 10 nA to 20 uA | 0.93 to 1.07 V | 0.9916 to 1.0105 V | sf_cold, ff_hot | regulator |
-| Regulator output, 20 mismatch samples † | 0.93 to 1.07 V | 0.9761 to 1.0298 V | sf_cold, ff_hot | regulator |
-| Regulator phase margin, Tian injection | at least 45 deg | 59.5 deg (55.0 deg over 20 mismatch samples †) | sf_cold, 10 nA | regulator |
-| Lowest array supply after sleep entry | at least 0.93 V | 0.965 V ‡ | tt, 10 nA | sleep_entry |
-| Model read access against the transistors, rising and falling DOUT apart † | within 15% | 6.6% | ss_cold | model_match |
-| Controller bench around the model † | 0 failures, at least 32 read checks, no unknown output after reset | 0 failures in 339 checks, none unknown | | ctrl_bench |
-| Controller setup and hold slack, 100 MHz, 5% derate † | at least 0 ns | 0.000 and 0.240 ns | slow and fast libraries | ctrl_flow |
-| Controller margin from the enable latches to RDEN and WREN (project row) † | at least 0 ns | 1.077 ns | slow library | ctrl_flow |
-| All 16 words read after a 50 us sleep (project row) | 0 errors in 256 bits | 0 errors in 272 bits ‡ | all five, both loads | sleep_entry |
+| Regulator output, 20 mismatch samples | 0.93 to 1.07 V | 0.9761 to 1.0297 V | sf_cold, ff_hot | regulator |
+| Regulator phase margin, Tian injection | at least 45 deg | 59.5 deg (55.0 deg over 20 mismatch samples) | sf_cold, 10 nA | regulator |
+| Lowest array supply after sleep entry | at least 0.93 V | 0.965 V | tt, 10 nA | sleep_entry |
+| Model read access against the transistors, rising and falling DOUT apart | within 15% | 6.6% | ss_cold | model_match |
+| Controller bench around the model | 0 failures, at least 32 read checks, no unknown output after reset | 0 failures in 339 checks, none unknown | | ctrl_bench |
+| Controller setup and hold slack, 100 MHz, 5% derate | at least 0 ns | 0.000 and 0.240 ns | slow and fast libraries | ctrl_flow |
+| Controller margin from the enable latches to RDEN and WREN (project row) | at least 0 ns | 1.077 ns | slow library | ctrl_flow |
+| All 16 words read after a 50 us sleep (project row) | 0 errors in 256 bits | 0 errors in 272 bits | all five, both loads | sleep_entry |
 | Whole macro in sleep, VDD pin and IREF, periphery gated (project row) | at most 5 uA | 1.756 uA (retention core 1.685 uA) | ff_hot | retention |
 | The same with ADDR, DIN, EN and WE held at VDD, each checked at 1.95 V (project rows) | at most 5 uA | 1.755 uA | ff_hot | retention_pins_high |
-| VDDP's droop behind the headers in reads and writes (project row) | at most 50 mV | 28.4 mV | ff_hot | read_write |
-| Read access with the periphery gated (project row) | at most 2.6 ns | 2.46 ns | ss_cold | read_write |
-| Precharge released before the selected read word line, RWL at 10% less PRE_N at 90% (project row) | at least 0 ns | 0.025 ns | ff_hot | read_write |
-| VDDP back after the wake edge (project row) | at most 20 ns | 7.66 ns ‡ | fs_hot | sleep_entry |
-| Peak current at wake over a read's peak (project row) | at most 1 | 0.850 ‡ | ss_cold, sf_cold, 10 nA | sleep_entry |
-| DOUT bits changed through sleep and wake (project row) | 0 | 0 ‡ | all five, both loads | sleep_entry |
-| Highest array word line from the wake edge until READY (project row) | at most 0.1 V | 12.1 mV ‡ | ff_hot | sleep_entry |
+| VDDP's droop behind the headers in reads and writes (project row) ‡ | at most 50 mV | 28.4 mV | ff_hot | read_write |
+| Read access with the periphery gated (project row) ‡ | at most 2.6 ns | 2.46 ns | ss_cold | read_write |
+| Precharge released before the selected read word line, RWL at 10% less PRE_N at 90% (project row) ‡ | at least 0 ns | 0.025 ns | ff_hot | read_write |
+| VDDP back after the wake edge (project row) | at most 20 ns | 7.66 ns | fs_hot | sleep_entry |
+| Peak current at wake over a read's peak (project row) | at most 1 | 0.853 | sf_cold, 20 uA | sleep_entry |
+| DOUT bits changed through sleep and wake (project row) | 0 | 0 | all five, both loads | sleep_entry |
+| Highest array word line from the wake edge until READY (project row) | at most 0.1 V | 12.1 mV | ff_hot | sleep_entry |
 | All 16 words read after a reset in sleep from a collapsed VDDP, and a word after resets with SLEEP high and the clock stopped (project rows) | 0 errors in 256 bits | 0 errors in 272 bits | all five | wake_reset |
 | Peak current after a reset in sleep over the reads' peak (project row) | at most 1 | 0.845 | sf_cold | wake_reset |
 | VDDP back within 50 mV of VDD after a reset in sleep (project row) | at most 20 ns | 8.42 ns | ss_cold | wake_reset |
@@ -92,7 +88,7 @@ and bench.
 | Two sense columns and the power switch in sleep, settled at eight RBL levels (project row) | at most 50 nA | 3.13 nA | ff_hot | sense_sleep |
 | Reads at the stated set-up: ADDR, DIN 1.5 ns, EN, WE 4.5 ns (project row) | 0 errors in 64 bits | 0 errors § | ss_cold | setup |
 | Reads at the stated hold of 1.0 ns (project row) | 0 errors in 64 bits | 0 errors § | ff_hot | hold |
-| Read word line to sense trip, one cell holding 1 over fifteen holding 0 (array_core, project row) | at most 0.8 ns | 0.777 ns | ss_cold | array_read |
+| Read word line to sense trip, one cell holding 1 over fifteen holding 0 (array_core, project row) | at most 0.8 ns | 0.778 ns | ss_cold | array_read |
 | The same, mean + 3 sigma of 30 mismatch samples (array_core, project row) | at most 1.0 ns | 0.871 ns | ss_cold | array_read |
 
 The array_core row comes from `signoff run signoff/array_core.toml`, which
@@ -110,7 +106,7 @@ without its skew (caught by rbl_discharge, and moving the model's read access
 with the transistors'), the read bitline strapped on met2 in the layout
 (caught by rbl_discharge), the controller's wake count ending one cycle early
 (caught by ctrl_bench), the power switch's main header drawn at the kit's
-minimum length (caught by sleep_vdd_current at 5.30 uA), the sense input
+minimum length (caught by sleep_vdd_current at 5.33 uA), the sense input
 stage's footer held on in sleep, and the bit cell's pull-ups widened in the
 schematic. The last two are no longer caught and stand in `signoff/pending`
 as listed misses: write_margin runs on the drawn cell, which the schematic
