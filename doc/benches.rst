@@ -75,8 +75,10 @@ model_match           block runs for the model's parameters, the      5 corners 
 ctrl_bench            controller RTL inside the model, in Icarus      once                   under 1 s        not sampled
 ====================  ==============================================  =====================  ===============  ============
 
-The times marked wall are the wall time of one run of ``signoff sim`` on this
-machine with two to five other runs beside it, from the run folder's creation
+The CPU times in this table were sampled before the Makefile asked for huge
+pages, and those of the clean-clone run at 29da8c5, with them, are in Time on
+the present build machine below. The times marked wall are the wall time of
+one run of ``signoff sim`` on this machine with two to five other runs beside it, from the run folder's creation
 to its log's last write. wake_reset's CPU times and peak were sampled in the
 same way in its five-corner run (Sleep and wake), two runs at a time with two
 to four other macro runs on the machine. The other CPU times and peaks are those of each ngspice process (one thread each),

@@ -157,7 +157,12 @@ each with its run: the read access, energy and separations (Timing, Energy
 and current), the sleep current and the sense columns in sleep (Energy and
 current), and the resets in sleep (Timing). Every row that those runs
 hold is met, the read access with the periphery gated among them, which the
-table's run gave as 2.618 ns against its 2.6 ns. The stretch rows are
+table's run gave as 2.618 ns against its 2.6 ns. The clean-clone run of
+``.ci/run`` at commit 29da8c5 on the design as it stands met all 64 rows
+(README, Results, gives its figures); it ran read_write, read_write_all,
+setup and hold with a 0.5 ns largest step, since taken back (bench notes,
+Time steps), so the figures given below for those four benches are from the
+run at 74c70da. The stretch rows are
 printed and gate nothing. The row on the array's word lines during the wake
 was corrected after that run, because its first form also counted the
 replica row, which fires at every clock edge once RET is low (1.36 to 1.95 V
@@ -641,7 +646,9 @@ first read, and all 16 words read without error from that edge, the word of
 ones first. The figures below are from ``signoff sim signoff/vanrow.toml
 wake_reset --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 5``, on the design
 as it stands, with the extracted array_core and the periphery on the
-schematic. Every corner read 272 bits without error. Times are from RET's
+schematic; in the clean-clone run of ``.ci/run`` at 29da8c5 every
+wake_reset row had the same worst figure, and the same least one over the
+five corners, as this table. Every corner read 272 bits without error. Times are from RET's
 fall, which follows RST_N's by 0.55 to 3.13 ns.
 
 ==========  =========  =========  ===========  =========  ==========  ==========  =========
@@ -793,16 +800,16 @@ device's gate is pulled to VSS through a long pull-down (3 um), so VDDA
 returns to VDD over tens of nanoseconds. The weak header brings VDDP back
 within 50 mV of VDD 7.66 ns after the wake edge at the latest (fs_hot), the
 main header follows, and ISO is released after it. The wake's peak current
-into the macro is at most 0.850 of the peak in the reads that follow at the
-same corner (ss_cold and sf_cold, 10 nA). READY rises 40.5 to 42.3 ns after
+into the macro is at most 0.853 of the peak in the reads that follow at the
+same corner (sf_cold, 20 uA). READY rises 40.5 to 42.3 ns after
 the wake edge, four cycles at 100 MHz. All 16 words read back without error
 after a 50 us sleep, and DOUT keeps the word read at the edge that samples
 SLEEP through the sleep and the wake (0 bits changed). No word line of the
 array rises above 12.1 mV from the wake edge until READY (ff_hot); the
 replica row fires at every edge once RET is low, by design. These figures
-are from sleep_entry in the clean-clone run at 74c70da, at every corner and
-load but sf_cold with 20 uA, whose run had not finished when the run was
-stopped. The same run's sleeps left VDDP at 1.19 V (sf_cold) to 1.47 V
+are from sleep_entry in the clean-clone run of ``.ci/run`` at 29da8c5, at
+every corner and load; the run at 74c70da, which had not finished sf_cold
+with 20 uA, gave the same figures for the other nine. The sleeps left VDDP at 1.19 V (sf_cold) to 1.47 V
 (tt) at the cold corners and tt, and at about 0.19 V at the hot corners, so
 every one of its wakes was measured. The wake after a reset in sleep from a
 collapsed VDDP is in the Timing section.
@@ -847,7 +854,9 @@ data is not defined. Its parameters are set per corner from the model_match
 block runs below, and the model's rising and falling access each agree with
 the same edge of a read of the macro on transistors within 6.6% at every
 corner (the error column is the larger of the two). T_WAKE is RET's fall to
-ISO's fall from a collapsed VDDP.
+ISO's fall from a collapsed VDDP. The figures are from model_match in the
+clean-clone run of ``.ci/run`` at commit 29da8c5, on the design as it
+stands.
 
 ==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 Corner      CLK to  RWL to  trip    CLK to  SAE to  T_WAKE  Model   Model   Trans.  Trans.  Error
@@ -855,15 +864,15 @@ Corner      CLK to  RWL to  trip    CLK to  SAE to  T_WAKE  Model   Model   Tran
             (ns)    (ns)    DOUT    (ns)    (ns)            (ns)    (ns)    (ns)    (ns)
                             (ns)
 ==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-tt          0.371   0.260   0.213   0.456   0.417   10.04   0.844   0.873   0.856   0.858   1.80
-ss_cold     1.049   0.696   0.855   1.347   1.431   22.80   2.601   2.779   2.594   2.606   6.63
-ff_hot      0.308   0.196   0.164   0.380   0.325   9.60    0.668   0.705   0.680   0.693   1.80
-sf_cold     0.960   0.515   0.925   1.303   1.160   21.53   2.400   2.463   2.400   2.363   4.24
-fs_hot      0.647   0.520   0.406   0.757   0.840   19.73   1.574   1.598   1.589   1.576   1.39
+tt          0.319   0.260   0.214   0.398   0.417   10.05   0.793   0.815   0.803   0.799   2.00
+ss_cold     0.905   0.696   0.855   1.191   1.432   22.80   2.457   2.623   2.450   2.461   6.59
+ff_hot      0.264   0.196   0.165   0.328   0.326   9.61    0.625   0.654   0.631   0.640   2.22
+sf_cold     0.833   0.515   0.925   1.168   1.160   21.54   2.273   2.328   2.270   2.228   4.47
+fs_hot      0.555   0.520   0.407   0.656   0.840   19.75   1.482   1.496   1.495   1.473   1.56
 ==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
 The transistor access here is that of model_match's own 65 ns read with a
-20 ps step, which differs from read_write's figure (0.5 ns largest step) by a few
+20 ps step, which differs from read_write's figure (0.1 ns step) by a few
 tens of picoseconds. The falling access is the one that follows SAE. The
 column run drives SAE through a kit buffer, whose edge is slower than the
 timing block's at ss_cold, so the model's falling access there is the

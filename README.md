@@ -150,6 +150,14 @@ runs the scripts.
 | `make sweep-all-words` | read_write_all at the four corners other than tt, outside CI |
 | `make datasheet-runs` | the idle current with the clock stopped outside sleep (tt, ff_hot) and the power switch's headers alone (every corner), from `benches/datasheet.toml`, outside CI |
 
+The Makefile exports `GLIBC_TUNABLES=glibc.malloc.hugetlb=1` unless it is
+already set, so that ngspice's 3.2 GB of model cards sit in transparent huge
+pages where the kernel gives them on request. With that, and a 20 ps
+largest step in array_read, the clean-clone run of `.ci/run` at 29da8c5
+took 51.5 minutes on the 8-core build machine with 23.5 GiB, where the same
+design's CI had not finished in two hours (Testbenches, Time on the present
+build machine).
+
 `make test` is the test command, and CI (`.ci/run`) calls it. Only a last line
 of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every failing item stands in `signoff/pending`, the list of what is not met or
