@@ -76,7 +76,7 @@ ctrl_bench            controller RTL inside the model, in Icarus      once      
 ====================  ==============================================  =====================  ===============  ============
 
 The CPU times in this table were sampled before the Makefile asked for huge
-pages, and those of the clean-clone run at 29da8c5, with them, are in Time on
+pages, and those of the clean-clone run at f863d57, with them, are in Time on
 the present build machine below. The times marked wall are the wall time of
 one run of ``signoff sim`` on this machine with two to five other runs beside it, from the run folder's creation
 to its log's last write. wake_reset's CPU times and peak were sampled in the
@@ -134,36 +134,36 @@ the size of the pages), six such runs at once spent much of their time on
 address translation rather than on arithmetic.
 Since 29da8c5 the Makefile asks malloc for transparent huge pages, and
 array_read and model_column take a 20 ps largest step (Time steps below).
-The clean-clone run of ``.ci/run`` at 29da8c5 (``git clone``, then
-``HOME=$(mktemp -d) CI=true bash .ci/run``, started at 05:13 and ended at
-06:05) took 51.5 minutes and ended with exit code 0: 238 script tests, the
-controller's RTL and gate-level benches, SIGNOFF PASS for array_core
-(spec 208 s, faults 55 s) and SIGNOFF OPEN for vanrow, with 64 of 64 spec
-items met in 2,636 s and the faults in 137 s, open only on the two listed
-misses. The lowest available memory, sampled every 2 s, was 3.55 GiB. That
-run also gave read_write, read_write_all, setup and hold a 0.5 ns largest
-step, which moved the access at ss_cold and was taken back (Time steps); with
-their 0.1 ns step those five runs take about 40% longer, a few minutes of
-the whole. The CPU time of every ngspice process was sampled from /proc
-every 5 s in that run:
+Two clean-clone runs of ``.ci/run`` followed (``git clone``, then
+``HOME=$(mktemp -d) CI=true bash .ci/run``). The one at 29da8c5 also gave
+read_write, read_write_all, setup and hold a 0.5 ns largest step, which
+moved the access at ss_cold and was taken back (Time steps). The one at
+f863d57, the design and benches as they stand, started at 06:12 and took
+3,088 s (51.5 minutes) with exit code 0: 238 script tests, the controller's
+RTL and gate-level benches, SIGNOFF PASS for array_core (spec 223 s) and
+SIGNOFF OPEN for vanrow, with 64 of 64 spec items met in 2,614 s and the
+faults in 137 s, open only on the two listed misses. The run at 29da8c5
+took 3,092 s, so the read benches' step hardly shows in the whole. The
+lowest available memory, sampled every 2 s, was 3.51 GiB. The CPU time of
+every ngspice process of the run at f863d57 was sampled from /proc every
+5 s:
 
 ====================  ====  ==================  ===========
 Bench                 Runs  CPU time a run      Peak (MiB)
 ====================  ====  ==================  ===========
-array_read            39    0.4 to 2.3 min      2,218
-read_write (0.5 ns)   5     4.6 to 6.6 min      3,306
-read_write_all        1     15.8 min            3,307
-(0.5 ns)
-sleep_entry           10    5.4 to 9.5 min      3,311
-wake_reset            5     5.1 to 6.6 min      3,315
-model_match           5     about 9.5 min,      3,306
+array_read            39    0.5 to 2.4 min      2,217
+read_write            5     5.3 to 7.1 min      3,308
+read_write_all        1     19.7 min            3,308
+sleep_entry           10    4.8 to 6.8 min      3,310
+wake_reset            5     4.4 to 6.9 min      3,316
+model_match           5     about 9.4 min,      3,307
                             five decks each
-regulator             98    19 to 46 s          2,012
-retention             2     2.2 min             3,309
-retention_pins_high   1     2.3 min             3,308
-read_hold             2     2.0 and 4.5 min     3,307
-setup (0.5 ns)        1     4.0 min             3,306
-hold (0.5 ns)         1     2.1 min             3,305
+regulator             98    20 to 42 s          2,012
+retention             2     2.1 and 2.5 min     3,308
+retention_pins_high   1     2.3 min             3,309
+read_hold             2     1.3 and 3.1 min     3,307
+setup                 1     3.2 min             3,307
+hold                  1     2.6 min             3,305
 ====================  ====  ==================  ===========
 
 The first read_write run took 13 minutes at tt. The transient step had been
@@ -202,7 +202,7 @@ three other runs beside them:
   0.1 ns, and the precharge release led the word line by 14 ps at sf_cold,
   against 25 ps at the least before. The step matters at the slow corners,
   where tt did not show it, so these four benches keep the 0.1 ns largest
-  step, and their figures in the datasheet are from the run at 74c70da.
+  step. The run at f863d57, with it, gave 2.459 ns and 25 ps again.
 * array_read (5 ps print step), from the nominal ss_cold folder of
   ``signoff sim signoff/array_core.toml array_read``: a 20 ps largest step
   took 51 s against 94 s and moved RWL to trip from 0.77786 to 0.77792 ns.
@@ -229,11 +229,12 @@ variable, took 6 min 11 s each with it and 7 min 16 s to about 7 min 45 s
 without; the largest resident set was 3,386 MB against 3,380 MB. The
 regulator runs of ``signoff sim`` held 2.0 GB in huge pages with the
 variable set, which shows that signoff passes it on. With every run on huge
-pages the gain was larger. In the run at 29da8c5, six runs at once, a
-sleep_entry run took 5.4 to 9.5 minutes, retention 2.2 minutes and a
-regulator run 19 to 46 s, against 13.5 to 14.5 minutes, 7.5 minutes and
-about 70 s in the run at 74c70da (benches unchanged between the two), and
-wake_reset's five runs took 5.1 to 6.6 minutes.
+pages the gain was larger. In the run at f863d57, six runs at once, a
+read_write run took 5.3 to 7.1 minutes, read_write_all 19.7 minutes, a
+sleep_entry run 4.8 to 6.8 minutes, retention 2.1 to 2.5 minutes and a
+regulator run 20 to 42 s, against 12.5 to 22.3 minutes, 39.4 minutes, 13.5
+to 14.5 minutes, 7.5 minutes and about 70 s in the run at 74c70da (these
+benches unchanged between the two).
 
 A macro run's operating point can take minutes. In wake_reset at tt direct
 Newton failed and ngspice fell back to gmin stepping: the operating point

@@ -158,11 +158,9 @@ and current), the sleep current and the sense columns in sleep (Energy and
 current), and the resets in sleep (Timing). Every row that those runs
 hold is met, the read access with the periphery gated among them, which the
 table's run gave as 2.618 ns against its 2.6 ns. The clean-clone run of
-``.ci/run`` at commit 29da8c5 on the design as it stands met all 64 rows
-(README, Results, gives its figures); it ran read_write, read_write_all,
-setup and hold with a 0.5 ns largest step, since taken back (bench notes,
-Time steps), so the figures given below for those four benches are from the
-run at 74c70da. The stretch rows are
+``.ci/run`` at commit f863d57, on the design and benches as they stand, met
+all 64 rows (README, Results, gives its figures), and the figures below are
+from it unless they name another run. The stretch rows are
 printed and gate nothing. The row on the array's word lines during the wake
 was corrected after that run, because its first form also counted the
 replica row, which fires at every clock edge once RET is low (1.36 to 1.95 V
@@ -625,7 +623,7 @@ transistors.
 The access at the other corners is 0.83 ns (tt), 2.28 ns (sf_cold) and
 1.54 ns (fs_hot), inside the project's 2.6 ns bound for the gated
 periphery. These access figures come from read_write in a clean-clone run
-of ``.ci/run`` at commit 74c70da (``make test``, ``signoff run
+of ``.ci/run`` at commit f863d57 (``make test``, ``signoff run
 signoff/vanrow.toml -j 6``). On a read the precharge is released through
 PRE_N before the selected word line reaches 10% of VDD, by 25 ps at ff_hot,
 39 ps at tt, 71 ps at sf_cold, 109 ps at fs_hot and 156 ps at ss_cold in the
@@ -646,7 +644,7 @@ first read, and all 16 words read without error from that edge, the word of
 ones first. The figures below are from ``signoff sim signoff/vanrow.toml
 wake_reset --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 5``, on the design
 as it stands, with the extracted array_core and the periphery on the
-schematic; in the clean-clone run of ``.ci/run`` at 29da8c5 every
+schematic; in the clean-clone run of ``.ci/run`` at f863d57 every
 wake_reset row had the same worst figure, and the same least one over the
 five corners, as this table. Every corner read 272 bits without error. Times are from RET's
 fall, which follows RST_N's by 0.55 to 3.13 ns.
@@ -701,7 +699,7 @@ Energy and current
 
 Read and write energy are the energy drawn from the VDD pin (core,
 regulator and controller) over a 10 ns cycle, averaged over the 13 reads and
-the 13 writes of read_write, in the clean-clone run at 74c70da. The read
+the 13 writes of read_write, in the clean-clone run at f863d57. The read
 energy row is held at tt.
 
 ==========  ================  =================
@@ -807,9 +805,8 @@ after a 50 us sleep, and DOUT keeps the word read at the edge that samples
 SLEEP through the sleep and the wake (0 bits changed). No word line of the
 array rises above 12.1 mV from the wake edge until READY (ff_hot); the
 replica row fires at every edge once RET is low, by design. These figures
-are from sleep_entry in the clean-clone run of ``.ci/run`` at 29da8c5, at
-every corner and load; the run at 74c70da, which had not finished sf_cold
-with 20 uA, gave the same figures for the other nine. The sleeps left VDDP at 1.19 V (sf_cold) to 1.47 V
+are from sleep_entry in the clean-clone run of ``.ci/run`` at f863d57, at
+every corner and load. The sleeps left VDDP at 1.19 V (sf_cold) to 1.47 V
 (tt) at the cold corners and tt, and at about 0.19 V at the hot corners, so
 every one of its wakes was measured. The wake after a reset in sleep from a
 collapsed VDDP is in the Timing section.
@@ -855,7 +852,7 @@ block runs below, and the model's rising and falling access each agree with
 the same edge of a read of the macro on transistors within 6.6% at every
 corner (the error column is the larger of the two). T_WAKE is RET's fall to
 ISO's fall from a collapsed VDDP. The figures are from model_match in the
-clean-clone run of ``.ci/run`` at commit 29da8c5, on the design as it
+clean-clone run of ``.ci/run`` at commit f863d57, on the design as it
 stands.
 
 ==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======

@@ -503,7 +503,7 @@ drawn.
        6.10 nA; the header fault 5.30 uA against sleep_vdd_current's 5 uA
        (retention at ff_hot on a patched copy, ``signoff sim
        signoff/vanrow.toml retention --corner ff_hot``), and 5.33 uA in
-       the fault pass of the clean-clone run of ``.ci/run`` at 29da8c5
+       the fault pass of the clean-clone run of ``.ci/run`` at f863d57
    * - R30
      - The wake from a collapsed VDDP ran at ss_cold alone, and a 50 us
        sleep leaves VDDP near VDD at the cold corners, so sleep_entry's

@@ -104,7 +104,7 @@ ss_cold    ss, 1.35 V       -40 C   0.8    0.777 ns
 ff_hot     ff, 1.95 V       125 C   0.8    0.192 ns
 =========  ===============  ======  =====  ==================
 
-The slow corner holds with 23 ps to spare (28 ps before the sleep footer). Since array_read has taken a 20 ps largest step (bench notes, Time steps), the clean-clone run of ``.ci/run`` at commit 29da8c5 gave 0.778 ns at ss_cold and 0.190 ns at ff_hot, and ``signoff sim signoff/array_core.toml array_read --corner tt`` on the same commit 0.252 ns. The planted fault, RBL strapped on met2, gave 0.916 ns at ss_cold in the same run, and the row caught it. Before the dummy ring was added the same corner gave 0.753 ns, and the ring costs the extra length of RBL across the lower dummy row and of RWL0 across the left dummy column.
+The slow corner holds with 23 ps to spare (28 ps before the sleep footer). Since array_read has taken a 20 ps largest step (bench notes, Time steps), the clean-clone run of ``.ci/run`` at commit f863d57 gave 0.778 ns at ss_cold and 0.190 ns at ff_hot, and ``signoff sim signoff/array_core.toml array_read --corner tt`` on the same commit 0.252 ns. The planted fault, RBL strapped on met2, gave 0.916 ns at ss_cold in the same run, and the row caught it. Before the dummy ring was added the same corner gave 0.753 ns, and the ring costs the extra length of RBL across the lower dummy row and of RWL0 across the left dummy column.
 
 The extracted wire capacitance of RBL0 is 17.8 fF, of which 6.1 fF is to VSS, 2.6 fF to RBL1 and 2.4 fF to the write bitlines of its own column.
 

@@ -36,29 +36,24 @@ not for read stability. The macro reads in 5 ns at the slow corner, 1.35 V and
 ## Results
 
 The figures below come from the clean-clone run of `.ci/run` at commit
-29da8c5 on the build machine (`make test`, which ran `signoff run
-signoff/vanrow.toml -j 6`; 51.5 minutes, exit code 0, every row met,
+f863d57 on the build machine (`git clone`, then `HOME=$(mktemp -d) CI=true
+bash .ci/run`, which calls `make test` and so `signoff run
+signoff/vanrow.toml -j 6`): 51.5 minutes, exit code 0, every row met,
 SIGNOFF PASS for array_core and SIGNOFF OPEN for vanrow on the two listed
-misses), except the rows marked ‡ and §. That run gave read_write,
-read_write_all, setup and hold a 0.5 ns largest time step, which lengthened
-the access at ss_cold by 50 ps and was taken back (Testbenches, Time steps).
-The rows marked ‡ are therefore from the clean-clone run at commit 74c70da,
-whose decks, circuit and netlists are those of the design as it stands, and
-those marked § from `signoff sim signoff/vanrow.toml setup --corner ss_cold`
-and `hold --corner ff_hot` on the same design. The macro benches simulate
-the array_core extracted from its layout (capacitance only) and the rest of
-the macro from its schematics: the periphery, the regulator and the
-controller's final netlist from the stock flow at transistor level, with
-inputs through kit buffers and each DOUT loaded by a kit buffer input and
-20 fF. The bit-cell rows use the extracted bit cell. The datasheet gives
+misses. The design and the benches there are those of this page. The macro
+benches simulate the array_core extracted from its layout (capacitance only)
+and the rest of the macro from its schematics: the periphery, the regulator
+and the controller's final netlist from the stock flow at transistor level,
+with inputs through kit buffers and each DOUT loaded by a kit buffer input
+and 20 fF. The bit-cell rows use the extracted bit cell. The datasheet gives
 every row with its source and bench.
 
 | Row | Limit | Figure | Worst corner | Bench |
 |---|---|---|---|---|
-| Read access, clock to data ‡ | at most 5 ns (stretch 3.5 ns) | 2.46 ns | ss_cold | read_write |
-| Read energy per access ‡ | at most 8 pJ | 4.38 pJ | tt | read_write |
-| Words 0, 1, 14, 15: checkerboard, inverse and a distinct value ‡ | 0 errors in at least 128 bits | 0 errors in 208 bits | all five | read_write |
-| All 16 words: checkerboard, inverse and a distinct value ‡ | 0 errors in at least 512 bits | 0 errors in 768 bits | tt | read_write_all |
+| Read access, clock to data | at most 5 ns (stretch 3.5 ns) | 2.46 ns | ss_cold | read_write |
+| Read energy per access | at most 8 pJ | 4.38 pJ | tt | read_write |
+| Words 0, 1, 14, 15: checkerboard, inverse and a distinct value | 0 errors in at least 128 bits | 0 errors in 208 bits | all five | read_write |
+| All 16 words: checkerboard, inverse and a distinct value | 0 errors in at least 512 bits | 0 errors in 768 bits | tt | read_write_all |
 | Hold noise margin at 0.93 V, mean - 3 sigma of 50 (extracted cell) | at least 100 mV | 192 mV | sf_cold | hold_snm |
 | Hold noise margin at 0.85 V (stretch, extracted cell) | above 0 mV | 162 mV | sf_cold | hold_snm |
 | Write margin, mean - 3 sigma of 50 (extracted cell) | at least 150 mV | 292 mV | ss_cold | write_margin |
@@ -74,9 +69,9 @@ every row with its source and bench.
 | All 16 words read after a 50 us sleep (project row) | 0 errors in 256 bits | 0 errors in 272 bits | all five, both loads | sleep_entry |
 | Whole macro in sleep, VDD pin and IREF, periphery gated (project row) | at most 5 uA | 1.756 uA (retention core 1.685 uA) | ff_hot | retention |
 | The same with ADDR, DIN, EN and WE held at VDD, each checked at 1.95 V (project rows) | at most 5 uA | 1.755 uA | ff_hot | retention_pins_high |
-| VDDP's droop behind the headers in reads and writes (project row) ‡ | at most 50 mV | 28.4 mV | ff_hot | read_write |
-| Read access with the periphery gated (project row) ‡ | at most 2.6 ns | 2.46 ns | ss_cold | read_write |
-| Precharge released before the selected read word line, RWL at 10% less PRE_N at 90% (project row) ‡ | at least 0 ns | 0.025 ns | ff_hot | read_write |
+| VDDP's droop behind the headers in reads and writes (project row) | at most 50 mV | 28.4 mV | ff_hot | read_write |
+| Read access with the periphery gated (project row) | at most 2.6 ns | 2.46 ns | ss_cold | read_write |
+| Precharge released before the selected read word line, RWL at 10% less PRE_N at 90% (project row) | at least 0 ns | 0.025 ns | ff_hot | read_write |
 | VDDP back after the wake edge (project row) | at most 20 ns | 7.66 ns | fs_hot | sleep_entry |
 | Peak current at wake over a read's peak (project row) | at most 1 | 0.853 | sf_cold, 20 uA | sleep_entry |
 | DOUT bits changed through sleep and wake (project row) | 0 | 0 | all five, both loads | sleep_entry |
@@ -86,8 +81,8 @@ every row with its source and bench.
 | VDDP back within 50 mV of VDD after a reset in sleep (project row) | at most 20 ns | 8.42 ns | ss_cold | wake_reset |
 | Highest array word line after a reset in sleep, and after one with SLEEP high (project rows) | at most 0.1 V | 10.3 and 14.4 mV | ff_hot | wake_reset |
 | Two sense columns and the power switch in sleep, settled at eight RBL levels (project row) | at most 50 nA | 3.13 nA | ff_hot | sense_sleep |
-| Reads at the stated set-up: ADDR, DIN 1.5 ns, EN, WE 4.5 ns (project row) | 0 errors in 64 bits | 0 errors § | ss_cold | setup |
-| Reads at the stated hold of 1.0 ns (project row) | 0 errors in 64 bits | 0 errors § | ff_hot | hold |
+| Reads at the stated set-up: ADDR, DIN 1.5 ns, EN, WE 4.5 ns (project row) | 0 errors in 64 bits | 0 errors | ss_cold | setup |
+| Reads at the stated hold of 1.0 ns (project row) | 0 errors in 64 bits | 0 errors | ff_hot | hold |
 | Read word line to sense trip, one cell holding 1 over fifteen holding 0 (array_core, project row) | at most 0.8 ns | 0.778 ns | ss_cold | array_read |
 | The same, mean + 3 sigma of 30 mismatch samples (array_core, project row) | at most 1.0 ns | 0.871 ns | ss_cold | array_read |
 
@@ -153,7 +148,7 @@ runs the scripts.
 The Makefile exports `GLIBC_TUNABLES=glibc.malloc.hugetlb=1` unless it is
 already set, so that ngspice's 3.2 GB of model cards sit in transparent huge
 pages where the kernel gives them on request. With that, and a 20 ps
-largest step in array_read, the clean-clone run of `.ci/run` at 29da8c5
+largest step in array_read, the clean-clone run of `.ci/run` at f863d57
 took 51.5 minutes on the 8-core build machine with 23.5 GiB, where the same
 design's CI had not finished in two hours (Testbenches, Time on the present
 build machine).
