@@ -49,7 +49,8 @@ xloads dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
 set wr_singlescale
 set wr_vecnames
 save pre_n rwl0 rbl0 xsense0.so dout0 sae rbl1 dout1
-* largest step 20 ps, as in array_read, whose run at ss_cold it sped up by 46% and moved RWL to trip by 0.1 ps
+* largest step 20 ps, as in array_read: against the 5 ps that the print step gives by default, at tt
+* it moved RWL to trip by 0.4 ps and trip to DOUT by 1.0 ps (bench notes, Time steps)
 tran 5p 6n 0 20p
 wrdata model_column.dat v(pre_n) v(rwl0) v(rbl0) v(xsense0.so) v(dout0) v(sae) v(rbl1) v(dout1)
 .endc

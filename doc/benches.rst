@@ -208,10 +208,20 @@ three other runs beside them:
   took 51 s against 94 s and moved RWL to trip from 0.77786 to 0.77792 ns.
   In the run at 29da8c5 the mismatch row gave 0.8710772 ns, as before to the
   last digit printed, and ``signoff sim`` at tt gave 0.252 ns against
-  0.254 ns. array_read and model_column now take 20 ps; model_column's
-  figures at ss_cold in that run (RWL to trip 0.696 ns, trip to DOUT
-  0.855 ns, SAE to DOUT 1.432 ns) are those of the earlier runs to the
-  third digit.
+  0.254 ns. Written out and compared point by point, the ss_cold waveforms
+  of PRE_N, RWL0, RBL0 and the sense output with a 20 ps step crossed half
+  supply 1.2 to 1.3 ps earlier than with 5 ps, the same shift for each, so
+  RWL to trip moved by 0.06 ps; the largest difference in level on the
+  sense output's edge was 15 mV. With 20 ps, 322 time points of the 6 ns run
+  were taken, nearly all at the largest step.
+* model_column (5 ps print step), from the tt folder of ``signoff sim
+  signoff/vanrow.toml model_match --corner tt``, compared the same way: with
+  20 ps, RWL0, RBL0, the sense output and DOUT0 crossed half supply 1.8 to
+  2.9 ps later, so RWL to trip moved by 0.4 ps and trip to DOUT by 1.0 ps;
+  SAE and DOUT1 moved by less than 0.2 ps. In the run at f863d57 its
+  figures at ss_cold (RWL to trip 0.6964 ns, trip to DOUT 0.8552 ns, SAE to
+  DOUT 1.4316 ns) lie within about 1 ps of the 0.696, 0.855 and 1.431 ns that
+  the datasheet gave before. array_read and model_column now take 20 ps.
 * model_match's macro read keeps 20 ps, since a largest step of 0.1 ns moved
   its rising access by 35 ps (model_match notes).
 * Gear's second-order rule in place of the trapezoidal one made the read_write
