@@ -23,7 +23,7 @@ ADDR[3:0]   input      word address, set up before CLK rises
 DIN[15:0]   input      write data, set up before CLK rises
 DOUT[15:0]  output     read data, valid t_ACC after CLK rises, held until the next read, sleep included
 SLEEP       input      retention request, sampled at CLK rising
-READY       output     low in sleep and for four cycles after wake; EN is ignored while low
+READY       output     low in sleep and for four cycles after wake; EN is ignored while low; it does not cover power-up (Operation)
 VREF        input      1.0 V reference for the retention regulator
 IREF        input      100 nA bias current, sourced into the pin
 VDD, VSS    supply     1.35 to 1.95 V
@@ -104,12 +104,16 @@ the sleep.
                                                                    first access
 
 Reset leaves the macro active and idle with READY high, and never clears the
-array. DOUT is not reset and keeps the last word read. A reset while the
-macro sleeps also ends the sleep at once: RET falls when RST_N falls, and the
-power switch brings VDDP back and releases ISO without a clock edge. The
-periphery then needs its wake time before an access, so RST_N must stay low
-for at least t_RSTL and rise at least t_REC before the edge of the first
-access, with the clock running or stopped.
+array. At power-up VDDA follows VDD through the regulator's pass device, whose
+gate only a weak pull-down discharges, so VDDA lags a fast supply ramp. Reads
+made soon after RST_N rises following a fast ramp fail at ss_cold and sf_cold,
+and READY does not show it. The benches start with VDD already up and VDDA at
+VDD, so no wait after power-up is stated. DOUT is not reset and keeps the last
+word read. A reset while the macro sleeps also ends the sleep at once: RET
+falls when RST_N falls, and the power switch brings VDDP back and releases ISO
+without a clock edge. The periphery then needs its wake time before an access,
+so RST_N must stay low for at least t_RSTL and rise at least t_REC before the
+edge of the first access, with the clock running or stopped.
 
 SLEEP is sampled again from the first edge after RST_N rises. With SLEEP low
 there, the macro stays awake and that edge may carry an access. With SLEEP

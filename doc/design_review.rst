@@ -565,6 +565,12 @@ drawn.
        runs, ``signoff sim signoff/vanrow.toml read_write --corner
        ss_cold`` and ``--corner tt``); the other corners in the sign-off
        run
+   * - R35
+     - Reads soon after RST_N rose, after a fast supply ramp, failed at
+       ss_cold and sf_cold; VDDA lagged behind the pass device.
+     - medium
+     - Stated in the datasheet's Operation and READY's pin row.
+     - None: the benches start with VDDA at VDD.
 
 The lesser points of that review were taken as follows. The precharge row's
 n-well is on VDDP, since the precharge cell ties its well tap to its VDD
