@@ -107,8 +107,9 @@ Reset leaves the macro active and idle with READY high, and never clears the
 array. At power-up VDDA follows VDD through the regulator's pass device, whose
 gate only a weak pull-down discharges, so VDDA lags a fast supply ramp. Reads
 made soon after RST_N rises following a fast ramp fail at ss_cold and sf_cold,
-and READY does not show it. The benches start with VDD already up and VDDA at
-VDD, so no wait after power-up is stated. DOUT is not reset and keeps the last
+and READY does not show it. Every bench holds VDD at its level from the start,
+and the macro benches start awake with VDDA at VDD, so power-up is not
+simulated and no wait after it is stated. DOUT is not reset and keeps the last
 word read. A reset while the macro sleeps also ends the sleep at once: RET
 falls when RST_N falls, and the power switch brings VDDP back and releases ISO
 without a clock edge. The periphery then needs its wake time before an access,

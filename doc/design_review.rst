@@ -570,7 +570,7 @@ drawn.
        ss_cold and sf_cold; VDDA lagged behind the pass device.
      - medium
      - Stated in the datasheet's Operation and READY's pin row.
-     - None: the benches start with VDDA at VDD.
+     - None: every bench starts with VDD up.
 
 The lesser points of that review were taken as follows. The precharge row's
 n-well is on VDDP, since the precharge cell ties its well tap to its VDD
